@@ -9,10 +9,15 @@ PYTHON     ?= python3
 VENV       := .venv
 PY         := $(VENV)/bin/python
 CONFIG     := signoff/anysupply.toml
-# Row cells and the tap, in the order they are built.
-CELLS      := tap inv_2 cclc_1 dfflc_mscc_1 dfflc_phl_1
-# Cells with a logic function: characterised, in Liberty, with Verilog.
-LOGIC      := inv_2 cclc_1 dfflc_mscc_1 dfflc_phl_1
+# The cell lists come from the cells' descriptions (cells/<cell>/<cell>.toml), in the order of the folders'
+# names: every cell, and the logic cells (characterised, in Liberty, with Verilog). The description reader
+# needs only Python's standard library, so the system python3 lists them when the Makefile is read, before
+# the venv exists; a bad description stops make with the reader's message.
+CELLS      := $(shell $(PYTHON) -m anysupply cells)
+LOGIC      := $(shell $(PYTHON) -m anysupply cells --class logic)
+ifeq ($(strip $(CELLS)),)
+$(error no cell list: `$(PYTHON) -m anysupply cells` failed (its message is above))
+endif
 CELL       ?=
 # Views are built here and compared by signoff with the committed ones ([[rebuilt]]); `make publish` copies them in.
 VIEWS      := build/views

@@ -23,6 +23,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import subckt
 from . import template as t
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,14 +59,14 @@ class Schematic:
     gate_nets: set[str] = field(default_factory=set)
     channel_nets: set[str] = field(default_factory=set)  # drains, sources and other device terminals
     devices: int = 0
-    stated: dict[str, str] = field(default_factory=dict)  # port (lower case) -> direction, from *.PININFO
+    stated: dict[str, str] = field(default_factory=dict)  # port (case-folded) -> direction, from *.PININFO
 
     def port(self, name: str) -> Port:
         if GROUND.match(name):
             return Port(name, "INOUT", "GROUND")
         if POWER.match(name):
             return Port(name, "INOUT", "POWER")
-        key = name.lower()
+        key = subckt.fold(name)
         if key in self.stated:
             return Port(name, self.stated[key], "SIGNAL")
         direction = "INPUT" if key in self.gate_nets and key not in self.channel_nets else "OUTPUT"
@@ -76,7 +77,7 @@ PININFO = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
 def read_pininfo(lines: list[str], path: Path) -> dict[str, str]:
-    """Directions from `*.PININFO NAME:I NAME:O NAME:B` lines (lower-case names)."""
+    """Directions from `*.PININFO NAME:I NAME:O NAME:B` lines (names case-folded)."""
     stated: dict[str, str] = {}
     for number, line in enumerate(lines, 1):
         words = line.split()
@@ -86,52 +87,36 @@ def read_pininfo(lines: list[str], path: Path) -> dict[str, str]:
             pin, _, kind = word.rpartition(":")
             if not pin or kind.upper() not in PININFO:
                 raise AbstractError(f"{path}:{number}: cannot read '{word}' in *.PININFO (NAME:I, NAME:O or NAME:B)")
-            stated[pin.lower()] = PININFO[kind.upper()]
+            stated[subckt.fold(pin)] = PININFO[kind.upper()]
     return stated
 
 
 def read_schematic(path: Path, name: str) -> Schematic:
-    """The .subckt of name in a SPICE file: its ports, and which nets reach gates or channels."""
+    """The .subckt of name in a SPICE file (anysupply.subckt): its ports, and which nets reach gates or
+    channels. Net names are case-folded, as SPICE compares them. A schematic holds devices only: any
+    other element fails."""
     path = Path(path)
     if not path.is_file():
         raise AbstractError(f"{name}: no schematic {path}")
-    lines, joined = path.read_text().splitlines(), []
-    for line in lines:
-        stripped = line.strip()
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            joined.append(stripped)
-    found: Schematic | None = None
-    for line in joined:
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) >= 2 and words[1].lower() == name.lower():
-            if found is not None:
-                raise AbstractError(f"{path}: .subckt {name} appears twice")
-            found = Schematic(name, [w for w in words[2:] if "=" not in w])
-        elif found is not None and head.startswith(".ends"):
-            break
-        elif found is not None and head[0] in "xm":
-            nodes = [w for w in words[1:] if "=" not in w]
-            if len(nodes) < 5:
-                raise AbstractError(f"{path}: cannot read the device line '{line}'")
-            model = nodes[-1].lower()
-            if re.search(r"_[np]mos$", model):
-                drain, gate, source, body = (n.lower() for n in nodes[:4])
-                found.gate_nets.add(gate)
-                found.channel_nets.update((drain, source, body))
-            else:
-                found.channel_nets.update(n.lower() for n in nodes[:-1])
-            found.devices += 1
-        elif found is not None and head[0] not in ".":
-            raise AbstractError(f"{path}: cannot read the line '{line}' in .subckt {name}")
-    if found is None:
-        raise AbstractError(f"{path}: no .subckt {name}")
+    try:
+        part = subckt.read(path, name)
+    except subckt.SubcktError as error:
+        raise AbstractError(str(error)) from None
+    found = Schematic(name, list(part.ports))
+    for element in part.elements:
+        if element.kind not in "xm":
+            raise AbstractError(f"{path}:{element.line}: cannot read the line '{element.name} ...' in .subckt {name}: "
+                                "a schematic holds devices only")
+        if element.is_mos:
+            found.gate_nets.add(subckt.fold(element.nodes[1]))
+            found.channel_nets.update(subckt.fold(n) for n in (element.nodes[0], element.nodes[2], element.nodes[3]))
+        else:
+            found.channel_nets.update(subckt.fold(n) for n in element.nodes)
+        found.devices += 1
     if not found.ports:
         raise AbstractError(f"{path}: .subckt {name} has no ports")
-    found.stated = read_pininfo(lines, path)
-    unknown = sorted(set(found.stated) - {p.lower() for p in found.ports})
+    found.stated = read_pininfo(path.read_text().splitlines(), path)
+    unknown = sorted(set(found.stated) - {subckt.fold(p) for p in found.ports})
     if unknown:
         raise AbstractError(f"{path}: *.PININFO names {', '.join(unknown)}, which .subckt {name} does not have")
     return found
@@ -300,18 +285,18 @@ def abstract(gds: Path, schematic: Path, name: str) -> Abstract:
         raise AbstractError(f"{name}: the prBoundary starts at ({box.left * dbu:g}, {box.bottom * dbu:g}), not at the origin")
     part = read_schematic(schematic, name)
     nets = trace(layout, cell)
-    ports = {port.lower(): port for port in part.ports}
+    ports = {subckt.fold(port): port for port in part.ports}
     by_port: dict[str, dict[str, db.Region]] = {}
     areas: dict[str, list[int]] = {}  # port: [gate area, diffusion area] in dbu squared
     obstructions: dict[str, db.Region] = {}
     for net in nets:
-        if len({n.lower() for n in net.names}) > 1:
+        if len({subckt.fold(n) for n in net.names}) > 1:
             raise AbstractError(f"{name}: the labels {', '.join(sorted(net.names))} lie on one net")
         if not net.names:
             for metal, region in net.shapes.items():
                 obstructions.setdefault(metal, db.Region()).insert(region)
             continue
-        label = next(iter(net.names)).lower()
+        label = subckt.fold(next(iter(net.names)))
         if label not in ports:
             raise AbstractError(f"{name}: the label {next(iter(net.names))} names no port of .subckt {name}")
         for metal, region in net.shapes.items():

@@ -1,4 +1,5 @@
-"""Liberty writer: one library a Liberty corner, from the characterised tables in build/char/<corner>/.
+"""Liberty writer: one library a Liberty corner, from the characterised records in build/char/<corner>/
+(read with anysupply.charrecord, each checked against its cell's description).
 
 Each library states both supplies by voltage_map and pg_pin, each signal pin's related supply,
 the level each input tolerates (input_voltage with vimax) and each output's swing (output_voltage),
@@ -8,20 +9,19 @@ is read from its LEF's SIZE, or else from the prBoundary of its GDS.
 A level shifter (the characterised data says `level_shifter`: LH or HL) is written with
 is_level_shifter and level_shifter_type on the cell, level_shifter_data_pin on each input, and
 input_voltage_range and output_voltage_range, each from the corner's value of the pins' related
-supply at both ends: the tables hold at that one point. The reader refuses a level shifter whose
-data pins and outputs do not swing to supplies in the stated order.
+supply at both ends: the tables hold at that one point. The record reader refuses a level shifter
+whose data pins and outputs do not swing to supplies in the stated order.
 
 Units: time 1 ns, capacitance 1 pF, voltage 1 V, leakage 1 pW, energy (cap x V^2) 1 pJ.
 """
 from __future__ import annotations
 
 import argparse
-import json
-import re
 import sys
 from pathlib import Path
 
-from . import template
+from . import celldesc, charrecord, lefread, template
+from .charrecord import shifter_levels
 
 BUILD = Path("build")
 LIB = Path("lib")
@@ -43,106 +43,17 @@ def fmt(value: float) -> str:
 
 
 # ---------------------------------------------------------------- inputs
-def read_char(path: Path) -> dict:
-    path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: missing (run python -m anysupply characterise first)") from None
-    except json.JSONDecodeError as error:
-        raise LibertyError(f"{path}:{error.lineno}: not JSON: {error.msg}") from None
-    for key in ("cell", "corner", "supplies", "index_slew", "index_load", "pins", "arcs", "leakage", "run"):
-        if key not in data:
-            raise LibertyError(f"{path}: no {key!r} in the characterised data")
-    if "level_shifter" in data:
-        shifter_levels(data, path)
-    n, m = len(data["index_slew"]), len(data["index_load"])
-    for arc in data["arcs"]:
-        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            values = arc.get(key)
-            if not values or len(values) != n or any(len(row) != m for row in values):
-                raise LibertyError(f"{path}: arc {arc.get('related')}->{arc.get('output')} has no {n} x {m} {key} table")
-            if any(not isinstance(v, (int, float)) for row in values for v in row):
-                raise LibertyError(f"{path}: arc {arc.get('related')}->{arc.get('output')}: {key} holds a value that is no number")
-    if "flop" in data:
-        flop_checked(data, path)
-    return data
-
-
-def flop_checked(data: dict, path: Path) -> None:
-    """A flip-flop's data: its ff pins exist, each constraint table is k x k over index_constraint, the
-    pulse widths are positive numbers. Fails naming the file."""
-    flop = data["flop"]
-    for key in ("clock", "data", "next_state", "state", "index_constraint", "setup_rising", "hold_rising", "min_pulse_width", "pin_energy"):
-        if key not in flop:
-            raise LibertyError(f"{path}: flip-flop {data['cell']} has no {key!r}")
-    for pin in (flop["clock"], flop["data"]):
-        if data["pins"].get(pin, {}).get("direction") != "input":
-            raise LibertyError(f"{path}: flip-flop {data['cell']}: {pin} is no input pin")
-    k = len(flop["index_constraint"])
-    for kind in ("setup_rising", "hold_rising"):
-        for edge in ("rise", "fall"):
-            table = flop[kind].get(edge)
-            if not table or len(table) != k or any(len(row) != k for row in table):
-                raise LibertyError(f"{path}: flip-flop {data['cell']}: {kind} {edge} is no {k} x {k} table")
-            if any(not isinstance(v, (int, float)) or isinstance(v, bool) for row in table for v in row):
-                raise LibertyError(f"{path}: flip-flop {data['cell']}: {kind} {edge} holds a value that is no number")
-    for edge in ("high", "low"):
-        v = flop["min_pulse_width"].get(edge)
-        if not isinstance(v, (int, float)) or isinstance(v, bool) or not v > 0:
-            raise LibertyError(f"{path}: flip-flop {data['cell']}: min_pulse_width {edge} is {v!r}, not a positive number")
-
-
-LEVEL_SHIFTER_TYPES = ("LH", "HL")
-
-
-def shifter_levels(data: dict, path: Path) -> tuple[float, float]:
-    """(input level, output level) of a level shifter: the voltages of its data pins' and its outputs'
-    related supplies. Fails, naming the file, where the type is unknown, where the data pins or the
-    outputs do not share one level, or where the levels do not rise (LH) or fall (HL)."""
-    kind = data["level_shifter"]
-    if kind not in LEVEL_SHIFTER_TYPES:
-        raise LibertyError(f"{path}: {data['cell']}: level_shifter {kind!r} is none of {', '.join(LEVEL_SHIFTER_TYPES)}")
-    supplies = data["supplies"]
-
-    def level(pin: str, info: dict) -> float:
-        if info["related_power"] not in supplies:
-            raise LibertyError(f"{path}: {data['cell']}: pin {pin} is related to {info['related_power']}, no supply of the data")
-        return supplies[info["related_power"]]
-
-    ins = {level(p, i) for p, i in data["pins"].items() if i["direction"] == "input" and i.get("level_shifter_data_pin")}
-    outs = {level(p, i) for p, i in data["pins"].items() if i["direction"] == "output"}
-    if len(ins) != 1 or len(outs) != 1:
-        raise LibertyError(f"{path}: {data['cell']}: a level shifter needs its data pins on one level and its outputs on one level "
-                           f"(data pins at {sorted(ins)} V, outputs at {sorted(outs)} V)")
-    (low, high) = (ins.pop(), outs.pop())
-    if (kind == "LH" and not low < high) or (kind == "HL" and not low > high):
-        pins = ", ".join(f"{p} to {i['related_power']}" for p, i in data["pins"].items())
-        raise LibertyError(f"{path}: {data['cell']}: level_shifter {kind}, but its data pins swing to {low:g} V and its outputs "
-                           f"to {high:g} V ({pins})")
-    return low, high
-
-
 def area_from_lef(path: Path, cell: str) -> float:
-    path = Path(path)
-    lines = path.read_text(errors="replace").splitlines()
-    inside = False
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if words[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and words[:1] == ["END"] and words[1:2] == [cell]:
-            break
-        elif inside and words[:1] == ["SIZE"]:
-            m = re.match(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", line)
-            if not m:
-                raise LibertyError(f"{path}:{number}: unreadable SIZE: {line.strip()}")
-            return float(m.group(1)) * float(m.group(2))
-    raise LibertyError(f"{path}: no SIZE of MACRO {cell}")
+    """The cell's area, um2, from its LEF's SIZE (anysupply.lefread)."""
+    try:
+        width, height = lefread.macro_size(path, cell)
+    except lefread.LefError as error:
+        raise LibertyError(str(error)) from None
+    return width * height
 
 
 def area_from_gds(path: Path, cell: str) -> float:
-    import klayout.db as db
+    import klayout.db as db  # only a cell with no LEF needs KLayout: the writer runs without it otherwise
 
     layout = db.Layout()
     layout.read(str(path))
@@ -456,7 +367,7 @@ def write(corner: template.Corner, root: Path = Path("."), out: Path | None = No
     paths = sorted(folder.glob("*.json"))
     if not paths:
         raise LibertyError(f"{folder}: no characterised cell (run python -m anysupply characterise first)")
-    cells = [read_char(p) for p in paths]
+    cells = [charrecord.read(p, celldesc.describe(p.stem)) for p in paths]
     areas = {data["cell"]: area_of(data["cell"], root, out) for data in cells}
     text = render(corner, cells, areas, [f"build/char/{corner.name}/{p.name}" for p in paths])
     target = (root if out is None else out) / LIB / template.liberty_name(corner)
@@ -477,7 +388,7 @@ def main(argv: list[str]) -> int:
             if name not in corners:
                 raise LibertyError(f"no Liberty corner {name} (known: {', '.join(corners)})")
             print(f"liberty: wrote {write(corners[name], out=args.views)}")
-    except LibertyError as error:
+    except (LibertyError, charrecord.RecordError, celldesc.DescriptionError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
     return 0

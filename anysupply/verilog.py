@@ -1,12 +1,14 @@
-"""Verilog model writer: cells/<cell>/<cell>.v, with the function from Liberty and a `specify` block
-whose delays are one table entry of the tt Liberty.
+"""Verilog model writer: cells/<cell>/<cell>.v, with the cell's function and a `specify` block whose
+delays are one table entry of the tt Liberty.
 
-The entry is ENTRY below: cell_rise and cell_fall of each arc at index_1[1] (input slew) and
-index_2[1] (output load) of the tt library. Power pins VDDH, VDDL and VSS are ports under
-`ifdef USE_POWER_PINS. A level shifter (is_level_shifter in the Liberty) says so in a comment,
+It reads the cell's tt record (build/char/tt/<cell>.json, with anysupply.charrecord, as the Liberty
+writer does), the data the tt Liberty is written from, and takes each figure as that Liberty carries
+it (six significant figures). The entry is ENTRY below: cell_rise and cell_fall of each arc at
+index_1[1] (input slew) and index_2[1] (output load). The supply and ground pins, the record's, are
+ports under `ifdef USE_POWER_PINS. A level shifter (the record's level_shifter) says so in a comment,
 with the supply each pin swings to; the logic model is the same as any buffer's.
 
-A flip-flop (an ff group in the Liberty) is a behavioural always block on its clock's rising edge,
+A flip-flop (the record's flop) is a behavioural always block on its clock's rising edge,
 with the clock-to-output path at ENTRY, and timing checks from the tt tables: setup and hold at
 CONSTRAINT_ENTRY (index_1: the data pin's slew, index_2: the clock's), the larger of rise_constraint
 and fall_constraint of each; $width from min_pulse_width. Where setup and hold are both at least 0
@@ -16,155 +18,62 @@ $setup and $hold take no negative limit).
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-from . import characterise, template
+from . import celldesc, charrecord, liberty, template
+from .libfunction import parse_tree, verilog_expression
 
 GENERATOR = "python -m anysupply verilog"
 ENTRY = (1, 1)  # (index_1, index_2) of the tt tables that the specify delays take
 CONSTRAINT_ENTRY = (1, 1)  # (index_1, index_2) of the tt constraint tables that $setup and $hold take
-POWER_PINS = ("VDDH", "VDDL", "VSS")
 
 
 class VerilogError(RuntimeError):
     """A missing or garbled input; the message names the file and, where known, the line."""
 
 
-# ---------------------------------------------------------------- reading our own Liberty
-def _group(text: str, start: int, path: Path) -> tuple[int, int]:
-    """(start, end) of the body of the group whose '{' is at or after start."""
-    open_at = text.index("{", start)
-    depth = 0
-    for at in range(open_at, len(text)):
-        if text[at] == "{":
-            depth += 1
-        elif text[at] == "}":
-            depth -= 1
-            if depth == 0:
-                return open_at + 1, at
-    line = text.count("\n", 0, start) + 1
-    raise VerilogError(f"{path}:{line}: group has no closing brace")
+# ---------------------------------------------------------------- the characterised record
+def liberty_figure(seconds: float) -> float:
+    """A time in ns as the Liberty carries it (six significant figures), so that the model's figures
+    are the tt Liberty's."""
+    return float(liberty.fmt(seconds / liberty.NS))
 
 
-def _line(text: str, at: int) -> int:
-    return text.count("\n", 0, at) + 1
-
-
-def _numbers(text: str, path: Path, whole: str, at: int) -> list[float]:
-    try:
-        return [float(v) for v in text.replace("\\", " ").replace('"', " ").replace(",", " ").split()]
-    except ValueError:
-        raise VerilogError(f"{path}:{_line(whole, at)}: a table holds a value that is no number") from None
-
-
-def read_cell(path: Path, cell: str) -> dict:
-    """{pins: {name: (direction, function)}, arcs: [(related, output, sense, {kind: table})], index_1, index_2}."""
-    path = Path(path)
-    if not path.is_file():
-        raise VerilogError(f"{path}: missing (run python -m anysupply liberty first)")
-    text = path.read_text(errors="replace")
-    found = {}
-    for name in ("index_1", "index_2"):
-        m = re.search(rf'lu_table_template\s*\([^)]*\)\s*\{{[^}}]*?{name}\s*\(\s*"([^"]*)"', text)
-        if not m:
-            raise VerilogError(f"{path}: no lu_table_template with {name}")
-        found[name] = _numbers(m.group(1), path, text, m.start())
-    m = re.search(rf"\bcell\s*\(\s*{re.escape(cell)}\s*\)", text)
-    if not m:
-        raise VerilogError(f"{path}: no cell ({cell})")
-    body_start, body_end = _group(text, m.end(), path)
-    pins, arcs, swings = {}, [], {}
-    cell_head = text[body_start:body_end]
-    shifter = None
-    if re.search(r"\bis_level_shifter\s*:\s*true\s*;", cell_head):
-        kind = re.search(r"\blevel_shifter_type\s*:\s*(\w+)\s*;", cell_head)
-        if not kind:
-            raise VerilogError(f"{path}:{_line(text, m.start())}: cell ({cell}) is a level shifter with no level_shifter_type")
-        shifter = kind.group(1)
-    flop = None
-    fm = re.search(r"\bff\s*\(\s*(\w+)\s*,\s*(\w+)\s*\)", cell_head)
-    if fm:
-        f_start, f_end = _group(text, body_start + fm.end(), path)
-        ff = text[f_start:f_end]
-        nxt = re.search(r'\bnext_state\s*:\s*"([^"]*)"', ff)
-        clk = re.search(r'\bclocked_on\s*:\s*"([^"]*)"', ff)
-        if not nxt or not clk:
-            raise VerilogError(f"{path}:{_line(text, body_start + fm.start())}: ff ({fm.group(1)}, {fm.group(2)}) has no next_state or clocked_on")
-        if not re.fullmatch(r"\w+", clk.group(1).strip()) or not re.fullmatch(r"\w+", nxt.group(1).strip()):
-            raise VerilogError(f"{path}:{_line(text, body_start + fm.start())}: ff ({fm.group(1)}, {fm.group(2)}): only a plain "
-                               f"rising clock pin and a plain next_state pin are modelled")
-        flop = {"state": (fm.group(1), fm.group(2)), "next_state": nxt.group(1).strip(), "clock": clk.group(1).strip(),
-                "constraints": {}, "widths": {}}
-    for pm in re.finditer(r"\bpin\s*\(\s*(\w+)\s*\)", text[body_start:body_end]):
-        at = body_start + pm.start()
-        start, end = _group(text, at + len(pm.group(0)), path)
-        body = text[start:end]
-        direction = re.search(r"\bdirection\s*:\s*(\w+)\s*;", body)
-        if not direction:
-            raise VerilogError(f"{path}:{_line(text, at)}: pin {pm.group(1)} has no direction")
-        function = re.search(r'\bfunction\s*:\s*"([^"]*)"', body)
-        pins[pm.group(1)] = (direction.group(1), function.group(1) if function else None)
-        supply = re.search(r"\brelated_power_pin\s*:\s*(\w+)\s*;", body)
-        if supply:
-            swings[pm.group(1)] = supply.group(1)
-        for tm in re.finditer(r"\btiming\s*\(\s*\)", body):
-            t_at = start + tm.start()
-            t_start, t_end = _group(text, t_at, path)
-            timing = text[t_start:t_end]
-            related = re.search(r'\brelated_pin\s*:\s*"?(\w+)"?\s*;', timing)
-            sense = re.search(r"\btiming_sense\s*:\s*(\w+)\s*;", timing)
-            ttype = re.search(r"\btiming_type\s*:\s*(\w+)\s*;", timing)
-            ttype = ttype.group(1) if ttype else "combinational"
-            if not related:
-                raise VerilogError(f"{path}:{_line(text, t_at)}: timing of pin {pm.group(1)} has no related_pin")
-            if ttype in ("setup_rising", "hold_rising", "min_pulse_width"):
-                if flop is None:
-                    raise VerilogError(f"{path}:{_line(text, t_at)}: {ttype} in cell ({cell}), which has no ff group")
-                found_c = {}
-                for kind in ("rise_constraint", "fall_constraint"):
-                    km = re.search(rf"\b{kind}\s*\(([^)]*)\)\s*\{{\s*values\s*\(([^;]*)\)\s*;", timing)
-                    if not km:
-                        raise VerilogError(f"{path}:{_line(text, t_at)}: {ttype} of pin {pm.group(1)} has no {kind} values")
-                    found_c[kind] = (km.group(1).strip(), _numbers(km.group(2), path, text, t_start + km.start(2)))
-                if ttype == "min_pulse_width":
-                    flop["widths"] = {"high": found_c["rise_constraint"][1][0], "low": found_c["fall_constraint"][1][0]}
-                else:
-                    flop["constraints"][ttype] = {"pin": pm.group(1), "related": related.group(1), **found_c}
+def model_data(data: dict) -> dict:
+    """What the model needs of a characterised record (charrecord.read): {pins: {name: (direction,
+    function)}, arcs: [(related, output, sense, {cell_rise, cell_fall: tables in ns}, timing_type)],
+    index_1, index_2 (ns and pF), level_shifter, related: {pin: supply}, flop}."""
+    pins = {name: (info["direction"], info.get("function")) for name, info in data["pins"].items()}
+    arcs = []
+    for out in (name for name, info in data["pins"].items() if info["direction"] == "output"):
+        for arc in data["arcs"]:
+            if arc["output"] != out:
                 continue
-            tables = {}
-            for kind in ("cell_rise", "cell_fall"):
-                km = re.search(rf"\b{kind}\s*\([^)]*\)\s*\{{\s*values\s*\(([^;]*)\)\s*;", timing)
-                if not km:
-                    raise VerilogError(f"{path}:{_line(text, t_at)}: timing {related.group(1)}->{pm.group(1)} has no {kind} values")
-                values = _numbers(km.group(1), path, text, t_start + km.start(1))
-                n, k = len(found["index_1"]), len(found["index_2"])
-                if len(values) != n * k:
-                    raise VerilogError(f"{path}:{_line(text, t_start + km.start())}: {kind} holds {len(values)} values, not {n} x {k}")
-                tables[kind] = [values[i * k:(i + 1) * k] for i in range(n)]
-            arcs.append((related.group(1), pm.group(1), sense.group(1) if sense else "non_unate", tables, ttype))
-    if not pins:
-        raise VerilogError(f"{path}:{_line(text, m.start())}: cell ({cell}) has no pin")
-    if shifter:
-        missing = [p for p in pins if p not in swings]
-        if missing:
-            raise VerilogError(f"{path}:{_line(text, m.start())}: level shifter {cell}: pin {', '.join(missing)} has no related_power_pin")
+            tables = {kind: [[liberty_figure(v) for v in row] for row in arc[kind]] for kind in ("cell_rise", "cell_fall")}
+            arcs.append((arc["related"], out, arc["sense"], tables, arc.get("timing_type", "combinational")))
+    found = {
+        "pins": pins,
+        "arcs": arcs,
+        "level_shifter": data.get("level_shifter"),
+        "related": {name: info["related_power"] for name, info in data["pins"].items()},
+        "power_pins": list(data["supplies"]),
+        "flop": None,
+        "index_1": [liberty_figure(v) for v in data["index_slew"]],
+        "index_2": [float(liberty.fmt(v / liberty.PF)) for v in data["index_load"]],
+    }
+    flop = data.get("flop")
     if flop is not None:
-        for kind in ("setup_rising", "hold_rising"):
-            if kind not in flop["constraints"]:
-                raise VerilogError(f"{path}:{_line(text, m.start())}: flip-flop {cell} has no {kind} timing")
-        if not flop["widths"]:
-            raise VerilogError(f"{path}:{_line(text, m.start())}: flip-flop {cell} has no min_pulse_width timing")
-        ct = re.search(r"lu_table_template\s*\(\s*constraint_\w+\s*\)\s*\{([^}]*)\}", text)
-        if not ct:
-            raise VerilogError(f"{path}: no constraint lu_table_template")
-        for name in ("index_1", "index_2"):
-            im = re.search(rf'{name}\s*\(\s*"([^"]*)"', ct.group(1))
-            if not im:
-                raise VerilogError(f"{path}:{_line(text, ct.start())}: constraint template has no {name}")
-            flop[f"constraint_{name}"] = _numbers(im.group(1), path, text, ct.start())
-    return {"pins": pins, "arcs": arcs, "level_shifter": shifter, "related": swings, "flop": flop, **found}
+        index = [liberty_figure(v) for v in flop["index_constraint"]]
+        found["flop"] = {
+            "state": tuple(flop["state"]), "next_state": flop["next_state"], "clock": flop["clock"],
+            "constraints": {kind: {"pin": flop["data"], "related": flop["clock"],
+                                   **{f"{edge}_constraint": [liberty_figure(v) for row in flop[kind][edge] for v in row] for edge in ("rise", "fall")}}
+                            for kind in ("setup_rising", "hold_rising")},
+            "widths": {"high": liberty_figure(flop["min_pulse_width"]["high"]), "low": liberty_figure(flop["min_pulse_width"]["low"])},
+            "constraint_index_1": index, "constraint_index_2": index,
+        }
+    return found
 
 
 # ---------------------------------------------------------------- writing
@@ -181,7 +90,7 @@ def render(cell: str, data: dict, source: str) -> str:
     slew, load = data["index_1"][i], data["index_2"][j]
     inputs = [p for p, (d, _) in data["pins"].items() if d == "input"]
     outputs = [p for p, (d, _) in data["pins"].items() if d == "output"]
-    ports = [f"  inout {p}," for p in POWER_PINS]
+    ports = [f"  inout {p}," for p in data["power_pins"]]
     signals = [f"  input {p}" for p in inputs] + [f"  output {p}" for p in outputs]
     L = [
         f"// Generated by `{GENERATOR} {cell}` from the tt Liberty, {source}; do not edit.",
@@ -205,7 +114,7 @@ def render(cell: str, data: dict, source: str) -> str:
             function = data["pins"][out][1]
             if not function:
                 raise VerilogError(f"{source}: output {out} of {cell} has no function")
-            L.append(f"  assign {out} = {characterise.verilog_expression(characterise.parse_tree(function))};")
+            L.append(f"  assign {out} = {verilog_expression(parse_tree(function))};")
     L.append("  specify")
     for related, out, sense, tables, ttype in data["arcs"]:
         rise, fall = tables["cell_rise"][i][j], tables["cell_fall"][i][j]
@@ -253,8 +162,8 @@ def flop_checks(data: dict) -> list[str]:
     picked = {}
     for kind in ("setup_rising", "hold_rising"):
         c = flop["constraints"][kind]
-        rise = constraint_at(c["rise_constraint"][1], k1, k2, f"{kind} rise_constraint")
-        fall = constraint_at(c["fall_constraint"][1], k1, k2, f"{kind} fall_constraint")
+        rise = constraint_at(c["rise_constraint"], k1, k2, f"{kind} rise_constraint")
+        fall = constraint_at(c["fall_constraint"], k1, k2, f"{kind} fall_constraint")
         picked[kind] = (max(rise, fall), "rise_constraint" if rise >= fall else "fall_constraint")
     d, clk = flop["constraints"]["setup_rising"]["pin"], flop["clock"]
     setup, hold = picked["setup_rising"][0], picked["hold_rising"][0]
@@ -271,14 +180,22 @@ def flop_checks(data: dict) -> list[str]:
 
 
 def write(cell: str, root: Path = Path("."), out: Path | None = None) -> Path:
-    """Writes <out>/cells/CELL/CELL.v from <out>/lib's tt Liberty; `out` defaults to the project root."""
+    """Writes <out>/cells/CELL/CELL.v from the cell's tt record, build/char/tt/CELL.json, which the tt
+    Liberty is written from; `out` defaults to the project root."""
     out = root if out is None else out
     tt = template.corners()["tt"]
     lib = Path("lib") / template.liberty_name(tt)
-    data = read_cell(out / lib, cell)
+    path = root / "build" / "char" / tt.name / f"{cell}.json"
+    try:
+        data = charrecord.read(path, celldesc.describe(cell))
+    except (charrecord.RecordError, celldesc.DescriptionError) as error:
+        raise VerilogError(str(error)) from None
+    corner = data["corner"]
+    if abs(corner["vddh"] - tt.vddh) > 1e-6 or abs(corner["vddl"] - tt.vddl) > 1e-6:
+        raise VerilogError(f"{path}: characterised at {corner}, not at corner tt ({tt.vddh} V, {tt.vddl} V) of {lib}")
     target = out / "cells" / cell / f"{cell}.v"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(render(cell, data, str(lib)))
+    target.write_text(render(cell, model_data(data), str(lib)))
     return target
 
 

@@ -38,7 +38,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from anysupply import spice, template  # noqa: E402  (stdlib-only modules of the project)
+from anysupply import spice, subckt, template  # noqa: E402  (stdlib-only modules of the project)
 
 CELL = "cclc_1"
 PORTS = {"A": "a", "X": "x", "VDDH": "vh", "VDDL": "vl", "VSS": "0"}
@@ -53,7 +53,6 @@ LEVEL = 0.10  # within 10% of a rail
 MOS_LIB = re.compile(r"^(\s*\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)mos_\w+(\s*)$", re.IGNORECASE)
 TEMP_LINE = re.compile(r"^\s*\.temp\b", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
-SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 SUPPLY_PARAMS = {"vdd", "vddl"}
 
 
@@ -91,25 +90,19 @@ def cross_header(header: str, process: str) -> str:
 
 
 def subckt_ports(netlist: str, cell: str = CELL) -> list[str]:
-    """The port names of `cell` in the netlist, in order."""
-    lines = netlist.splitlines()
-    for i, line in enumerate(lines):
-        m = SUBCKT_LINE.match(line)
-        if m and m.group(1).lower() == cell.lower():
-            text = m.group(2)
-            j = i + 1
-            while j < len(lines) and lines[j].startswith("+"):
-                text += " " + lines[j][1:]
-                j += 1
-            return [p for p in text.split() if "=" not in p]
-    raise BenchError(f"no .subckt {cell} in the netlist")
+    """The port names of `cell` in the netlist, in order (the project's .subckt reader, anysupply.subckt)."""
+    try:
+        return list(subckt.parse(netlist, cell).ports)
+    except subckt.SubcktError as error:
+        raise BenchError(f"the netlist: {error}") from None
 
 
 def instance(ports: list[str]) -> str:
     """The DUT line, its nodes in the netlist's own port order."""
-    if sorted(p.upper() for p in ports) != sorted(PORTS):
+    nodes = {subckt.fold(p): node for p, node in PORTS.items()}  # SPICE names are case-blind
+    if sorted(subckt.fold(p) for p in ports) != sorted(nodes):
         raise BenchError(f"{CELL} has ports {ports}; expected {sorted(PORTS)}")
-    return "XDUT " + " ".join(PORTS[p.upper()] for p in ports) + f" {CELL}"
+    return "XDUT " + " ".join(nodes[subckt.fold(p)] for p in ports) + f" {CELL}"
 
 
 def deck(header: str, netlist_path: str, ports: list[str], temp: float, vddh: float, vddl: float) -> str:

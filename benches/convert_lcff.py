@@ -9,7 +9,8 @@ SIGNOFF_NETLIST and SIGNOFF_DIR set. The cross corner is not one of signoff's co
 it itself from anysupply/template.py, corners()["cross"] (process sf, VDDH 1.1 x 1.2 V, VDDL 0.9 x
 VDDL_NOM, at -40 C and 125 C). The header is rewritten as benches/convert_cclc_1.py rewrites it (its
 functions are used here): the MOS corner sections become the cross corner's, the temperature and the
-supply parameters go.
+supply parameters go. The cell's clock, data and output pins, the output's sense and the supplies are its
+description's (cells/<cell>/<cell>.toml).
 
 One transient per temperature and CLK slew, four in all. D and CLK swing from 0 to VDDL, the output
 drives 17 fF to VSS (Level conversion for dual-supply systems, Section IV-B). CLK's edges are straight
@@ -46,7 +47,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from anysupply import spice, template  # noqa: E402  (stdlib-only modules of the project)
+from anysupply import celldesc, spice, subckt, template  # noqa: E402  (stdlib-only modules of the project)
 
 
 def _load_cclc_bench():
@@ -69,22 +70,39 @@ class BenchError(RuntimeError):
     """The bench could not give its figures."""
 
 
+# Each supply's node in the deck, by the corner figure that sets its level (the cell's description).
+SUPPLY_NODES = {"vddh": "vh", "vddl": "vl"}
+
+
 @dataclass(frozen=True)
 class Lcff:
     name: str
+    clock: str
+    data: str
     output: str  # the output port
     inverted: bool  # the output is !D (QN)
+    supplies: tuple[tuple[str, str], ...]  # (supply or ground pin, its node in the deck)
 
     @property
     def ports(self) -> dict[str, str]:
         """Port name -> node of the bench."""
-        return {"D": "d", "CLK": "clk", self.output: "out", "VDDH": "vh", "VDDL": "vl", "VSS": "0"}
+        return {self.data: "d", self.clock: "clk", self.output: "out", **dict(self.supplies)}
 
 
-CELLS = {
-    "dfflc_mscc_1": Lcff("dfflc_mscc_1", "Q", False),
-    "dfflc_phl_1": Lcff("dfflc_phl_1", "QN", True),
-}
+def lcff_of(cell: celldesc.CellDescription) -> Lcff:
+    """The bench's view of a flip-flop's description: clock, data, its one output and its sense, supplies."""
+    (out,) = cell.outputs
+    supplies = tuple((s, SUPPLY_NODES[cell.level_of(s)]) for s in cell.supplies) + tuple((g, "0") for g in cell.grounds)
+    return Lcff(cell.name, cell.flop.clock, cell.flop.data, out.name, out.function == cell.flop.state[1], supplies)
+
+
+def flip_flops() -> dict[str, Lcff]:
+    """The described flip-flops (a description with [flop]), by name."""
+    try:
+        return {c.name: lcff_of(c) for c in celldesc.described(kind="logic") if c.flop}
+    except celldesc.DescriptionError as error:
+        raise BenchError(str(error)) from None
+
 
 CLK_SLEWS_PS = (100.0, 1500.0)  # 20% to 80% of VDDL
 D_SLEW_PS = 100.0  # 20% to 80% of VDDL
@@ -101,9 +119,10 @@ MAY_FAIL = ("tcq1", "tcq0")
 
 
 def lcff(name: str) -> Lcff:
-    if name not in CELLS:
-        raise BenchError(f"no bench for cell {name!r}; known: {', '.join(sorted(CELLS))}")
-    return CELLS[name]
+    cells = flip_flops()
+    if name not in cells:
+        raise BenchError(f"no bench for cell {name!r}; known: {', '.join(sorted(cells))}")
+    return cells[name]
 
 
 def run_tag(temp: float, slew_ps: float) -> str:
@@ -113,9 +132,10 @@ def run_tag(temp: float, slew_ps: float) -> str:
 
 def instance(cell: Lcff, ports: list[str]) -> str:
     """The DUT line, its nodes in the netlist's own port order."""
-    if sorted(p.upper() for p in ports) != sorted(cell.ports):
+    nodes = {subckt.fold(p): node for p, node in cell.ports.items()}  # SPICE names are case-blind
+    if sorted(subckt.fold(p) for p in ports) != sorted(nodes):
         raise BenchError(f"{cell.name} has ports {ports}; expected {sorted(cell.ports)}")
-    return "XDUT " + " ".join(cell.ports[p.upper()] for p in ports) + f" {cell.name}"
+    return "XDUT " + " ".join(nodes[subckt.fold(p)] for p in ports) + f" {cell.name}"
 
 
 def edge_ns(k: int) -> float:
@@ -221,7 +241,7 @@ def figures(cell: Lcff, per_run: dict[tuple[float, float], dict[str, float]], vd
 def main(argv: list[str]) -> int:
     prog = "convert_lcff"
     if len(argv) != 2:
-        print(f"{prog}: usage: convert_lcff.py CELL (one of {', '.join(sorted(CELLS))})", file=sys.stderr)
+        print(f"{prog}: usage: convert_lcff.py CELL (a flip-flop of cells/)", file=sys.stderr)
         return 2
     try:
         cell = lcff(argv[1])

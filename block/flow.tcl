@@ -1,6 +1,7 @@
 # The block's grid and routing in OpenROAD (architecture, section 13; design review, O2 and O3).
 #   openroad -exit block/flow.tcl             from the project's root
-# Inputs  (BLOCK_IN,  default build/block): anysupply_block.v, placement.tcl, placement.json
+# Inputs  (BLOCK_IN,  default build/block): anysupply_block.v, placement.tcl, placement.json; the cells
+#   (ANYSUPPLY_CELLS, which block/Makefile sets from the cells' descriptions) and their LEF
 # Outputs (BLOCK_OUT, default build/block): 6_final.odb, 6_final.def, 6_final.v, drt.rpt, grid_NET.rpt,
 #   times.txt. A missing input, a gap in a row, an unreached supply shape or a routing violation exits 1.
 # The placement is fixed and gapless (FIRM). No step adds, resizes or moves a cell: no repair_design, no CTS,
@@ -10,8 +11,6 @@ set in_dir  [expr {[info exists ::env(BLOCK_IN)]  ? $::env(BLOCK_IN)  : "build/b
 set out_dir [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "build/block"}]
 file mkdir $out_dir
 
-# Row cells and the tap, in the order the Makefile builds them.
-set cells {tap inv_2 cclc_1 dfflc_mscc_1 dfflc_phl_1}
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
 # Template figures (docs/template.md): the VDDL rail is Metal2, 0.30 um wide, centred 0.84 um above a row's
@@ -43,6 +42,12 @@ proc fail {msg} {
 proc need_file {path} {
   if {![file exists $path]} { fail "missing $path" }
 }
+
+# The cells, from their descriptions (block/Makefile: python -m anysupply cells).
+if {![info exists ::env(ANYSUPPLY_CELLS)] || [llength $::env(ANYSUPPLY_CELLS)] == 0} {
+  fail "ANYSUPPLY_CELLS names no cell (block/Makefile sets it from python -m anysupply cells)"
+}
+set cells $::env(ANYSUPPLY_CELLS)
 
 foreach f [list $tech_lef lef/anysupply_site.lef $in_dir/anysupply_block.v $in_dir/placement.tcl \
              $in_dir/placement.json] {

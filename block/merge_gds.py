@@ -2,7 +2,8 @@
 
     python block/merge_gds.py [--def build/block/6_final.def] [--out build/block/6_final.gds]
 
-KLayout's LEF/DEF reader reads the routed DEF with the kit's technology LEF, the site and the cells' LEF. It
+KLayout's LEF/DEF reader reads the routed DEF with the kit's technology LEF, the site and the LEF of every
+described cell (cells/<cell>/<cell>.toml). It
 writes the routing, the supply grid and its vias on the kit's drawing layers, each block pin on its metal's
 pin layer with its name on that metal's label layer (for example Metal4 50/2 and 50/25), and the die on
 prBoundary 189/4. Each placed cell is then replaced by its own layout from build/gds. The script fails when a
@@ -16,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELLS = ["tap", "inv_2", "cclc_1", "dfflc_mscc_1", "dfflc_phl_1"]
+from anysupply import celldesc
 
 # The kit's GDS layer and datatype for each LEF layer: drawing, pin, label. Cuts have a drawing layer only.
 METALS = {
@@ -90,8 +91,12 @@ def main():
     if not pdk:
         sys.exit("merge_gds: PDK_ROOT is not set")
     tech_lef = Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-    lef_files = [tech_lef, Path("lef/anysupply_site.lef")] + [Path(f"cells/{c}/{c}.lef") for c in CELLS]
-    for p in lef_files + [Path(args.def_path)] + [Path(args.gds_dir) / f"{c}.gds" for c in CELLS]:
+    try:
+        cells = [c.name for c in celldesc.described()]
+    except celldesc.DescriptionError as error:
+        sys.exit(f"merge_gds: {error}")
+    lef_files = [tech_lef, Path("lef/anysupply_site.lef")] + [Path(f"cells/{c}/{c}.lef") for c in cells]
+    for p in lef_files + [Path(args.def_path)] + [Path(args.gds_dir) / f"{c}.gds" for c in cells]:
         if not p.exists():
             sys.exit(f"merge_gds: missing {p}")
 

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from anysupply import spice, template
+from anysupply import deckheader, spice, template
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -37,11 +37,9 @@ def run_script(script: Path, args, env=None) -> subprocess.CompletedProcess:
 
 
 def header(corner: template.Corner, cell: Path) -> str:
-    """What signoff puts before a deck's body: models, temperature, supplies, the cell."""
-    return (
-        f".lib cornerMOSlv.lib mos_{corner.process}\n.temp {corner.temp:g}\n"
-        f".param vdd={corner.vddh}\n.param vddl={corner.vddl}\n.include {cell}\n"
-    )
+    """What signoff puts before a deck's body: models, temperature, supplies, the cell (anysupply.deckheader)."""
+    lines = deckheader.header(corner.process, corner.temp, params={"vdd": corner.vddh, "vddl": corner.vddl}, includes=[cell])
+    return "\n".join(lines) + "\n"
 
 
 def ngspice(deck: str, folder: Path, name: str = "deck") -> str:

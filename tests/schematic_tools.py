@@ -1,4 +1,4 @@
-"""Helpers shared by the cells' schematic tests: a small reader for one .subckt of a SPICE schematic, each
+"""Helpers shared by the cells' schematic tests: one .subckt of a SPICE schematic (read by anysupply.subckt), each
 net's swing, rule R3 (architecture section 3: no VDDH pMOS gate on a VDDL-swing net) and whether an input
 reaches MOS gates only.
 
@@ -16,6 +16,8 @@ from __future__ import annotations
 
 from pathlib import Path
 from typing import NamedTuple
+
+from anysupply import subckt
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
@@ -36,50 +38,37 @@ class Device(NamedTuple):
 
 
 def read_subckt(source: Path | str, name: str) -> tuple[list[str], list[Device]]:
-    """Ports and devices of .subckt `name`. `source` is a Path to a schematic file or a str holding the
-    schematic's text. A missing file, a .subckt with no name, a line that is not a device line, an unknown
-    model, a missing .subckt or one with no device raises; the message names the file and line
+    """Ports and devices of .subckt `name`, read by the project's .subckt reader (anysupply.subckt).
+    `source` is a Path to a schematic file or a str holding the schematic's text. A missing file, a
+    .subckt with no name, a line that is not a device line (a schematic holds kit MOS devices only), an
+    unknown model, a missing .subckt or one with no device raises; the message names the file and line
     (`path:line:`) for a file, the line (`line N:`) for text."""
     if isinstance(source, Path):
         if not source.is_file():
             raise SchematicError(f"{source}: no such schematic")
-        text = source.read_text()
-
-        def where(number: int | None = None) -> str:
-            return f"{source}:{number}:" if number else f"{source}:"
+        text, where = source.read_text(), str(source)
     else:
-        text = source
+        text, where = source, ""
 
-        def where(number: int | None = None) -> str:
-            return f"line {number}:" if number else ""
+    def at(number: int | None = None) -> str:
+        if where:
+            return f"{where}:{number}:" if number else f"{where}:"
+        return f"line {number}:" if number else ""
 
-    ports, devices, inside = None, [], False
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise SchematicError(f"{where(number)} .subckt with no name")
-            if words[1] == name:
-                ports, inside = [w for w in words[2:] if "=" not in w], True
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if not words[0].upper().startswith("X") or len(words) < 6:
-            raise SchematicError(f"{where(number)} not a device line: {line}")
-        if words[5] not in MODELS:
-            raise SchematicError(f"{where(number)} unknown model {words[5]!r}")
-        devices.append(Device(words[0], MODELS[words[5]], *words[1:5]))
-    if ports is None:
-        raise SchematicError(f"{where()} no .subckt {name}".lstrip())
+    try:
+        part = subckt.parse(text, name, where)
+    except subckt.SubcktError as error:
+        raise SchematicError(str(error)) from None
+    devices = []
+    for element in part.elements:
+        if element.kind != "x" or len(element.nodes) != 4:
+            raise SchematicError(f"{at(element.line)} not a device line: {element.name} {' '.join(element.nodes)} {element.model or ''}".rstrip())
+        if element.model not in MODELS:
+            raise SchematicError(f"{at(element.line)} unknown model {element.model!r}")
+        devices.append(Device(element.name, MODELS[element.model], *element.nodes))
     if not devices:
-        raise SchematicError(f"{where()} .subckt {name} has no device".lstrip())
-    return ports, devices
+        raise SchematicError(f"{at()} .subckt {name} has no device".lstrip())
+    return list(part.ports), devices
 
 
 def swings(devices, low_inputs, low: str = "VDDL", high: str = "VDDH", ground: str = "VSS") -> dict[str, str]:

@@ -4,18 +4,21 @@ inputs, and two figures against work done apart from it (a hand calculation and 
 The ngspice cases run on tests/cases/characterise/inv_2_standin.spice, inv_2 at the sizes of its
 brief, so that they need no layout."""
 import json
+import os
 import re
 from pathlib import Path
 
 import pytest
 
-from anysupply import characterise as ch
-from anysupply import spice, template
+from anysupply import celldesc, cellnetlist, libfunction, runfigures, spice, subckt, template
+from anysupply import characterise as verb
+from anysupply import combinational as ch
+from anysupply.charconditions import volts_of
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 STANDIN = CASES / "inv_2_standin.spice"
 EXTRACTED = Path(__file__).parent.parent / "build" / "extracted" / "inv_2.spice"  # from `signoff extract`; not committed
-INV = ch.CELLS["inv_2"]
+INV = celldesc.describe("inv_2")
 
 
 def tt():
@@ -23,7 +26,7 @@ def tt():
 
 
 def netlist():
-    return ch.read_netlist(STANDIN, INV)
+    return cellnetlist.read_netlist(STANDIN, INV)
 
 
 # ---------------------------------------------------------------- the plan and its bound
@@ -36,14 +39,14 @@ def test_plan_of_inv_2_is_25_transients_a_corner():
 def test_plan_one_transient_over_the_bound_fails_before_running(tmp_path):
     budget = spice.Budget("characterisation", 24)
     with pytest.raises(spice.SpiceError, match="plan of 25 transients exceeds the bound of 24"):
-        ch.characterise([INV], [tt()], {"inv_2": netlist()}, budget, tmp_path / "runs", out=tmp_path / "char")
+        verb.characterise([INV], [tt()], {"inv_2": netlist()}, budget, tmp_path / "runs", out=tmp_path / "char")
     assert not (tmp_path / "runs").exists()
     assert budget.done == 0
 
 
 def test_plan_at_the_bound_runs_and_writes_every_table(tmp_path, capsys):
     budget = spice.Budget("characterisation", 25)
-    written = ch.characterise([INV], [tt()], {"inv_2": netlist()}, budget, tmp_path / "runs", out=tmp_path / "char")
+    written = verb.characterise([INV], [tt()], {"inv_2": netlist()}, budget, tmp_path / "runs", out=tmp_path / "char")
     printed = capsys.readouterr().out
     assert "25 transients planned" in printed and "25 of 25 planned transients done" in printed
     assert re.search(r"\d+\.\d+ s of one thread per transient", printed)
@@ -77,52 +80,58 @@ def test_slowest_of_nothing_fails():
 
 
 # ---------------------------------------------------------------- functions and arcs
+def description(name, pins):
+    """A two-supply description with these pins, built in the test (no file)."""
+    return celldesc.CellDescription(name, "logic", "", ("VDDH", "VDDL"), ("VSS",), (("VDDH", "vddh"), ("VDDL", "vddl")), pins)
+
+
 def test_arcs_of_a_nand_have_one_side_state_each():
-    nand = ch.Cell("nand", (ch.Pin("A", "input", "VDDL"), ch.Pin("B", "input", "VDDL"), ch.Pin("Y", "output", "VDDL", function="!(A & B)")))
+    nand = description("nand", (celldesc.Pin("A", "input", "VDDL", "VSS", "VDDL"), celldesc.Pin("B", "input", "VDDL", "VSS", "VDDL"),
+                                celldesc.Pin("Y", "output", "VDDL", "VSS", function="!(A & B)")))
     arcs = ch.arcs_of(nand)
     assert [(a.related, a.sense, a.sides) for a in arcs] == [("A", "negative_unate", ((("B", 1),),)), ("B", "negative_unate", ((("A", 1),),))]
 
 
 @pytest.mark.parametrize("text", ["A &", "A $ B", "(A", ""])
 def test_garbled_function_fails(text):
-    with pytest.raises(ch.FunctionError):
-        ch.parse_function(text)
+    with pytest.raises(libfunction.FunctionError):
+        libfunction.parse_function(text)
 
 
 def test_function_naming_no_input_fails():
-    cell = ch.Cell("x", (ch.Pin("A", "input", "VDDL"), ch.Pin("Y", "output", "VDDL", function="!B")))
-    with pytest.raises(ch.FunctionError, match="names B"):
+    cell = description("x", (celldesc.Pin("A", "input", "VDDL", "VSS", "VDDL"), celldesc.Pin("Y", "output", "VDDL", "VSS", function="!B")))
+    with pytest.raises(libfunction.FunctionError, match="names B"):
         ch.arcs_of(cell)
 
 
 # ---------------------------------------------------------------- bad netlists
 def test_missing_netlist_names_the_file(tmp_path):
     with pytest.raises(spice.SpiceError, match=r"nothere.spice: the netlist is missing"):
-        ch.read_netlist(tmp_path / "nothere.spice", INV)
+        cellnetlist.read_netlist(tmp_path / "nothere.spice", INV)
 
 
 def test_wrong_ports_name_the_file_and_line():
     with pytest.raises(spice.SpiceError, match=r"wrong_ports.spice:2: .subckt inv_2 has ports A Y VDDH VSS"):
-        ch.read_netlist(CASES / "wrong_ports.spice", INV)
+        cellnetlist.read_netlist(CASES / "wrong_ports.spice", INV)
 
 
 def test_garbled_instance_names_the_file_and_line():
-    with pytest.raises(spice.SpiceError, match=r"garbled_instance.spice:4: garbled instance line"):
-        ch.read_netlist(CASES / "garbled_instance.spice", INV)
+    with pytest.raises(spice.SpiceError, match=r"garbled_instance.spice:4: cannot read the line 'XMN0 Y' in .subckt inv_2"):
+        cellnetlist.read_netlist(CASES / "garbled_instance.spice", INV)
 
 
 def test_subcircuit_without_ends_fails():
     with pytest.raises(spice.SpiceError, match=r"no_ends.spice:2: .subckt inv_2 has no .ends"):
-        ch.read_netlist(CASES / "no_ends.spice", INV)
+        cellnetlist.read_netlist(CASES / "no_ends.spice", INV)
 
 
 def test_netlist_of_another_cell_fails():
     with pytest.raises(spice.SpiceError, match=r"inv_2_standin.spice: no .subckt nand"):
-        ch.read_netlist(STANDIN, ch.Cell("nand", ()))
+        cellnetlist.read_netlist(STANDIN, description("nand", ()))
 
 
 def test_missing_model_fails_naming_the_log_and_line(tmp_path):
-    bad = ch.read_netlist(CASES / "missing_model.spice", INV)
+    bad = cellnetlist.read_netlist(CASES / "missing_model.spice", INV)
     row = ch.Row(INV, tt(), ch.arcs_of(INV)[0], (), 1, loads=(1e-15,))
     with pytest.raises(spice.SpiceError, match=r"\.log:\d+: ngspice: .*"):
         ch.measure_rows([row], bad, tmp_path)
@@ -149,7 +158,7 @@ def test_failed_measure_names_the_log_and_line():
     log = CASES / "failed_measure.log"
     values = spice.Values({"d0_0": 2.288104e-11}, log)
     with pytest.raises(spice.SpiceError, match=r"failed_measure.log:4: measure s0_0 failed"):
-        ch.figure(values, "s0_0")
+        runfigures.figure(values, "s0_0")
 
 
 def test_figure_never_printed_names_the_log(tmp_path):
@@ -158,31 +167,29 @@ def test_figure_never_printed_names_the_log(tmp_path):
     values = good_values(log)
     del values.values["d1_0"]
     with pytest.raises(spice.SpiceError, match=r"run.log: no figure named 'd1_0'"):
-        ch.read_row(row_with_times(), values, ch.volts_of(tt(), INV))
+        ch.read_row(row_with_times(), values, volts_of(tt(), INV))
 
 
 def test_output_that_has_not_settled_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("anysupply_run_done\n")
     values = good_values(log)
-    assert ch.read_row(row_with_times(), values, ch.volts_of(tt(), INV))["delay"]["fall", 0] == 3e-11
+    assert ch.read_row(row_with_times(), values, volts_of(tt(), INV))["delay"]["fall", 0] == 3e-11
     values.values["y1_0"] = tt().vddl * (1 - 0.021)  # just past 2% of the swing short of VDDL
     with pytest.raises(spice.SpiceError, match="not within 2%"):
-        ch.read_row(row_with_times(), values, ch.volts_of(tt(), INV))
+        ch.read_row(row_with_times(), values, volts_of(tt(), INV))
 
 
 def test_declared_miss_is_no_figure(tmp_path):
     miss = spice.Miss("captured = 0", {}, tmp_path / "run.log")
     with pytest.raises(spice.SpiceError, match="unexpected functional miss"):
-        ch.read_row(row_with_times(), miss, ch.volts_of(tt(), INV))
+        ch.read_row(row_with_times(), miss, volts_of(tt(), INV))
 
 
 # ---------------------------------------------------------------- against work done apart
 def kit_model_figures():
     """TOXO, TOXOVO and the LOV expression of sg13_lv_nmos and sg13_lv_pmos, from the kit's parameter
     file. The oxide figures are taken at factor 1.0, which is the typical corner's."""
-    import os
-
     path = Path(os.environ["PDK_ROOT"]) / template.KIT / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib"
     text = path.read_text()
     found = {}
@@ -201,7 +208,7 @@ def lov(expression: str, pre_layout: int) -> float:
     return float(eval(text))
 
 
-def hand_capacitance(path: Path, gate: str) -> float:
+def hand_capacitance(path: Path, gate: str, cell: str = "inv_2") -> float:
     """Cox x W x L plus Cox_ov x W x LOV at source and at drain for each device whose gate is `gate`,
     with the drawn L; plus every wiring capacitance that touches the net (an extracted netlist's)."""
     eps0 = 8.8541878128e-12
@@ -212,18 +219,17 @@ def hand_capacitance(path: Path, gate: str) -> float:
         return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
     total = 0.0
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx" and len(words) >= 6 and words[2] == gate:
-            kind = "nmos" if "nmos" in words[5] else "pmos"
-            params = dict(w.split("=") for w in words[6:] if "=" in w)
+    for element in subckt.read(path, cell).elements:  # the project's .subckt reader
+        if element.is_mos and subckt.fold(element.nodes[1]) == subckt.fold(gate):
+            kind = "nmos" if "nmos" in element.model else "pmos"
+            params = dict(w.split("=") for w in element.params)
             w, l = value(params["w"]), value(params["l"])
             count = int(params.get("m", 1))  # w is the total width over the fingers
             cox = 3.9 * eps0 / model[kind]["toxo"]
             cov = 3.9 * eps0 / model[kind]["toxovo"]
             total += count * (cox * w * l + 2 * cov * w * lov(model[kind]["lov"], int(params.get("pre_layout", 1))))
-        elif words and words[0][0] in "Cc" and gate in words[1:3]:
-            total += value(words[3])
+        elif element.kind == "c" and subckt.fold(gate) in {subckt.fold(n) for n in element.nodes}:
+            total += value(element.value)
     return total
 
 
@@ -238,7 +244,7 @@ def test_input_capacitance_against_gate_area(tmp_path, path):
     if path == STANDIN:
         assert hand == pytest.approx(11.4e-15, rel=0.02)  # 8.07 fF of channel and 3.32 fF of overlap
     row = ch.Row(INV, tt(), ch.arcs_of(INV)[0], (), 1, loads=(1e-15,))
-    (found,) = ch.measure_rows([row], ch.read_netlist(path, INV), tmp_path)
+    (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, INV), tmp_path)
     for edge in ("rise", "fall"):
         measured = abs(found["charge"][edge, 0])
         assert 0.5 * hand <= measured <= 1.0 * hand, f"{edge}: {measured * 1e15:.3f} fF against a hand figure of {hand * 1e15:.3f} fF"
@@ -257,7 +263,7 @@ def test_delay_against_a_separate_meas_deck(tmp_path, path):
     result = spice.run(spice.Job("meas", deck), tmp_path / "meas")
     assert isinstance(result, spice.Values)
     row = ch.Row(INV, tt(), ch.arcs_of(INV)[0], (), 2, loads=(30e-15,))
-    (found,) = ch.measure_rows([row], ch.read_netlist(path, INV), tmp_path / "char")
+    (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, INV), tmp_path / "char")
     pairs = [
         ("fall delay", found["delay"]["fall", 0], result["tphl"]),
         ("rise delay", found["delay"]["rise", 0], result["tplh"]),
@@ -288,16 +294,16 @@ def test_least_and_greatest_of_nothing_fail():
 
 # ---------------------------------------------------------------- the command line
 def test_unknown_corner_is_refused(capsys):
-    assert ch.main(["inv_2", "--corner", "ff"]) == 2
+    assert verb.main(["inv_2", "--corner", "ff"]) == 2
     assert "no Liberty corner ff" in capsys.readouterr().err
 
 
 def test_unknown_cell_is_refused():
-    with pytest.raises(SystemExit, match="no description of cell 'nand2_1'"):
-        ch.main(["nand2_1"])
+    with pytest.raises(SystemExit, match=r"nand2_1.toml: missing"):
+        verb.main(["nand2_1"])
 
 
 def test_missing_extracted_netlist_fails_with_its_name(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
-    assert ch.main(["inv_2"]) == 1
+    assert verb.main(["inv_2"]) == 1
     assert "build/extracted/inv_2.spice: the netlist is missing" in capsys.readouterr().err

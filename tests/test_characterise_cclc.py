@@ -10,14 +10,15 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import characterise as ch
-from anysupply import spice, template
+from anysupply import celldesc, cellnetlist, spice, template
+from anysupply import characterise as verb
+from anysupply import combinational as ch
 from test_characterise import hand_capacitance
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 STANDIN = CASES / "cclc_1_standin.spice"
 EXTRACTED = Path(__file__).parent.parent / "build" / "extracted" / "cclc_1.spice"  # from `signoff extract`; not committed
-CCLC = ch.CELLS["cclc_1"]
+CCLC = celldesc.describe("cclc_1")
 
 
 def tt():
@@ -26,7 +27,7 @@ def tt():
 
 def swapped(cell, **related):
     """The description with some pins' related supplies changed."""
-    pins = tuple(dataclasses.replace(p, related=related.get(p.name, p.related)) for p in cell.pins)
+    pins = tuple(dataclasses.replace(p, power=related.get(p.name, p.power)) for p in cell.pins)
     return dataclasses.replace(cell, pins=pins)
 
 
@@ -39,20 +40,20 @@ def need(path):
 # ---------------------------------------------------------------- the description and the plan
 def test_description_is_a_level_shifter_from_vddl_to_vddh():
     assert CCLC.level_shifter == "LH"
-    assert (CCLC.pin("A").related, CCLC.pin("A").tolerates) == ("VDDL", "VDDH")
-    assert CCLC.pin("X").related == "VDDH" and CCLC.pin("X").function == "A"
+    assert (CCLC.pin("A").power, CCLC.pin("A").tolerates) == ("VDDL", "VDDH")
+    assert CCLC.pin("X").power == "VDDH" and CCLC.pin("X").function == "A"
     (arc,) = ch.arcs_of(CCLC)
     assert (arc.related, arc.output, arc.sense, arc.sides) == ("A", "X", "positive_unate", ((),))
 
 
 def test_plan_of_inv_2_and_cclc_1_is_100_transients_for_tt_and_ss():
-    rows = [r for c in (ch.CELLS["inv_2"], CCLC) for k in template.liberty_corners() for r in ch.plan_rows(c, k)]
+    rows = [r for c in (celldesc.describe("inv_2"), CCLC) for k in template.liberty_corners() for r in ch.plan_rows(c, k)]
     assert sum(len(r.loads) for r in rows) == 100
 
 
 def test_deck_drives_a_to_vddl_and_judges_x_at_vddh():
     row = ch.Row(CCLC, tt(), ch.arcs_of(CCLC)[0], (), 1, loads=(1e-15,))
-    deck, _ = ch.row_deck(row, ch.read_netlist(STANDIN, CCLC))
+    deck, _ = ch.row_deck(row, cellnetlist.read_netlist(STANDIN, CCLC))
     v = tt()
     assert f"vvddl n_vddl 0 {v.vddl:.6g}" in deck and f"vvddh n_vddh 0 {v.vddh:.6g}" in deck
     drive = next(line for line in deck.splitlines() if line.startswith("va n_a 0 pwl("))
@@ -65,7 +66,7 @@ def test_deck_drives_a_to_vddl_and_judges_x_at_vddh():
 # ---------------------------------------------------------------- a full characterisation of the stand-in
 def test_stand_in_gives_tables_energy_and_leakage_from_both_supplies(tmp_path):
     budget = spice.Budget("characterisation", 25)
-    written = ch.characterise([CCLC], [tt()], {"cclc_1": ch.read_netlist(STANDIN, CCLC)}, budget, tmp_path / "runs", out=tmp_path / "char")
+    written = verb.characterise([CCLC], [tt()], {"cclc_1": cellnetlist.read_netlist(STANDIN, CCLC)}, budget, tmp_path / "runs", out=tmp_path / "char")
     data = json.loads(written["cclc_1", "tt"].read_text())
     assert data["level_shifter"] == "LH"
     assert data["pins"]["A"]["level_shifter_data_pin"] is True and "level_shifter_data_pin" not in data["pins"]["X"]
@@ -89,12 +90,12 @@ def test_output_judged_at_the_wrong_supply_fails(tmp_path, related):
     cell = swapped(CCLC, **related)
     row = ch.Row(cell, tt(), ch.arcs_of(cell)[0], (), 1, loads=(1e-15,))
     with pytest.raises(spice.SpiceError, match=r"X ends window 0 at 1\.\d+ V, not within 2% of 0\.825 V"):
-        ch.measure_rows([row], ch.read_netlist(STANDIN, cell), tmp_path)
+        ch.measure_rows([row], cellnetlist.read_netlist(STANDIN, cell), tmp_path)
 
 
 def test_leakage_with_x_judged_at_vddl_fails(tmp_path):
     cell = swapped(CCLC, X="VDDL")
-    deck = ch.leakage_deck(cell, tt(), ch.read_netlist(STANDIN, cell))
+    deck = ch.leakage_deck(cell, tt(), cellnetlist.read_netlist(STANDIN, cell))
     result = spice.run(spice.Job("leak", deck, transients=0), tmp_path / "leak")
     with pytest.raises(spice.SpiceError, match=r"in state A, X is 1\.\d+ V, not 0\.825 V"):
         ch.read_leakage(cell, tt(), result)
@@ -115,7 +116,7 @@ def test_delay_against_a_separate_meas_deck(tmp_path, path):
     result = spice.run(spice.Job("meas", deck), tmp_path / "meas")
     assert isinstance(result, spice.Values)
     row = ch.Row(CCLC, tt(), ch.arcs_of(CCLC)[0], (), 2, loads=(30e-15,))
-    (found,) = ch.measure_rows([row], ch.read_netlist(path, CCLC), tmp_path / "char")
+    (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, CCLC), tmp_path / "char")
     pairs = [
         ("rise delay", found["delay"]["rise", 0], result["tplh"]),
         ("fall delay", found["delay"]["fall", 0], result["tphl"]),
@@ -132,11 +133,11 @@ def test_input_capacitance_against_gate_area(tmp_path, path):
     Charge over the 0 to VDDL swing lies between 0.5 and 1.0 of their full-inversion gate capacitance plus
     the wiring on A (test_characterise.hand_capacitance); a factor of 2 either way falls outside."""
     path = need(path)
-    hand = hand_capacitance(path, "A")
+    hand = hand_capacitance(path, "A", "cclc_1")
     if path == STANDIN:
         assert hand == pytest.approx(6.94e-15, rel=0.02)  # 2.34 um of gate width at l = 0.13 um, channel and overlap
     row = ch.Row(CCLC, tt(), ch.arcs_of(CCLC)[0], (), 1, loads=(1e-15,))
-    (found,) = ch.measure_rows([row], ch.read_netlist(path, CCLC), tmp_path)
+    (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, CCLC), tmp_path)
     for edge in ("rise", "fall"):
         measured = abs(found["charge"][edge, 0])
         assert 0.5 * hand <= measured <= 1.0 * hand, f"{edge}: {measured * 1e15:.3f} fF against a hand figure of {hand * 1e15:.3f} fF"

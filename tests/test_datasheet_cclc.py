@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import datasheet, liberty
+from anysupply import celldesc, charrecord, datasheet
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 LIMITS = ('[[spec]]\nname = "static_cclc_1"\nfigure = "static_cclc_1.ivddh_ratio"\nmax = 10\nabout = "worst static state"\n'
@@ -25,7 +25,7 @@ def project(tmp_path, pending=PENDING):
 
 
 def page(rows=()):
-    data = liberty.read_char(CASES / "cclc_1_tt.json")
+    data = charrecord.read(CASES / "cclc_1_tt.json")
     return datasheet.render(data, (20.9664, "cells/cclc_1/cclc_1.lef"), list(rows), "anysupply_typ_1p20V_0p825V_25C.lib", data["run"]["date"])
 
 
@@ -48,7 +48,7 @@ def test_page_gives_tt_delays_leakage_and_energy_by_supply():
 
 
 def test_inverter_page_has_no_level_shifter_lines():
-    data = liberty.read_char(CASES / "inv_2_tt.json")
+    data = charrecord.read(CASES / "inv_2_tt.json")
     text = datasheet.render(data, (10.4832, "cells/inv_2/inv_2.lef"), [], "x.lib", "")
     assert "Level shifter" not in text and "| supply | output rise | output fall |" not in text
 

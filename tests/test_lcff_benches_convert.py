@@ -25,7 +25,7 @@ SCRIPT = ROOT / "benches" / "convert_lcff.py"
 cb = load_bench("convert_lcff")
 CROSS = template.corners()["cross"]
 V = CROSS.vddh
-MSCC, PHL = cb.CELLS["dfflc_mscc_1"], cb.CELLS["dfflc_phl_1"]
+MSCC, PHL = cb.lcff("dfflc_mscc_1"), cb.lcff("dfflc_phl_1")
 
 
 # ---------------------------------------------------------------- cells, ports, deck
@@ -252,7 +252,7 @@ def test_second_transient_gives_the_same_delays(cases, tmp_path, cell, netlist, 
     }
     waves = second_waves(cases, "lcff_convert_second.sp", fields, tmp_path / "second")
     t, vc, vo = ([row[k] for row in waves] for k in (0, 1, 3))
-    inverted = cb.CELLS[cell].inverted
+    inverted = cb.lcff(cell).inverted
     for name, edge, output_rises in (("tcq1", 1, not inverted), ("tcq0", 2, inverted)):
         start = cb.edge_ns(edge) * 1e-9
         t_clk = crossing(t, vc, CROSS.vddl / 2, True, start)

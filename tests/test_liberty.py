@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import liberty, template
+from anysupply import charrecord, liberty, template
 
 # The case inv_2_tt.json was characterised at VDDL_NOM = 0.90 V; the corners are built from that, not from the template's V.
 CASE_VDDL = 0.90
@@ -21,7 +21,7 @@ def tt():
 
 
 def rendered(data=None, corner=None):
-    data = data or liberty.read_char(CHAR)
+    data = data or charrecord.read(CHAR)
     area = (liberty.area_from_lef(LEF, "inv_2"), "cells/inv_2/inv_2.lef")
     return liberty.render(corner or tt(), [data], {"inv_2": area}, ["build/char/tt/inv_2.json"])
 
@@ -109,15 +109,15 @@ def test_data_of_another_corner_is_refused():
 
 
 def test_missing_characterisation_names_the_file(tmp_path):
-    with pytest.raises(liberty.LibertyError, match=r"nothere.json: missing"):
-        liberty.read_char(tmp_path / "nothere.json")
+    with pytest.raises(charrecord.RecordError, match=r"nothere.json: missing"):
+        charrecord.read(tmp_path / "nothere.json")
 
 
 def test_garbled_characterisation_names_the_file_and_line(tmp_path):
     path = tmp_path / "inv_2.json"
     path.write_text(CHAR.read_text().replace('"cell": "inv_2",', '"cell": "inv_2"', 1))
-    with pytest.raises(liberty.LibertyError, match=r"inv_2.json:\d+: not JSON"):
-        liberty.read_char(path)
+    with pytest.raises(charrecord.RecordError, match=r"inv_2.json:\d+: not JSON"):
+        charrecord.read(path)
 
 
 def test_a_short_table_is_refused(tmp_path):
@@ -125,8 +125,8 @@ def test_a_short_table_is_refused(tmp_path):
     data["arcs"][0]["cell_fall"] = data["arcs"][0]["cell_fall"][:4]
     path = tmp_path / "inv_2.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(liberty.LibertyError, match=r"inv_2.json: arc A->Y has no 5 x 5 cell_fall table"):
-        liberty.read_char(path)
+    with pytest.raises(charrecord.RecordError, match=r"inv_2.json: arc A->Y has no 5 x 5 cell_fall table"):
+        charrecord.read(path)
 
 
 def test_a_table_value_that_is_no_number_is_refused(tmp_path):
@@ -134,8 +134,8 @@ def test_a_table_value_that_is_no_number_is_refused(tmp_path):
     data["arcs"][0]["cell_rise"][2][3] = None
     path = tmp_path / "inv_2.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(liberty.LibertyError, match="holds a value that is no number"):
-        liberty.read_char(path)
+    with pytest.raises(charrecord.RecordError, match="holds a value that is no number"):
+        charrecord.read(path)
 
 
 def test_garbled_lef_size_names_the_file_and_line(tmp_path):
@@ -146,7 +146,7 @@ def test_garbled_lef_size_names_the_file_and_line(tmp_path):
 
 
 def test_lef_without_the_macro_fails():
-    with pytest.raises(liberty.LibertyError, match=r"inv_2.lef: no SIZE of MACRO tap"):
+    with pytest.raises(liberty.LibertyError, match=r"inv_2.lef: no MACRO tap"):
         liberty.area_from_lef(LEF, "tap")
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import liberty, template
+from anysupply import charrecord, liberty, template
 
 # The case cclc_1_tt.json was characterised at VDDL_NOM = 0.825 V; the corners are built from that.
 CASE_VDDL = 0.825
@@ -21,7 +21,7 @@ def tt():
 
 
 def rendered(data=None):
-    data = data or liberty.read_char(CHAR)
+    data = data or charrecord.read(CHAR)
     area = (liberty.area_from_lef(LEF, "cclc_1"), "cells/cclc_1/cclc_1.lef")
     return liberty.render(tt(), [data], {"cclc_1": area}, ["build/char/tt/cclc_1.json"])
 
@@ -74,7 +74,7 @@ def test_a_is_the_data_pin_at_vddl_and_x_swings_to_vddh():
 
 
 def test_inverter_gets_no_level_shifter_attribute():
-    data = liberty.read_char(CASES / "inv_2_tt.json")
+    data = charrecord.read(CASES / "inv_2_tt.json")
     text = liberty.render(template.corners(0.90)["tt"], [data], {"inv_2": (10.4832, "cells/inv_2/inv_2.lef")}, ["x"])
     assert "level_shifter" not in text and "voltage_range" not in text
 
@@ -106,8 +106,8 @@ def swap(data):
 
 
 def test_swapped_related_supplies_are_refused_naming_the_file(tmp_path):
-    with pytest.raises(liberty.LibertyError, match=r"cclc_1.json: cclc_1: level_shifter LH, but its data pins swing to 1.2 V and its outputs to 0.825 V"):
-        liberty.read_char(edited(tmp_path, swap))
+    with pytest.raises(charrecord.RecordError, match=r"cclc_1.json: cclc_1: level_shifter LH, but its data pins swing to 1.2 V and its outputs to 0.825 V"):
+        charrecord.read(edited(tmp_path, swap))
 
 
 @pytest.mark.parametrize("pin", ["A", "X"])
@@ -118,8 +118,8 @@ def test_a_level_shifter_on_one_level_is_refused(tmp_path, pin):
     def change(data):
         data["pins"][pin]["related_power"] = other
 
-    with pytest.raises(liberty.LibertyError, match=r"level_shifter LH, but its data pins swing to (1.2|0.825) V and its outputs to \1 V"):
-        liberty.read_char(edited(tmp_path, change))
+    with pytest.raises(charrecord.RecordError, match=r"level_shifter LH, but its data pins swing to (1.2|0.825) V and its outputs to \1 V"):
+        charrecord.read(edited(tmp_path, change))
 
 
 def test_the_same_levels_pass_as_high_to_low_only_when_swapped(tmp_path):
@@ -127,27 +127,27 @@ def test_the_same_levels_pass_as_high_to_low_only_when_swapped(tmp_path):
         swap(data)
         data["level_shifter"] = "HL"
 
-    assert liberty.read_char(edited(tmp_path, change))["level_shifter"] == "HL"
-    with pytest.raises(liberty.LibertyError, match="level_shifter HL, but its data pins swing to 0.825 V and its outputs to 1.2 V"):
-        liberty.read_char(edited(tmp_path, lambda data: data.update(level_shifter="HL")))
+    assert charrecord.read(edited(tmp_path, change))["level_shifter"] == "HL"
+    with pytest.raises(charrecord.RecordError, match="level_shifter HL, but its data pins swing to 0.825 V and its outputs to 1.2 V"):
+        charrecord.read(edited(tmp_path, lambda data: data.update(level_shifter="HL")))
 
 
 def test_an_unknown_level_shifter_type_is_refused(tmp_path):
-    with pytest.raises(liberty.LibertyError, match=r"cclc_1.json: cclc_1: level_shifter 'LHX' is none of LH, HL"):
-        liberty.read_char(edited(tmp_path, lambda data: data.update(level_shifter="LHX")))
+    with pytest.raises(charrecord.RecordError, match=r"cclc_1.json: cclc_1: level_shifter 'LHX' is none of LH, HL"):
+        charrecord.read(edited(tmp_path, lambda data: data.update(level_shifter="LHX")))
 
 
 def test_a_pin_related_to_no_supply_is_refused(tmp_path):
     def change(data):
         data["pins"]["X"]["related_power"] = "VDDIO"
 
-    with pytest.raises(liberty.LibertyError, match=r"cclc_1.json: cclc_1: pin X is related to VDDIO, no supply of the data"):
-        liberty.read_char(edited(tmp_path, change))
+    with pytest.raises(charrecord.RecordError, match=r"cclc_1.json: cclc_1: pin X is related to VDDIO, no supply of the data"):
+        charrecord.read(edited(tmp_path, change))
 
 
 def test_a_level_shifter_with_no_data_pin_is_refused(tmp_path):
     def change(data):
         del data["pins"]["A"]["level_shifter_data_pin"]
 
-    with pytest.raises(liberty.LibertyError, match=r"needs its data pins on one level .*data pins at \[\] V"):
-        liberty.read_char(edited(tmp_path, change))
+    with pytest.raises(charrecord.RecordError, match=r"needs its data pins on one level .*data pins at \[\] V"):
+        charrecord.read(edited(tmp_path, change))

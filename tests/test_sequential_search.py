@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import sequential as sq
-from anysupply import spice
+from anysupply import celldesc, combinational, spice, template
+from anysupply import characterise as verb
+from anysupply import flipflop as sq
 
 PS = 1e-12
 
@@ -147,15 +148,12 @@ def test_captured_value_of_each_constraint(kind, edge, value):
 
 # ---------------------------------------------------------------- the landing's plan against its bound
 def landing():
-    from anysupply import characterise as ch
-    from anysupply import template
-
     names = ("inv_2", "cclc_1", "dfflc_mscc_1", "dfflc_phl_1")
-    cells = [ch.CELLS[n] for n in names]
+    cells = [celldesc.describe(n) for n in names]
     corners = template.liberty_corners()
-    combinational = sum(len(r.loads) for c in cells if not c.flop for k in corners for r in ch.plan_rows(c, k))
+    rows = sum(len(r.loads) for c in cells if not c.flop for k in corners for r in combinational.plan_rows(c, k))
     flops = sum(sq.plan_flop(c, k).transients for c in cells if c.flop for k in corners)
-    return cells, corners, combinational, flops
+    return cells, corners, rows, flops
 
 
 def test_landing_of_the_four_cells_at_tt_and_ss_plans_at_most_1500_transients():
@@ -169,11 +167,9 @@ def test_landing_of_the_four_cells_at_tt_and_ss_plans_at_most_1500_transients():
 
 
 def test_landing_one_transient_over_its_bound_fails_before_anything_runs(tmp_path):
-    from anysupply import characterise as ch
-
     cells, corners, combinational, flops = landing()
     budget = spice.Budget("characterisation", combinational + flops - 1)
     netlists = {c.name: None for c in cells}
     with pytest.raises(spice.SpiceError, match=f"plan of {combinational + flops} transients exceeds the bound of {combinational + flops - 1}"):
-        ch.characterise(cells, corners, netlists, budget, tmp_path / "runs", out=tmp_path / "char")
+        verb.characterise(cells, corners, netlists, budget, tmp_path / "runs", out=tmp_path / "char")
     assert not (tmp_path / "runs").exists() and budget.done == 0

@@ -13,9 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import characterise as ch
-from anysupply import sequential as sq
-from anysupply import spice, template
+from anysupply import celldesc, cellnetlist, spice, template
+from anysupply import flipflop as sq
 
 CASES = Path(__file__).parent / "cases" / "sequential"
 ROOT = Path(__file__).parent.parent
@@ -28,9 +27,9 @@ def need(path: Path) -> Path:
     return path
 
 
-def sweep_deck(cell, netlist: ch.Netlist, offsets: list[float]) -> str:
+def sweep_deck(cell, netlist: cellnetlist.Netlist, offsets: list[float]) -> str:
     tt = template.corners()["tt"]
-    out = ch.output_of(cell) if hasattr(ch, "output_of") else sq.output_of(cell)
+    out = sq.output_of(cell)
     towards = "fall" if out.function == cell.flop.state[1] else "rise"  # the output's move when 1 is captured
     nodes = {"CLK": "ck", "D": "d", out.name: "out", "VDDH": "vh", "VDDL": "vl", "VSS": "0"}
     text = (CASES / "setup_sweep.sp").read_text()
@@ -95,8 +94,8 @@ def characteriser_setup(cell, netlist, tmp_path, edge: str):
         "cannot show a swapped edge")),
 ], ids=["mscc-standin", "phl-extracted"])
 def test_setup_of_a_rising_d_against_a_sweep_written_apart(tmp_path, name, path):
-    cell = ch.CELLS[name]
-    netlist = ch.read_netlist(need(path), cell)
+    cell = celldesc.describe(name)
+    netlist = cellnetlist.read_netlist(need(path), cell)
     mine, tol, ref = characteriser_setup(cell, netlist, tmp_path, "rise")
     other, _, _ = characteriser_setup(cell, netlist, tmp_path / "fall", "fall")
     assert abs(mine - other) > tol + 4 * PS, "rise and fall setup too close for the test to see a swapped edge"

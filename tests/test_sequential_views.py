@@ -10,8 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import characterise as ch
-from anysupply import datasheet, liberty, template, verilog
+from anysupply import celldesc, cellnetlist, charrecord, datasheet, liberty, template, verilog
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 ROOT = Path(__file__).parent.parent
@@ -23,7 +22,7 @@ def tt():
 
 
 def char(name):
-    return liberty.read_char(CASES / f"{name}_tt.json")
+    return charrecord.read(CASES / f"{name}_tt.json")
 
 
 def rendered(*datas):
@@ -45,33 +44,33 @@ def group(text, head):
 # ---------------------------------------------------------------- the descriptions
 def test_descriptions_relate_d_and_clk_to_vddl_and_the_output_to_vddh():
     for name, out, function in (("dfflc_mscc_1", "Q", "IQ"), ("dfflc_phl_1", "QN", "IQN")):
-        cell = ch.CELLS[name]
+        cell = celldesc.describe(name)
         assert cell.flop is not None and cell.flop.clock == "CLK" and cell.flop.next_state == "D"
-        assert cell.pin("D").related == "VDDL" and cell.pin("CLK").related == "VDDL"
-        assert cell.pin(out).related == "VDDH" and cell.pin(out).function == function
+        assert cell.pin("D").power == "VDDL" and cell.pin("CLK").power == "VDDL"
+        assert cell.pin(out).power == "VDDH" and cell.pin(out).function == function
 
 
 @pytest.mark.parametrize("name", ["inv_2", "cclc_1", "dfflc_mscc_1", "dfflc_phl_1"])
 def test_each_inputs_tolerance_is_what_its_schematic_dictates(name):
     """An input that reaches a diffusion tolerates its own supply only; a gate-only input tolerates VDDH."""
-    cell = ch.CELLS[name]
+    cell = celldesc.describe(name)
     schematic = ROOT / "cells" / name / f"{name}.spice"
     for pin in cell.inputs:
-        assert pin.tolerates == ch.tolerance_in_schematic(schematic, cell, pin.name), f"{name}.{pin.name}"
+        assert pin.tolerates == cellnetlist.tolerance_in_schematic(schematic, cell, pin.name), f"{name}.{pin.name}"
 
 
 def test_tolerance_of_a_pass_gate_input_is_its_own_supply(tmp_path):
     path = tmp_path / "pass.spice"
     path.write_text(".subckt dfflc_phl_1 CLK D QN VDDH VDDL VSS\nXMN1 D CLK QN VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
-    assert ch.tolerance_in_schematic(path, ch.CELLS["dfflc_phl_1"], "D") == "VDDL"
-    assert ch.tolerance_in_schematic(path, ch.CELLS["dfflc_phl_1"], "CLK") == "VDDH"
+    assert cellnetlist.tolerance_in_schematic(path, celldesc.describe("dfflc_phl_1"), "D") == "VDDL"
+    assert cellnetlist.tolerance_in_schematic(path, celldesc.describe("dfflc_phl_1"), "CLK") == "VDDH"
 
 
 def test_tolerance_of_a_garbled_transistor_line_fails_naming_the_line(tmp_path):
     path = tmp_path / "garbled.spice"
     path.write_text(".subckt dfflc_phl_1 CLK D QN VDDH VDDL VSS\nXMN1 D CLK sg13_lv_nmos w=1u l=0.13u\n.ends\n")
-    with pytest.raises(Exception, match=r"garbled\.spice:2: a transistor is"):
-        ch.tolerance_in_schematic(path, ch.CELLS["dfflc_phl_1"], "D")
+    with pytest.raises(Exception, match=r"garbled\.spice:2: cannot read the line .*a MOS device is"):
+        cellnetlist.tolerance_in_schematic(path, celldesc.describe("dfflc_phl_1"), "D")
 
 
 # ---------------------------------------------------------------- Liberty
@@ -143,25 +142,21 @@ def test_garbled_flop_data_fails_naming_the_file(tmp_path, edit, message):
     edit(data["flop"])
     path = tmp_path / "dfflc_phl_1.json"
     path.write_text(json.dumps(data))
-    with pytest.raises(liberty.LibertyError, match=rf"{path}: flip-flop dfflc_phl_1.*{message}"):
-        liberty.read_char(path)
+    with pytest.raises(charrecord.RecordError, match=rf"{path}: flip-flop dfflc_phl_1.*{message}"):
+        charrecord.read(path)
 
 
 # ---------------------------------------------------------------- Verilog
-def lib_file(tmp_path, edit=None):
-    text = rendered()
-    path = tmp_path / "tt.lib"
-    path.write_text(edit(text) if edit else text)
-    return path
-
-
-def model(tmp_path, name, edit=None):
-    return verilog.render(name, verilog.read_cell(lib_file(tmp_path, edit), name), "lib/tt.lib")
+def model(name, edit=None):
+    data = json.loads((CASES / f"{name}_tt.json").read_text())
+    if edit:
+        edit(data)
+    return verilog.render(name, verilog.model_data(data), "lib/tt.lib")
 
 
 def test_model_is_an_edge_triggered_register_with_the_stated_entries(tmp_path):
     data = char("dfflc_phl_1")
-    text = model(tmp_path, "dfflc_phl_1")
+    text = model("dfflc_phl_1")
     assert "always @(posedge CLK) IQ <= D;" in text and "assign QN = ~IQ;" in text
     i, j = verilog.ENTRY
     arc = data["arcs"][0]
@@ -179,33 +174,35 @@ def test_model_is_an_edge_triggered_register_with_the_stated_entries(tmp_path):
 
 
 def test_mscc_model_is_not_inverted(tmp_path):
-    text = model(tmp_path, "dfflc_mscc_1")
+    text = model("dfflc_mscc_1")
     assert "assign Q = IQ;" in text and "(posedge CLK => (Q +: D))" in text
 
 
 def test_negative_setup_goes_into_setuphold(tmp_path):
     lines = verilog.flop_checks({"clock": "CLK", "flop": None} and {"flop": {
         "clock": "CLK", "constraint_index_1": [0.01, 0.2, 1.5], "constraint_index_2": [0.01, 0.2, 1.5],
-        "constraints": {"setup_rising": {"pin": "D", "rise_constraint": ("t", [-0.05] * 9), "fall_constraint": ("t", [-0.06] * 9)},
-                        "hold_rising": {"pin": "D", "rise_constraint": ("t", [0.2] * 9), "fall_constraint": ("t", [0.1] * 9)}},
+        "constraints": {"setup_rising": {"pin": "D", "rise_constraint": [-0.05] * 9, "fall_constraint": [-0.06] * 9},
+                        "hold_rising": {"pin": "D", "rise_constraint": [0.2] * 9, "fall_constraint": [0.1] * 9}},
         "widths": {"high": 0.3, "low": 0.2}}})
     assert "    $setuphold(posedge CLK, D, -0.050, 0.200);" in lines
     assert not any("$setup(" in line or "$hold(" in line for line in lines)
 
 
 def test_flop_with_no_hold_fails_naming_the_file(tmp_path):
-    def drop_hold(text):
-        return text.replace("timing_type : hold_rising;", "timing_type : setup_rising;")
-    path = lib_file(tmp_path, drop_hold)
-    with pytest.raises(verilog.VerilogError, match=rf"{path}:\d+: flip-flop dfflc_phl_1 has no hold_rising timing"):
-        verilog.read_cell(path, "dfflc_phl_1")
+    data = json.loads((CASES / "dfflc_phl_1_tt.json").read_text())
+    data["flop"].pop("hold_rising")
+    path = tmp_path / "build" / "char" / "tt" / "dfflc_phl_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(data))
+    with pytest.raises(verilog.VerilogError, match=rf"{path}: flip-flop dfflc_phl_1 has no 'hold_rising'"):
+        verilog.write("dfflc_phl_1", root=tmp_path)
 
 
 @pytest.mark.parametrize("name", ["dfflc_mscc_1", "dfflc_phl_1"])
 def test_model_compiles_and_captures_on_the_rising_edge(tmp_path, name):
     iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
     assert iverilog and vvp, "iverilog and vvp are needed (the Debian package iverilog)"
-    text = model(tmp_path, name)
+    text = model(name)
     out = "QN" if name == "dfflc_phl_1" else "Q"
     (tmp_path / "cell.v").write_text(text)
     (tmp_path / "bench.v").write_text(f"""`timescale 1ns/1ps

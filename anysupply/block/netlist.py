@@ -32,12 +32,13 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import celldesc
+
 MODULE = "anysupply_block"
 GENERATOR = "python -m anysupply block-netlist"
 OUT = Path("build/block")
 STAGES = 8
 FLOP_KINDS = ("dfflc_mscc_1", "dfflc_phl_1")  # even stages, odd stages
-FLOP_OUTPUT = {"dfflc_mscc_1": "Q", "dfflc_phl_1": "QN"}
 SUPPLIES = ("VDDH", "VDDL", "VSS")
 
 
@@ -99,8 +100,10 @@ def shift_register(stages: int = STAGES) -> Block:
     previous = "sin"
     for k in range(stages):
         kind = flop_kind(k)
+        flop = celldesc.describe(kind)  # its clock, data and output pins are its description's
+        (out,) = flop.outputs
         block.instances.append(Instance(f"stage{k}_inv", "inv_2", (("A", previous), ("Y", f"d{k}"))))
-        block.instances.append(Instance(f"stage{k}_ff", kind, (("CLK", "clk"), ("D", f"d{k}"), (FLOP_OUTPUT[kind], f"q[{k}]"))))
+        block.instances.append(Instance(f"stage{k}_ff", kind, ((flop.flop.clock, "clk"), (flop.flop.data, f"d{k}"), (out.name, f"q[{k}]"))))
         previous = f"q[{k}]"
     block.instances.append(Instance("sout_inv", "inv_2", (("A", previous), ("Y", "sout_l"))))
     block.instances.append(Instance("sout_ls", "cclc_1", (("A", "sout_l"), ("X", "sout"))))

@@ -28,12 +28,11 @@ from __future__ import annotations
 import argparse
 import itertools
 import json
-import re
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from .. import template
+from .. import lefread, template
 from . import netlist
 
 GENERATOR = "python -m anysupply block-place"
@@ -59,19 +58,13 @@ def um(nm: int) -> float:
 
 def lef_width(path: Path, cell: str) -> int:
     """The width of MACRO `cell` in a LEF file, in nm; it must be a whole number of sites."""
-    if not path.is_file():
-        raise PlacementError(f"{path}: no such file")
-    text = path.read_text()
-    macro = re.search(rf"^[ \t]*MACRO[ \t]+{re.escape(cell)}[ \t]*$(.*?)^[ \t]*END[ \t]+{re.escape(cell)}[ \t]*$", text, re.M | re.S)
-    if not macro:
-        raise PlacementError(f"{path}: no MACRO {cell}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.M)
-    if not size:
-        line = text[: macro.start()].count("\n") + 1
-        raise PlacementError(f"{path}:{line}: MACRO {cell} has no SIZE")
-    width = round(float(size.group(1)) * NM)
-    if width % SITE or round(float(size.group(2)) * NM) != ROW_H:
-        raise PlacementError(f"{path}: {cell} is {size.group(1)} x {size.group(2)} um, not whole sites of {um(SITE)} x {um(ROW_H)}")
+    try:
+        width_um, height_um = lefread.macro_size(path, cell)
+    except lefread.LefError as error:
+        raise PlacementError(str(error)) from None
+    width = round(width_um * NM)
+    if width % SITE or round(height_um * NM) != ROW_H:
+        raise PlacementError(f"{path}: {cell} is {width_um:g} x {height_um:g} um, not whole sites of {um(SITE)} x {um(ROW_H)}")
     return width
 
 

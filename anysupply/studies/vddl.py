@@ -47,7 +47,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import spice, template
+from .. import deckheader, spice, template
 from . import cvs
 
 REPO = Path(__file__).resolve().parents[2]
@@ -105,15 +105,12 @@ def _fmt(x: float) -> str:
 
 
 def header(title: str, cond: Condition) -> str:
-    if cond.process not in ("tt", "ss", "ff", "sf", "fs"):
-        raise ValueError(f"unknown process corner {cond.process!r}")
-    lines = [f"* {title}", f".lib cornerMOSlv.lib mos_{cond.process}"]
-    for name in SUBCIRCUITS:
-        path = STUDY / name
+    """The deck header (anysupply.deckheader) with the study's subcircuits included."""
+    paths = [STUDY / name for name in SUBCIRCUITS]
+    lines = deckheader.header(cond.process, cond.temp, title, includes=paths)
+    for path in paths:
         if not path.is_file():
             raise spice.SpiceError(f"{path}: subcircuit file missing")
-        lines.append(f".include {path}")
-    lines.append(f".temp {_fmt(cond.temp)}")
     return "\n".join(lines) + "\n"
 
 

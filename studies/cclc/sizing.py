@@ -25,7 +25,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from anysupply import spice, template  # noqa: E402
+from anysupply import deckheader, spice, template  # noqa: E402
 
 RUNS = ROOT / "build" / "studies" / "cclc"
 LOAD_F = 17e-15
@@ -77,11 +77,10 @@ def deck(corner: Corner, cell: str) -> str:
     vh, vl = corner.vddh, corner.vddl
     inv_2 = ROOT / "cells" / "inv_2" / "inv_2.spice"
     hi, lo = (1 - FRACTION) * vh, FRACTION * vh
-    return f"""* cclc_1 sizing bench at {corner.tag}: VDDH {vh:.3f} V, VDDL {vl:.3f} V, {corner.temp:g} C
-.lib cornerMOSlv.lib mos_{corner.process}
-.include {inv_2}
+    head = deckheader.header(corner.process, corner.temp, f"cclc_1 sizing bench at {corner.tag}: VDDH {vh:.3f} V, "
+                             f"VDDL {vl:.3f} V, {corner.temp:g} C", includes=[inv_2])
+    return "\n".join(head) + f"""
 {cell}
-.temp {corner.temp:g}
 VH vh 0 {vh:.4f}
 VL vl 0 {vl:.4f}
 VD vd 0 {vl:.4f}

@@ -31,7 +31,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from anysupply import spice, template  # noqa: E402
+from anysupply import deckheader, spice, template  # noqa: E402
 
 RUNS = ROOT / "build" / "studies" / "mscc"
 LOAD_F = 17e-15
@@ -160,11 +160,10 @@ def deck(corner: Corner, cell: str, slow: bool) -> str:
     qd = "\n".join(f"meas tran qd{k} integ i(vdm) from={(a * p - 0.1e-9) * 1e9:.4f}n to={ns(b)}"
                    for k, (a, b) in enumerate(windows))
     cin = "\n".join(f"let cin{k}_ff = abs(qd{k}) / {vl:.4f} * 1e15\nprint cin{k}_ff" for k in range(4))
-    return f"""* dfflc_mscc_1 sizing bench at {corner.tag}: VDDH {vh:.3f} V, VDDL {vl:.3f} V, {corner.temp:g} C, {'slow' if slow else 'fast'} CLK
-.lib cornerMOSlv.lib mos_{corner.process}
-.include {inv_2}
+    head = deckheader.header(corner.process, corner.temp, f"dfflc_mscc_1 sizing bench at {corner.tag}: VDDH {vh:.3f} V, "
+                             f"VDDL {vl:.3f} V, {corner.temp:g} C, {'slow' if slow else 'fast'} CLK", includes=[inv_2])
+    return "\n".join(head) + f"""
 {cell}
-.temp {corner.temp:g}
 VH vh 0 {vh:.4f}
 VL vl 0 {vl:.4f}
 VD vd 0 {vl:.4f}

@@ -38,7 +38,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from anysupply import spice, template  # noqa: E402
+from anysupply import deckheader, spice, template  # noqa: E402
 
 RUNS = ROOT / "build" / "studies" / "phl"
 CELL = "dfflc_phl_1"
@@ -115,11 +115,10 @@ def _f(v: float) -> str:
 
 def header(corner: Corner, title: str, cell: str) -> str:
     inv_2 = ROOT / "cells" / "inv_2" / "inv_2.spice"
-    return f"""* {title} at {corner.tag}: VDDH {corner.vddh:.3f} V, VDDL {corner.vddl:.3f} V, {corner.temp:g} C
-.lib cornerMOSlv.lib mos_{corner.process}
-.include {inv_2}
+    head = deckheader.header(corner.process, corner.temp, f"{title} at {corner.tag}: VDDH {corner.vddh:.3f} V, "
+                             f"VDDL {corner.vddl:.3f} V, {corner.temp:g} C", includes=[inv_2])
+    return "\n".join(head) + f"""
 {cell}
-.temp {corner.temp:g}
 VH vh 0 {_f(corner.vddh)}
 VL vl 0 {_f(corner.vddl)}
 VDD_D vdd_d 0 {_f(corner.vddl)}

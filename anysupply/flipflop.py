@@ -1,4 +1,4 @@
-"""Characterisation of the level-converting flip-flops in ngspice, on the netlist that `signoff extract` writes.
+"""The flip-flop characteriser: the level-converting flip-flops in ngspice, on the netlist that `signoff extract` writes.
 
 A flip-flop here has one clock pin (rising edge), one data pin and one output whose Liberty function is
 IQ or IQN. For each cell and Liberty corner it measures:
@@ -14,7 +14,7 @@ Definitions (architecture, use case 1):
 - clock-to-output: from CLK at 50% of VDDL to the output at 50% of VDDH, at its last crossing in the
   direction of the captured value after the clock edge (a glitch counts against the delay).
 - reference clock-to-output: the same, with D settled long before and long after the edge
-  (`Flop.settled`), at the constraint load CONSTRAINT_LOAD, per CLK slew and captured value.
+  (the trial kind "settled"), at the constraint load CONSTRAINT_LOAD, per CLK slew and captured value.
 - setup: the least offset from D at 50% to CLK at 50% (D first) at which the cell captures D and its
   clock-to-output is at most 10% over the reference. Hold: the least offset from CLK at 50% to D at 50%
   (D last, moving away from the captured value) with the same test. Either may be negative.
@@ -45,16 +45,22 @@ each; one operating point then solves eight copies of the cell, each set (.nodes
 """
 from __future__ import annotations
 
+import json
 import math
-import re
+import os
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import spice, template
+from . import charrecord, spice, template
+from .cellnetlist import read_subckt
+from .chardeck import header, models, node, source
+from .charconditions import GAP, LEAD, LOADS, SETTLED_SHARE, SLEWS, TAIL, ramp_of, settle, volts_of
+from .runfigures import explained, figure, unexpected_miss
 
 # ---------------------------------------------------------------- the plan's figures
-CONSTRAINT_SLEW_INDEX = (0, 2, 4)  # of characterise.SLEWS: 10, 200 and 1500 ps, for D and for CLK
+CONSTRAINT_SLEW_INDEX = (0, 2, 4)  # of charconditions.SLEWS: 10, 200 and 1500 ps, for D and for CLK
 CONSTRAINT_LOAD = 17e-15  # the paper's bench load (Section IV-B), for constraints and pulse widths
 DATA_SLEW = 50e-12  # D's slew in the clock-to-output tables, and for D's capacitance and energy
 PULSE_SLEW_INDEX = 1  # CLK slew of the pulse-width searches: 50 ps, the slew at which signoff's arcs check simulates a scalar width
@@ -86,29 +92,7 @@ class SearchError(spice.SpiceError):
     """A search that cannot give a figure: no bracket, a failed capture at the loose end, too many steps."""
 
 
-@dataclass(frozen=True)
-class Flop:
-    """A rising-edge flip-flop's Liberty ff group and its pins."""
-
-    clock: str = "CLK"
-    data: str = "D"
-    next_state: str = "D"
-    state: tuple[str, str] = ("IQ", "IQN")
-
-
-# ---------------------------------------------------------------- helpers shared with the combinational characteriser
-def ramp_of(slew: float) -> float:
-    from .characterise import RAMP_PER_SLEW
-
-    return slew * RAMP_PER_SLEW
-
-
-def slews():
-    from .characterise import SLEWS
-
-    return SLEWS
-
-
+# ---------------------------------------------------------------- the output and its level
 def output_of(cell):
     (out,) = cell.outputs
     return out
@@ -228,36 +212,6 @@ class Search:
 
 
 # ---------------------------------------------------------------- decks
-def _volts(cell, corner):
-    from .characterise import volts_of
-
-    return volts_of(corner, cell)
-
-
-def _header(cell, corner, netlist, title):
-    from .characterise import header
-
-    return header(cell, corner, netlist, title)
-
-
-def _node(port):
-    from .characterise import node
-
-    return node(port)
-
-
-def _source(port):
-    from .characterise import source
-
-    return source(port)
-
-
-def _settle(cell, load):
-    from .characterise import settle
-
-    return settle(cell, load)
-
-
 @dataclass
 class Trial:
     """One constraint or pulse-width transient: its deck, the edges whose clock-to-output it reads, and
@@ -273,7 +227,7 @@ def capture_measures(cell, volts, edges, end: float, load_tag: str = "") -> list
     of its window (e_k), its last 50% crossing towards the captured level (d_k, from CLK at 50%), and
     `captured`, 1 when every e_k lies within CAPTURE_SHARE of its rail, else 0."""
     out = output_of(cell)
-    high = volts[out.related]
+    high = volts[out.power]
     half = 0.5 * high
     lines = []
     ends = [e[0] for e in edges[1:]] + [end]
@@ -283,9 +237,9 @@ def capture_measures(cell, volts, edges, end: float, load_tag: str = "") -> list
         # The last edge's delay is the output's last crossing in the run: a glitch after it counts.
         which = f"{edge}=LAST" if k == len(edges) - 1 else f"{edge}=1 td={t:.12g}"
         lines += [
-            f"meas tran p{k}{load_tag} find v({_node(out.name)}) at={t - 1e-12:.12g}",
-            f"meas tran e{k}{load_tag} find v({_node(out.name)}) at={until - 2e-12:.12g}",
-            f"meas tran d{k}{load_tag} trig at={t:.12g} targ v({_node(out.name)}) val={half:.6g} {which}",
+            f"meas tran p{k}{load_tag} find v({node(out.name)}) at={t - 1e-12:.12g}",
+            f"meas tran e{k}{load_tag} find v({node(out.name)}) at={until - 2e-12:.12g}",
+            f"meas tran d{k}{load_tag} trig at={t:.12g} targ v({node(out.name)}) val={half:.6g} {which}",
         ]
     checks = " & ".join(f"(abs(e{k}{load_tag} - {high * out_level(cell, v):.6g}) lt {CAPTURE_SHARE * high:.6g})"
                         for k, (_, v) in enumerate(edges))
@@ -301,16 +255,14 @@ def trial_deck(cell, corner, netlist, kind: str, value: int | None, offset: floa
     "pulse_low" (offset: the pulse width; both values are captured in turn), or "settled" (reference:
     captures 1 then 0 with D far from every edge). `span` bounds |offset| over the whole search, so that
     every step of a search has the same time base."""
-    volts = _volts(cell, corner)
+    volts = volts_of(corner, cell)
     flop = cell.flop
-    vclk = volts[cell.pin(flop.clock).related]
-    vd = volts[cell.pin(flop.data).related]
+    vclk = volts[cell.pin(flop.clock).power]
+    vd = volts[cell.pin(flop.data).power]
     rc, rd = ramp_of(clk_slew), ramp_of(d_slew)
     M = span + rc + rd + SEP
-    settle = _settle(cell, load)
+    window = settle(cell, load)
     clk, d = [], []
-    from .characterise import LEAD
-
     t1 = LEAD + rc / 2  # the first rising edge (50%), which stores the other value
     if kind in ("setup", "hold"):
         other = 1 - value
@@ -323,36 +275,36 @@ def trial_deck(cell, corner, netlist, kind: str, value: int | None, offset: floa
         else:
             d += [(t2 - 1.5 * M, value), (t2 + offset, other)]
         edges = [(t2, value)]
-        end = t2 + M + settle
+        end = t2 + M + window
     elif kind == "settled":
         start = 0
         t2, t3 = t1 + 3 * M, t1 + 6 * M
         clk += [(t1, 1), (t1 + M, 0), (t2, 1), (t2 + M, 0), (t3, 1)]
         d += [(t1 + 2 * M, 1), (t2 + 2 * M, 0)]
         edges = [(t2, 1), (t3, 0)]
-        end = t3 + M + settle
+        end = t3 + M + window
     elif kind == "pulse_high":
         start = 0
         t2, t3 = t1 + 3 * M, t1 + 6 * M
         clk += [(t1, 1), (t1 + M, 0), (t2, 1), (t2 + offset, 0), (t3, 1), (t3 + offset, 0)]
         d += [(t1 + 2 * M, 1), (t2 + 2 * M, 0)]
         edges = [(t2, 1), (t3, 0)]
-        end = t3 + M + settle
+        end = t3 + M + window
     elif kind == "pulse_low":
         start = 0
         t2, t3 = t1 + 3 * M, t1 + 6 * M
         clk += [(t1, 1), (t2 - offset, 0), (t2, 1), (t3 - offset, 0), (t3, 1)]
         d += [(t1 + M, 1), (t2 + M, 0)]
         edges = [(t2, 1), (t3, 0)]
-        end = t3 + M + settle
+        end = t3 + M + window
     else:
         raise ValueError(f"unknown trial kind {kind!r}")
-    lines = _header(cell, corner, netlist, f"{cell.name} {corner.name} {kind} value {value} offset {offset:.6g} s "
+    lines = header(cell, corner, netlist, f"{cell.name} {corner.name} {kind} value {value} offset {offset:.6g} s "
                     f"D slew {d_slew:.4g} s CLK slew {clk_slew:.4g} s load {load:.4g} F")
-    lines.append(f"{_source(flop.clock)} {_node(flop.clock)} 0 {pwl(clk, rc, 0, vclk, flop.clock)}")
-    lines.append(f"{_source(flop.data)} {_node(flop.data)} 0 {pwl(d, rd, start, vd, flop.data)}")
+    lines.append(f"{source(flop.clock)} {node(flop.clock)} 0 {pwl(clk, rc, 0, vclk, flop.clock)}")
+    lines.append(f"{source(flop.data)} {node(flop.data)} 0 {pwl(d, rd, start, vd, flop.data)}")
     out = output_of(cell)
-    lines.append(f"c{_node(out.name)} {_node(out.name)} 0 {load:.6g}")
+    lines.append(f"c{node(out.name)} {node(out.name)} 0 {load:.6g}")
     body = [f"tran {min(rc, rd) / 20:.4g} {stop_time(end + 1e-11):.12g} 0 {TMAX:.4g}"]
     body += capture_measures(cell, volts, edges, end)
     deck = "\n".join(lines) + "\n" + spice.control_block("\n".join(body)) + ".end\n"
@@ -365,9 +317,9 @@ def read_trial(cell, corner, trial: Trial, result, reference: dict[int, float], 
     (1 + PUSHOUT) times the reference of its captured value. A capture that failed is the Miss itself."""
     if isinstance(result, spice.Miss):
         return result
-    volts = _volts(cell, corner)
+    volts = volts_of(corner, cell)
     out = output_of(cell)
-    high = volts[out.related]
+    high = volts[out.power]
     worst, notes = 0.0, []
     for k, (t, value) in enumerate(trial.edges):
         before = result.values.get(f"p{k}")
@@ -415,42 +367,40 @@ class TableRow:
 
     @property
     def clk_slew(self) -> float:
-        return slews()[self.slew_index]
+        return SLEWS[self.slew_index]
 
 
 def table_deck(row: TableRow, netlist) -> str:
-    from .characterise import GAP, LEAD, TAIL
-
     cell, corner = row.cell, row.corner
-    volts = _volts(cell, corner)
+    volts = volts_of(corner, cell)
     flop = cell.flop
     rc, rd = ramp_of(row.clk_slew), ramp_of(DATA_SLEW)
-    P = max(rc, rd) + _settle(cell, max(row.loads))
+    P = max(rc, rd) + settle(cell, max(row.loads))
     row.phase = P
     starts = [LEAD + k * P for k in range(len(TABLE_EVENTS))]
     clk = [(t + rc / 2, v) for t, (pin, v) in zip(starts, TABLE_EVENTS) if pin == "clk"]
     d = [(t + rd / 2, v) for t, (pin, v) in zip(starts, TABLE_EVENTS) if pin == "d"]
     out = output_of(cell)
-    vo = volts[out.related]
-    lines = _header(cell, corner, netlist, f"{cell.name} {corner.name} clock to {out.name}, CLK slew {row.clk_slew:.4g} s")
-    lines.append(f"{_source(flop.clock)} {_node(flop.clock)} 0 {pwl(clk, rc, 0, volts[cell.pin(flop.clock).related], flop.clock)}")
-    lines.append(f"{_source(flop.data)} {_node(flop.data)} 0 {pwl(d, rd, 0, volts[cell.pin(flop.data).related], flop.data)}")
-    lines.append(f"c{_node(out.name)} {_node(out.name)} 0 {row.loads[0]:.6g}")
+    vo = volts[out.power]
+    lines = header(cell, corner, netlist, f"{cell.name} {corner.name} clock to {out.name}, CLK slew {row.clk_slew:.4g} s")
+    lines.append(f"{source(flop.clock)} {node(flop.clock)} 0 {pwl(clk, rc, 0, volts[cell.pin(flop.clock).power], flop.clock)}")
+    lines.append(f"{source(flop.data)} {node(flop.data)} 0 {pwl(d, rd, 0, volts[cell.pin(flop.data).power], flop.data)}")
+    lines.append(f"c{node(out.name)} {node(out.name)} 0 {row.loads[0]:.6g}")
     end = starts[-1] + P - GAP
     body = []
     for j, load in enumerate(row.loads):
-        body.append(f"alter c{_node(out.name)} = {load:.6g}")
+        body.append(f"alter c{node(out.name)} = {load:.6g}")
         body.append(f"tran {min(rc, rd) / 20:.4g} {stop_time(end + TAIL):.12g} 0 {TMAX:.4g}")
         for k, what in TABLE_WINDOWS.items():
             start = starts[k]
             stop = (starts[k + 1] if k + 1 < len(starts) else starts[k] + P) - GAP
-            body.append(f"meas tran y{k}_{j} find v({_node(out.name)}) at={stop:.9g}")
+            body.append(f"meas tran y{k}_{j} find v({node(out.name)}) at={stop:.9g}")
             for s in cell.supplies:
-                body += [f"meas tran q{s.lower()}{k}_{j} integ i({_source(s)}) from={start:.9g} to={stop:.9g}",
-                         f"meas tran i{s.lower()}{k}_{j} find i({_source(s)}) at={stop:.9g}"]
+                body += [f"meas tran q{s.lower()}{k}_{j} integ i({source(s)}) from={start:.9g} to={stop:.9g}",
+                         f"meas tran i{s.lower()}{k}_{j} find i({source(s)}) at={stop:.9g}"]
             for p in (flop.clock, flop.data):
-                body += [f"meas tran q{p.lower()}{k}_{j} integ i({_source(p)}) from={start:.9g} to={stop:.9g}",
-                         f"meas tran i{p.lower()}{k}_{j} find i({_source(p)}) at={stop:.9g}"]
+                body += [f"meas tran q{p.lower()}{k}_{j} integ i({source(p)}) from={start:.9g} to={stop:.9g}",
+                         f"meas tran i{p.lower()}{k}_{j} find i({source(p)}) at={stop:.9g}"]
             if what[0] == "capture":
                 level = out_level(cell, what[1])
                 edge = "rise" if level else "fall"
@@ -458,9 +408,9 @@ def table_deck(row: TableRow, netlist) -> str:
                 first, last = (lo, hi) if level else (hi, lo)
                 mid_clk = start + rc / 2
                 body += [
-                    f"meas tran d{k}_{j} trig at={mid_clk:.9g} targ v({_node(out.name)}) val={0.5 * vo:.6g} {edge}=1 td={start:.9g}",
-                    f"meas tran s{k}_{j} trig v({_node(out.name)}) val={first:.6g} {edge}=1 td={start:.9g} "
-                    f"targ v({_node(out.name)}) val={last:.6g} {edge}=1 td={start:.9g}",
+                    f"meas tran d{k}_{j} trig at={mid_clk:.9g} targ v({node(out.name)}) val={0.5 * vo:.6g} {edge}=1 td={start:.9g}",
+                    f"meas tran s{k}_{j} trig v({node(out.name)}) val={first:.6g} {edge}=1 td={start:.9g} "
+                    f"targ v({node(out.name)}) val={last:.6g} {edge}=1 td={start:.9g}",
                 ]
         body.append("destroy all")
     return "\n".join(lines) + "\n" + spice.control_block("\n".join(body)) + ".end\n"
@@ -468,15 +418,12 @@ def table_deck(row: TableRow, netlist) -> str:
 
 def read_table_row(row: TableRow, result) -> dict:
     """Per load j: clock-to-output delay, slew and energy by output edge; CLK and D charge and energy."""
-    from .characterise import SETTLED_SHARE, figure, GAP, LEAD
-
-    if isinstance(result, spice.Miss):
-        raise spice.SpiceError(f"{result.log}: unexpected functional miss ({result.reason})")
+    unexpected_miss(result)
     cell, corner = row.cell, row.corner
-    volts = _volts(cell, corner)
+    volts = volts_of(corner, cell)
     flop = cell.flop
     out = output_of(cell)
-    vo = volts[out.related]
+    vo = volts[out.power]
     P = row.phase
     found = {"delay": {}, "slew": {}, "energy": {}, "pin_charge": {}, "pin_energy": {}}
     stored = 0
@@ -499,13 +446,13 @@ def read_table_row(row: TableRow, result) -> dict:
             if what[0] == "capture":
                 edge = "rise" if level else "fall"
                 if level:
-                    energy[out.related] -= load * vo**2  # the supply charged the load
+                    energy[out.power] -= load * vo**2  # the supply charged the load
                 found["delay"][edge, j] = figure(result, f"d{k}_{j}")
                 found["slew"][edge, j] = figure(result, f"s{k}_{j}")
                 found["energy"][edge, j] = energy
             else:
                 pin = flop.clock if what[0] == "clk" else flop.data
-                found["pin_charge"][pin, what[1], j] = charge[pin] / volts[cell.pin(pin).related]
+                found["pin_charge"][pin, what[1], j] = charge[pin] / volts[cell.pin(pin).power]
                 found["pin_energy"][pin, what[1], j] = energy
     return found
 
@@ -538,9 +485,7 @@ def when_of_state(cell, state: dict) -> str:
 
 
 def leakage_deck(cell, corner, netlist) -> tuple[str, list[tuple[float, float]]]:
-    from .characterise import LEAD
-
-    volts = _volts(cell, corner)
+    volts = volts_of(corner, cell)
     flop = cell.flop
     r = ramp_of(DATA_SLEW)
     hold = r + LEAK_WAIT
@@ -555,56 +500,21 @@ def leakage_deck(cell, corner, netlist) -> tuple[str, list[tuple[float, float]]]
             (clk if pin == flop.clock else d).append((t + r / 2, v))
         windows.append((t + hold - LEAK_READ, t + hold))
         t += hold
-    lines = _header(cell, corner, netlist, f"{cell.name} {corner.name} leakage by state")
-    lines.append(f"{_source(flop.clock)} {_node(flop.clock)} 0 {pwl(clk, r, 0, volts[cell.pin(flop.clock).related], flop.clock)}")
-    lines.append(f"{_source(flop.data)} {_node(flop.data)} 0 {pwl(d, r, 0, volts[cell.pin(flop.data).related], flop.data)}")
+    lines = header(cell, corner, netlist, f"{cell.name} {corner.name} leakage by state")
+    lines.append(f"{source(flop.clock)} {node(flop.clock)} 0 {pwl(clk, r, 0, volts[cell.pin(flop.clock).power], flop.clock)}")
+    lines.append(f"{source(flop.data)} {node(flop.data)} 0 {pwl(d, r, 0, volts[cell.pin(flop.data).power], flop.data)}")
     out = output_of(cell)
-    from .characterise import LOADS
-
-    lines.append(f"c{_node(out.name)} {_node(out.name)} 0 {LOADS[0]:.6g}")
+    lines.append(f"c{node(out.name)} {node(out.name)} 0 {LOADS[0]:.6g}")
     body = [f"tran {r / 20:.4g} {stop_time(t + 1e-11):.12g} 0 50e-12"]
     for n, (a, b) in enumerate(windows):
         for s in cell.supplies:
-            body.append(f"meas tran l{s.lower()}{n} avg i({_source(s)}) from={a:.9g} to={b:.9g}")
+            body.append(f"meas tran l{s.lower()}{n} avg i({source(s)}) from={a:.9g} to={b:.9g}")
         for p in (flop.clock, flop.data):
-            body.append(f"meas tran l{p.lower()}{n} avg i({_source(p)}) from={a:.9g} to={b:.9g}")
-        body.append(f"meas tran o{n} find v({_node(out.name)}) at={b:.9g}")
-        for k, net in enumerate(internal_nets(netlist.path, cell.name)):
+            body.append(f"meas tran l{p.lower()}{n} avg i({source(p)}) from={a:.9g} to={b:.9g}")
+        body.append(f"meas tran o{n} find v({node(out.name)}) at={b:.9g}")
+        for k, net in enumerate(read_subckt(netlist.path, cell.name).internal_nets()):
             body.append(f"meas tran n{n}_{k} find v(xdut.{net}) at={b:.9g}")
     return "\n".join(lines) + "\n" + spice.control_block("\n".join(body)) + ".end\n", windows
-
-
-def internal_nets(path: Path, name: str) -> list[str]:
-    """The nets of .subckt `name` that are no port, in the order they first appear (devices and capacitors)."""
-    lines = Path(path).read_text(errors="replace").splitlines()
-    ports, nets, inside = [], [], False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == name:
-            inside, ports = True, [w for w in words[2:] if "=" not in w]
-            continue
-        if not inside:
-            continue
-        if head.startswith("+") and not nets:
-            ports += [w for w in words[1:] if "=" not in w]
-            continue
-        if head == ".ends":
-            break
-        if head[0] == "x":
-            terminals = words[1:5]
-        elif head[0] in "cr":
-            terminals = words[1:3]
-        else:
-            continue
-        for net in terminals:
-            if net not in ports and net not in nets and net != "0":
-                nets.append(net)
-    if not inside:
-        raise spice.SpiceError(f"{path}: no .subckt {name}")
-    return nets
 
 
 def leakage_op_deck(cell, corner, netlist, states: list[dict], nodes: list[dict[str, float]]) -> str:
@@ -612,35 +522,33 @@ def leakage_op_deck(cell, corner, netlist, states: list[dict], nodes: list[dict[
     internal nets of its copy set (.nodeset) to where the leakage transient left them: the stored bit
     is held, and each state's currents are a true DC solution (a transient's quiet window still carried
     slow recovery currents of a clock-coupled node in a probe)."""
-    volts = _volts(cell, corner)
+    volts = volts_of(corner, cell)
     flop = cell.flop
     out = output_of(cell)
-    lines = [f"* anysupply characterise: {cell.name} {corner.name} leakage by state, operating point",
-             f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
-             ".option method=gear reltol=1e-4 chgtol=1e-16", f'.include "{netlist.path.resolve()}"']
+    lines = models(corner, netlist, f"{cell.name} {corner.name} leakage by state, operating point")
     body = ["op"]
     for n, (step, found) in enumerate(zip(states, nodes)):
         state = step["state"]
-        lines.append(f".subckt leakstate{n} {' '.join(_node(p) for p in netlist.ports if p in cell.supplies or p in cell.grounds)}")
-        lines.append(f"xdut {' '.join(_node(p) for p in netlist.ports)} {cell.name}")
+        lines.append(f".subckt leakstate{n} {' '.join(node(p) for p in netlist.ports if p in cell.supplies or p in cell.grounds)}")
+        lines.append(f"xdut {' '.join(node(p) for p in netlist.ports)} {cell.name}")
         for p in (flop.clock, flop.data):
-            lines.append(f"{_source(p)} {_node(p)} 0 {volts[cell.pin(p).related] * state[p]:.6g}")
-        lines.append(f"c{_node(out.name)} {_node(out.name)} 0 1e-15")
+            lines.append(f"{source(p)} {node(p)} 0 {volts[cell.pin(p).power] * state[p]:.6g}")
+        lines.append(f"c{node(out.name)} {node(out.name)} 0 1e-15")
         lines.append(".ends")
-        lines.append(f"xs{n} {' '.join('s' + str(n) + '_' + _node(p) for p in netlist.ports if p in cell.supplies or p in cell.grounds)} leakstate{n}")
+        lines.append(f"xs{n} {' '.join('s' + str(n) + '_' + node(p) for p in netlist.ports if p in cell.supplies or p in cell.grounds)} leakstate{n}")
         for sup in list(cell.supplies) + list(cell.grounds):
-            lines.append(f"v{sup.lower()}_{n} s{n}_{_node(sup)} 0 {volts[sup]:.6g}")
+            lines.append(f"v{sup.lower()}_{n} s{n}_{node(sup)} 0 {volts[sup]:.6g}")
         for net, v in found.items():
             lines.append(f".nodeset v(xs{n}.xdut.{net})={v:.6g}")
-        lines.append(f".nodeset v(xs{n}.{_node(out.name)})={volts[out.related] * out_level(cell, state['IQ']):.6g}")
+        lines.append(f".nodeset v(xs{n}.{node(out.name)})={volts[out.power] * out_level(cell, state['IQ']):.6g}")
         lets = []
         for sup in cell.supplies:
             body.append(f"let l{sup.lower()}{n} = i(v{sup.lower()}_{n})")
             lets.append(f"l{sup.lower()}{n}")
         for p in (flop.clock, flop.data):
-            body.append(f"let l{p.lower()}{n} = i(v.xs{n}.{_source(p)})")
+            body.append(f"let l{p.lower()}{n} = i(v.xs{n}.{source(p)})")
             lets.append(f"l{p.lower()}{n}")
-        body.append(f"let o{n} = v(xs{n}.{_node(out.name)})")
+        body.append(f"let o{n} = v(xs{n}.{node(out.name)})")
         lets.append(f"o{n}")
         body.append("print " + " ".join(lets))
     return "\n".join(lines) + "\n" + spice.control_block("\n".join(body)) + ".end\n"
@@ -648,18 +556,13 @@ def leakage_op_deck(cell, corner, netlist, states: list[dict], nodes: list[dict[
 
 def node_voltages(cell, netlist, result) -> list[dict[str, float]]:
     """Each leakage state's internal net voltages, as the transient printed them."""
-    from .characterise import figure
-
-    nets = internal_nets(netlist.path, cell.name)
+    nets = read_subckt(netlist.path, cell.name).internal_nets()
     return [{net: figure(result, f"n{n}_{k}") for k, net in enumerate(nets)} for n in range(len(leak_states(cell)))]
 
 
 def read_leakage(cell, corner, result) -> list[dict]:
-    from .characterise import figure
-
-    if isinstance(result, spice.Miss):
-        raise spice.SpiceError(f"{result.log}: unexpected functional miss ({result.reason})")
-    volts = _volts(cell, corner)
+    unexpected_miss(result)
+    volts = volts_of(corner, cell)
     flop = cell.flop
     out = output_of(cell)
     rows = []
@@ -667,11 +570,11 @@ def read_leakage(cell, corner, result) -> list[dict]:
         state = step["state"]
         level = out_level(cell, state["IQ"])
         v = figure(result, f"o{n}")
-        rail = volts[out.related] * level
-        if abs(v - rail) > CAPTURE_SHARE * volts[out.related]:
+        rail = volts[out.power] * level
+        if abs(v - rail) > CAPTURE_SHARE * volts[out.power]:
             raise spice.SpiceError(f"{result.log}: in state {when_of_state(cell, state)}, {out.name} is {v:.4g} V, not {rail:.4g} V")
         powers = {s: -figure(result, f"l{s.lower()}{n}") * volts[s] for s in cell.supplies}
-        inputs = {p: -figure(result, f"l{p.lower()}{n}") * volts[cell.pin(p).related] * state[p] for p in (flop.clock, flop.data)}
+        inputs = {p: -figure(result, f"l{p.lower()}{n}") * volts[cell.pin(p).power] * state[p] for p in (flop.clock, flop.data)}
         rows.append({"when": when_of_state(cell, state), "state": {**{k: v for k, v in state.items() if k != "IQ"}, "IQ": state["IQ"]},
                      "outputs": {out.name: level}, "supplies_w": powers, "inputs_w": inputs})
     return rows
@@ -703,7 +606,7 @@ def chain_order() -> list[tuple[tuple[int, int], tuple[int, int] | None]]:
 
 def point_slews(point: tuple[int, int]) -> tuple[float, float]:
     i, j = point
-    return slews()[CONSTRAINT_SLEW_INDEX[i]], slews()[CONSTRAINT_SLEW_INDEX[j]]
+    return SLEWS[CONSTRAINT_SLEW_INDEX[i]], SLEWS[CONSTRAINT_SLEW_INDEX[j]]
 
 
 def bracket_of(point, seed_point, seed_value: float | None, reference_delay: float, kind: str = "setup") -> tuple[float, float, float]:
@@ -747,8 +650,6 @@ class FlopPlan:
 
 
 def plan_flop(cell, corner) -> FlopPlan:
-    from .characterise import LOADS, SLEWS
-
     rows = [TableRow(cell, corner, i, LOADS, name=f"{cell.name}.{corner.name}.clk-{output_of(cell).name}.r{i}") for i in range(len(SLEWS))]
     refs = tuple(sorted(set(CONSTRAINT_SLEW_INDEX) | {PULSE_SLEW_INDEX}))
     return FlopPlan(cell, corner, rows, refs)
@@ -772,14 +673,10 @@ class Runner:
             self.budget.spend(count)
 
     def run_job(self, job: spice.Job):
-        import time
-
         started = time.time()
         try:
             return spice.run(job, self.runs / job.name)
         except spice.SpiceError as error:
-            from .characterise import explained
-
             raise explained(error) from None
         finally:
             self.seconds += time.time() - started
@@ -787,7 +684,7 @@ class Runner:
 
     def reference(self, slew_index: int) -> dict[int, float]:
         """Clock-to-output by captured value at one CLK slew, D settled far from the edges."""
-        clk_slew = slews()[slew_index]
+        clk_slew = SLEWS[slew_index]
         trial = trial_deck(self.cell, self.corner, self.netlist, "settled", None, 0.0, DATA_SLEW, clk_slew, CONSTRAINT_LOAD, 0.0)
         self.spend(1)
         result = self.run_job(trial_job(f"{self.base}.reference.c{slew_index}", trial.deck))
@@ -810,10 +707,10 @@ class Runner:
             result = self.run_job(trial_job(f"{self.base}.{name}.s{step}", t.deck))
             return read_trial(self.cell, self.corner, t, result, reference, f"{name} at {offset * 1e12:.4g} ps")
 
-        figure = search.run(trial, self.budget)
-        self.searched.append({"name": name, "tight": tight, "loose": loose, "tol": tol, "figure": figure,
+        found = search.run(trial, self.budget)
+        self.searched.append({"name": name, "tight": tight, "loose": loose, "tol": tol, "figure": found,
                               "steps": [(o, ok) for o, ok, _ in search.steps]})
-        return figure, search
+        return found, search
 
     def table(self, kind: str, edge: str) -> list[list[float]]:
         n = len(CONSTRAINT_SLEW_INDEX)
@@ -829,17 +726,15 @@ class Runner:
 
     def pulse(self, kind: str) -> float:
         ref = self.references[PULSE_SLEW_INDEX]
-        clk_slew = slews()[PULSE_SLEW_INDEX]
+        clk_slew = SLEWS[PULSE_SLEW_INDEX]
         tight, loose, tol = pulse_bracket(max(ref.values()), clk_slew)
-        figure, _ = self.search(kind, kind, None, tight, loose, tol, DATA_SLEW, clk_slew, ref)
-        return figure
+        width, _ = self.search(kind, kind, None, tight, loose, tol, DATA_SLEW, clk_slew, ref)
+        return width
 
 
 def run_flops(plans: list[FlopPlan], netlists: dict, runs: Path, budget: spice.Budget | None, workers: int | None = None) -> dict:
     """Run every plan: first the table rows, leakage and references in parallel; then each constraint
     table and pulse search as one sequential chain, chains in parallel. Returns {(cell, corner): measured}."""
-    import os
-
     workers = workers or os.cpu_count() or 1
     runners = {(p.cell.name, p.corner.name): Runner(p, netlists[p.cell.name], runs, budget) for p in plans}
     first = []
@@ -861,8 +756,7 @@ def run_flops(plans: list[FlopPlan], netlists: dict, runs: Path, budget: spice.B
             deck, _ = leakage_deck(r.cell, r.corner, r.netlist)
             r.spend(1)
             walk = r.run_job(spice.Job(f"{r.base}.leakage", deck, transients=1))
-            if isinstance(walk, spice.Miss):
-                raise spice.SpiceError(f"{walk.log}: unexpected functional miss ({walk.reason})")
+            unexpected_miss(walk)
             op = leakage_op_deck(r.cell, r.corner, r.netlist, leak_states(r.cell), node_voltages(r.cell, r.netlist, walk))
             return read_leakage(r.cell, r.corner, r.run_job(spice.Job(f"{r.base}.leakage_op", op, transients=0)))
         return r.reference(arg)
@@ -899,12 +793,7 @@ def run_flops(plans: list[FlopPlan], netlists: dict, runs: Path, budget: spice.B
 def run_and_write(cells, corners, plans: list[FlopPlan], netlists: dict, budget: spice.Budget, landing: int, runs: Path,
                   workers: int | None, out: Path, command: str, date: str) -> dict:
     """Run the flip-flops' plans, print the transients done of those planned and the seconds per
-    transient, and write build/char/<corner>/<cell>.json for each."""
-    import json
-    import time
-
-    from .characterise import volts_of
-
+    transient, and write <out>/<corner>/<cell>.json for each."""
     planned = sum(p.transients for p in plans)
     started = time.time()
     measured = run_flops(plans, netlists, runs, budget, workers)
@@ -949,9 +838,6 @@ DEFINITION = (
 
 def assemble(cell, corner, volts: dict, measured: dict, netlist) -> dict:
     """The JSON of one flip-flop at one corner, in the combinational characteriser's form plus `flop`."""
-    from . import characterise
-    from .characterise import LOADS, SLEWS
-
     flop = cell.flop
     out = output_of(cell)
     rows = measured["rows"]
@@ -975,14 +861,7 @@ def assemble(cell, corner, volts: dict, measured: dict, netlist) -> dict:
         "fall_energy": {s: grid("energy", "fall", s) for s in cell.supplies},
     }
     at = min(range(n), key=lambda i: abs(SLEWS[i] - DATA_SLEW))  # the CLK slew nearest D's
-    pin_energy, pins = {}, {}
-    for p in cell.pins:
-        entry = {"direction": p.direction, "related_power": p.related, "related_ground": p.ground}
-        if p.tolerates:
-            entry["tolerates"] = p.tolerates
-        if p.function:
-            entry["function"] = p.function
-        pins[p.name] = entry
+    pin_energy, pins = {}, charrecord.pin_entries(cell)
     for pin, rise_key, fall_key, slew in ((flop.clock, "rise", "fall_d0", SLEWS[at]), (flop.data, "rise", "fall", DATA_SLEW)):
         charge = rows[at]["pin_charge"]
         rise, fall = abs(charge[pin, rise_key, 0]), abs(charge[pin, fall_key, 0])
@@ -994,7 +873,7 @@ def assemble(cell, corner, volts: dict, measured: dict, netlist) -> dict:
     constraints = measured["constraints"]
     index = [SLEWS[i] for i in CONSTRAINT_SLEW_INDEX]
     return {
-        **characterise.record_head(cell, netlist, corner, volts),
+        **charrecord.head(cell, netlist, corner, volts),
         "pins": pins,
         "arcs": [arc],
         "leakage": measured["leakage"],

@@ -1,0 +1,147 @@
+"""The cell descriptions (cells/<cell>/<cell>.toml) and their reader: every cell folder has one, the
+`cells` verb lists them with Python's standard library alone, signoff's own cell list names the same
+cells, and a bad description fails naming its file."""
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from anysupply import celldesc
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "celldesc"
+
+
+def text_of(name):
+    return (ROOT / "cells" / name / f"{name}.toml").read_text()
+
+
+# ---------------------------------------------------------------- the library's descriptions
+def test_every_cell_folder_has_a_description_that_reads():
+    folders = sorted(p.name for p in (ROOT / "cells").iterdir() if p.is_dir())
+    assert [c.name for c in celldesc.described()] == folders
+    assert [c.name for c in celldesc.described(kind="logic")] == ["cclc_1", "dfflc_mscc_1", "dfflc_phl_1", "inv_2"]
+
+
+def test_each_description_says_what_it_is_in_its_first_line():
+    for cell in celldesc.described():
+        assert text_of(cell.name).splitlines()[0].startswith(f"# {cell.name}'s description"), cell.name
+
+
+def test_descriptions_carry_function_supplies_tolerance_and_settle_window():
+    inv, cclc = celldesc.describe("inv_2"), celldesc.describe("cclc_1")
+    assert [(p.name, p.direction, p.power, p.tolerates, p.function) for p in inv.pins] == [
+        ("A", "input", "VDDL", "VDDH", None), ("Y", "output", "VDDL", None, "!A")]
+    assert cclc.level_shifter == "LH" and cclc.pin("X").power == "VDDH"
+    phl = celldesc.describe("dfflc_phl_1")
+    assert phl.pin("D").tolerates == "VDDL" and phl.pin("CLK").tolerates == "VDDH"
+    assert phl.flop == celldesc.Flop("CLK", "D", "D", ("IQ", "IQN")) and phl.settle_least == 2e-9
+    assert inv.settle_least == 1.5e-9 and inv.settle_per_farad == 40e-12 / 1e-15
+    tap = celldesc.describe("tap")
+    assert tap.kind == "tap" and not tap.pins and len(tap.holds) == 3
+
+
+def test_cells_verb_lists_the_names_with_the_standard_library_alone():
+    """-S: no site-packages, as the system python3 has before `make venv`."""
+    def names(*args):
+        done = subprocess.run([sys.executable, "-S", "-m", "anysupply", "cells", *args], cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        return done.stdout.split()
+    assert names() == ["cclc_1", "dfflc_mscc_1", "dfflc_phl_1", "inv_2", "tap"]
+    assert names("--class", "logic") == ["cclc_1", "dfflc_mscc_1", "dfflc_phl_1", "inv_2"]
+    assert names("--class", "fill") == []
+
+
+def test_signoff_lists_the_described_cells():
+    listed = tomllib.loads((ROOT / "signoff" / "anysupply.toml").read_text())["library"]["cells"]
+    lines = celldesc.differences(listed, [c.name for c in celldesc.described()], "signoff/anysupply.toml [library] cells")
+    assert lines == [], "\n".join(lines)
+
+
+def test_differences_name_each_cell_that_is_in_one_list_only():
+    assert celldesc.differences(["tap", "inv_2"], ["inv_2", "tap"], "L") == []
+    assert celldesc.differences(["tap", "inv_2", "buf_4"], ["tap", "inv_2"], "L") == [
+        "buf_4: listed in L, but no cells/buf_4/buf_4.toml describes it"]
+    assert celldesc.differences(["tap"], ["tap", "inv_2"], "L") == ["inv_2: described in cells/inv_2/inv_2.toml, but not listed in L"]
+    assert len(celldesc.differences(["a"], ["b"], "L")) == 2
+
+
+def test_a_flip_flop_on_one_supply_reads():
+    cell = celldesc.read(CASES / "one_supply_dff.toml")
+    assert cell.supplies == ("VDD",) and cell.grounds == ("VSS",) and cell.highest_supply() == "VDD"
+    assert [(p.name, p.function) for p in cell.outputs] == [("Q", "IQ"), ("Q_N", "IQN")]
+
+
+# ---------------------------------------------------------------- bad descriptions
+def edited(tmp_path, name, old, new, count=1):
+    text = text_of(name)
+    assert old in text, old
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("inv_2", 'about = "inverter supplied from VDDL"\n', "", "the description has no 'about'"),
+    ("inv_2", 'class = "logic"', 'class = "buffer"', "class 'buffer' is none of logic, tap, fill, tie"),
+    ("inv_2", 'direction = "output"', 'direction = "inout"', "pin Y: direction 'inout' is none of input, output"),
+    ("inv_2", 'function = "!A"', 'function = "!B"', "output Y: the function '!B' names B, no input of the cell"),
+    ("inv_2", 'function = "!A"', 'function = "!(A"', "output Y: function '!(A': missing ')'"),
+    ("inv_2", 'function = "!A"\n', "", "pin Y has no 'function'"),
+    ("inv_2", 'tolerates = "VDDH"  # gate only: a VDDH level is safe\n', "", "pin A has no 'tolerates'"),
+    ("cclc_1", 'power = "VDDH"', 'power = "VDDIO"', "pin X is related to VDDIO, which is not among the supplies"),
+    ("inv_2", 'ground = "VSS"', 'ground = "VDDL"', "pin A is related to ground VDDL, which is not among the grounds"),
+    ("inv_2", 'tolerates = "VDDH"', 'tolerates = "VDDX"', "pin A tolerates VDDX, which is not among the supplies"),
+    ("inv_2", 'levels = { VDDH = "vddh", VDDL = "vddl" }', 'levels = { VDDH = "vddh", VDDL = "vdd" }', "the level of VDDL is 'vdd'"),
+    ("inv_2", 'levels = { VDDH = "vddh", VDDL = "vddl" }', 'levels = { VDDH = "vddh" }', "levels name VDDH; the supplies are VDDH, VDDL"),
+    ("inv_2", 'class = "logic"', 'class = "logic"\ncolour = "red"', "the description has unknown field(s) colour"),
+    ("inv_2", 'name = "inv_2"', 'name = = "inv_2"', "not TOML"),
+    ("inv_2", 'name = "inv_2"', 'name = "inv_3"', "names the cell 'inv_3', but the file is inv_2.toml"),
+    ("dfflc_mscc_1", 'clock = "CLK"', 'clock = "CK"', "[flop]: the clock CK is no input pin"),
+    ("dfflc_phl_1", 'function = "IQN"', 'function = "D"', "output QN: the function 'D' names D, no state of the flip-flop"),
+    ("dfflc_phl_1", 'state = ["IQ", "IQN"]', 'state = ["IQ"]', "[flop]: state names 1 names, not two"),
+    ("dfflc_phl_1", "least_s = 2e-9", "least_s = 0", "[settle]: least_s is 0, not a positive number of seconds"),
+    ("tap", 'class = "tap"', 'class = "logic"', "holds is for a cell with no logic"),
+], ids=["no-about", "class", "direction", "function-names-no-input", "garbled-function", "no-function", "no-tolerance",
+        "related-supply", "related-ground", "tolerated-supply", "level", "levels-short", "unknown-field", "toml", "name",
+        "flop-clock", "flop-output", "flop-state", "settle", "tap-as-logic"])
+def test_a_bad_description_fails_naming_its_file(tmp_path, name, old, new, message):
+    path = edited(tmp_path, name, old, new)
+    with pytest.raises(celldesc.DescriptionError, match=re.escape(str(path)) + ": .*" + re.escape(message)):
+        celldesc.read(path)
+
+
+def test_the_unedited_descriptions_pass_the_same_reader(tmp_path):
+    for name in ("inv_2", "cclc_1", "dfflc_mscc_1", "dfflc_phl_1", "tap"):
+        assert celldesc.read(edited(tmp_path, name, "name", "name")).name == name
+
+
+def test_a_tie_has_constant_outputs_only():
+    head = 'name = "tie"\nclass = "tie"\nabout = "tie"\nsupplies = ["VDDH"]\ngrounds = ["VSS"]\nlevels = { VDDH = "vddh" }\n'
+    pin = '[[pin]]\nname = "HI"\ndirection = "output"\npower = "VDDH"\nground = "VSS"\nfunction = "{}"\n'
+    assert celldesc.parse(head + pin.format("1"), "tie.toml").outputs[0].function == "1"
+    with pytest.raises(celldesc.DescriptionError, match="tie.toml: output HI of a tie cell has function 'A', not 0 or 1"):
+        celldesc.parse(head + pin.format("A"), "tie.toml")
+
+
+def test_missing_description_names_the_file(tmp_path):
+    with pytest.raises(celldesc.DescriptionError, match=r"nand2_1.toml: missing"):
+        celldesc.describe("nand2_1", tmp_path)
+
+
+def test_a_cell_folder_with_no_description_fails(tmp_path):
+    (tmp_path / "inv_2").mkdir()
+    (tmp_path / "inv_2" / "inv_2.toml").write_text(text_of("inv_2"))
+    (tmp_path / "buf_4").mkdir()
+    with pytest.raises(celldesc.DescriptionError, match=r"buf_4.toml: missing"):
+        celldesc.described(tmp_path)
+
+
+def test_cells_verb_fails_on_a_bad_description(tmp_path, capsys):
+    (tmp_path / "inv_2").mkdir()
+    (tmp_path / "inv_2" / "inv_2.toml").write_text(text_of("inv_2").replace('class = "logic"', 'class = "buffer"'))
+    assert celldesc.main(["--root", str(tmp_path)]) == 1
+    assert "inv_2.toml: class 'buffer'" in capsys.readouterr().err
