@@ -54,6 +54,27 @@ def pin_entries(cell: CellDescription) -> dict[str, dict]:
     return pins
 
 
+def run_entry(command: str, date: str, transients: int, landing: int, per_transient: float, wall: float,
+              planned: int | None = None) -> dict:
+    """The record's "run": the command and date, its transients (and, for a search, those planned), the
+    landing's, one thread's seconds per transient and the wall time."""
+    entry = {"command": command, "date": date, "transients": transients}
+    if planned is not None:
+        entry["planned_transients"] = planned
+    entry.update({"landing_transients": landing, "thread_seconds_per_transient": round(per_transient, 4),
+                  "wall_seconds": round(wall, 1)})
+    return entry
+
+
+def write(data: dict, out: Path) -> Path:
+    """Writes <out>/<corner>/<cell>.json and says so."""
+    target = Path(out) / data["corner"]["name"] / f"{data['cell']}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"characterise: wrote {target}")
+    return target
+
+
 # ---------------------------------------------------------------- reading
 def read(path: Path, cell: CellDescription | None = None) -> dict:
     """A record, checked; with the cell's description, checked against it too."""

@@ -20,7 +20,6 @@ load, each with an input rise and an input fall. Every job has its own run folde
 from __future__ import annotations
 
 import itertools
-import json
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -342,19 +341,9 @@ def run_and_write(cells, corners, plans, netlists, budget, transients, landing, 
                     measured.setdefault(row.arc, {}).setdefault(row.slew_index, []).append(read_row(row, result, volts))
             leak = read_leakage(c, k, next(r for j, r in zip(leak_jobs, leak_results) if j.name == f"{c.name}.{k.name}.leakage"))
             data = assemble(c, k, volts, measured, leak, netlists[c.name])
-            data["run"] = {
-                "command": command,
-                "date": date,
-                "transients": sum(len(r) * len(LOADS) for key, r in plans.items() if key == (c.name, k.name)),
-                "landing_transients": landing,
-                "thread_seconds_per_transient": round(per_transient, 4),
-                "wall_seconds": round(wall, 1),
-            }
-            target = out / k.name / f"{c.name}.json"
-            target.parent.mkdir(parents=True, exist_ok=True)
-            target.write_text(json.dumps(data, indent=1) + "\n")
-            written[c.name, k.name] = target
-            print(f"characterise: wrote {target}")
+            done = len(plans[c.name, k.name]) * len(LOADS)
+            data["run"] = charrecord.run_entry(command, date, done, landing, per_transient, wall)
+            written[c.name, k.name] = charrecord.write(data, out)
     return written
 
 

@@ -45,7 +45,6 @@ each; one operating point then solves eight copies of the cell, each set (.nodes
 """
 from __future__ import annotations
 
-import json
 import math
 import os
 import time
@@ -810,20 +809,9 @@ def run_and_write(cells, corners, plans: list[FlopPlan], netlists: dict, budget:
         c, k = plan.cell, plan.corner
         m = measured[c.name, k.name]
         data = assemble(c, k, volts_of(k, c), m, netlists[c.name])
-        data["run"] = {
-            "command": command,
-            "date": date,
-            "transients": m["done"],
-            "planned_transients": plan.transients,
-            "landing_transients": landing,
-            "thread_seconds_per_transient": round(m["seconds"] / m["done"], 4) if m["done"] else 0.0,
-            "wall_seconds": round(wall, 1),
-        }
-        target = out / k.name / f"{c.name}.json"
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(json.dumps(data, indent=1) + "\n")
-        written[c.name, k.name] = target
-        print(f"characterise: wrote {target}")
+        per_transient = m["seconds"] / m["done"] if m["done"] else 0.0
+        data["run"] = charrecord.run_entry(command, date, m["done"], landing, per_transient, wall, planned=plan.transients)
+        written[c.name, k.name] = charrecord.write(data, out)
     return written
 
 
