@@ -21,7 +21,9 @@ The plan follows "Level conversion for dual-supply systems" (IEEE journal paper,
 | dfflc_phl_1 | QN = !D at the rising edge of CLK; pulsed half-latch LCFF | D, CLK at VDDL; QN at VDDH | built (first sizes) |
 | dfflc_mshl_1, lcmux2_2, lcebufn_4, lcebufn_8, buf_4, tie, fill_1, fill_2 | see `signoff/pending` | | not built yet |
 
-Each cell has one folder, `cells/<cell>/`, with its schematic (`.spice`), layout script (`.py`), LEF, Verilog and datasheet.
+Each cell has one folder, `cells/<cell>/`, with its description (`<cell>.toml`: class, pins, function, supplies and
+the level each input tolerates), schematic (`.spice`), layout script (`.py`), LEF, Verilog and datasheet. The Makefile's
+cell lists, the characteriser and the view writers read the description (`python -m anysupply cells` lists the cells).
 Liberty is one library per corner in `lib/`, named as the kit's files are, with both supplies.
 
 ## Commands
@@ -43,7 +45,8 @@ Narrow targets: `make gds CELL=inv_2`, `make views CELL=inv_2`, `make block` (th
 
 ## Layout of the repository
 
-    anysupply/            the package: template, pcells, layout, abstract, spice, characterise, liberty, verilog, datasheet, studies
+    anysupply/            the package: template, pcells, layout, abstract (LEF), celldesc (cell descriptions), subckt, lefread,
+                          spice (ngspice runner), characterise (combinational, flipflop), liberty, verilog, datasheet, studies
     cells/<cell>/         every view of one cell
     lib/  lef/            Liberty (one file a corner), the site LEF
     signoff/              anysupply.toml, anysupply.limits.toml (the locked specification), pending
