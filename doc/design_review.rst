@@ -1,9 +1,11 @@
 Second review of the plan
 =========================
 
-The second review read the plan and the locked specification and found three cases. Nothing had been
-simulated for it. Each case below was checked with the shortest run or test that shows it; all three held
-for the plan. The first review's fifteen findings and their answers are in ``docs/review.md``.
+The second review read the plan (now "anysupply-cells: library design", ``docs/design.md``) and the locked
+specification, and found three cases. Nothing had been simulated for it. Each case below was checked with the
+shortest run or test that shows it; all three held for the plan. The first review's fifteen findings and their
+answers are in "Design review: findings and what answers each" (``docs/review.md``). This page stays in
+``doc/``, apart from ``docs/``, where issue 7 put it.
 
 Case 1: the static-current row is blind to an internal VDDL inverter
 --------------------------------------------------------------------

@@ -8,7 +8,16 @@ The cells sit on the library's own template: rows 5.46 um high (13 tracks of 0.4
 with VSS and VDDH on Metal1 at the row edges and VDDL on a Metal2 rail inside the cell. `docs/template.md` gives every figure.
 VDDL is 0.825 V at the typical corner, chosen by the project's sweep (`docs/vddl.md`); the slow corner runs at 0.9 times that.
 
-The plan follows "Level conversion for dual-supply systems" (IEEE journal paper, 2004); its figures come from 0.13 um and are context only.
+The design follows "Level conversion for dual-supply systems" (IEEE journal paper, 2004); its figures come from 0.13 um and are context only.
+
+## Design, reviews and results
+
+- `docs/design.md`, "anysupply-cells: library design": the template, supplies and domain rules, VDDL, corners, the cells,
+  their views, the package, the flow, sign-off, budgets, the block and the use cases. Files cite it as "Library design, section N".
+- `docs/review.md`: the design review's fifteen findings (O1 to B5) and the later review's five (N1 to N5), each with what answers it.
+- `doc/design_review.rst`: the second review of the plan, its three cases and what became of each. It stands apart from `docs/`
+  because issue 7 put it in `doc/`, and it stays where its issue put it.
+- `docs/results.md`: every measured figure with the run that made it. `docs/template.md` and `docs/vddl.md` are generated.
 
 ## Cells
 
@@ -17,19 +26,23 @@ The plan follows "Level conversion for dual-supply systems" (IEEE journal paper,
 | tap | ntap1 in each NWell, ptap1 in the substrate | - | built |
 | inv_2 | Y = !A | VDDL | built |
 | cclc_1 | X = A, level shifter from VDDL to VDDH (cross-coupled pMOS converter) | VDDL in, VDDH out | built |
-| dfflc_mscc_1 | Q = D at the rising edge of CLK; master-slave LCFF with a cross-coupled converter | D, CLK at VDDL; Q at VDDH | built (first sizes) |
-| dfflc_phl_1 | QN = !D at the rising edge of CLK; pulsed half-latch LCFF | D, CLK at VDDL; QN at VDDH | built (first sizes) |
+| dfflc_mscc_1 | Q = D at the rising edge of CLK; master-slave LCFF with a cross-coupled converter | D, CLK at VDDL; Q at VDDH | built (first sizes; CLK 15.26 fF, over the 3 fF bound) |
+| dfflc_phl_1 | QN = !D at the rising edge of CLK; pulsed half-latch LCFF | D, CLK at VDDL; QN at VDDH | built (first sizes; CLK 7.75 fF, over the 3 fF bound) |
 | dfflc_mshl_1, lcmux2_2, lcebufn_4, lcebufn_8, buf_4, tie, fill_1, fill_2 | see `signoff/pending` | | not built yet |
+| dfflc_ppr_1, dfflc_psa_1, scan_mux_lcff | see `signoff/pending` | | later |
 
 Each cell has one folder, `cells/<cell>/`, with its schematic (`.spice`), layout script (`.py`), LEF, Verilog and datasheet.
 Liberty is one library per corner in `lib/`, named as the kit's files are, with both supplies.
+The CLK capacitances are those of the datasheets (`make views`, 2026-12-19); their rows are in `signoff/pending`.
 
 ## Commands
 
-    make          # the main job: builds every GDS, extracts, characterises, writes LEF, Liberty, Verilog and datasheets
-    make test     # unit tests, the whole build, `signoff run signoff/anysupply.toml`, then prints signoff/pending
+    make          # the main job: every GDS, extraction, characterisation, LEF, Liberty, Verilog and datasheets, then the routed block
+    make test     # the build, the block, the unit tests, `signoff run signoff/anysupply.toml`, then prints signoff/pending
 
-Narrow targets: `make gds CELL=inv_2`, `make views CELL=inv_2`, `make block` (the routed block), `make block-gds` (re-merge only). `make results` runs the studies at full size (`make vddl`: the VDDL sweep).
+Narrow targets: `make gds CELL=inv_2`, `make views CELL=inv_2`, `make block` (the routed block), `make block-gds` (re-merge only),
+`make block-checks` (the block and its checks). `make views` writes the views under `build/views/`; `signoff run` compares them with
+the committed ones, and `make publish` copies them in. `make results` runs the studies at full size (`make vddl`: the VDDL sweep).
 `.ci/run` installs what the project uses (apt and pip) and runs `make test` with an empty HOME.
 
 ## Tools the project needs
@@ -38,17 +51,20 @@ Narrow targets: `make gds CELL=inv_2`, `make views CELL=inv_2`, `make block` (th
   characterises and studies; `signoff` judges. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints.
 - ngspice 45 with the kit's PSP models (`PDK=ihp-sg13g2` and the kit's `.spiceinit` beside each deck), KLayout's Python module,
-  Magic and netgen (inside `signoff`), OpenROAD (for the block, later), Python 3.11 or newer with numpy, scipy and matplotlib.
+  Magic and netgen (inside `signoff`), OpenROAD (the block's grid and routing), iverilog (the block's netlist test),
+  Python 3.11 or newer with numpy, scipy and matplotlib.
 - The kit, IHP SG13G2, under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout of the repository
 
-    anysupply/            the package: template, pcells, layout, abstract, spice, characterise, liberty, verilog, datasheet, studies
+    anysupply/            the package (Library design, section 7 lists its modules)
     cells/<cell>/         every view of one cell
     lib/  lef/            Liberty (one file a corner), the site LEF
-    signoff/              anysupply.toml, anysupply.limits.toml (the locked specification), pending
-    studies/              the VDDL sweep, the cells' sizing runs
+    benches/              the decks and scripts that signoff runs for the specification rows
+    signoff/              anysupply.toml, anysupply.limits.toml (the locked specification), corners.toml (generated), pending
+    studies/              the VDDL sweep, the cells' sizing runs, the small decks that figures in comments cite
     block/                the block's OpenROAD flow (flow.tcl), GDS merge, Makefile; its generator is anysupply/block/
-    docs/                 template, vddl, results, review (the design review's findings and what answers each)
-    doc/                  design_review.rst (the second review of the plan and what became of each case)
-    tests/                unit tests; cases/ (own inputs), fixtures/ (from elsewhere), faults/ (patches)
+    docs/                 design, template, vddl, results, review
+    doc/                  design_review.rst (the second review of the plan)
+    tests/                unit tests; cases/ (the tests' own inputs), faults/ (patches); no input is taken from elsewhere yet,
+                          so there is no fixtures/ folder (such files would go there)

@@ -1,7 +1,7 @@
 # The block (use case 4), step 1 form
 
 An 8-bit shift register of the library's level-converting flip-flops, placed by the project's own generator
-in gapless rows (architecture, sections 2, 3 and 13; design review, findings O2 and O3). The code is the
+in gapless rows (Library design, sections 1, 2 and 11; design review, findings O2 and O3). The code is the
 package `anysupply/block/`; everything it writes goes to `build/block/`.
 
 | verb (module:function) | writes or judges |
@@ -37,16 +37,17 @@ taps 3 to 5 a row, at most 21.12 um apart, none in the same column as a tap of t
 There are two cclc_1 because the rows are gapless and of one width without fill cells: cclc_1 is 11 sites
 wide and every other cell an even number of sites. Extra taps make up a short row.
 
-Seen in one OpenROAD 26Q2 run (a probe script under build/, not committed, 2026-12-19): `initialize_floorplan` with
-the die and core above made 3 rows of 120 sites; after `source placement.tcl`, `check_placement -verbose`
-reported no cell failure (only the unplaced block pins); `gapless-check` passed on its DEF and `domain-check`
-on its `write_verilog` netlist. The lower core edge must be a multiple of the row height: 10.08 um was moved
-to 10.92 um (IFP-0028). Not run yet: pin placement, power grid, routing.
+The lower core edge must be a multiple of the row height: `initialize_floorplan` moves a core asked at
+(10.08, 10.08) um to (10.08, 10.92) um (IFP-0028). `openroad -exit -no_init studies/block/core_snap.tcl`
+(OpenROAD 26Q2, 2026-12-20), with the block's die and that core, printed the moved core and 3 rows of 120 sites
+from y = 10.92 um. The generator therefore puts the core at 10.92 um, and the flow's floorplan (step 2 below)
+makes the same 3 rows.
 
 ## Grid, routing and GDS
 
-`make -f block/Makefile block` (or `make block` once the top Makefile includes `block/Makefile`) runs
+`make block` (the top Makefile includes `block/Makefile`; `make -f block/Makefile block` runs it alone) runs
 `openroad -exit block/flow.tcl` on `build/block/`, then `block/merge_gds.py`; `make block-gds` re-merges only.
+`make block-checks` runs the generator and its checks first, then the flow, then the checks on the routed block.
 `block/flow.tcl`, in this order:
 
 1. reads `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`, `lef/anysupply_site.lef`, the cells' LEF,
@@ -73,11 +74,13 @@ the die on prBoundary 189/4), replaces each placed cell with its own layout from
 cell has no layout or a block pin no label. ORFS's `def2stream.py` is not used: its platform map also writes
 component names on 63/0.
 
-Run on 2026-12-19 (OpenROAD 26Q2, 8 cores), on the block above: die 77.76 x 38.22 um, core 57.60 x 16.38 um
-(943 um2 of cells, 100% of the core; taps included); signal wire 512 um (Metal2 46 um, Metal3 369 um,
-Metal4 96 um), 102 vias; 0 violations from the detailed router. Wall times: read 0.01 s, floorplan 0.00 s,
-place 0.00 s, pins 0.00 s, grid 0.01 s, global_route 0.10 s, detailed_route 5.19 s, write 0.01 s; the
-merge 0.27 s.
+`make block-checks` on 2026-12-20 (OpenROAD 26Q2, 8 cores shared with other runs), on the block above: die
+77.76 x 38.22 um, core 57.60 x 16.38 um (943 um2 of cells, 100% of the core; taps included); `check_power_grid`
+found every shape of VDDH, VDDL and VSS connected; signal wire 513 um (Metal2 45 um, Metal3 369 um, Metal4 98 um),
+102 vias; 0 violations from the detailed router. Wall times (`times.txt`): read 0.01 s, floorplan 0.00 s,
+place 0.00 s, pins 0.00 s, grid 0.01 s, global_route 0.09 s, detailed_route 6.85 s, write 0.00 s; the merge
+(`make block-gds` alone) 0.36 s; the whole target 11.3 s. The gapless check passed on `6_final.def` (3 rows of
+57.60 um, 30 instances) and the domain check on `6_final.v` (21 nets, 37 loads).
 
 `signoff run signoff/anysupply.toml` on 2026-12-19, with `[routed]` on `build/block/6_final.odb` and `6_final.gds`:
 `routed` passed: the block uses every row cell as now drawn, KLayout's DRC found no violation, LVS matched 230 devices.

@@ -1,21 +1,31 @@
 # Results
 
-Each figure names the run that made it. Runs on 2026-12-19 were made on an 8-core machine.
+Each figure names the run that made it. Runs on 2026-12-19 and 2026-12-20 were made on an 8-core machine.
 
 ## Sign-off
 
-`signoff run signoff/anysupply.toml` on 2026-12-19 (VDDL_NOM = 0.825 V): SIGNOFF OPEN.
+The last whole run: `signoff run signoff/anysupply.toml` inside `.ci/run` on a clean clone, 2026-12-19 (VDDL_NOM =
+0.825 V), with tap, inv_2, cclc_1, dfflc_mscc_1, dfflc_phl_1 and the routed block: SIGNOFF OPEN, open only the
+specification rows of cells not built yet (section CI).
 
-- Passed on tap, inv_2 and cclc_1: drc 3 of 3, abutment 1 of 1 (every pair and flip in rows that share rails), lvs 6 of 6,
-  pex 3 of 3 (wiring: inv_2 2.02 fF, cclc_1 4.70 fF, tap 0.35 fF), lef 9 of 9, original 2 of 2.
-- Passed on inv_2 and cclc_1 at tt and ss: logic 9 of 9, liberty 30 of 30, arcs 60 of 60; rebuilt 7 of 7 (LEF, Liberty, Verilog).
-- spec: static_cclc_1, leak_cclc_1 and convert_cclc_1 met; the nine other rows wait for cells not built yet.
-- faults 3 of 3 caught, 27 s: cclc_as_inverter (static_cclc_1, 1397 at tt), vddl_inverter_drives_vddh_pmos (static_cclc_1, 5887 at tt),
-  cclc_contention_xp1_on_ab (leak_cclc_1, 19365 nA at tt).
-- Open, each a row of `signoff/pending`: routed (no block yet) and the specification rows of cells not built yet.
+- drc, abutment, lvs, pex, lef and original passed on the five cells; logic, liberty and arcs on inv_2, cclc_1,
+  dfflc_mscc_1 and dfflc_phl_1 at tt and ss; rebuilt (LEF, Liberty, Verilog); routed on the block. The sections
+  below give each cell's figures and the block's, from `signoff run` on the same day.
+- spec: static, leak and convert rows met on cclc_1, dfflc_mscc_1 and dfflc_phl_1, and the cin rows of both
+  flip-flops (D); the other rows wait for cells not built yet.
+- faults 3 of 3 caught (section cclc_1 gives the figures).
 - Not applicable: goals (none bounded).
-- Not judged by signoff in a lone cell: the tap's ties to the wells. Its note says that the check routed compares each
-  transistor's body; it runs once the block exists.
+- The tap's ties to the wells are not judged in a lone cell; signoff's note says that routed compares each
+  transistor's body, and routed passed on the block, which holds 11 taps.
+- Not run since: the lock gained eleven rows after that run (uc1_agree, uc1_dq_<cell> and uc1_energy_<cell> for
+  the three flip-flops, cin_clk_<cell> for the three, cin_cclc_1). No bench prints their figures yet; each is a
+  row of `signoff/pending`.
+
+An earlier run the same day, with three cells (tap, inv_2, cclc_1) and no block: drc 3 of 3, abutment 1 of 1 (every
+pair and flip in rows that share rails), lvs 6 of 6, pex 3 of 3 (wiring: inv_2 2.02 fF, cclc_1 4.70 fF, tap 0.35 fF),
+lef 9 of 9, original 2 of 2; logic 9 of 9, liberty 30 of 30 and arcs 60 of 60 on inv_2 and cclc_1 at tt and ss;
+rebuilt 7 of 7; faults 3 of 3 caught in 27 s: cclc_as_inverter (static_cclc_1, 1397 at tt), vddl_inverter_drives_vddh_pmos
+(static_cclc_1, 5887 at tt), cclc_contention_xp1_on_ab (leak_cclc_1, 19365 nA at tt).
 
 ## inv_2 at tt (process tt, 25 C, VDDH 1.20 V, VDDL 0.825 V)
 
@@ -109,6 +119,8 @@ searched by bisection, at most 8 steps a search; the resolution is about 27 to 3
 - VDDL: a row-long Metal2 wire on each row's rail and Metal4 straps through Via2 and Via3; VDDH and VSS: Metal1 followpins and
   Metal4 straps; `check_power_grid` reached every shape and pin of the three nets.
 - Signal wire 513 um (Metal2 45 um, Metal3 369 um, Metal4 98 um), 102 vias; 0 violations from the detailed router, 4.8 s.
+  `make block-checks` again on 2026-12-20 (8 cores shared with other runs): the same wire, vias and 0 violations;
+  detailed_route 6.85 s, the whole target 11.3 s wall.
 - The gapless check passed on the placement and on the routed DEF; the domain check (R1, R2) passed on the generated and on the
   routed netlist (21 nets, 37 loads).
 - `signoff run signoff/anysupply.toml`, 2026-12-19: `routed` passed (every row cell as now drawn, DRC no violation, LVS 230 devices).
@@ -140,9 +152,10 @@ Run by `make test` (the unit tests) on 2026-12-19, on the extracted inv_2 at tt:
 together; 0.188 s of one thread per transient, model loading included, 12 jobs in parallel. With cclc_1
 (`python -m anysupply characterise inv_2 cclc_1`, 2026-12-19): 100 of 100 done, 0.246 s of one thread per transient; cclc_1 alone
 0.357 s.
-The plan assumed 0.9 s (a 3 ns transient of sg13g2_dfrbp_1). The bound stays at 1,500: at 0.19 s a transient it is about 2.4 minutes
-on 2 cores, and the flip-flops' constraint transients, which are longer and hold more devices, are not measured yet. It is re-fixed
-once dfflc_mscc_1 and dfflc_phl_1 give their own seconds per transient.
+With dfflc_mscc_1 and dfflc_phl_1 (`make views`, 2026-12-19): 1,436 of 1,436 planned transients for the four cells, 1.16 s of one
+thread per flip-flop transient (section dfflc_mscc_1 and dfflc_phl_1). The plan had assumed 0.9 s, a 3 ns transient of
+sg13g2_dfrbp_1. The bound stays at 1,500. A third flip-flop planned as the two built (1,336 / 2 = 668 transients) would bring the
+plan to about 2,100, over the bound: the bound is re-fixed, or the plan cut, when that cell comes (Library design, section 10).
 
 ## CI
 
@@ -158,7 +171,7 @@ routed block: 547 unit tests passed and 1 listed miss (xfail), SIGNOFF OPEN (ope
 | signoff run (faults and routed included) | 265 s |
 | total | 742 s |
 
-The budget is 60 minutes on 2 cores, aim 45 (architecture, section 14). This run was not repeated on 2 cores. The unit tests run one
+The budget is 60 minutes on 2 cores, aim 45 (Library design, section 10). This run was not repeated on 2 cores. The unit tests run one
 at a time and should take about as long there. The build and signoff's simulations are parallel ngspice runs and take up to four
 times as long on 2 cores: about 42 minutes in all, inside the bound but near the aim. The flip-flops' characterisation
 (1,336 transients at 1.16 s of one thread) is the largest share; the next cell must bring it down before it adds its own.
