@@ -47,8 +47,8 @@ Vertical figures are um from the cell's bottom edge, the centre line of the VSS 
   1.12 um finger, the kit inverter's.
 - The rule values (NW.b1, NW.c, pSD.i, ...) are typed in `anysupply/template.py` and `anysupply/pcells/rules.py`
   today. Planned in issue 9: the template and the PCells read each rule by the kit's name from the kit's
-  technology parameters (`sg13g2_tech.json`, as the kit's own PCell library does), and the template refuses
-  figures that break them.
+  technology parameters (`sg13g2_tech.json`, as the kit's own PCell library does). The template already refuses
+  figures that break the rules it is given (`python -m anysupply template` fails, naming the rule).
 
 ## 2. Supplies, swings and domain rules
 
@@ -149,7 +149,7 @@ One cell, one folder, `cells/<cell>/`, every view beside it. Liberty is one libr
 | layout | `build/gds/<cell>.gds` | `python -m anysupply gds <cell>` | no |
 | extracted netlist | `build/extracted/<cell>.spice` | `signoff extract` (Magic); the netlist that is characterised | no |
 | abstract | `<cell>.lef` | `python -m anysupply lef`, from the GDS and the schematic's ports | yes, `[[rebuilt]]` |
-| timing and power | `lib/anysupply_<corner>.lib` | the characterisers on the extracted netlist, then the Liberty writer | yes, `[[rebuilt]]` |
+| timing and power | `lib/anysupply_<corner>_<VDDH>_<VDDL>_<temperature>.lib` | the characterisers on the extracted netlist, then the Liberty writer | yes, `[[rebuilt]]` |
 | model | `<cell>.v` | Verilog from the Liberty function, `specify` delays from the tt Liberty, power pins under `USE_POWER_PINS` | yes, `[[rebuilt]]` |
 | datasheet | `datasheet.md` | one page from the tt characterisation: symbol, function, pins and swings, area, figures, spec rows | yes |
 | sizing | `sizing.md` | the runs that chose the sizes (cclc_1 and the LCFFs) | yes |
