@@ -15,6 +15,8 @@ specification rows of cells not built yet (section CI).
   flip-flops (D); the other rows wait for cells not built yet.
 - faults 3 of 3 caught (section cclc_1 gives the figures).
 - Not applicable: goals (none bounded).
+- The template: every cell sits on it, and cclc_1, dfflc_mscc_1 and dfflc_phl_1 put devices in both pMOS bands; drc, abutment
+  (every pair and flip of the five cells in rows that share rails) and lvs (bodies on VDDL and VDDH) passed on them in this run.
 - The tap's ties to the wells are not judged in a lone cell; signoff's note says that routed compares each
   transistor's body, and routed passed on the block, which holds 11 taps.
 - Not run since: the lock gained eleven rows after that run (uc1_agree, uc1_dq_<cell> and uc1_energy_<cell> for
