@@ -104,7 +104,6 @@ def row_deck(row: Row, netlist: Netlist) -> tuple[str, dict]:
     """The deck of one row and the times of its windows."""
     cell, corner, arc = row.cell, row.corner, row.arc
     volts = volts_of(corner, cell)
-    pin = cell.pin(arc.related)
     r = row.ramp
     window = r + settle(cell, max(row.loads))
     t0 = LEAD
