@@ -16,12 +16,14 @@ from __future__ import annotations
 
 import runpy
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 
 from . import template as t
 from .pcells import library
+from .pcells.halflatch import HalfLatch, HalfLatchSpec, half_latch
 from .pcells.mosstack import Box, Stack, StackSpec, moved, stack
 from .pcells.welltie import Tie, TieSpec, tie
 
@@ -32,7 +34,8 @@ PIN_PURPOSE = 2
 
 
 def on_grid(value: float) -> bool:
-    return abs(round(value / t.GRID) * t.GRID - value) < 1e-6
+    """On the kit's manufacturing grid."""
+    return t.RULES.on_grid(value)
 
 
 def _checked(box: Box) -> Box:
@@ -132,13 +135,9 @@ class CellLayout:
         return Tie(spec, moved(found.activ, x, y), [moved(c, x, y) for c in found.contacts],
                    moved(found.metal1, x, y) if found.metal1 else None, [(n, moved(b, x, y)) for n, b in found.implants])
 
-    def half_latch(self, spec, x: float):
+    def half_latch(self, spec: HalfLatchSpec, x: float) -> HalfLatch:
         """Place a half_latch with its left edge at x (it is drawn in cell coordinates from y = 0); return
         its geometry there (anysupply.pcells.halflatch)."""
-        from dataclasses import replace
-
-        from .pcells.halflatch import half_latch
-
         found = half_latch(spec)
         params = {"wn": spec.wn, "lnf": spec.lnf, "lnk": spec.lnk, "wp": spec.wp, "lpf": spec.lpf, "lpk": spec.lpk}
         self._place("half_latch", params, x, 0.0)
@@ -158,13 +157,17 @@ class CellLayout:
         self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(x, y)))
 
     # ------------------------------------------------------------ wiring
-    def via1(self, x: float, y: float, m1: tuple[float, float] = (0.01, 0.05),
-             m2: tuple[float, float] = (0.05, 0.005)) -> Box:
-        """A Via1 centred at (x, y) with Metal1 and Metal2 around it, (x, y) enclosures each.
+    def via1(self, x: float, y: float, m1: tuple[float, float] | None = None,
+             m2: tuple[float, float] | None = None) -> Box:
+        """A Via1 (V1.a square) centred at (x, y) with Metal1 and Metal2 around it, (x, y) enclosures each.
 
-        The defaults meet V1.c and V1.c1 (Metal1 end caps above and below) and M2.c and M2.c1
-        (Metal2 end caps left and right). Metal1 that the caller draws may cover more."""
-        half = 0.095  # V1.a 0.19
+        The defaults are the kit's: Metal1 V1.c left and right and V1.c1 (end caps) above and below;
+        Metal2 Mn.c1 (end caps) left and right and Mn.c above and below. Metal1 that the caller draws
+        may cover more."""
+        r = t.RULES
+        m1 = (r["V1_c"], r["V1_c1"]) if m1 is None else m1
+        m2 = (r["Mn_c1"], r["Mn_c"]) if m2 is None else m2
+        half = r["V1_a"] / 2
         cut = (round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
         self.rect("Via1", cut)
         for layer_name, (ex, ey) in (("Metal1", m1), ("Metal2", m2)):
@@ -172,14 +175,16 @@ class CellLayout:
         return cut
 
     def gate_contact(self, x: float, y: float) -> Box:
-        """A Cont on GatPoly centred at (x, y) with its GatPoly pad (Cnt.d, 0.07 around it).
+        """A Cont (Cnt.a square) on GatPoly centred at (x, y) with its GatPoly pad (Cnt.d around it).
 
-        Returns the Cont; the caller draws the Metal1 over it (M1.c1: 0.05 past two opposite sides)
-        and keeps the Cont Cnt.e (0.14) from any Activ."""
-        half = 0.08  # Cnt.a 0.16
+        Returns the Cont; the caller draws the Metal1 over it (M1.c1 past two opposite sides) and
+        keeps the Cont Cnt.e from any Activ."""
+        r = t.RULES
+        half = r["Cnt_a"] / 2
+        pad = r["Cnt_d"]
         cut = (round(x - half, 3), round(y - half, 3), round(x + half, 3), round(y + half, 3))
         self.rect("Cont", cut)
-        self.rect("GatPoly", (round(cut[0] - 0.07, 3), round(cut[1] - 0.07, 3), round(cut[2] + 0.07, 3), round(cut[3] + 0.07, 3)))
+        self.rect("GatPoly", (round(cut[0] - pad, 3), round(cut[1] - pad, 3), round(cut[2] + pad, 3), round(cut[3] + pad, 3)))
         return cut
 
     def wire(self, layer_name: str, box: Box) -> Box:

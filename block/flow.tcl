@@ -14,13 +14,10 @@ file mkdir $out_dir
 set cells {tap inv_2 cclc_1 dfflc_mscc_1 dfflc_phl_1}
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-# Template figures (docs/template.md): the VDDL rail is Metal2, 0.30 um wide, centred 0.84 um above a row's
-# VSS edge.
-set vddl_rail_y 0.84
-set vddl_rail_w 0.30
 # Supply straps on Metal4, 0.84 um wide (two cuts in each via of the stacks, so that no Metal2 patch is added
 # for minimum area), 0.60 um apart: a group of three (VSS, VDDH, VDDL) every 10.08 um, the first centred
-# 1.44 um from the core's left edge. Every centre lies on a 0.48 um Metal4 track when the core's edge does.
+# 1.44 um from the core's left edge. Every centre lies on a Metal4 track (the site width, 0.48 um, apart) when
+# the core's edge does.
 set strap_width 0.84
 set strap_spacing 0.60
 set strap_pitch 10.08
@@ -42,6 +39,15 @@ proc fail {msg} {
 }
 proc need_file {path} {
   if {![file exists $path]} { fail "missing $path" }
+}
+
+# Template figures (docs/template.md): site, height, track pitches, rails' widths and positions, in um.
+# `python -m anysupply template` writes block/template.tcl from the template, as it writes the site LEF.
+need_file block/template.tcl
+source block/template.tcl
+if {$template_vss_rail_width != $template_vddh_rail_width} {
+  fail "template: the VSS and VDDH rails differ in width ($template_vss_rail_width, $template_vddh_rail_width);\
+    one Metal1 followpin width serves both"
 }
 
 foreach f [list $tech_lef lef/anysupply_site.lef $in_dir/anysupply_block.v $in_dir/placement.tcl \
@@ -90,11 +96,12 @@ set core [json_box $placement_json core $scale]
 puts "flow: die {$die} um, core {$core} um"
 
 timed floorplan {
-  initialize_floorplan -site anysupply_site -die_area $die -core_area $core
-  # Routing tracks: the template's 0.48 x 0.42 grid on every routing layer, from the die's origin.
-  # Rows are 13 tracks of 0.42 um, so each row's rails and the VDDL rail lie on horizontal tracks.
+  initialize_floorplan -site $template_site -die_area $die -core_area $core
+  # Routing tracks: the template's grid (site width by track pitch) on every routing layer, from the die's
+  # origin. A row's height is a whole number of tracks, so each row's rails and the VDDL rail lie on
+  # horizontal tracks.
   foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-    make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+    make_tracks $layer -x_offset 0.0 -x_pitch $template_site_width -y_offset 0.0 -y_pitch $template_track
   }
 }
 
@@ -130,13 +137,13 @@ timed grid {
   global_connect
 
   # VDDL: a row-long Metal2 special wire over the cells' abutted Metal2 rails, one a row, at the template's y
-  # (0.84 um from the row's VSS edge; a flipped row has its VSS edge on top).
+  # (template_vddl_rail_y from the row's VSS edge; a flipped row has its VSS edge on top).
   set vddl [$block findNet VDDL]
   $vddl setSpecial
   set m2 [[ord::get_db_tech] findLayer Metal2]
   set vddl_wire [odb::dbSWire_create $vddl ROUTED]
-  set half [expr {round($vddl_rail_w * $dbu / 2)}]
-  set off  [expr {round($vddl_rail_y * $dbu)}]
+  set half [expr {round($template_vddl_rail_width * $dbu / 2)}]
+  set off  [expr {round($template_vddl_rail_y * $dbu)}]
   foreach row [$block getRows] {
     set rb [$row getBBox]
     if {[$row getOrient] in {R0 MY}} {
@@ -149,8 +156,8 @@ timed grid {
 
   set_voltage_domain -name CORE -power VDDH -ground VSS -secondary_power VDDL
   define_pdn_grid -name core -voltage_domains CORE -pins Metal4
-  # VDDH and VSS: Metal1 followpins on the rows' edge rails, 0.44 um as the cells' rails.
-  add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
+  # VDDH and VSS: Metal1 followpins on the rows' edge rails, as wide as the cells' rails.
+  add_pdn_stripe -grid core -layer Metal1 -width $template_vss_rail_width -followpins
   # Straps on Metal4, VSS, VDDH and VDDL side by side, dropping to the rails through via stacks.
   add_pdn_stripe -grid core -layer Metal4 -width $strap_width -spacing $strap_spacing -pitch $strap_pitch \
     -offset $strap_offset -nets {VSS VDDH VDDL} -extend_to_core_ring

@@ -7,8 +7,12 @@ import klayout.db as db
 import pytest
 
 from anysupply import template as t
-from anysupply.pcells import rules as r
+from anysupply.kitrules import kit_rules
+from anysupply.pcells import library
 from anysupply.pcells.halflatch import HalfLatchSpec, half_latch
+from anysupply.pcells.mosstack import CONTACTED
+
+rule = kit_rules()
 
 
 def region(found, layer: str) -> db.Region:
@@ -42,17 +46,17 @@ def test_devices_stay_in_their_bands():
 
 def test_drain_strips_line_up_and_keep_m1_b():
     found = half_latch(HalfLatchSpec())
-    assert found.x_x - found.xb_x >= r.M1_A + r.M1_B + r.CNT_A - 1e-9
+    assert found.x_x - found.xb_x >= rule["M1_a"] + rule["M1_b"] + rule["Cnt_a"] - 1e-9
     metal = region(found, "Metal1")
-    assert metal.space_check(round(r.M1_B * 1000)).count() == 0
-    assert metal.width_check(round(r.M1_A * 1000)).count() == 0
+    assert metal.space_check(round(rule["M1_b"] * 1000)).count() == 0
+    assert metal.width_check(round(rule["M1_a"] * 1000)).count() == 0
 
 
 def test_activ_and_gatpoly_spacing():
     found = half_latch(HalfLatchSpec())
-    assert region(found, "Activ").space_check(round(r.ACT_B * 1000)).count() == 0
-    assert region(found, "GatPoly").space_check(round(r.GAT_B * 1000)).count() == 0
-    assert region(found, "Activ").width_check(round(0.15 * 1000)).count() == 0
+    assert region(found, "Activ").space_check(round(rule["Act_b"] * 1000)).count() == 0
+    assert region(found, "GatPoly").space_check(round(rule["Gat_b"] * 1000)).count() == 0
+    assert region(found, "Activ").width_check(round(rule["Act_a"] * 1000)).count() == 0
 
 
 def test_narrow_pmos_is_a_dog_bone_and_a_wide_one_is_not():
@@ -64,9 +68,9 @@ def test_narrow_pmos_is_a_dog_bone_and_a_wide_one_is_not():
     # The widening keeps Gat.d from the gate.
     gates = region(narrow, "GatPoly")
     for box in p_activ(narrow):
-        if round(box[3] - box[1], 3) == 0.30:
+        if round(box[3] - box[1], 3) == CONTACTED:
             piece = db.Region(db.Box(*(round(v * 1000) for v in box)))
-            assert piece.separation_check(gates, round(r.GAT_D * 1000)).count() == 0
+            assert piece.separation_check(gates, round(rule["Gat_d"] * 1000)).count() == 0
 
 
 def test_every_cont_is_in_activ_or_gatpoly_with_its_enclosure():
@@ -78,8 +82,6 @@ def test_every_cont_is_in_activ_or_gatpoly_with_its_enclosure():
 
 
 def test_the_pcell_draws_the_geometry():
-    from anysupply.pcells import library
-
     library.register()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -113,5 +115,5 @@ def test_parameters_at_their_limits_pass():
 def test_gatpoly_has_no_width_under_gat_a():
     """Gat.a, 0.13 um: the merged GatPoly has no narrower part (the keeper's riser once left a 0.112 um notch)."""
     poly = region(half_latch(HalfLatchSpec()), "GatPoly")
-    assert poly.width_check(round(r.GAT_A * 1000)).is_empty()
-    assert not poly.width_check(round(r.GAT_A * 1000) + 100).is_empty()  # the check itself sees narrower parts
+    assert poly.width_check(round(rule["Gat_a"] * 1000)).is_empty()
+    assert not poly.width_check(round(rule["Gat_a"] * 1000) + 100).is_empty()  # the check itself sees narrower parts

@@ -1,4 +1,4 @@
-"""Template figures against the kit's rules, the layout helpers, the PCells' geometry, and the build
+"""Template figures against the kit's rules (anysupply.template.rule_faults), the layout helpers, the PCells' geometry, and the build
 of cells/<cell>/<cell>.py into build/gds (anysupply.layout, anysupply.pcells)."""
 from pathlib import Path
 from types import SimpleNamespace
@@ -8,7 +8,6 @@ import pytest
 
 from anysupply import layout, template
 from anysupply.pcells import StackSpec, TieSpec, stack, tie
-from anysupply.templatedoc import template_faults
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -18,41 +17,78 @@ def figures(**changes):
     return SimpleNamespace(**(names | changes))
 
 
-def test_the_template_meets_its_rules():
-    assert template_faults() == []
-    assert template.VDDH_NWELL_BOTTOM - template.VDDL_NWELL_TOP >= template.NW_B1 - 1e-9
+def faults(**changes) -> list[str]:
+    """The template's rule faults against the kit's rules with some figures changed."""
+    return template.rule_faults(f=figures(**changes))
 
 
-def test_nw_b1_just_short_fails():
-    faults = template_faults(figures(VDDH_NWELL_BOTTOM=round(template.VDDL_NWELL_TOP + template.NW_B1 - 0.005, 3)))
-    assert any(f.startswith("NW.b1") for f in faults)
+def test_the_template_meets_the_kits_rules():
+    assert template.rule_faults() == []
+    assert faults() == []
+
+
+@pytest.mark.parametrize("bottom", [3.495, 3.505])
+def test_nw_b1_gap_a_grid_step_either_side_fails(bottom):
+    assert any(f.startswith("NW.b1") for f in faults(VDDH_NWELL_BOTTOM=bottom))
 
 
 @pytest.mark.parametrize("band", [(2.005, 3.19), (2.01, 3.195)])
 def test_nmos_band_just_inside_either_nwell_fails_nw_d(band):
-    assert any(f.startswith("NW.d") for f in template_faults(figures(NMOS_BAND=band)))
+    assert any(f.startswith("NW.d") for f in faults(NMOS_BAND=band))
 
 
-@pytest.mark.parametrize("change", [dict(PMOS_LOW_BAND=(0.27, 1.395)), dict(PMOS_HIGH_BAND=(3.805, 4.98))])
+@pytest.mark.parametrize("change", [dict(PMOS_LOW_BAND=(0.27, 1.395)), dict(PMOS_HIGH_BAND=(3.805, 4.98)),
+                                    dict(VDDL_NWELL_BOTTOM=-0.035), dict(VDDH_NWELL_TOP=5.285)])
 def test_pmos_band_just_outside_nw_c_fails(change):
-    assert any(f.startswith("NW.c") for f in template_faults(figures(**change)))
+    assert any(f.startswith("NW.c") for f in faults(**change))
 
 
 def test_psd_bands_just_past_their_limits_fail():
-    assert any(f.startswith("pSD.j") for f in template_faults(figures(PSD_LOW=(-0.3, 1.715))))
-    assert any(f.startswith("pSD.d1") for f in template_faults(figures(PSD_HIGH=(3.5, 5.285))))
-    assert any(f.startswith("pSD.b") for f in template_faults(figures(PSD_LOW=(0.0, 1.70))))
-    assert any(f.startswith("pSD.i") for f in template_faults(figures(PMOS_HIGH_BAND=(3.81, 4.985))))
+    assert any(f.startswith("pSD.j") for f in faults(PSD_LOW=(-0.3, 1.715)))
+    assert any(f.startswith("pSD.j") for f in faults(PSD_HIGH=(3.485, 5.28)))
+    assert any(f.startswith("pSD.d1") for f in faults(PSD_HIGH=(3.5, 5.285)))
+    assert any(f.startswith("pSD.d1") for f in faults(PSD_LOW=(-0.615, 1.70)))
+    assert any(f.startswith("pSD.b") for f in faults(PSD_LOW=(0.0, 1.70)))
+    assert any(f.startswith("pSD.b") for f in faults(PSD_HIGH=(3.5, 5.31)))  # 0.30 from the flipped row's
+    assert any(f.startswith("pSD.i") for f in faults(PMOS_HIGH_BAND=(3.81, 4.985)))
+    assert any(f.startswith("pSD.i") for f in faults(PSD_LOW=(-0.30, 1.685)))
+    assert any(f.startswith("pSD.c") for f in faults(PSD_HIGH=(3.635, 5.28)))
 
 
 def test_gate_end_cap_just_too_near_the_flipped_row_fails():
-    assert any(f.startswith("Gat.b") for f in template_faults(figures(PMOS_LOW_BAND=(0.265, 1.39))))
+    assert any(f.startswith("Gat.b") for f in faults(PMOS_LOW_BAND=(0.265, 1.39)))
 
 
 def test_vddh_band_top_takes_the_lower_limit_in_either_order():
-    assert template.pmos_high_top(5.28, 5.31) == pytest.approx(4.98)  # pSD.i binds
-    assert template.pmos_high_top(5.50, 5.10) == pytest.approx(4.89)  # Act.b binds
-    assert template.PMOS_HIGH_BAND == (3.81, 4.98)
+    # pSD.i binds as drawn; with the upper pSD band raised, Act.b below the VDDH tie binds instead.
+    assert any(f.startswith("pSD.i") for f in faults(PMOS_HIGH_BAND=(3.81, 4.985)))
+    raised = dict(PSD_HIGH=(3.50, 5.50), VDDH_TIE=(5.31, 5.61))
+    assert not any(f.startswith("Act.b") for f in faults(PMOS_HIGH_BAND=(3.81, 5.10), **raised))
+    assert any(f.startswith("Act.b") for f in faults(PMOS_HIGH_BAND=(3.81, 5.105), **raised))
+
+
+@pytest.mark.parametrize("change, rule", [
+    (dict(CELL_ACTIV_MARGIN=0.10), "Act.b"),
+    (dict(PMOS_GATE_MARGIN=0.295), "pSD.i"),
+    (dict(NWELL_EXT=0.235), "NW.e"),
+    (dict(VDDH_NWELL_TOP=5.845), "NW.e"),
+    (dict(VDDL_TIE=(0.64, 1.465)), "NW.e"),
+    (dict(TIE_HEIGHT=0.295), "Cnt.c"),
+    (dict(VDDL_TIE=(0.745, 1.04)), "Cnt.c"),
+    (dict(VSS_RAIL_WIDTH=0.155), "M1.a"),
+    (dict(VDDH_RAIL_WIDTH=0.155), "M1.a"),
+    (dict(TRACK=0.335), "M1.a, M1.b"),
+    (dict(SITE_WIDTH=0.405), "Mn.a, Mn.b"),
+    (dict(VDDL_RAIL_WIDTH=0.285), "Mn.c1"),
+    (dict(PIN_Y_MIN=0.985), "pins"),
+    (dict(PIN_Y_MAX=5.065), "M1.b"),
+    (dict(PIN_Y_MIN=0.395, VDDL_RAIL_Y=0.0, VDDL_RAIL_WIDTH=0.0), "M1.b"),
+    (dict(TAP_PITCH_MAX=40.01), "LU.a, LU.b"),
+    (dict(VDDL_RAIL_Y=0.842), "grid"),
+    (dict(NMOS_BAND=(2.01, 2.01)), "the nMOS band is empty"),
+])
+def test_each_bound_just_past_its_limit_fails(change, rule):
+    assert any(f.startswith(rule) for f in faults(**change)), faults(**change)
 
 
 def test_bands_hold_the_kit_inverters_fingers():

@@ -212,7 +212,8 @@ def test_bad_arguments_exit_non_zero(cases, tmp_path, args):
 
 
 def test_missing_environment_exits_non_zero():
-    env = {"PATH": os.environ.get("PATH", os.defpath)}
+    # PDK_ROOT stays: the template reads the kit's rules when it is imported, before the bench reads SIGNOFF_DIR.
+    env = {"PATH": os.environ.get("PATH", os.defpath), "PDK_ROOT": os.environ["PDK_ROOT"]}
     out = subprocess.run([sys.executable, str(SCRIPT), "dfflc_phl_1"], capture_output=True, text=True, cwd=ROOT, env=env)
     assert out.returncode != 0 and "SIGNOFF_DIR" in out.stderr
 

@@ -1,4 +1,5 @@
-"""The corner table and Liberty names come from VDDH and VDDL_NOM alone (design review O5; second review, case 2)."""
+"""The corner table and Liberty names come from VDDH and VDDL_NOM alone (design review O5; second review, case 2);
+the NWell gap is the kit's NW.b1."""
 import pytest
 
 from anysupply import template
@@ -48,8 +49,9 @@ def test_vddl_garbled_fails():
         template.corners("0.9")
 
 
-def test_nwell_gap_meets_nw_b1():
-    assert template.VDDH_NWELL_BOTTOM - template.VDDL_NWELL_TOP >= template.NW_B1 - 1e-9
+def test_nwell_gap_is_the_kits_nw_b1_exactly():
+    gap = template.VDDH_NWELL_BOTTOM - template.VDDL_NWELL_TOP
+    assert gap == pytest.approx(template.RULES["NW_b1"], abs=1e-9)
     lo, hi = template.NMOS_BAND
     assert hi > lo
 

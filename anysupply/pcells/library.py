@@ -17,6 +17,10 @@ from . import mosstack as stack_geometry
 from . import welltie as tie_geometry
 
 NAME = template.LIBRARY
+# Parameter defaults: the geometry modules' own, which take the kit's rules by name (a stack of the
+# shortest gates with the least end caps and Cont enclosures; the half-latch of dfflc_phl_1).
+STACK = stack_geometry.StackSpec("n", 0.74)
+LATCH = latch_geometry.HalfLatchSpec()
 
 
 def _draw(cell: db.Cell, layer_name: str, box) -> None:
@@ -30,14 +34,14 @@ class MosStack(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("kind", self.TypeString, "n or p", default="n", choices=[["nMOS", "n"], ["pMOS", "p"]])
-        self.param("w", self.TypeDouble, "Width of each gate (um)", default=0.74)
-        self.param("l", self.TypeDouble, "Gate length (um)", default=0.13)
+        self.param("w", self.TypeDouble, "Width of each gate (um)", default=STACK.w)
+        self.param("l", self.TypeDouble, "Gate length (um)", default=STACK.l)
         self.param("diffusions", self.TypeString, "Diffusions: C contacted, - shared uncontacted", default="CC")
-        self.param("cont_bottom", self.TypeDouble, "Activ below the lowest Cont (um)", default=0.07)
-        self.param("cont_top", self.TypeDouble, "Activ above the highest Cont (um)", default=0.07)
-        self.param("poly_bottom", self.TypeDouble, "GatPoly below the Activ (um)", default=0.18)
-        self.param("poly_top", self.TypeDouble, "GatPoly above the Activ (um)", default=0.18)
-        self.param("m1_width", self.TypeDouble, "Metal1 strip width (um)", default=0.16)
+        self.param("cont_bottom", self.TypeDouble, "Activ below the lowest Cont (um)", default=STACK.cont_bottom)
+        self.param("cont_top", self.TypeDouble, "Activ above the highest Cont (um)", default=STACK.cont_top)
+        self.param("poly_bottom", self.TypeDouble, "GatPoly below the Activ (um)", default=STACK.poly_bottom)
+        self.param("poly_top", self.TypeDouble, "GatPoly above the Activ (um)", default=STACK.poly_top)
+        self.param("m1_width", self.TypeDouble, "Metal1 strip width (um)", default=STACK.m1_width)
         self.param("implant", self.TypeBoolean, "Draw pSD and NWell around a pMOS stack", default=False)
 
     def display_text_impl(self):
@@ -66,7 +70,7 @@ class WellTie(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("kind", self.TypeString, "ntap or ptap", default="ptap", choices=[["ntap1", "ntap"], ["ptap1", "ptap"]])
-        self.param("w", self.TypeDouble, "Activ width (um)", default=0.30)
+        self.param("w", self.TypeDouble, "Activ width (um)", default=stack_geometry.CONTACTED)
         self.param("h", self.TypeDouble, "Activ height (um)", default=0.41)
         self.param("contact_x", self.TypeString, "Cont centres from the left (um), blank to fill", default="")
         self.param("metal1", self.TypeBoolean, "Metal1 over the contacts", default=True)
@@ -96,12 +100,12 @@ class HalfLatch(db.PCellDeclarationHelper):
 
     def __init__(self):
         super().__init__()
-        self.param("wn", self.TypeDouble, "nMOS width, XNF and XNK (um)", default=0.30)
-        self.param("lnf", self.TypeDouble, "XNF length (um)", default=0.13)
-        self.param("lnk", self.TypeDouble, "XNK length (um)", default=0.13)
-        self.param("wp", self.TypeDouble, "VDDH pMOS width, XPF and XPK (um)", default=0.15)
-        self.param("lpf", self.TypeDouble, "XPF length (um)", default=0.80)
-        self.param("lpk", self.TypeDouble, "XPK length (um)", default=0.56)
+        self.param("wn", self.TypeDouble, "nMOS width, XNF and XNK (um)", default=LATCH.wn)
+        self.param("lnf", self.TypeDouble, "XNF length (um)", default=LATCH.lnf)
+        self.param("lnk", self.TypeDouble, "XNK length (um)", default=LATCH.lnk)
+        self.param("wp", self.TypeDouble, "VDDH pMOS width, XPF and XPK (um)", default=LATCH.wp)
+        self.param("lpf", self.TypeDouble, "XPF length (um)", default=LATCH.lpf)
+        self.param("lpk", self.TypeDouble, "XPK length (um)", default=LATCH.lpk)
 
     def display_text_impl(self):
         return f"half_latch(wn={self.wn} wp={self.wp} lpf={self.lpf} lpk={self.lpk})"

@@ -2,14 +2,16 @@
 substrate), with no nBuLay. To sign-off's LVS a tie is a wire between its Metal1 and its well.
 
 The geometry is computed in um with the Activ's lower left corner at (0, 0), and drawn by the
-PCell `well_tie` of the library `anysupply`.
+PCell `well_tie` of the library `anysupply`. Every rule is the kit's, read by its name (anysupply.kitrules).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from . import rules as r
-from .mosstack import Box
+from .. import kitrules
+from .mosstack import CONTACTED, Box
+
+rule = kitrules.kit_rules()  # the kit's rules by the kit's names
 
 
 @dataclass(frozen=True)
@@ -34,41 +36,40 @@ class Tie:
 
 def _spread(low: float, high: float) -> list[float]:
     """Lower edges of as many Cont as fit between low and high (the space for their lower edges)."""
-    count = int((high - low) / (r.CNT_A + r.CNT_B) + 1e-9) + 1
+    count = int((high - low) / (rule["Cnt_a"] + rule["Cnt_b"]) + 1e-9) + 1
     if count == 1:
-        return [r.snap((low + high) / 2)]
-    step = r.snap_down((high - low) / (count - 1))
+        return [rule.snap((low + high) / 2)]
+    step = rule.snap_down((high - low) / (count - 1))
     return [round(low + n * step, 3) for n in range(count)]
 
 
 def tie(spec: TieSpec) -> Tie:
     if spec.kind not in ("ntap", "ptap"):
         raise ValueError(f"tie kind {spec.kind!r} is neither 'ntap' nor 'ptap'")
-    least = r.CNT_A + 2 * r.CNT_C
-    if spec.w < least - 1e-9 or spec.h < least - 1e-9:
-        raise ValueError(f"a tie of {spec.w} x {spec.h} um holds no Cont: each side needs {least:.2f} um")
-    if spec.w * spec.h < r.ACT_D - 1e-9:
-        raise ValueError(f"a tie of {spec.w} x {spec.h} um is under Act.d {r.ACT_D} um2")
+    if spec.w < CONTACTED - 1e-9 or spec.h < CONTACTED - 1e-9:
+        raise ValueError(f"a tie of {spec.w} x {spec.h} um holds no Cont: each side needs {CONTACTED:.2f} um")
+    if spec.w * spec.h < rule["Act_d"] - 1e-9:
+        raise ValueError(f"a tie of {spec.w} x {spec.h} um is under Act.d {rule['Act_d']} um2")
     for value in (spec.w, spec.h, *spec.contact_x):
-        if abs(r.snap(value) - value) > 1e-9:
-            raise ValueError(f"{value} um is off the {r.GRID} um grid")
-    rows = _spread(r.CNT_C, spec.h - r.CNT_C - r.CNT_A)
+        if abs(rule.snap(value) - value) > 1e-9:
+            raise ValueError(f"{value} um is off the {rule['grid']} um grid")
+    rows = _spread(rule["Cnt_c"], spec.h - rule["Cnt_c"] - rule["Cnt_a"])
     if spec.contact_x:
-        lefts = [round(x - r.CNT_A / 2, 3) for x in sorted(spec.contact_x)]
-        if lefts[0] < r.CNT_C - 1e-9 or lefts[-1] + r.CNT_A > spec.w - r.CNT_C + 1e-9:
-            raise ValueError(f"contacts at {spec.contact_x} do not keep Cnt.c {r.CNT_C} um inside {spec.w} um of Activ")
-        if any(b - a < r.CNT_A + r.CNT_B - 1e-9 for a, b in zip(lefts, lefts[1:])):
-            raise ValueError(f"contacts at {spec.contact_x} are closer than Cnt.b {r.CNT_B} um")
+        lefts = [round(x - rule["Cnt_a"] / 2, 3) for x in sorted(spec.contact_x)]
+        if lefts[0] < rule["Cnt_c"] - 1e-9 or lefts[-1] + rule["Cnt_a"] > spec.w - rule["Cnt_c"] + 1e-9:
+            raise ValueError(f"contacts at {spec.contact_x} do not keep Cnt.c {rule['Cnt_c']} um inside {spec.w} um of Activ")
+        if any(b - a < rule["Cnt_a"] + rule["Cnt_b"] - 1e-9 for a, b in zip(lefts, lefts[1:])):
+            raise ValueError(f"contacts at {spec.contact_x} are closer than Cnt.b {rule['Cnt_b']} um")
     else:
-        lefts = _spread(r.CNT_C, spec.w - r.CNT_C - r.CNT_A)
-    contacts = [(x, y, round(x + r.CNT_A, 3), round(y + r.CNT_A, 3)) for x in lefts for y in rows]
+        lefts = _spread(rule["Cnt_c"], spec.w - rule["Cnt_c"] - rule["Cnt_a"])
+    contacts = [(x, y, round(x + rule["Cnt_a"], 3), round(y + rule["Cnt_a"], 3)) for x in lefts for y in rows]
     metal1 = None
     if spec.metal1:
-        metal1 = (round(lefts[0] - r.M1_C1, 3), round(rows[0] - r.M1_C1, 3),
-                  round(lefts[-1] + r.CNT_A + r.M1_C1, 3), round(rows[-1] + r.CNT_A + r.M1_C1, 3))
+        metal1 = (round(lefts[0] - rule["M1_c1"], 3), round(rows[0] - rule["M1_c1"], 3),
+                  round(lefts[-1] + rule["Cnt_a"] + rule["M1_c1"], 3), round(rows[-1] + rule["Cnt_a"] + rule["M1_c1"], 3))
     implants = []
     if spec.kind == "ptap" and spec.implant:
-        implants.append(("pSD", (-r.PSD_C1, -r.PSD_C1, round(spec.w + r.PSD_C1, 3), round(spec.h + r.PSD_C1, 3))))
+        implants.append(("pSD", (-rule["pSD_c1"], -rule["pSD_c1"], round(spec.w + rule["pSD_c1"], 3), round(spec.h + rule["pSD_c1"], 3))))
     if spec.kind == "ntap" and spec.well:
-        implants.append(("NWell", (-r.NW_E, -r.NW_E, round(spec.w + r.NW_E, 3), round(spec.h + r.NW_E, 3))))
+        implants.append(("NWell", (-rule["NW_e"], -rule["NW_e"], round(spec.w + rule["NW_e"], 3), round(spec.h + rule["NW_e"], 3))))
     return Tie(spec, (0.0, 0.0, spec.w, spec.h), contacts, metal1, implants)

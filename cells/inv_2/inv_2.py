@@ -24,8 +24,8 @@ def build() -> CellLayout:
     low, high = t.PMOS_LOW_BAND
     if high - low < PMOS_W - 1e-9:
         raise ValueError(f"the VDDL pMOS band ({high - low:.2f} um) is lower than the pMOS finger ({PMOS_W} um)")
-    # The lowest Cont keeps its Metal1 M1.b clear of the VSS rail.
-    cont_bottom = round(t.VSS_RAIL_WIDTH / 2 + t.M1_B + 0.05 - low, 3)
+    # The lowest Cont keeps its Metal1 (M1.c1 below it) M1.b clear of the VSS rail.
+    cont_bottom = round(t.VSS_RAIL_WIDTH / 2 + t.RULES["M1_b"] + t.RULES["M1_c1"] - low, 3)
     p = cell.stack(StackSpec("p", PMOS_W, diffusions="CCC", cont_bottom=cont_bottom, m1_width=0.21), ACTIV_X, low)
     n = cell.stack(StackSpec("n", NMOS_W, diffusions="CCC"), ACTIV_X, NMOS_Y)
     if not (t.NMOS_BAND[0] <= n.activ[1] and n.activ[3] <= t.NMOS_BAND[1]):
@@ -50,11 +50,12 @@ def build() -> CellLayout:
     cell.pin("Y", "Metal1", [y_strip], label_at=(1.045, t.grid_y(5)))
 
     # VSS: the nMOS sources up to a bar above the nMOS, the strap down the left side to the rail.
-    bar = (0.09, round(y_strip[3] + t.M1_B, 3), n.metal1[2][2], round(y_strip[3] + t.M1_B + 0.16, 3))
+    bar_bottom = round(y_strip[3] + t.RULES["M1_b"], 3)  # M1.b above the Y strip, M1.a high
+    bar = (0.09, bar_bottom, n.metal1[2][2], round(bar_bottom + t.RULES["M1_a"], 3))
     strap = (0.09, 0.0, 0.25, bar[3])
     source_up = [(n.metal1[c][0], n.metal1[c][1], n.metal1[c][2], bar[3]) for c in (0, 2)]
     cell.pin("VSS", "Metal1", [bar, strap, *source_up], label_at=(0.17, 1.0))
-    if bar[3] + t.M1_B > t.HEIGHT - t.VDDH_RAIL_WIDTH / 2:
+    if bar[3] + t.RULES["M1_b"] > t.HEIGHT - t.VDDH_RAIL_WIDTH / 2:
         raise ValueError("the VSS bar is too near the VDDH rail")
     return cell
 

@@ -40,9 +40,9 @@ def build() -> CellLayout:
     ptap_h = 0.64
     middle = (t.VDDL_NWELL_TOP + t.VDDH_NWELL_BOTTOM) / 2
     bottom = round(middle - ptap_h / 2, 3)
-    side = round(t.PSD_B / 2 + 0.03, 3)  # pSD.c1 0.03 around the Activ
+    side = round(t.RULES["pSD_b"] / 2 + t.RULES["pSD_c1"], 3)  # pSD.c1 around the Activ
     ptap = cell.tie(TieSpec("ptap", round(w - 2 * side, 3), ptap_h), side, bottom)
-    if ptap.activ[1] - t.VDDL_NWELL_TOP < t.NW_F or t.VDDH_NWELL_BOTTOM - ptap.activ[3] < t.NW_F:
+    if ptap.activ[1] - t.VDDL_NWELL_TOP < t.RULES["NW_f"] or t.VDDH_NWELL_BOTTOM - ptap.activ[3] < t.RULES["NW_f"]:
         raise ValueError(f"the P+ tie {ptap.activ} is nearer than NW.f to an NWell")
     plate = ptap.metal1
     strap = (round(left - 0.08, 3), 0.0, round(left + 0.08, 3), plate[3])
