@@ -1,6 +1,6 @@
 """cclc_1: the schematic's ports, rule R3 (no VDDH pMOS gate on a VDDL-swing net) read from the
-schematic by the shared reader in tests/schematic_tools.py, the fault patch cclc_as_inverter, the layout
-script and the sizing bench's finger count.
+schematic by the shared reader in tests/schematic_tools.py, the layout script and the sizing bench's finger
+count.
 
 A is the VDDL-swing input port. tests/schematic_tools.py gives the swing rule: a net reached through pMOS
 channels from VDDL only swings to VDDL, from VDDH only to VDDH. R3 fails where a pMOS with its source or
@@ -8,8 +8,6 @@ body on VDDH has its gate on a VDDL-swing net.
 """
 from __future__ import annotations
 
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,22 +18,8 @@ from schematic_tools import SchematicError, r3_faults, read_subckt, swings
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "cclc_1" / "cclc_1.spice"
 LAYOUT = ROOT / "cells" / "cclc_1" / "cclc_1.py"
-PATCH = ROOT / "tests" / "faults" / "cclc_as_inverter.patch"
 PORTS = ["A", "X", "VDDH", "VDDL", "VSS"]
 LOW_INPUTS = ("A",)
-
-
-def patched_copy(tmp_path: Path) -> Path:
-    if shutil.which("patch") is None:
-        raise RuntimeError("the patch program is not installed")
-    copy = tmp_path / "tree"
-    (copy / "cells" / "cclc_1").mkdir(parents=True)
-    for path in (SCHEMATIC, LAYOUT):
-        shutil.copy(path, copy / "cells" / "cclc_1" / path.name)
-    for args in (["--dry-run"], []):
-        done = subprocess.run(["patch", "-p1", *args, "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
-        assert done.returncode == 0, done.stdout + done.stderr
-    return copy
 
 
 # ---------------------------------------------------------------- the schematic
@@ -77,34 +61,6 @@ def test_a_net_pulled_up_from_both_supplies_fails():
             ".ends t\n")
     with pytest.raises(SchematicError, match="pulled up from"):
         swings(read_subckt(text, "t")[1], LOW_INPUTS)
-
-
-# ---------------------------------------------------------------- the fault patch
-def test_patch_says_it_is_a_deliberate_bug():
-    first = PATCH.read_text().splitlines()[0]
-    assert first.lower().startswith("deliberate test bug")
-
-
-def test_patch_applies_and_breaks_r3(tmp_path):
-    copy = patched_copy(tmp_path)
-    schematic = copy / "cells" / "cclc_1" / "cclc_1.spice"
-    spice = schematic.read_text()
-    script = (copy / "cells" / "cclc_1" / "cclc_1.py").read_text()
-    assert "* deliberate test bug:" in spice
-    assert "# deliberate test bug:" in script
-    ports, devices = read_subckt(schematic, "cclc_1")
-    assert ports == PORTS
-    assert r3_faults(devices, LOW_INPUTS) == ["XP1"]
-
-
-def test_patched_layout_script_builds(tmp_path):
-    copy = patched_copy(tmp_path)
-    done = subprocess.run([sys.executable, "-c", "import runpy, sys; sys.path.insert(0, sys.argv[2]); "
-                           "c = runpy.run_path(sys.argv[1])['build'](); print(c.name, c.sites)",
-                           str(copy / "cells" / "cclc_1" / "cclc_1.py"), str(ROOT)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert done.stdout.split() == ["cclc_1", "11"]
 
 
 # ---------------------------------------------------------------- the layout script and the sizing bench

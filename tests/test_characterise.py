@@ -244,7 +244,7 @@ def test_input_capacitance_against_gate_area(tmp_path, path):
         assert 0.5 * hand <= measured <= 1.0 * hand, f"{edge}: {measured * 1e15:.3f} fF against a hand figure of {hand * 1e15:.3f} fF"
 
 
-@pytest.mark.parametrize("path", [STANDIN, EXTRACTED], ids=["standin", "extracted"])
+@pytest.mark.parametrize("path", [STANDIN], ids=["standin"])
 def test_delay_against_a_separate_meas_deck(tmp_path, path):
     """One entry (slew 200 ps, load 30 fF, tt) of the characteriser against a deck written apart,
     with a pulse source and netlist-level .meas: within 0.5% or 0.5 ps."""

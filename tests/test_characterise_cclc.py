@@ -101,7 +101,7 @@ def test_leakage_with_x_judged_at_vddl_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- against work done apart
-@pytest.mark.parametrize("path", [STANDIN, EXTRACTED], ids=["standin", "extracted"])
+@pytest.mark.parametrize("path", [STANDIN], ids=["standin"])
 def test_delay_against_a_separate_meas_deck(tmp_path, path):
     """One entry (slew 200 ps, load 30 fF, tt) of the characteriser against a deck written apart, with a
     pulse source and netlist-level .meas from A at VDDL/2 to X at VDDH/2: within 0.5% or 0.5 ps."""

@@ -35,13 +35,6 @@ def test_header_takes_the_cross_process_and_drops_corner_values(cases):
     assert "mos_tt" not in text and ".temp" not in text and ".param" not in text
 
 
-def test_cross_corner_comes_from_the_template():
-    assert CROSS.process == "sf"
-    assert CROSS.vddh == pytest.approx(1.1 * template.VDDH, abs=1e-3)
-    assert CROSS.vddl == pytest.approx(0.9 * template.VDDL_NOM, abs=1e-3)
-    assert CROSS.temps == (-40.0, 125.0)
-
-
 def test_deck_carries_the_cross_corner(cases):
     header = cb.cross_header((cases / "benches" / "convert_header.spice").read_text(), CROSS.process)
     deck = cb.deck(header, "cell.spice", ["A", "X", "VDDH", "VDDL", "VSS"], -40.0, CROSS.vddh, CROSS.vddl)

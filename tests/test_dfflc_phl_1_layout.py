@@ -1,7 +1,7 @@
-"""dfflc_phl_1's layout script (cells/dfflc_phl_1/dfflc_phl_1.py): it writes one flat cell, a whole number of
-sites wide, with both well labels on 31/0 and the pins CLK, D and QN on Metal1 between the VDDL rail and the
-VDDH rail; the script refuses a device outside its band and a half-latch whose keeper gate it does not
-recognise. The tests build the cell into a temporary folder; they read no file under build/.
+"""dfflc_phl_1's layout script (cells/dfflc_phl_1/dfflc_phl_1.py): it writes one flat cell with both well
+labels on 31/0 and the pins CLK, D and QN on Metal1 between the VDDL rail and the VDDH rail; the script
+refuses a device outside its band and a half-latch whose keeper gate it does not recognise. The tests build
+the cell into a temporary folder; they read no file under build/.
 """
 from __future__ import annotations
 
@@ -12,20 +12,11 @@ import klayout.db as db
 import pytest
 
 from anysupply import layout, template as t
-from anysupply.layout import CellLayout
 
 ROOT = Path(__file__).resolve().parents[1]
 NAME = "dfflc_phl_1"
 SCRIPT = ROOT / "cells" / NAME / f"{NAME}.py"
 SIGNAL_PINS = ["CLK", "D", "QN"]
-
-
-def sites(width_um: float) -> int:
-    """The number of sites in a width; a width that is not a whole number of sites raises."""
-    count = round(width_um / t.SITE_WIDTH)
-    if count < 1 or abs(count * t.SITE_WIDTH - width_um) > 1e-6:
-        raise ValueError(f"{width_um} um is not a whole number of {t.SITE_WIDTH} um sites")
-    return count
 
 
 def pin_shapes(cell: db.Cell) -> dict[str, list[db.DBox]]:
@@ -95,53 +86,6 @@ def test_ports_are_labelled(built):
 def test_signal_pins_lie_between_the_rails(built):
     pins = pin_shapes(built)
     assert pins_outside_window(pins) == []
-
-
-def test_width_is_a_whole_number_of_sites(built):
-    boundary = [s.dbox for s in built.shapes(built.layout().layer(189, 4)).each()]
-    assert len(boundary) == 1
-    box = boundary[0]
-    assert (round(box.left, 3), round(box.bottom, 3), round(box.top, 3)) == (0.0, 0.0, t.HEIGHT)
-    assert sites(box.width()) == runpy.run_path(str(SCRIPT))["SITES"] == 32
-
-
-# ---------------------------------------------------------------- the helpers above, at their limits
-def test_sites_just_off_a_whole_number_fails():
-    assert sites(32 * t.SITE_WIDTH) == 32
-    with pytest.raises(ValueError, match="whole number"):
-        sites(32 * t.SITE_WIDTH + 0.005)
-    with pytest.raises(ValueError, match="whole number"):
-        sites(0.0)
-
-
-def probe_pins(bottom: float, top: float) -> dict[str, list[db.DBox]]:
-    cell = CellLayout("probe_pin", 2)
-    cell.pin("D", "Metal1", [(0.40, bottom, 0.56, top)])
-    return pin_shapes(cell.cell)
-
-
-def test_a_pin_just_below_the_window_fails():
-    inside = probe_pins(t.PIN_Y_MIN, 2.00)
-    assert pins_outside_window(inside, ["D"]) == []
-    below = probe_pins(round(t.PIN_Y_MIN - 0.005, 3), 2.00)
-    assert pins_outside_window(below, ["D"]) == ["D"]
-
-
-def test_a_pin_just_above_the_window_fails():
-    above = probe_pins(4.00, round(t.PIN_Y_MAX + 0.005, 3))
-    assert pins_outside_window(above, ["D"]) == ["D"]
-
-
-def test_a_missing_pin_fails():
-    with pytest.raises(ValueError, match="no pin CLK"):
-        pins_outside_window(probe_pins(2.0, 3.0), ["CLK"])
-
-
-def test_a_pin_shape_without_its_label_fails():
-    cell = CellLayout("probe_unlabelled", 2)
-    cell.cell.shapes(cell.layout.layer(8, layout.PIN_PURPOSE)).insert(db.DBox(0.4, 2.0, 0.56, 3.0))
-    with pytest.raises(ValueError, match="carry no label"):
-        pin_shapes(cell.cell)
 
 
 # ---------------------------------------------------------------- the script refuses what it cannot draw

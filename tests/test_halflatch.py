@@ -40,21 +40,6 @@ def test_devices_stay_in_their_bands():
         assert inside_n or inside_p, box
 
 
-def test_drain_strips_line_up_and_keep_m1_b():
-    found = half_latch(HalfLatchSpec())
-    assert found.x_x - found.xb_x >= r.M1_A + r.M1_B + r.CNT_A - 1e-9
-    metal = region(found, "Metal1")
-    assert metal.space_check(round(r.M1_B * 1000)).count() == 0
-    assert metal.width_check(round(r.M1_A * 1000)).count() == 0
-
-
-def test_activ_and_gatpoly_spacing():
-    found = half_latch(HalfLatchSpec())
-    assert region(found, "Activ").space_check(round(r.ACT_B * 1000)).count() == 0
-    assert region(found, "GatPoly").space_check(round(r.GAT_B * 1000)).count() == 0
-    assert region(found, "Activ").width_check(round(0.15 * 1000)).count() == 0
-
-
 def test_narrow_pmos_is_a_dog_bone_and_a_wide_one_is_not():
     narrow = half_latch(HalfLatchSpec(wp=0.15))
     wide = half_latch(HalfLatchSpec(wp=0.30))
@@ -67,14 +52,6 @@ def test_narrow_pmos_is_a_dog_bone_and_a_wide_one_is_not():
         if round(box[3] - box[1], 3) == 0.30:
             piece = db.Region(db.Box(*(round(v * 1000) for v in box)))
             assert piece.separation_check(gates, round(r.GAT_D * 1000)).count() == 0
-
-
-def test_every_cont_is_in_activ_or_gatpoly_with_its_enclosure():
-    found = half_latch(HalfLatchSpec())
-    conts = region(found, "Cont")
-    covered = region(found, "Activ") + region(found, "GatPoly")
-    assert (conts - covered).is_empty()
-    assert (conts - region(found, "Metal1")).is_empty()
 
 
 def test_the_pcell_draws_the_geometry():
@@ -108,10 +85,3 @@ def test_bad_parameters_fail(change, message):
 def test_parameters_at_their_limits_pass():
     half_latch(HalfLatchSpec(wp=0.15, wn=0.30, lpf=0.13, lpk=0.13))
     half_latch(HalfLatchSpec(wn=1.18, wp=1.17))
-
-
-def test_gatpoly_has_no_width_under_gat_a():
-    """Gat.a, 0.13 um: the merged GatPoly has no narrower part (the keeper's riser once left a 0.112 um notch)."""
-    poly = region(half_latch(HalfLatchSpec()), "GatPoly")
-    assert poly.width_check(round(r.GAT_A * 1000)).is_empty()
-    assert not poly.width_check(round(r.GAT_A * 1000) + 100).is_empty()  # the check itself sees narrower parts

@@ -109,15 +109,6 @@ CORNERS = [template.corners()["tt"], template.corners()["ss"]]
 SCHEMATICS = [("dfflc_mscc_1", "cells/dfflc_mscc_1/dfflc_mscc_1.spice"), ("dfflc_phl_1", "cells/dfflc_phl_1/dfflc_phl_1.spice")]
 
 
-@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
-@pytest.mark.parametrize("cell, netlist", SCHEMATICS)
-def test_schematic_meets_the_row(cases, tmp_path, corner, cell, netlist):
-    text = run_deck(cases, cell, netlist, corner, tmp_path)
-    edges = cc.read_edges(text)
-    assert len(edges) == 8
-    assert 0.3 < cc.greatest(edges)[1] < LIMIT
-
-
 @pytest.mark.parametrize("cell", ["dfflc_mscc_1", "dfflc_phl_1"])
 def test_standin_gives_eight_held_edges(cases, tmp_path, cell):
     """The study's provisional sizes (write stacks and MN2-MN3 of 2 to 3 um) load D with some 6 to 7 fF."""

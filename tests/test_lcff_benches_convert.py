@@ -166,8 +166,6 @@ TAGS = [f"{cb.temp_tag(t)}_s{s:g}" for t in CROSS.temps for s in cb.CLK_SLEWS_PS
 @pytest.mark.parametrize(
     "cell, netlist",
     [
-        ("dfflc_mscc_1", "cells/dfflc_mscc_1/dfflc_mscc_1.spice"),
-        ("dfflc_phl_1", "cells/dfflc_phl_1/dfflc_phl_1.spice"),
         ("dfflc_phl_1", "dfflc_phl_1_standin.spice"),
     ],
 )

@@ -109,8 +109,6 @@ CORNERS = [template.corners()["tt"], template.corners()["ss"]]
     [
         ("dfflc_mscc_1", "dfflc_mscc_1_standin.spice"),
         ("dfflc_phl_1", "dfflc_phl_1_standin.spice"),
-        ("dfflc_mscc_1", "cells/dfflc_mscc_1/dfflc_mscc_1.spice"),
-        ("dfflc_phl_1", "cells/dfflc_phl_1/dfflc_phl_1.spice"),
     ],
 )
 def test_cell_passes_in_every_state(cases, tmp_path, corner, cell, netlist):

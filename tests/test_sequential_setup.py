@@ -30,11 +30,10 @@ def need(path: Path) -> Path:
 
 def sweep_deck(cell, netlist: ch.Netlist, offsets: list[float]) -> str:
     tt = template.corners()["tt"]
-    out = ch.output_of(cell) if hasattr(ch, "output_of") else sq.output_of(cell)
+    out = sq.output_of(cell)
     towards = "fall" if out.function == cell.flop.state[1] else "rise"  # the output's move when 1 is captured
     nodes = {"CLK": "ck", "D": "d", out.name: "out", "VDDH": "vh", "VDDL": "vl", "VSS": "0"}
     text = (CASES / "setup_sweep.sp").read_text()
-    text = text.replace(f"vl 0 {cell.name}", "")  # no-op guard: the instance line is rebuilt below
     text = text.replace(f"xff ck d out vh vl 0 {{cell}}", f"xff {' '.join(nodes[p] for p in netlist.ports)} {cell.name}")
     sweep = []
     for k, off in enumerate(offsets):

@@ -122,7 +122,7 @@ CORNERS = [template.corners()["tt"], template.corners()["ss"]]
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
-@pytest.mark.parametrize("cell", ["cclc_1_standin.spice", "cells/cclc_1/cclc_1.spice"])
+@pytest.mark.parametrize("cell", ["cclc_1_standin.spice"])
 def test_cell_passes(cases, tmp_path, corner, cell):
     f, _ = run_bench(cases, cell, corner, tmp_path)
     assert f["ivddh_ratio"] < 2

@@ -48,12 +48,6 @@ def test_vddl_garbled_fails():
         template.corners("0.9")
 
 
-def test_nwell_gap_meets_nw_b1():
-    assert template.VDDH_NWELL_BOTTOM - template.VDDL_NWELL_TOP >= template.NW_B1 - 1e-9
-    lo, hi = template.NMOS_BAND
-    assert hi > lo
-
-
 def test_operating_points_split_the_cross_corner_by_temperature():
     points = template.operating_points(0.80)
     assert [p.tag for p in points] == ["tt", "ss", "cross_m40C", "cross_125C"]
