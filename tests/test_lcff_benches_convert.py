@@ -166,6 +166,7 @@ TAGS = [f"{cb.temp_tag(t)}_s{s:g}" for t in CROSS.temps for s in cb.CLK_SLEWS_PS
 @pytest.mark.parametrize(
     "cell, netlist",
     [
+        ("dfflc_mscc_1", "dfflc_mscc_1_standin.spice"),
         ("dfflc_phl_1", "dfflc_phl_1_standin.spice"),
     ],
 )
