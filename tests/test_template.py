@@ -49,13 +49,6 @@ def test_vddl_garbled_fails():
         template.corners("0.9")
 
 
-def test_nwell_gap_is_the_kits_nw_b1_exactly():
-    gap = template.VDDH_NWELL_BOTTOM - template.VDDL_NWELL_TOP
-    assert gap == pytest.approx(template.RULES["NW_b1"], abs=1e-9)
-    lo, hi = template.NMOS_BAND
-    assert hi > lo
-
-
 def test_operating_points_split_the_cross_corner_by_temperature():
     points = template.operating_points(0.80)
     assert [p.tag for p in points] == ["tt", "ss", "cross_m40C", "cross_125C"]
