@@ -50,8 +50,9 @@ def stage_model(samples):
     return q
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None, reason="iverilog is not installed")
 def test_iverilog_simulation_matches_the_stated_function(tmp_path):
+    # A missing simulator fails: .ci/run requires iverilog, and a check that can't run is no pass.
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp must be on PATH"
     v, _ = netlist.write(tmp_path)
     models = [ROOT / "cells" / c / f"{c}.v" for c in LOGIC_CELLS]
     sim = tmp_path / "sim"
