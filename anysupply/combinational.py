@@ -31,7 +31,7 @@ from .chardeck import header, node, source
 from .charconditions import (DELAY_SHARE, GAP, LEAD, LOADS, RAMP_PER_SLEW, SETTLED_SHARE, SLEW_LOWER, SLEW_UPPER,
                              SLEWS, TAIL, settle, volts_of)
 from .libfunction import FunctionError, parse_function
-from .runfigures import explained, figure, unexpected_miss
+from .runfigures import figure, unexpected_miss
 
 
 # ---------------------------------------------------------------- arcs
@@ -268,10 +268,7 @@ def read_leakage(cell: CellDescription, corner: template.Corner, result) -> list
 
 # ---------------------------------------------------------------- running
 def run_jobs(jobs: list[spice.Job], runs: Path, workers: int | None = None):
-    try:
-        return spice.run_many(jobs, runs, budget=None, workers=workers)
-    except spice.SpiceError as error:
-        raise explained(error) from None
+    return spice.run_many(jobs, runs, budget=None, workers=workers)
 
 
 def measure_rows(rows: list[Row], netlist: Netlist, runs: Path, workers: int | None = None) -> list[dict]:

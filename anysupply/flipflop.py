@@ -56,7 +56,7 @@ from . import charrecord, spice, template
 from .cellnetlist import read_subckt
 from .chardeck import header, models, node, source
 from .charconditions import GAP, LEAD, LOADS, SETTLED_SHARE, SLEWS, TAIL, ramp_of, settle, volts_of
-from .runfigures import explained, figure, unexpected_miss
+from .runfigures import figure, unexpected_miss
 
 # ---------------------------------------------------------------- the plan's figures
 CONSTRAINT_SLEW_INDEX = (0, 2, 4)  # of charconditions.SLEWS: 10, 200 and 1500 ps, for D and for CLK
@@ -675,8 +675,6 @@ class Runner:
         started = time.time()
         try:
             return spice.run(job, self.runs / job.name)
-        except spice.SpiceError as error:
-            raise explained(error) from None
         finally:
             self.seconds += time.time() - started
             self.done += job.transients

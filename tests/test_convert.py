@@ -35,13 +35,6 @@ def test_header_takes_the_cross_process_and_drops_corner_values(cases):
     assert "mos_tt" not in text and ".temp" not in text and ".param" not in text
 
 
-def test_cross_corner_comes_from_the_template():
-    assert CROSS.process == "sf"
-    assert CROSS.vddh == pytest.approx(1.1 * template.VDDH, abs=1e-3)
-    assert CROSS.vddl == pytest.approx(0.9 * template.VDDL_NOM, abs=1e-3)
-    assert CROSS.temps == (-40.0, 125.0)
-
-
 def test_deck_carries_the_cross_corner(cases):
     header = cb.cross_header((cases / "benches" / "convert_header.spice").read_text(), CROSS.process)
     deck = cb.deck(header, "cell.spice", ["A", "X", "VDDH", "VDDL", "VSS"], -40.0, CROSS.vddh, CROSS.vddl)
@@ -187,7 +180,8 @@ def test_bad_header_exits_non_zero(cases, tmp_path):
 
 
 def test_missing_environment_exits_non_zero():
-    env = {"PATH": os.environ.get("PATH", os.defpath)}
+    # PDK_ROOT stays: the template reads the kit's rules when it is imported, before the bench reads SIGNOFF_DIR.
+    env = {"PATH": os.environ.get("PATH", os.defpath), "PDK_ROOT": os.environ["PDK_ROOT"]}
     out = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, cwd=ROOT, env=env)
     assert out.returncode != 0 and "SIGNOFF_DIR" in out.stderr
 

@@ -3,8 +3,6 @@ longer cycle), and no import stands inside a function without a comment on its l
 import ast
 from pathlib import Path
 
-import pytest
-
 PACKAGE = Path(__file__).resolve().parents[1] / "anysupply"
 
 
@@ -77,8 +75,6 @@ def test_a_cycle_is_seen_in_either_order():
     assert cycles({"a": {"b"}, "b": set()}) == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: anysupply/layout.py has two imports inside half_latch with no "
-                   "comment (lines 138 and 140); layout.py is rewritten by step 4 of issue 9")
 def test_every_import_inside_a_function_says_why():
     missing = []
     for path in sorted(PACKAGE.rglob("*.py")):

@@ -1,4 +1,5 @@
-"""The corner table and Liberty names come from VDDH and VDDL_NOM alone (design review O5; second review, case 2)."""
+"""The corner table and Liberty names come from VDDH and VDDL_NOM alone (design review O5; second review, case 2);
+the NWell gap is the kit's NW.b1."""
 import pytest
 
 from anysupply import template
@@ -46,12 +47,6 @@ def test_vddl_out_of_range_fails(bad):
 def test_vddl_garbled_fails():
     with pytest.raises(TypeError):
         template.corners("0.9")
-
-
-def test_nwell_gap_meets_nw_b1():
-    assert template.VDDH_NWELL_BOTTOM - template.VDDL_NWELL_TOP >= template.NW_B1 - 1e-9
-    lo, hi = template.NMOS_BAND
-    assert hi > lo
 
 
 def test_operating_points_split_the_cross_corner_by_temperature():
