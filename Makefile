@@ -95,7 +95,7 @@ test: venv
 	@$(call STAGE,$(MAKE) --no-print-directory signoff,signoff run); status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
-# The block (architecture, section 13): the generator's netlist and fixed gapless placement, the domain
+# The block (Library design, section 11): the generator's netlist and fixed gapless placement, the domain
 # check, then block/Makefile's OpenROAD flow (grid, routing) and GDS merge, then the checks on the routed block.
 include block/Makefile
 

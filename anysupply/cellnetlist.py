@@ -48,7 +48,7 @@ def read_netlist(path: Path, cell: CellDescription) -> Netlist:
 
 def tolerance_in_schematic(path: Path, cell: CellDescription, pin: str) -> str:
     """The highest supply an input tolerates, as the schematic dictates: its own related supply where it
-    reaches a diffusion (architecture, section 3), else the cell's highest supply (a gate-only input)."""
+    reaches a diffusion (Library design, section 2), else the cell's highest supply (a gate-only input)."""
     p = cell.pin(pin)
     if p.direction != "input":
         raise ValueError(f"{cell.name}: {pin} is no input")

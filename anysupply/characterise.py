@@ -4,7 +4,7 @@ Each named cell's description (cells/<cell>/<cell>.toml) says what it is: a flip
 with [flop]) goes to the flip-flop characteriser (anysupply.flipflop), any other logic cell to the
 combinational one (anysupply.combinational). Every job is planned first and the plan is checked
 against the bound before anything runs: a Budget bounds the transients of one landing for tt and ss
-together (architecture, section 14). The flip-flops' searches are planned at their most steps, so the
+together (Library design, section 10). The flip-flops' searches are planned at their most steps, so the
 plan is a bound, and the count done may be lower.
 
 Input: build/extracted/<cell>.spice, the netlist that `signoff extract` writes.
@@ -24,7 +24,7 @@ from .celldesc import CellDescription
 from .charconditions import LOADS
 from .libfunction import FunctionError
 
-BOUND = 1500  # transients a landing, tt and ss together (architecture, section 14)
+BOUND = 1500  # transients a landing, tt and ss together (Library design, section 10)
 BUILD = Path("build")
 
 

@@ -10,7 +10,7 @@ IQ or IQN. For each cell and Liberty corner it measures:
   with CLK steady;
 - leakage from each supply in each of the eight states of CLK, D and the stored bit.
 
-Definitions (architecture, use case 1):
+Definitions (Library design, section 12, use case 1):
 - clock-to-output: from CLK at 50% of VDDL to the output at 50% of VDDH, at its last crossing in the
   direction of the captured value after the clock edge (a glitch counts against the delay).
 - reference clock-to-output: the same, with D settled long before and long after the edge
@@ -22,7 +22,7 @@ Definitions (architecture, use case 1):
   clock-to-output at most 10% over the reference; low: the same for the CLK low time before the
   capturing edge, with D moved while CLK is high. At the CLK slew PULSE_SLEW.
 A search reports the passing end of its final bracket: the cell works at the reported figure.
-The architecture's 10% push-out is the definition; `signoff`'s arcs check then asks that the cell work
+The 10% push-out of use case 1 (Library design, section 12) is the definition; `signoff`'s arcs check then asks that the cell work
 at each figure and be disturbed 30% short of it.
 
 Searches are bisections. Each step is one transient in its own run folder. A step passes when the cell
@@ -63,24 +63,27 @@ CONSTRAINT_SLEW_INDEX = (0, 2, 4)  # of charconditions.SLEWS: 10, 200 and 1500 p
 CONSTRAINT_LOAD = 17e-15  # the paper's bench load (Section IV-B), for constraints and pulse widths
 DATA_SLEW = 50e-12  # D's slew in the clock-to-output tables, and for D's capacitance and energy
 PULSE_SLEW_INDEX = 1  # CLK slew of the pulse-width searches: 50 ps, the slew at which signoff's arcs check simulates a scalar width
-PUSHOUT = 0.10  # clock-to-output may grow 10% over the reference (architecture, use case 1)
-MAX_STEPS = 8  # transients a search may spend (architecture, section 14)
+PUSHOUT = 0.10  # clock-to-output may grow 10% over the reference (Library design, section 12, use case 1)
+MAX_STEPS = 8  # transients a search may spend (Library design, section 10)
 TOL_LEAST = 0.5e-12
 TOL_SHARE = 0.005  # of the larger ramp (rail to rail) at the point: a search stops when its bracket is this narrow
 SHIFT_PER_RAMP = 1.0  # a seeded bracket's half-width: this share of each ramp's change from the seed's point,
 SEED_HALF_WIDTH = 200e-12  # plus this (dfflc_phl_1 at ss moved its setup by more than 100 ps + 0.5 x the ramp change)
 FIRST_POINT = (0, 0)  # (D slew, CLK slew) positions in CONSTRAINT_SLEW_INDEX of each table's first search
 # The first point's bracket, as shares of the slower reference clock-to-output at its CLK slew. A pulsed
-# latch holds D for its pulse, which may outlast its clock-to-output; dfflc_mscc_1 (extracted) needs D about
-# 750 ps before the edge at tt against a clock-to-output of 540 ps (probe, build/seqprobe).
+# latch holds D for its pulse, which may outlast its clock-to-output. dfflc_mscc_1 (extracted) needs D 748 ps
+# before the edge at tt against a falling clock-to-Q of 437 ps at 1 fF and 588 ps at 30 fF (setup and cell_fall
+# at 10 ps slews in the tt Liberty, `make views`, 2026-12-19).
 FIRST_SPAN = {"setup": (-2.0, 3.0), "hold": (-2.0, 3.0)}
 PULSE_SPAN = (0.05, 6.0)  # both pulse searches' brackets, as shares of the slower reference clock-to-output; dfflc_phl_1
-# (extracted) needs its CLK low over 2 ns at tt for its delay line to recover (probe, build/seqprobe)
+# (extracted) needs its CLK low 2.20 ns at tt for its delay line to recover (min_pulse_width, low, in the tt
+# Liberty, `make views`, 2026-12-19)
 SEP = 1e-9  # quiet time between an event's ramp and the next one's
 LEAK_WAIT = 20e-9  # each leakage state is held this long; its current is the mean of the last LEAK_READ
 LEAK_READ = 5e-9
-# Largest time step. The PWL corners are breakpoints. On the MSCC stand-in at tt a 25 ps ceiling moved
-# clock-to-output by 0.9 ps of 516 ps against a 3.3 ps ceiling (probe, build/seqprobe).
+# Largest time step. The PWL corners are breakpoints. On the MSCC stand-in at tt (50 ps slews, 17 fF) a 20 ps
+# ceiling moves clock-to-Q by 0.22 ps of 500 ps (rising) and 0.21 ps of 767 ps (falling) against a 3.3 ps
+# ceiling; 25 ps moves them by 0.25 and 0.24 ps (studies/mscc/tmax_ceiling.sp, ngspice, 2026-12-20).
 TMAX = 20e-12
 CAPTURE_SHARE = 0.1  # a captured output lies within 10% of its rail at the end of the trial
 
@@ -129,7 +132,8 @@ def pwl(edges: list[tuple[float, int]], ramp: float, start: int, high: float, na
 
 def stop_time(t: float) -> float:
     """A transient's end on a 1 ns grid, at or after t: an end that is no round figure left ngspice a last
-    step of 2.5e-23 s and 'timestep too small' in a probe (MSCC stand-in, tt, CLK slew 1.5 ns)."""
+    step of 2.5e-23 s and 'timestep too small' in a one-off run, not kept (MSCC stand-in, tt,
+    CLK slew 1.5 ns); eight other end times off the grid did not repeat it (2026-12-20)."""
     return math.ceil(t / 1e-9 - 1e-6) * 1e-9
 
 
@@ -520,7 +524,7 @@ def leakage_op_deck(cell, corner, netlist, states: list[dict], nodes: list[dict[
     """One operating point over eight copies of the cell, one a state, each with its own sources and the
     internal nets of its copy set (.nodeset) to where the leakage transient left them: the stored bit
     is held, and each state's currents are a true DC solution (a transient's quiet window still carried
-    slow recovery currents of a clock-coupled node in a probe)."""
+    slow recovery currents of a clock-coupled node in a one-off run, not kept)."""
     volts = volts_of(corner, cell)
     flop = cell.flop
     out = output_of(cell)

@@ -1,5 +1,5 @@
-"""convert_cclc_1: cclc_1 converts at the cross corner (architecture, section 5; design review of the
-architecture, finding L1).
+"""convert_cclc_1: cclc_1 converts at the cross corner (Library design, section 4; design review, finding
+L1).
 
 A command bench. signoff runs it from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set. The cross corner is not one of signoff's corners: this bench sets it itself from

@@ -1,5 +1,5 @@
 """convert_<cell>: a level-converting flip-flop captures both data values at the cross corner
-(architecture, section 5; design review of the architecture, finding L1).
+(Library design, section 4; design review, finding L1).
 
     python3 benches/convert_lcff.py dfflc_mscc_1
     python3 benches/convert_lcff.py dfflc_phl_1

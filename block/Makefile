@@ -1,4 +1,4 @@
-# The block's grid, routing and GDS (architecture, section 13).
+# The block's grid, routing and GDS (Library design, section 11).
 # Included by the top Makefile (`include block/Makefile`), or run alone from the project's root:
 #   make -f block/Makefile block       OpenROAD: floorplan, fixed placement, pins, grid, routing; then the GDS
 #   make -f block/Makefile block-gds   re-merge only: the routed DEF with the cells' GDS from build/gds

@@ -1,4 +1,4 @@
-# The block's grid and routing in OpenROAD (architecture, section 13; design review, O2 and O3).
+# The block's grid and routing in OpenROAD (Library design, section 11; design review, findings O2 and O3).
 #   openroad -exit block/flow.tcl             from the project's root
 # Inputs  (BLOCK_IN,  default build/block): anysupply_block.v, placement.tcl, placement.json; the cells
 #   (ANYSUPPLY_CELLS, which block/Makefile sets from the cells' descriptions) and their LEF

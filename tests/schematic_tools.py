@@ -1,5 +1,5 @@
 """Helpers shared by the cells' schematic tests: one .subckt of a SPICE schematic (read by anysupply.subckt), each
-net's swing, rule R3 (architecture section 3: no VDDH pMOS gate on a VDDL-swing net) and whether an input
+net's swing, rule R3 (Library design, section 2: no VDDH pMOS gate on a VDDL-swing net) and whether an input
 reaches MOS gates only.
 
 A net's swing is taken from the supplies that reach it through pMOS channels (a series chain counts, as
@@ -103,7 +103,7 @@ def swings(devices, low_inputs, low: str = "VDDL", high: str = "VDDH", ground: s
 
 
 def r3_faults(devices, low_inputs, low: str = "VDDL", high: str = "VDDH", ground: str = "VSS") -> list[str]:
-    """The VDDH pMOS (source or body on VDDH) whose gate is on a VDDL-swing net (architecture section 3,
+    """The VDDH pMOS (source or body on VDDH) whose gate is on a VDDL-swing net (Library design, section 2,
     R3), in schematic order."""
     swing = swings(devices, low_inputs, low, high, ground)
     bad = []

@@ -1,4 +1,4 @@
-"""The domain check, rules R1 and R2 (architecture, section 3): one net just past each rule in each
+"""The domain check, rules R1 and R2 (Library design, section 2): one net just past each rule in each
 direction, the generated block, and the errors (no stated supply, garbled netlist, Liberty or table,
 two drivers). Cases in tests/cases/block/."""
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""The block of use case 4 (architecture, section 13), step 1 form: an 8-bit shift register of the
+"""The block of use case 4 (Library design, section 11), step 1 form: an 8-bit shift register of the
 library's level-converting flip-flops, its fixed gapless placement, and the two checks that judge it.
 
     netlist     the block's instances and nets, written as structural Verilog
@@ -6,5 +6,5 @@ library's level-converting flip-flops, its fixed gapless placement, and the two 
     gapless     fails a placement (JSON or DEF) whose rows have a gap, an overlap or a short row
     verilog_in  reads a structural Verilog netlist (the generated one, later the routed one)
     liberty_in  reads the pins, supplies and input_voltage groups of a Liberty file
-    domain      rules R1 and R2 (architecture, section 3) on a netlist, with the Liberty and a port table
+    domain      rules R1 and R2 (Library design, section 2) on a netlist, with the Liberty and a port table
 """

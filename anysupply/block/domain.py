@@ -1,4 +1,4 @@
-"""The domain check (python -m anysupply domain-check): rules R1 and R2 of the architecture, section 3,
+"""The domain check (python -m anysupply domain-check): rules R1 and R2 of Library design, section 2,
 on the block's netlist with the cells' Liberty and a table of the block's port supplies.
 
 Each net swings to the supply of its one driver: the voltage_name of the related_power_pin of a cell's

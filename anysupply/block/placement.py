@@ -1,7 +1,7 @@
 """The block's placement (python -m anysupply block-place): gapless rows of summed widths, fixed.
 
-Until fill_1, fill_2 and buf_4 exist (step 3), the generator places the cells itself (architecture,
-section 13; design review, finding O3). The rules it keeps:
+Until fill_1, fill_2 and buf_4 exist (step 3), the generator places the cells itself (Library design,
+section 11; design review, finding O3). The rules it keeps:
 
 - The block's instances, in the netlist's order (stage 0 to 7, then the output cells), are cut into
   ROWS contiguous runs, one a row; rows alternate R0, MX, R0, ... from the bottom, as OpenROAD's
@@ -18,7 +18,7 @@ section 13; design review, finding O3). The rules it keeps:
 - Core origin (CORE_X, CORE_Y) = (10.08, 10.92) um in the die, and the same margins above and to the
   right: room for the block's pins and the Metal4 straps' vias. 10.08 is 21 sites; 10.92 is two
   rows, because initialize_floorplan snaps the core's lower edge to a multiple of the row height
-  (seen in a probe: 10.08 was moved to 10.92, IFP-0028).
+  (IFP-0028: a core asked at 10.08 starts at 10.92; studies/block/core_snap.tcl shows it).
 
 Outputs: placement.tcl (place_inst, one line an instance, to be sourced after initialize_floorplan
 and link_design) and placement.json (die, core, rows, instances). All lengths inside are integer nm.

@@ -1,4 +1,4 @@
-"""The VDDL sweep (architecture section 4): the figures that choose VDDL_NOM.
+"""The VDDL sweep (Library design, section 3): the figures that choose VDDL_NOM.
 
 Run by `python -m anysupply vddl`. On schematics (studies/vddl/*.sp, provisional sizes), with the kit's
 PSP models through ngspice:
@@ -639,7 +639,7 @@ def write_doc(path: Path, reference: dict, rows: list[Row], chosen: Row, probe: 
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m anysupply vddl", description="the VDDL sweep (architecture section 4)")
+    parser = argparse.ArgumentParser(prog="python -m anysupply vddl", description="the VDDL sweep (Library design, section 3)")
     parser.add_argument("--points", help="comma-separated VDDL points in V (default: the 17 of the sweep)")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--root", type=Path, default=RUN_ROOT, help="run folders (default build/vddl)")

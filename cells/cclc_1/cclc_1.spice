@@ -2,7 +2,7 @@
 * A cross-coupled sg13_lv_pmos pair on VDDH, sg13_lv_nmos pull-downs driven by A and by the cell's own
 * VDDL inverter, and a VDDH output inverter ("Level conversion for dual-supply systems", Section III, Fig. 1(a)).
 * Swings: A and AB are VDDL-swing and drive nMOS gates and the VDDL pMOS only. The VDDH pMOS gates
-* (XT, XB) swing to VDDH in every static state (architecture section 3, R3).
+* (XT, XB) swing to VDDH in every static state (Library design, section 2, R3).
 * Sizes from studies/cclc/sizing.py; cells/cclc_1/sizing.md gives the runs and figures. One finger each.
 *.PININFO A:I X:O VDDH:B VDDL:B VSS:B
 .subckt cclc_1 A X VDDH VDDL VSS

@@ -12,7 +12,7 @@
 * - Q = !SB, an output inverter on VDDH.
 * Swings: CLK, CKB, D, MB, M, MB2 and the internal nodes N1, N2, P1, P2, W1A, W1B, W2A and W2B are VDDL-swing and drive nMOS gates
 * and VDDL pMOS gates only. The VDDH pMOS gates (S, SB) swing to VDDH in every static state
-* (architecture section 3, R3).
+* (Library design, section 2, R3).
 * First sizes from studies/mscc/sizing.py; cells/dfflc_mscc_1/sizing.md gives the runs and figures.
 * Widths in um are totals; ng is the finger count.
 *.PININFO CLK:I D:I Q:O VDDH:B VDDL:B VSS:B

@@ -11,7 +11,7 @@
 * X is pulled towards VDDL minus a threshold by MN1 only while CK is high. In every static state CK is
 * low, MN1 and MN2 are off, and the keeper holds X at VDDH or 0 and the forward inverter XB at 0 or VDDH:
 * the VDDH pMOS gates (X on XPF and XPO, XB on XPK) sit at VDDH or 0 in every static state
-* (architecture section 3, R3). D reaches MN1's diffusion: D does not tolerate VDDH.
+* (Library design, section 2, R3). D reaches MN1's diffusion: D does not tolerate VDDH.
 * First sizes, not minimum-EDP sizes: cells/dfflc_phl_1/sizing.md gives the runs (studies/phl/sizing.py).
 * XPF and XPK are 0.15 um wide (a narrow Activ under a long gate, drawn by the half-latch PCell).
 *.PININFO CLK:I D:I QN:O VDDH:B VDDL:B VSS:B

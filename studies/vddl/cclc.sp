@@ -5,7 +5,7 @@
 * they are subcircuit parameters so that a later sweep can change them. Widths and lengths in metres.
 * Diffusion areas and perimeters follow the kit's schematic convention (0.34 um each side of the gate).
 * Swings: A and AB are VDDL-swing and drive nMOS gates and the VDDL pMOS only. The VDDH pMOS gates
-* (XT, XB) are VDDH-swing in every static state (architecture section 3, R3).
+* (XT, XB) are VDDH-swing in every static state (Library design, section 2, R3).
 .subckt as_cclc A X VDDH VDDL VSS wpd=2.5u wcp=0.20u lcp=0.13u
 * input inverter on VDDL
 XNI AB A VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u

@@ -7,7 +7,7 @@
 * Sizes are provisional: picked from a few trial runs of the constraint benches, not swept for energy or delay;
 * the converter's are subcircuit parameters. Widths and lengths in metres.
 * Swings: D, CLK, CKB, CKI, M, MB and MF are VDDL-swing and drive nMOS gates and VDDL pMOS gates only.
-* The VDDH pMOS gates (S, SB) are VDDH-swing in every static state (architecture section 3, R3).
+* The VDDH pMOS gates (S, SB) are VDDH-swing in every static state (Library design, section 2, R3).
 .subckt as_mscc D CLK Q VDDH VDDL VSS wst=2.0u wlp=0.15u llp=0.26u wln=0.30u
 * clock inverters on VDDL: CKB = !CLK, CKI = CLK
 XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u

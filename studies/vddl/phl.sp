@@ -9,7 +9,7 @@
 * Swings: D, CLK, C1 to C3, PB and CK are VDDL-swing and drive nMOS gates and VDDL pMOS gates only.
 * X is pulled towards VDDL minus a threshold by MN1 only while CK is high; CK is low in every static
 * state, and the keeper then holds X at VDDH or 0. The VDDH pMOS gates (X, XB) are therefore
-* VDDH-swing in every static state (architecture section 3, R3).
+* VDDH-swing in every static state (Library design, section 2, R3).
 .subckt as_phl D CLK QN VDDH VDDL VSS ldl=0.6u wmn1=1.5u wmn23=3.0u wfn=0.6u wfp=0.15u
 + lfp=0.4u wkn=0.15u lkn=0.39u wkp=0.15u lkp=0.8u won=0.5u wop=0.75u
 * delay line IV1 to IV3 on VDDL: C3 = !CLK, delayed

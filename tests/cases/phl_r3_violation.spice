@@ -1,5 +1,5 @@
 * A test input for tests/test_dfflc_phl_1.py: a pulsed half-latch whose keeper pMOS has its gate on the
-* VDDL-swing pulse CK (architecture section 3, R3, broken on purpose).
+* VDDL-swing pulse CK (Library design, section 2, R3, broken on purpose).
 .subckt dfflc_phl_1 CLK D QN VDDH VDDL VSS
 XNC CK CLK VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 XPC CK CLK VDDL VDDL sg13_lv_pmos w=1.00u l=0.13u ng=1

@@ -1,6 +1,6 @@
 * Fault stand-in for the static bench: dfflc_mscc_1's stand-in with its output inverter driven through a
 * two-inverter VDDL buffer of SB (SBL). Q = D at the rising edge of CLK still holds, but SBL is a
-* VDDL-swing node on the gate of the VDDH pMOS XPO (architecture section 3, R3; second review of the plan,
+* VDDL-swing node on the gate of the VDDH pMOS XPO (Library design, section 2, R3; second review of the plan,
 * case 1): with SBL high at VDDL, XPO leaks against XNO. Raising D and CLK alone would leave SBL at VDDL.
 .subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS wst=2.0u wlp=0.15u llp=0.26u wln=0.30u
 XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u

@@ -1,6 +1,6 @@
 * Fault stand-in for the static bench: dfflc_phl_1's stand-in with its output inverter driven through a
 * two-inverter VDDL buffer of X (XL). QN = !D at the rising edge of CLK still holds, but XL is a VDDL-swing
-* node on the gate of the VDDH pMOS XPO (architecture section 3, R3; second review of the plan, case 1).
+* node on the gate of the VDDH pMOS XPO (Library design, section 2, R3; second review of the plan, case 1).
 .subckt dfflc_phl_1 CLK D QN VDDH VDDL VSS ldl=0.6u wmn1=1.5u wmn23=3.0u wfn=0.6u wfp=0.15u
 + lfp=0.4u wkn=0.15u lkn=0.39u wkp=0.15u lkp=0.8u won=0.5u wop=0.75u
 XN1 C1 CLK VSS VSS sg13_lv_nmos w=0.42u l={ldl} ad=0.1428p as=0.1428p pd=1.52u ps=1.52u

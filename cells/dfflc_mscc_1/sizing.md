@@ -1,7 +1,7 @@
 # dfflc_mscc_1: how the first sizes were chosen
 
 These are first sizes: capture at every corner with margin, then the least clock-to-Q at tt. Minimum-EDP
-sizing comes later (the energy-delay sweep, architecture section 7).
+sizing comes later (the energy-delay sweep, Library design, section 12, use case 2).
 
 ## Circuit
 
@@ -23,7 +23,7 @@ buffered on VDDH).
 D reaches the gates of XND1 and XPD1 only, so D tolerates VDDH (`tests/test_dfflc_mscc_1.py` checks that D
 is no drain, source or body in the schematic). The gates of the three VDDH pMOS are S and SB only; the test
 reads every net's swing from the supplies its pMOS channels reach and finds no VDDH pMOS gate on a
-VDDL-swing net (architecture section 3, R3).
+VDDL-swing net (Library design, section 2, R3).
 
 ## Sizes (W/L in um, one finger a device)
 

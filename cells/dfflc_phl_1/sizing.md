@@ -40,10 +40,11 @@ Two ratioed fights decide capture, each a VDDL-driven nMOS against a VDDH pMOS:
   far enough to turn XPK off before CK falls.
 
 At the cross corner at -40 C (process sf, VDDH 1.32 V, VDDL 0.742 V) the nMOS are weakest and the pMOS
-strongest. A one-point probe (op, one sg13_lv_nmos 1/0.13 at Vgs 0.742 V and Vds 0.66 V, and sg13_lv_pmos
-1/L at Vgs -1.32 V and Vds -0.66 V; a scratch deck under build/, not committed) gave 40 uA for the nMOS and
-266, 80 and 43 uA for the pMOS at L 0.13, 0.5 and 1.0 um; at tt 25 C (0.825 V and 1.2 V) 100 uA and 166, 50,
-27 uA. Both VDDH pMOS therefore have to be several times weaker than the nMOS they fight, which makes them
+strongest. One operating point each (`studies/phl/drive_cross.sp`, ngspice, 2026-12-20: one sg13_lv_nmos 1/0.13 with its
+gate at 0.742 V, one sg13_lv_pmos 1/L with its gate at 0 and its source at 1.32 V, both drains at 0.66 V) gave
+40.4 uA for the nMOS and 266, 80.0 and 42.9 uA for the pMOS at L 0.13, 0.5 and 1.0 um; at tt 25 C
+(`studies/phl/drive_tt.sp`: gates at 0.825 V and sources at 1.2 V, the same drain node) 100 uA and 166, 50.4,
+27.1 uA. Both VDDH pMOS therefore have to be several times weaker than the nMOS they fight, which makes them
 narrow and long, and XPK's weakness sets the clock-to-QN of the falling QN edge (writing 1), the slow edge.
 
 The pulse must outlast the write of 0 at the cross corner with a 1.5 ns clock: the delay line's length sets
