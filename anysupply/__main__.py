@@ -7,7 +7,7 @@ import sys
 # verb -> (module, function, one line of help). Each function takes the remaining argv.
 VERBS = {
     "cells": ("anysupply.celldesc", "main", "[--class logic]: the described cells' names (cells/CELL/CELL.toml)"),
-    "template": ("anysupply.templatedoc", "main", "write lef/anysupply_site.lef and docs/template.md"),
+    "template": ("anysupply.templatedoc", "main", "write lef/anysupply_site.lef, block/template.tcl and docs/template.md"),
     "signoff-corners": ("anysupply.signoffcorners", "main", "write signoff/corners.toml from the template"),
     "gds": ("anysupply.layout", "build_main", "CELL...: run cells/CELL/CELL.py into build/gds/CELL.gds"),
     "lef": ("anysupply.abstract", "main", "CELL...: write cells/CELL/CELL.lef from build/gds/CELL.gds"),

@@ -99,6 +99,9 @@ Internal energy of an output rise and fall together (CLK to QN, 50 ps, 1 fF), fr
 |---|---|---|---|---|
 | static_dfflc_phl_1 | static_dfflc_phl_1.ivddh_ratio | max 10 | dfflc_phl_1: worst static state, VDDH current with VDDL-swing inputs at VDDL over the same state with them at VDDH | judged by `signoff run` |
 | cin_dfflc_phl_1 | cin_dfflc_phl_1.d_ff | max 3 fF | dfflc_phl_1: D input capacitance, charge over swing at VDDL | judged by `signoff run` |
+| uc1_dq_dfflc_phl_1 | uc1.dq_ratio_dfflc_phl_1 | max 1 | dfflc_phl_1: D-to-output delay over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
+| uc1_energy_dfflc_phl_1 | uc1.energy_ratio_dfflc_phl_1 | max 1 | dfflc_phl_1: energy per cycle at 10% data activity over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
+| cin_clk_dfflc_phl_1 | cin_dfflc_phl_1.clk_ff | max 3 fF | dfflc_phl_1: CLK input capacitance, charge over swing at VDDL | pending: the cin bench prints no clk_ff figure yet (issue 11); dfflc_phl_1's CLK is 7.75 fF in the tt Liberty, over the 3 fF bound (its delay line; issue 14 resizes the cell) |
 | convert_dfflc_phl_1 | convert_dfflc_phl_1.captures | min 1 | dfflc_phl_1 at the cross corner (process sf, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM, -40 C and 125 C, CLK slews 100 ps and 1.5 ns, 17 fF on QN): QN crosses 50% of VDDH after each capturing edge and is within 10% of its rail before the next; clock-to-QN printed, not bounded | judged by `signoff run` |
 | leak_dfflc_phl_1 | static_dfflc_phl_1.ivddh_max_na | max 10 nA | dfflc_phl_1: worst static state, VDDH current with D and CLK at VDDL swing | judged by `signoff run` |
 
@@ -106,5 +109,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise inv_2 cclc_1 dfflc_mscc_1 dfflc_phl_1`, 2026-12-19 21:57 UTC, on build/extracted/dfflc_phl_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 0.892 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 00:37 UTC, on build/extracted/dfflc_phl_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 1.920 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet dfflc_phl_1`, from that run's figures.
