@@ -27,6 +27,18 @@ POINTS = ((1, 0), (1, 1), (2, 2), (3, 4))
 CHECKS = "drc, abutment, lvs, pex, lef, original (drawn); logic, liberty, arcs at tt and ss (models)"
 
 
+# How an input's capacitance is measured (anysupply/combinational.py and anysupply/flipflop.py), said on every page.
+CAPACITANCE_DEFINITION = (
+    "Capacitance is charge over swing: the charge that the pin's source delivers over the whole switching window of "
+    "an edge (the input ramp, the output's transition and its settling, less the standing current), over the pin's "
+    "swing, at 1 fF on the output and the input slew nearest 50 ps; the table gives the mean of the rising and the "
+    "falling edge. It counts the gate's overlap and Miller charge while the output moves, so it is an upper bound of "
+    "the pin's load; a Liberty that counts only part of the window, as the kit's does, gives less for the same gate. "
+    "A combinational input takes the least over its side states (one that holds the output still spares the Miller "
+    "charge), then the greatest over the arcs it drives.",
+)
+
+
 class DatasheetError(RuntimeError):
     pass
 
@@ -237,6 +249,7 @@ def render(data: dict, area: tuple[float, str], rows: list[dict], lib_name: str,
         cap = f"{info['capacitance'] * 1e15:.2f} fF" if "capacitance" in info else "-"
         L.append(f"| {pin} | {info['direction']} | {swing} | {info['related_power']} | {tolerates} | {cap} |")
     supplies = ", ".join(f"{s} = {v:g} V" for s, v in data["supplies"].items())
+    L += ["", *CAPACITANCE_DEFINITION]
     L += [
         "",
         f"Supply pins: {', '.join(data['supplies'])}. At tt: {supplies}.",

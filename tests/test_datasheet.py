@@ -27,6 +27,14 @@ def test_page_holds_function_pins_area_figures_and_run():
     assert "No [[spec]] row of the sign-off configuration names inv_2." in text
 
 
+def test_page_says_how_pin_capacitance_is_defined():
+    text = page()
+    pins = text.index("## Pins")
+    definition = text.index("Capacitance is charge over swing")
+    assert pins < definition < text.index("## Area")
+    assert "whole switching window" in text and "upper bound" in text
+
+
 def test_spec_rows_that_name_the_cell_and_no_other(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "anysupply.toml").write_text('include = ["signoff/limits.toml"]\n')
