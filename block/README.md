@@ -48,10 +48,13 @@ makes the same 3 rows.
 `make block` (the top Makefile includes `block/Makefile`; `make -f block/Makefile block` runs it alone) runs
 `openroad -exit block/flow.tcl` on `build/block/`, then `block/merge_gds.py`; `make block-gds` re-merges only.
 `make block-checks` runs the generator and its checks first, then the flow, then the checks on the routed block.
-`block/flow.tcl`, in this order:
+`block/flow.tcl` takes its cells from `ANYSUPPLY_CELLS`, which `block/Makefile` sets from the cells' descriptions
+(`python -m anysupply cells`), and the template's site, row height, track pitches and rail widths and positions from
+`block/template.tcl`, which `python -m anysupply template` writes from `anysupply/template.py` as it writes the site LEF;
+an empty cell list or a missing input fails the flow. In this order, it:
 
-1. reads `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`, `lef/anysupply_site.lef`, the cells' LEF,
-   the typical Liberty and the Verilog; links `anysupply_block`;
+1. reads `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`, `lef/anysupply_site.lef`, the LEF of each
+   listed cell, the typical Liberty and the Verilog; links `anysupply_block`;
 2. `initialize_floorplan` on `anysupply_site` with the die and core of `placement.json`; tracks on Metal1 to
    Metal5 on the template's 0.48 x 0.42 um grid from the die's origin;
 3. sources `placement.tcl`; fails unless every instance is FIRM (the gapless check runs before and after the flow);
@@ -68,9 +71,9 @@ makes the same 3 rows.
    a line in `drt.rpt`; no repair_design, no CTS, no fill;
 7. writes `6_final.odb`, `6_final.def`, `6_final.v` and `times.txt` (wall time of each step).
 
-`block/merge_gds.py` (klayout.db) reads the DEF with the same LEF files and a layer map that it writes beside
-the GDS (routing and vias on drawing, block pins on pin purpose x/2 with their names on label purpose x/25,
-the die on prBoundary 189/4), replaces each placed cell with its own layout from `build/gds`, and fails when a
+`block/merge_gds.py` (klayout.db) reads the DEF with the same LEF files (the cells' from their descriptions) and
+a layer map that it writes beside the GDS (routing and vias on drawing, block pins on pin purpose x/2 with their
+names on label purpose x/25, the die on prBoundary 189/4), replaces each placed cell with its own layout from `build/gds`, and fails when a
 cell has no layout or a block pin no label. ORFS's `def2stream.py` is not used: its platform map also writes
 component names on 63/0.
 
@@ -81,6 +84,9 @@ found every shape of VDDH, VDDL and VSS connected; signal wire 513 um (Metal2 45
 place 0.00 s, pins 0.00 s, grid 0.01 s, global_route 0.09 s, detailed_route 6.85 s, write 0.00 s; the merge
 (`make block-gds` alone) 0.36 s; the whole target 11.3 s. The gapless check passed on `6_final.def` (3 rows of
 57.60 um, 30 instances) and the domain check on `6_final.v` (21 nets, 37 loads).
+`make block-checks` again on 2026-12-20 01:11 UTC, with the flow as issue 9 left it (cells from `ANYSUPPLY_CELLS`,
+template figures from `block/template.tcl`): the same die, core, wire, vias and checks, 0 violations; detailed_route
+10.35 s.
 
 `signoff run signoff/anysupply.toml` on 2026-12-19, with `[routed]` on `build/block/6_final.odb` and `6_final.gds`:
 `routed` passed: the block uses every row cell as now drawn, KLayout's DRC found no violation, LVS matched 230 devices.

@@ -126,6 +126,10 @@ searched by bisection, at most 8 steps a search; the resolution is about 27 to 3
 - The gapless check passed on the placement and on the routed DEF; the domain check (R1, R2) passed on the generated and on the
   routed netlist (21 nets, 37 loads).
 - `signoff run signoff/anysupply.toml`, 2026-12-19: `routed` passed (every row cell as now drawn, DRC no violation, LVS 230 devices).
+- `make block-checks` on 2026-12-20 01:11 UTC, after issue 9 (the flow reads its cells from the descriptions and the
+  template's figures from `block/template.tcl`), in a fresh worktree (the venv built first): the same wire (513 um),
+  vias (102) and 0 violations; `check_power_grid` reached every shape of the three nets; detailed_route 10.35 s;
+  both checks passed on the placement and on the routed block; 67 s wall for the whole target, pip install included.
 
 ## Second computations of reported figures
 
@@ -148,6 +152,11 @@ Run by `make test` (the unit tests) on 2026-12-19, on the extracted inv_2 at tt:
 | LCFF D capacitance | the cin benches | small-signal AC over D's swing, 65 levels | within 0.2% to 1.6%; the test allows 15% |
 | LCFF clock-to-output at the cross corner | the convert bench | a transient with pulse sources and crossings found in Python | within 2% |
 
+Since issue 9 the two .meas comparisons of delay and slew (inv_2, cclc_1) run on the stand-in netlists in
+`tests/cases/characterise/` only: on the extracted netlists they restated `signoff`'s arcs check, and were deleted
+with the other tests that restated a check of `signoff`. The figures above on the extracted netlists are those of
+the run of 2026-12-19. The capacitance comparisons still run on the extracted netlists as well.
+
 ## Characterisation budget
 
 `python -m anysupply characterise inv_2` (in `make views`, 2026-12-19): 50 of 50 planned transients done, bound 1,500 for tt and ss
@@ -158,6 +167,12 @@ With dfflc_mscc_1 and dfflc_phl_1 (`make views`, 2026-12-19): 1,436 of 1,436 pla
 thread per flip-flop transient (section dfflc_mscc_1 and dfflc_phl_1). The plan had assumed 0.9 s, a 3 ns transient of
 sg13g2_dfrbp_1. The bound stays at 1,500. A third flip-flop planned as the two built (1,336 / 2 = 668 transients) would bring the
 plan to about 2,100, over the bound: the bound is re-fixed, or the plan cut, when that cell comes (Library design, section 10).
+The characterisation after issue 9's split of the characterisers (`python -m anysupply characterise cclc_1 dfflc_mscc_1
+dfflc_phl_1 inv_2`, 2026-12-20 00:37 UTC, the run the committed views and datasheets name): 1,436 transients, the same Liberty
+figures as on 2026-12-19. Seconds of one thread per transient, as the datasheets give them, against the run of 2026-12-19
+21:57 UTC: dfflc_mscc_1 2.118 (1.019), dfflc_phl_1 1.920 (0.892), inv_2 and cclc_1 0.987 (0.216). The combinational
+jobs slowed by 4.6 times and the flip-flops' by about 2.1; what else ran on the machine during either run was not recorded,
+so these figures do not tell the refactored characteriser's cost from the machine's load.
 
 ## CI
 
@@ -172,6 +187,10 @@ routed block: 547 unit tests passed and 1 listed miss (xfail), SIGNOFF OPEN (ope
 | unit tests | 188 s |
 | signoff run (faults and routed included) | 265 s |
 | total | 742 s |
+
+Since that run, issue 9 deleted the unit tests that restated `signoff`'s checks or could not fail and added tests
+of the cell descriptions, the readers, the kit's rules, the imports and the runner; the count above is that run's.
+`.ci/run` has not been repeated here since.
 
 The budget is 60 minutes on 2 cores, aim 45 (Library design, section 10). This run was not repeated on 2 cores. The unit tests run one
 at a time and should take about as long there. The build and signoff's simulations are parallel ngspice runs and take up to four
