@@ -14,16 +14,21 @@ Makefile's cell lists, the block's flow and its GDS merge all read it. Its field
     [[pin]]        one table a signal pin, in port order: name, direction (input or output),
                    power and ground (the supply and ground it swings between), tolerates (an input:
                    the highest supply whose level it may be driven to), function (an output: Liberty's
-                   function of the inputs, or of the flip-flop's state)
+                   function of the inputs, or of the flip-flop's state), tied (an input held at the
+                   level of a supply or ground of the cell, named here: a reset held inactive)
     [flop]         a rising-edge flip-flop: clock, data, next_state (Liberty's), state (the two state
                    names, stored bit and its inverse)
     [settle]       the window after an input edge, where a cell needs other than the default:
                    least_s (s) and per_farad_s (s a farad of load)
 
 The reader names no supply: a cell on one supply (VDD, VSS) is described as well as one on two.
+A tied input is a port of the netlist, and the decks hold it at its level (DC); it has no arc, no side
+state, no capacitance figure and no part in the leakage states, and `tolerates` is optional on it.
+`inputs` lists the inputs that are driven; `tied` lists the tied ones; `pins` lists both, in port order.
 SPICE and Liberty pin names are compared as written here; the netlist reader compares them case-folded.
 A bad description (a missing or unknown field, an unknown class or direction, an output function
-naming no input, a pin related to a supply the cell does not have) fails with a message naming the file.
+naming no input, a pin related to or tied to a supply the cell does not have) fails with a message
+naming the file.
 
     python -m anysupply cells [--class logic]    the described cells' names, one a line
 """
@@ -47,7 +52,7 @@ SETTLE_LEAST = 1.5e-9  # s: the window after an edge, at no load
 SETTLE_PER_FARAD = 40e-12 / 1e-15  # s a farad: 40 ps more for each fF of load
 
 TOP_FIELDS = {"name", "class", "about", "supplies", "grounds", "levels", "level_shifter", "holds", "pin", "flop", "settle"}
-PIN_FIELDS = {"name", "direction", "power", "ground", "tolerates", "function"}
+PIN_FIELDS = {"name", "direction", "power", "ground", "tolerates", "function", "tied"}
 FLOP_FIELDS = {"clock", "data", "next_state", "state"}
 SETTLE_FIELDS = {"least_s", "per_farad_s"}
 
@@ -59,7 +64,8 @@ class DescriptionError(ValueError):
 @dataclass(frozen=True)
 class Pin:
     """A signal pin. `power` is the supply whose level it swings to; `tolerates` (inputs) is the highest
-    supply whose level it may be driven to; `function` (outputs) is Liberty's function."""
+    supply whose level it may be driven to; `function` (outputs) is Liberty's function; `tied` (inputs)
+    is the supply or ground at whose level the pin is held."""
 
     name: str
     direction: str  # "input" or "output"
@@ -67,6 +73,7 @@ class Pin:
     ground: str
     tolerates: str | None = None
     function: str | None = None
+    tied: str | None = None
 
 
 @dataclass(frozen=True)
@@ -99,7 +106,13 @@ class CellDescription:
 
     @property
     def inputs(self) -> list[Pin]:
-        return [p for p in self.pins if p.direction == "input"]
+        """The driven inputs: those with arcs, side states, a capacitance and a part in the leakage states."""
+        return [p for p in self.pins if p.direction == "input" and p.tied is None]
+
+    @property
+    def tied(self) -> list[Pin]:
+        """The inputs held at the level of a supply or ground of the cell."""
+        return [p for p in self.pins if p.tied is not None]
 
     @property
     def outputs(self) -> list[Pin]:
@@ -193,10 +206,17 @@ def parse(text: str, path: Path | str) -> CellDescription:
             raise DescriptionError(f"{path}: pin {pin_name} is related to {power}, which is not among the supplies ({', '.join(supplies)})")
         if ground not in grounds:
             raise DescriptionError(f"{path}: pin {pin_name} is related to ground {ground}, which is not among the grounds ({', '.join(grounds)})")
-        tolerates = function = None
+        tolerates = function = tied = None
+        if "tied" in table:
+            tied = _need(table, "tied", str, where, path)
+            if direction != "input":
+                raise DescriptionError(f"{path}: output {pin_name} is tied (an input's field)")
+            if tied not in supplies + grounds:
+                raise DescriptionError(f"{path}: pin {pin_name} is tied to {tied}, which is no supply or ground of the cell "
+                                       f"({', '.join(supplies + grounds)})")
         if direction == "input":
-            tolerates = _need(table, "tolerates", str, where, path)
-            if tolerates not in supplies:
+            tolerates = _need(table, "tolerates", str, where, path) if tied is None or "tolerates" in table else None
+            if tolerates is not None and tolerates not in supplies:
                 raise DescriptionError(f"{path}: pin {pin_name} tolerates {tolerates}, which is not among the supplies ({', '.join(supplies)})")
             if "function" in table:
                 raise DescriptionError(f"{path}: input {pin_name} has a function")
@@ -204,7 +224,7 @@ def parse(text: str, path: Path | str) -> CellDescription:
             function = _need(table, "function", str, where, path)
             if "tolerates" in table:
                 raise DescriptionError(f"{path}: output {pin_name} has a tolerance (an input's field)")
-        pins.append(Pin(pin_name, direction, power, ground, tolerates, function))
+        pins.append(Pin(pin_name, direction, power, ground, tolerates, function, tied))
     names = [p.name for p in pins]
     taken = {n.casefold() for n in supplies + grounds}
     for p in pins:
@@ -221,13 +241,13 @@ def parse(text: str, path: Path | str) -> CellDescription:
             raise DescriptionError(f"{path}: [flop]: state names {len(state)} names, not two (the stored bit and its inverse)")
         flop = Flop(_need(table, "clock", str, "[flop]", path), _need(table, "data", str, "[flop]", path),
                     _need(table, "next_state", str, "[flop]", path), (state[0], state[1]))
-        inputs = {p.name for p in pins if p.direction == "input"}
+        inputs = {p.name for p in pins if p.direction == "input" and p.tied is None}
         for role, pin in (("clock", flop.clock), ("data", flop.data)):
             if pin not in inputs:
-                raise DescriptionError(f"{path}: [flop]: the {role} {pin} is no input pin")
+                raise DescriptionError(f"{path}: [flop]: the {role} {pin} is no driven input pin")
         if set(state) & set(names):
             raise DescriptionError(f"{path}: [flop]: a state name is also a pin's")
-        _function_names(flop.next_state, inputs, "[flop] next_state", "no input of the cell", path)
+        _function_names(flop.next_state, inputs, "[flop] next_state", "no driven input of the cell", path)
 
     settle = data.get("settle", {})
     if not isinstance(settle, dict):
@@ -265,8 +285,9 @@ def _function_names(function: str, allowed: set[str], where: str, what: str, pat
 
 
 def _check_class(cell: CellDescription, path) -> None:
-    """What each class asks: a logic cell has inputs and outputs, each output a function of the inputs
-    (a flip-flop's, of its state); a tie has outputs of constant function only; a tap or fill has no pin."""
+    """What each class asks: a logic cell has driven inputs and outputs, each output a function of the
+    driven inputs (a flip-flop's, of its state); a tie has outputs of constant function only; a tap or
+    fill has no pin."""
     inputs = {p.name for p in cell.inputs}
     if cell.kind in ("tap", "fill"):
         if cell.pins or cell.flop or cell.level_shifter:
@@ -277,16 +298,16 @@ def _check_class(cell: CellDescription, path) -> None:
     if not cell.outputs:
         raise DescriptionError(f"{path}: a {cell.kind} cell needs an output")
     if cell.kind == "tie":
-        if inputs or cell.flop or cell.level_shifter:
+        if inputs or cell.tied or cell.flop or cell.level_shifter:
             raise DescriptionError(f"{path}: a tie cell has outputs only")
         for out in cell.outputs:
             if out.function.strip() not in ("0", "1"):
                 raise DescriptionError(f"{path}: output {out.name} of a tie cell has function {out.function!r}, not 0 or 1")
         return
     if not inputs:
-        raise DescriptionError(f"{path}: a logic cell needs an input")
+        raise DescriptionError(f"{path}: a logic cell needs an input that is not tied")
     allowed = set(cell.flop.state) if cell.flop else inputs
-    what = "no state of the flip-flop" if cell.flop else "no input of the cell"
+    what = "no state of the flip-flop" if cell.flop else "no driven input of the cell"
     for out in cell.outputs:
         _function_names(out.function, allowed, f"output {out.name}", what, path)
 

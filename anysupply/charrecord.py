@@ -40,7 +40,8 @@ def head(cell: CellDescription, netlist, corner: template.Corner, volts: dict) -
 
 def pin_entries(cell: CellDescription) -> dict[str, dict]:
     """Each pin's entry of the record, from the description: direction, related supply and ground, its
-    tolerance (inputs), its function (outputs), and a level shifter's data pins."""
+    tolerance (inputs), its function (outputs), the supply or ground a tied input is held at, and a
+    level shifter's data pins (its driven inputs)."""
     pins = {}
     for p in cell.pins:
         entry = {"direction": p.direction, "related_power": p.power, "related_ground": p.ground}
@@ -48,7 +49,9 @@ def pin_entries(cell: CellDescription) -> dict[str, dict]:
             entry["tolerates"] = p.tolerates
         if p.function:
             entry["function"] = p.function
-        if cell.level_shifter and p.direction == "input":
+        if p.tied:
+            entry["tied"] = p.tied
+        if cell.level_shifter and p.direction == "input" and not p.tied:
             entry["level_shifter_data_pin"] = True
         pins[p.name] = entry
     return pins
@@ -139,7 +142,7 @@ def described_as(data: dict, cell: CellDescription, path: Path) -> None:
 
 
 # The description's facts of a pin, as the record carries them; the rest of a pin's entry is measured.
-PIN_FACTS = ("direction", "related_power", "related_ground", "tolerates", "function", "level_shifter_data_pin")
+PIN_FACTS = ("direction", "related_power", "related_ground", "tolerates", "function", "tied", "level_shifter_data_pin")
 
 
 def flop_checked(data: dict, path: Path) -> None:

@@ -88,7 +88,7 @@ def edited(tmp_path, name, old, new, count=1):
     ("inv_2", 'about = "inverter supplied from VDDL"\n', "", "the description has no 'about'"),
     ("inv_2", 'class = "logic"', 'class = "buffer"', "class 'buffer' is none of logic, tap, fill, tie"),
     ("inv_2", 'direction = "output"', 'direction = "inout"', "pin Y: direction 'inout' is none of input, output"),
-    ("inv_2", 'function = "!A"', 'function = "!B"', "output Y: the function '!B' names B, no input of the cell"),
+    ("inv_2", 'function = "!A"', 'function = "!B"', "output Y: the function '!B' names B, no driven input of the cell"),
     ("inv_2", 'function = "!A"', 'function = "!(A"', "output Y: function '!(A': missing ')'"),
     ("inv_2", 'function = "!A"\n', "", "pin Y has no 'function'"),
     ("inv_2", 'tolerates = "VDDH"  # gate only: a VDDH level is safe\n', "", "pin A has no 'tolerates'"),
@@ -100,7 +100,7 @@ def edited(tmp_path, name, old, new, count=1):
     ("inv_2", 'class = "logic"', 'class = "logic"\ncolour = "red"', "the description has unknown field(s) colour"),
     ("inv_2", 'name = "inv_2"', 'name = = "inv_2"', "not TOML"),
     ("inv_2", 'name = "inv_2"', 'name = "inv_3"', "names the cell 'inv_3', but the file is inv_2.toml"),
-    ("dfflc_mscc_1", 'clock = "CLK"', 'clock = "CK"', "[flop]: the clock CK is no input pin"),
+    ("dfflc_mscc_1", 'clock = "CLK"', 'clock = "CK"', "[flop]: the clock CK is no driven input pin"),
     ("dfflc_phl_1", 'function = "IQN"', 'function = "D"', "output QN: the function 'D' names D, no state of the flip-flop"),
     ("dfflc_phl_1", 'state = ["IQ", "IQN"]', 'state = ["IQ"]', "[flop]: state names 1 names, not two"),
     ("dfflc_phl_1", "least_s = 2e-9", "least_s = 0", "[settle]: least_s is 0, not a positive number of seconds"),
@@ -145,3 +145,61 @@ def test_cells_verb_fails_on_a_bad_description(tmp_path, capsys):
     (tmp_path / "inv_2" / "inv_2.toml").write_text(text_of("inv_2").replace('class = "logic"', 'class = "buffer"'))
     assert celldesc.main(["--root", str(tmp_path)]) == 1
     assert "inv_2.toml: class 'buffer'" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- another folder; tied pins
+KIT_CASES = Path(__file__).parent / "cases" / "kitcells"
+
+
+def test_descriptions_come_from_another_folder_too():
+    inv, mux = celldesc.describe("sg13g2_inv_2", KIT_CASES), celldesc.describe("sg13g2_mux2_1", KIT_CASES)
+    assert inv.supplies == ("VDD",) and inv.level_of("VDD") == "vddh" and inv.path == KIT_CASES / "sg13g2_inv_2" / "sg13g2_inv_2.toml"
+    assert [p.name for p in mux.inputs] == ["A0", "A1", "S"] and mux.tied == []
+    assert [c.name for c in celldesc.described(KIT_CASES)] == ["sg13g2_dfrbp_1", "sg13g2_inv_2", "sg13g2_mux2_1"]
+
+
+def test_a_tied_pin_is_a_pin_but_no_driven_input():
+    cell = celldesc.describe("sg13g2_dfrbp_1", KIT_CASES)
+    assert [p.name for p in cell.pins] == ["Q", "Q_N", "CLK", "D", "RESET_B"]
+    assert [p.name for p in cell.inputs] == ["CLK", "D"] and [p.name for p in cell.outputs] == ["Q", "Q_N"]
+    (reset,) = cell.tied
+    assert (reset.name, reset.direction, reset.tied, reset.tolerates) == ("RESET_B", "input", "VDD", None)
+
+
+def kit_edited(tmp_path, name, old, new):
+    text = (KIT_CASES / name / f"{name}.toml").read_text()
+    assert old in text, old
+    path = tmp_path / f"{name}.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_a_tied_pin_may_state_its_tolerance(tmp_path):
+    path = kit_edited(tmp_path, "sg13g2_dfrbp_1", 'tied = "VDD"', 'tied = "VSS"\ntolerates = "VDD"')
+    (reset,) = celldesc.read(path).tied
+    assert (reset.tied, reset.tolerates) == ("VSS", "VDD")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('tied = "VDD"', 'tied = "VDDH"', "pin RESET_B is tied to VDDH, which is no supply or ground of the cell (VDD, VSS)"),
+    ('tied = "VDD"', 'tied = 1', "pin RESET_B: tied is 1, not a string"),
+    ('function = "IQN"', 'function = "IQN"\ntied = "VSS"', "output Q_N is tied (an input's field)"),
+    ('tied = "VDD"', 'tied = "VDD"\ntolerates = "VDDX"', "pin RESET_B tolerates VDDX, which is not among the supplies"),
+    ('clock = "CLK"', 'clock = "RESET_B"', "[flop]: the clock RESET_B is no driven input pin"),
+    ('next_state = "D"', 'next_state = "D & RESET_B"', "[flop] next_state: the function 'D & RESET_B' names RESET_B, no driven input"),
+], ids=["tied-to-no-supply", "tied-not-a-name", "tied-output", "tied-tolerance", "tied-clock", "tied-in-next-state"])
+def test_a_bad_tied_pin_fails_naming_its_file(tmp_path, old, new, message):
+    path = kit_edited(tmp_path, "sg13g2_dfrbp_1", old, new)
+    with pytest.raises(celldesc.DescriptionError, match=re.escape(str(path)) + ": .*" + re.escape(message)):
+        celldesc.read(path)
+
+
+def test_a_function_of_a_tied_pin_fails(tmp_path):
+    head = 'name = "and_tied"\nclass = "logic"\nabout = "x"\nsupplies = ["VDD"]\ngrounds = ["VSS"]\nlevels = { VDD = "vddh" }\n'
+    pin = '[[pin]]\nname = "{}"\ndirection = "{}"\npower = "VDD"\nground = "VSS"\n{}\n'
+    text = head + pin.format("A", "input", 'tolerates = "VDD"') + pin.format("B", "input", 'tied = "VDD"') + pin.format("X", "output", 'function = "A & B"')
+    with pytest.raises(celldesc.DescriptionError, match="and_tied.toml: output X: the function 'A & B' names B, no driven input of the cell"):
+        celldesc.parse(text, "and_tied.toml")
+    only_tied = head + pin.format("B", "input", 'tied = "VDD"') + pin.format("X", "output", 'function = "1"')
+    with pytest.raises(celldesc.DescriptionError, match="and_tied.toml: a logic cell needs an input that is not tied"):
+        celldesc.parse(only_tied, "and_tied.toml")

@@ -48,3 +48,11 @@ def test_a_pin_with_no_direction_fails(tmp_path):
     path = written(tmp_path, "inv_2", lambda d: d["pins"]["A"].pop("direction"))
     with pytest.raises(charrecord.RecordError, match=rf"{path}: pin A has no direction"):
         charrecord.read(path)
+
+
+def test_a_tied_pin_enters_the_record_with_its_level_and_no_tolerance():
+    cell = celldesc.describe("sg13g2_dfrbp_1", Path(__file__).parent / "cases" / "kitcells")
+    entries = charrecord.pin_entries(cell)
+    assert list(entries) == ["Q", "Q_N", "CLK", "D", "RESET_B"]
+    assert entries["RESET_B"] == {"direction": "input", "related_power": "VDD", "related_ground": "VSS", "tied": "VDD"}
+    assert entries["D"] == {"direction": "input", "related_power": "VDD", "related_ground": "VSS", "tolerates": "VDD"}
