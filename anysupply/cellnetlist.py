@@ -1,8 +1,8 @@
 """A cell's netlist (the one `signoff extract` writes, or a schematic) read against its description.
 
 `read_netlist` gives the subcircuit's port order and fails, naming the file and line, where the ports
-are not the description's pins, supplies and grounds (compared case-folded, as SPICE compares names),
-or where the netlist cannot be read. `tolerance_in_schematic` says which supply an input tolerates,
+are not the description's pins (tied ones too), supplies and grounds (compared case-folded, as SPICE
+compares names), saying which are missing, extra or named twice, or where the netlist cannot be read. `tolerance_in_schematic` says which supply an input tolerates,
 as the schematic dictates it.
 """
 from __future__ import annotations
@@ -40,8 +40,16 @@ def read_netlist(path: Path, cell: CellDescription) -> Netlist:
     by_fold = {subckt.fold(w): w for w in wanted}
     folded = [subckt.fold(p) for p in found.ports]
     if set(folded) != set(by_fold) or len(folded) != len(by_fold):
+        missing = [w for w in wanted if subckt.fold(w) not in folded]
+        extra = [p for p, f in zip(found.ports, folded) if f not in by_fold]
+        twice = sorted({p for p, f in zip(found.ports, folded) if folded.count(f) > 1})
+        why = "; ".join(part for part in (
+            f"not in the netlist: {' '.join(missing)}" if missing else "",
+            f"not in the description: {' '.join(extra)}" if extra else "",
+            f"named twice: {' '.join(twice)}" if twice else "") if part)
         raise spice.SpiceError(
-            f"{path}:{found.line}: .subckt {cell.name} has ports {' '.join(found.ports)}; the description wants {' '.join(sorted(wanted))}"
+            f"{path}:{found.line}: .subckt {cell.name} has ports {' '.join(found.ports)}; the description "
+            f"({cell.path or cell.name}) wants {' '.join(sorted(wanted))} ({why})"
         )
     return Netlist(path, tuple(by_fold[p] for p in folded))
 

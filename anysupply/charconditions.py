@@ -45,7 +45,7 @@ def volts_of(corner: template.Corner, cell: CellDescription) -> dict[str, float]
     for name in cell.supplies:
         figure = cell.level_of(name)
         if not hasattr(corner, figure):
-            raise ValueError(f"{cell.name}: supply {name} stands at {figure}, which corner {corner.name} does not give")
+            raise ValueError(f"{cell.path or cell.name}: supply {name} stands at {figure}, which corner {corner.name} does not give")
         found[name] = getattr(corner, figure)
     found.update({g: 0.0 for g in cell.grounds})
     return found

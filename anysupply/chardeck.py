@@ -1,5 +1,6 @@
 """The head of every characterisation deck: the deck header, the cell under test (xdut) with its ports
-in the netlist's order, and a DC source on each supply; and the names of nodes and sources.
+in the netlist's order, a DC source on each supply, and one on each tied input at the level of the
+supply or ground it is tied to; and the names of nodes and sources.
 
 A port P is the node n_p; the source that drives it is vp (both lower case, as SPICE reads them).
 """
@@ -26,9 +27,15 @@ def models(corner: template.Corner, netlist: Netlist, title: str) -> list[str]:
 
 
 def header(cell: CellDescription, corner: template.Corner, netlist: Netlist, title: str) -> list[str]:
-    """The deck header, the cell under test, and its supplies' sources at the corner."""
+    """The deck header, the cell under test, its supplies' sources at the corner, and its tied inputs'."""
     volts = volts_of(corner, cell)
     lines = models(corner, netlist, title)
     lines.append(f"xdut {' '.join(node(p) for p in netlist.ports)} {cell.name}")
     lines += [f"{source(s)} {node(s)} 0 {v:.6g}" for s, v in volts.items()]
+    lines += tied_sources(cell, volts)
     return lines
+
+
+def tied_sources(cell: CellDescription, volts: dict[str, float]) -> list[str]:
+    """A DC source on each tied input, at the level of the supply or ground it is tied to."""
+    return [f"{source(p.name)} {node(p.name)} 0 {volts[p.tied]:.6g}" for p in cell.tied]

@@ -3,16 +3,23 @@ no state, in ngspice, on the netlist that `signoff extract` writes.
 
 For each cell and each Liberty corner it measures:
 - delay and output slew, 5 x 5 tables over input slew and output load, for every arc that the
-  cell's function gives, as the slowest side state where an arc has more than one;
+  cell's function gives. Where an arc has more than one side state, each entry of a delay table is
+  that of the side state with the longest delay there, and each entry of a transition table that of
+  the side state with the largest slew there, which may be another side state;
 - input pin capacitance, as charge over swing;
 - internal energy per output transition from each supply, less leakage, and less the load's CV^2
-  on the edge where the supply charges the load;
+  on the edge where the supply charges the load. Where an arc has more than one side state, each
+  entry is that of the side state with the greatest energy summed over the supplies there, every
+  supply's figure from that one side state: the Liberty has one energy table an arc and edge, with
+  no `when`, so a power estimate reads it at every switching of the input and must not come out low;
 - leakage power by input state, from each supply.
 
-The grids, thresholds and settle window are anysupply.charconditions'. A level shifter (cclc_1: A on
-VDDL, X on VDDH) is measured with no special case: delay from 50% of VDDL on A to 50% of VDDH on X,
-slews 20% to 80% of VDDH, A's capacitance as charge over the VDDL swing. Its description names its
-level_shifter type, which the record carries to the Liberty writer.
+The grids, thresholds and settle window are anysupply.charconditions'. Supplies are the description's,
+by its names. A level shifter (an input on a lower supply than its output) is measured with no special
+case: delay from 50% of the input's swing to 50% of the output's, slews 20% to 80% of the output's
+swing, the input's capacitance as charge over its own swing. Its description names its level_shifter
+type, which the record carries to the Liberty writer. A tied input is held at its level (DC) in every
+deck, and has no arc, side state, capacitance or leakage state.
 
 One job is one table row: (cell, corner, arc, side state, input slew), five transients, one per
 load, each with an input rise and an input fall. Every job has its own run folder.
@@ -212,20 +219,25 @@ def read_row(row: Row, result, volts: dict[str, float]) -> dict:
     return found
 
 
-def slowest(per_side: list[dict], edge: str, j: int) -> dict:
-    """Of several side states' measurements at one entry, the one with the longest delay."""
+def worst(per_side: list[dict], kind: str, edge: str, j: int) -> dict:
+    """Of several side states' measurements at one entry, the worst for `kind`: the longest delay
+    ("delay"), the largest slew ("slew"), or the greatest energy summed over the supplies ("energy")."""
     if not per_side:
         raise ValueError("no side state was measured")
-    return max(per_side, key=lambda found: found["delay"][edge, j])
+    if kind == "energy":
+        return max(per_side, key=lambda found: sum(found["energy"][edge, j].values()))
+    if kind not in ("delay", "slew"):
+        raise ValueError(f"no worst side state for {kind!r}")
+    return max(per_side, key=lambda found: found[kind][edge, j])
 
 
 def table(rows_by_slew: dict[int, list[dict]], kind: str, edge: str, supply: str | None = None) -> list[list[float]]:
-    """A slew x load table of `kind`, each entry from the slowest side state at that entry."""
+    """A slew x load table of `kind`, each entry from the worst side state for `kind` at that entry."""
     values = []
     for i in range(len(SLEWS)):
         line = []
         for j in range(len(LOADS)):
-            found = slowest(rows_by_slew[i], edge, j)
+            found = worst(rows_by_slew[i], kind, edge, j)
             entry = found[kind][edge, j]
             line.append(entry[supply] if supply else entry)
         values.append(line)

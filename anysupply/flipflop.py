@@ -1,26 +1,38 @@
-"""The flip-flop characteriser: the level-converting flip-flops in ngspice, on the netlist that `signoff extract` writes.
+"""The flip-flop characteriser: a rising-edge flip-flop in ngspice, on the netlist that `signoff extract` writes.
 
-A flip-flop here has one clock pin (rising edge), one data pin and one output whose Liberty function is
-IQ or IQN. For each cell and Liberty corner it measures:
-- clock-to-output delay and output slew, 5 x 5 tables over CLK slew and output load, for both output edges;
+A flip-flop here has one clock pin (rising edge), one data pin, one or more outputs whose Liberty
+functions are IQ or IQN (the stored bit or its inverse), and any number of inputs tied to a level (a
+reset held inactive: every deck holds them there, DC). Supplies are the description's, by its names.
+For each cell and Liberty corner it measures:
+- for each output, clock-to-output delay and output slew, 5 x 5 tables over CLK slew and that
+  output's load (the other outputs at the lightest load), for both output edges, and the energy of
+  the clock edge that moves it. One clock edge moves every output; each output's energy table holds
+  the cell's whole energy of that edge from the supplies, less the CV^2 of every load that a supply
+  charges in it, as the kit's Liberty holds it for sg13g2_dfrbp_1 (Q's and Q_N's CLK internal power
+  are within 3% of each other at each entry of its typical corner's tables);
 - setup and hold of D, for a rising and a falling D, 3 x 3 tables over D slew and CLK slew;
 - the least CLK pulse width, high and low;
 - the capacitance of D and CLK, as charge over swing;
 - internal energy: of the clock edge that moves the output, of CLK toggling with D steady, of D toggling
   with CLK steady;
-- leakage from each supply in each of the eight states of CLK, D and the stored bit.
+- leakage from each supply in each of the eight states of CLK, D and the stored bit, the tied inputs held.
 
 Definitions (Library design, section 12, use case 1):
-- clock-to-output: from CLK at 50% of VDDL to the output at 50% of VDDH, at its last crossing in the
-  direction of the captured value after the clock edge (a glitch counts against the delay).
+- clock-to-output: from CLK at 50% of its swing to the output at 50% of its swing, at its last crossing
+  in the direction of its captured level after the clock edge (a glitch counts against the delay). An
+  IQN output's captured level is the inverse of the captured value.
 - reference clock-to-output: the same, with D settled long before and long after the edge
-  (the trial kind "settled"), at the constraint load CONSTRAINT_LOAD, per CLK slew and captured value.
+  (the trial kind "settled"), every output at the constraint load CONSTRAINT_LOAD, per output, CLK slew
+  and captured value.
 - setup: the least offset from D at 50% to CLK at 50% (D first) at which the cell captures D and its
   clock-to-output is at most 10% over the reference. Hold: the least offset from CLK at 50% to D at 50%
   (D last, moving away from the captured value) with the same test. Either may be negative.
 - pulse width, high: the least CLK high time, 50% to 50%, at which the cell captures both values with
   clock-to-output at most 10% over the reference; low: the same for the CLK low time before the
   capturing edge, with D moved while CLK is high. At the CLK slew PULSE_SLEW.
+- each is searched once and judged on every output: the cell captures only when each output reaches
+  its captured level, and the test holds only when each output's clock-to-output is within 10% of its
+  own reference.
 A search reports the passing end of its final bracket: the cell works at the reported figure.
 The 10% push-out of use case 1 (Library design, section 12) is the definition; `signoff`'s arcs check then asks that the cell work
 at each figure and be disturbed 30% short of it.
@@ -54,7 +66,7 @@ from pathlib import Path
 
 from . import charrecord, spice, template
 from .cellnetlist import read_subckt
-from .chardeck import header, models, node, source
+from .chardeck import header, models, node, source, tied_sources
 from .charconditions import GAP, LEAD, LOADS, SETTLED_SHARE, SLEWS, TAIL, ramp_of, settle, volts_of
 from .runfigures import figure, unexpected_miss
 
@@ -94,15 +106,30 @@ class SearchError(spice.SpiceError):
     """A search that cannot give a figure: no bracket, a failed capture at the loose end, too many steps."""
 
 
-# ---------------------------------------------------------------- the output and its level
-def output_of(cell):
-    (out,) = cell.outputs
-    return out
+# ---------------------------------------------------------------- the outputs and their levels
+def outputs_of(cell) -> list:
+    """The flip-flop's outputs, in the description's order; each must be IQ or IQN."""
+    for out in cell.outputs:
+        inverted(cell, out)
+    return list(cell.outputs)
 
 
-def inverted(cell) -> bool:
+def only_output(cell):
+    outs = outputs_of(cell)
+    if len(outs) != 1:
+        raise ValueError(f"{cell.name} has outputs {', '.join(o.name for o in outs)}: name the one meant")
+    return outs[0]
+
+
+def output_named(cell, name: str):
+    for out in outputs_of(cell):
+        if out.name == name:
+            return out
+    raise ValueError(f"{cell.name}: {name} is no output of the flip-flop")
+
+
+def inverted(cell, out) -> bool:
     """True where the output is IQN: it falls when the cell captures 1."""
-    out = output_of(cell)
     if out.function == cell.flop.state[0]:
         return False
     if out.function == cell.flop.state[1]:
@@ -110,8 +137,14 @@ def inverted(cell) -> bool:
     raise ValueError(f"{cell.name}: output {out.name}'s function {out.function!r} is neither {cell.flop.state[0]} nor {cell.flop.state[1]}")
 
 
-def out_level(cell, stored: int) -> int:
-    return 1 - stored if inverted(cell) else stored
+def out_level(cell, out, stored: int) -> int:
+    """The output's level (0 or 1) when the cell stores `stored`."""
+    return 1 - stored if inverted(cell, out) else stored
+
+
+def tag(cell, out) -> str:
+    """The suffix of an output's measures: none where the cell has one output, else the output's name."""
+    return "" if len(cell.outputs) == 1 else f"_{out.name.lower()}"
 
 
 def pwl(edges: list[tuple[float, int]], ramp: float, start: int, high: float, name: str) -> str:
@@ -223,31 +256,39 @@ class Trial:
     deck: str
     edges: list[tuple[float, int]]  # (CLK 50% time, captured value)
     end: float
+    delays: tuple[str, ...] = ()  # the clock-to-output measures, which fail where a capture fails
 
 
-def capture_measures(cell, volts, edges, end: float, load_tag: str = "") -> list[str]:
-    """.control lines that read, for each capturing edge k: the output before the edge (p_k), at the end
-    of its window (e_k), its last 50% crossing towards the captured level (d_k, from CLK at 50%), and
-    `captured`, 1 when every e_k lies within CAPTURE_SHARE of its rail, else 0."""
-    out = output_of(cell)
-    high = volts[out.power]
-    half = 0.5 * high
-    lines = []
+def capture_measures(cell, volts, edges, end: float) -> list[str]:
+    """.control lines that read, for each output and each capturing edge k: the output before the edge
+    (p_k), at the end of its window (e_k), its last 50% crossing towards its captured level (d_k, from
+    CLK at 50%), each name followed by the output's tag; and `captured`, 1 when every e_k of every
+    output lies within CAPTURE_SHARE of its rail, else 0."""
+    lines, checks = [], []
     ends = [e[0] for e in edges[1:]] + [end]
-    for k, ((t, value), until) in enumerate(zip(edges, ends)):
-        level = out_level(cell, value)
-        edge = "rise" if level else "fall"
-        # The last edge's delay is the output's last crossing in the run: a glitch after it counts.
-        which = f"{edge}=LAST" if k == len(edges) - 1 else f"{edge}=1 td={t:.12g}"
-        lines += [
-            f"meas tran p{k}{load_tag} find v({node(out.name)}) at={t - 1e-12:.12g}",
-            f"meas tran e{k}{load_tag} find v({node(out.name)}) at={until - 2e-12:.12g}",
-            f"meas tran d{k}{load_tag} trig at={t:.12g} targ v({node(out.name)}) val={half:.6g} {which}",
-        ]
-    checks = " & ".join(f"(abs(e{k}{load_tag} - {high * out_level(cell, v):.6g}) lt {CAPTURE_SHARE * high:.6g})"
-                        for k, (_, v) in enumerate(edges))
-    lines += [f"let captured = {checks}", "print captured"]
+    for out in outputs_of(cell):
+        high = volts[out.power]
+        half = 0.5 * high
+        o = tag(cell, out)
+        for k, ((t, value), until) in enumerate(zip(edges, ends)):
+            level = out_level(cell, out, value)
+            edge = "rise" if level else "fall"
+            # The last edge's delay is the output's last crossing in the run: a glitch after it counts.
+            which = f"{edge}=LAST" if k == len(edges) - 1 else f"{edge}=1 td={t:.12g}"
+            lines += [
+                f"meas tran p{k}{o} find v({node(out.name)}) at={t - 1e-12:.12g}",
+                f"meas tran e{k}{o} find v({node(out.name)}) at={until - 2e-12:.12g}",
+                f"meas tran d{k}{o} trig at={t:.12g} targ v({node(out.name)}) val={half:.6g} {which}",
+            ]
+        checks += [f"(abs(e{k}{o} - {high * out_level(cell, out, v):.6g}) lt {CAPTURE_SHARE * high:.6g})"
+                   for k, (_, v) in enumerate(edges)]
+    lines += [f"let captured = {' & '.join(checks)}", "print captured"]
     return lines
+
+
+def delay_measures(cell, edges) -> tuple[str, ...]:
+    """The names of capture_measures' clock-to-output measures."""
+    return tuple(f"d{k}{tag(cell, out)}" for out in outputs_of(cell) for k in range(len(edges)))
 
 
 def trial_deck(cell, corner, netlist, kind: str, value: int | None, offset: float, d_slew: float, clk_slew: float,
@@ -306,41 +347,43 @@ def trial_deck(cell, corner, netlist, kind: str, value: int | None, offset: floa
                     f"D slew {d_slew:.4g} s CLK slew {clk_slew:.4g} s load {load:.4g} F")
     lines.append(f"{source(flop.clock)} {node(flop.clock)} 0 {pwl(clk, rc, 0, vclk, flop.clock)}")
     lines.append(f"{source(flop.data)} {node(flop.data)} 0 {pwl(d, rd, start, vd, flop.data)}")
-    out = output_of(cell)
-    lines.append(f"c{node(out.name)} {node(out.name)} 0 {load:.6g}")
+    for out in outputs_of(cell):
+        lines.append(f"c{node(out.name)} {node(out.name)} 0 {load:.6g}")
     body = [f"tran {min(rc, rd) / 20:.4g} {stop_time(end + 1e-11):.12g} 0 {TMAX:.4g}"]
     body += capture_measures(cell, volts, edges, end)
     deck = "\n".join(lines) + "\n" + spice.control_block("\n".join(body)) + ".end\n"
-    return Trial(deck, edges, end)
+    return Trial(deck, edges, end, delay_measures(cell, edges))
 
 
 # ---------------------------------------------------------------- reading a trial
-def read_trial(cell, corner, trial: Trial, result, reference: dict[int, float], label: str) -> Outcome | spice.Miss:
-    """Pass when every edge captured, started from the other level, and its clock-to-output is at most
-    (1 + PUSHOUT) times the reference of its captured value. A capture that failed is the Miss itself."""
+def read_trial(cell, corner, trial: Trial, result, reference: dict[str, dict[int, float]], label: str) -> Outcome | spice.Miss:
+    """Pass when every edge captured on every output, each output started from its other level, and each
+    output's clock-to-output is at most (1 + PUSHOUT) times its own reference ({output: {captured value:
+    delay}}) of the captured value. A capture that failed is the Miss itself."""
     if isinstance(result, spice.Miss):
         return result
     volts = volts_of(corner, cell)
-    out = output_of(cell)
-    high = volts[out.power]
     worst, notes = 0.0, []
-    for k, (t, value) in enumerate(trial.edges):
-        before = result.values.get(f"p{k}")
-        want_before = high * out_level(cell, 1 - value)
-        if before is None or abs(before - want_before) > CAPTURE_SHARE * high:
-            raise spice.SpiceError(f"{result.log}: {label}: {out.name} was {before} V before edge {k}, not at "
-                                   f"{want_before:.4g} V: the trial did not start from the other state")
-        delay = result.values.get(f"d{k}")
-        if delay is None:
-            raise spice.SpiceError(f"{result.log}: {label}: {out.name} captured at edge {k} but never crossed 50% after it")
-        ratio = delay / reference[value]
-        worst = max(worst, ratio)
-        notes.append(f"edge {k} ({value}): {delay * 1e12:.2f} ps, {ratio:.3f} of reference")
+    for out in outputs_of(cell):
+        high = volts[out.power]
+        o = tag(cell, out)
+        for k, (t, value) in enumerate(trial.edges):
+            before = result.values.get(f"p{k}{o}")
+            want_before = high * out_level(cell, out, 1 - value)
+            if before is None or abs(before - want_before) > CAPTURE_SHARE * high:
+                raise spice.SpiceError(f"{result.log}: {label}: {out.name} was {before} V before edge {k}, not at "
+                                       f"{want_before:.4g} V: the trial did not start from the other state")
+            delay = result.values.get(f"d{k}{o}")
+            if delay is None:
+                raise spice.SpiceError(f"{result.log}: {label}: {out.name} captured at edge {k} but never crossed 50% after it")
+            ratio = delay / reference[out.name][value]
+            worst = max(worst, ratio)
+            notes.append(f"{out.name} edge {k} ({value}): {delay * 1e12:.2f} ps, {ratio:.3f} of reference")
     return Outcome(worst <= 1 + PUSHOUT, "; ".join(notes))
 
 
-def trial_job(name: str, deck: str) -> spice.Job:
-    return spice.Job(name, deck, declared={"captured": 0}, may_fail=("d0", "d1"), transients=1)
+def trial_job(name: str, trial: Trial) -> spice.Job:
+    return spice.Job(name, trial.deck, declared={"captured": 0}, may_fail=trial.delays, transients=1)
 
 
 # ---------------------------------------------------------------- the clock-to-output tables
@@ -359,7 +402,8 @@ TABLE_WINDOWS = {2: ("d", "rise"), 3: ("capture", 1), 4: ("clk", "fall"), 5: ("d
 
 @dataclass
 class TableRow:
-    """One job: the clock-to-output row at one CLK slew, one transient a load."""
+    """One job: one output's clock-to-output row at one CLK slew, one transient a load of that output
+    (the other outputs at the lightest load, LOADS[0])."""
 
     cell: object
     corner: template.Corner
@@ -367,6 +411,11 @@ class TableRow:
     loads: tuple[float, ...]
     name: str = ""
     phase: float = 0.0
+    output: str = ""  # the output whose load the row sweeps; "" for the cell's only output
+
+    @property
+    def out(self):
+        return output_named(self.cell, self.output) if self.output else only_output(self.cell)
 
     @property
     def clk_slew(self) -> float:
@@ -383,12 +432,13 @@ def table_deck(row: TableRow, netlist) -> str:
     starts = [LEAD + k * P for k in range(len(TABLE_EVENTS))]
     clk = [(t + rc / 2, v) for t, (pin, v) in zip(starts, TABLE_EVENTS) if pin == "clk"]
     d = [(t + rd / 2, v) for t, (pin, v) in zip(starts, TABLE_EVENTS) if pin == "d"]
-    out = output_of(cell)
+    out = row.out
     vo = volts[out.power]
     lines = header(cell, corner, netlist, f"{cell.name} {corner.name} clock to {out.name}, CLK slew {row.clk_slew:.4g} s")
     lines.append(f"{source(flop.clock)} {node(flop.clock)} 0 {pwl(clk, rc, 0, volts[cell.pin(flop.clock).power], flop.clock)}")
     lines.append(f"{source(flop.data)} {node(flop.data)} 0 {pwl(d, rd, 0, volts[cell.pin(flop.data).power], flop.data)}")
-    lines.append(f"c{node(out.name)} {node(out.name)} 0 {row.loads[0]:.6g}")
+    for each in outputs_of(cell):
+        lines.append(f"c{node(each.name)} {node(each.name)} 0 {row.loads[0]:.6g}")
     end = starts[-1] + P - GAP
     body = []
     for j, load in enumerate(row.loads):
@@ -397,7 +447,8 @@ def table_deck(row: TableRow, netlist) -> str:
         for k, what in TABLE_WINDOWS.items():
             start = starts[k]
             stop = (starts[k + 1] if k + 1 < len(starts) else starts[k] + P) - GAP
-            body.append(f"meas tran y{k}_{j} find v({node(out.name)}) at={stop:.9g}")
+            for each in outputs_of(cell):
+                body.append(f"meas tran y{k}_{j}{tag(cell, each)} find v({node(each.name)}) at={stop:.9g}")
             for s in cell.supplies:
                 body += [f"meas tran q{s.lower()}{k}_{j} integ i({source(s)}) from={start:.9g} to={stop:.9g}",
                          f"meas tran i{s.lower()}{k}_{j} find i({source(s)}) at={stop:.9g}"]
@@ -405,7 +456,7 @@ def table_deck(row: TableRow, netlist) -> str:
                 body += [f"meas tran q{p.lower()}{k}_{j} integ i({source(p)}) from={start:.9g} to={stop:.9g}",
                          f"meas tran i{p.lower()}{k}_{j} find i({source(p)}) at={stop:.9g}"]
             if what[0] == "capture":
-                level = out_level(cell, what[1])
+                level = out_level(cell, out, what[1])
                 edge = "rise" if level else "fall"
                 lo, hi = 0.2 * vo, 0.8 * vo
                 first, last = (lo, hi) if level else (hi, lo)
@@ -420,12 +471,13 @@ def table_deck(row: TableRow, netlist) -> str:
 
 
 def read_table_row(row: TableRow, result) -> dict:
-    """Per load j: clock-to-output delay, slew and energy by output edge; CLK and D charge and energy."""
+    """Per load j: the row's output's clock-to-output delay, slew and the cell's energy by that output's
+    edge; CLK and D charge and energy."""
     unexpected_miss(result)
     cell, corner = row.cell, row.corner
     volts = volts_of(corner, cell)
     flop = cell.flop
-    out = output_of(cell)
+    out = row.out
     vo = volts[out.power]
     P = row.phase
     found = {"delay": {}, "slew": {}, "energy": {}, "pin_charge": {}, "pin_energy": {}}
@@ -435,12 +487,13 @@ def read_table_row(row: TableRow, result) -> dict:
         for k, what in TABLE_WINDOWS.items():
             if what[0] == "capture":
                 stored = what[1]
-            level = out_level(cell, stored)
-            last = figure(result, f"y{k}_{j}")
-            rail = vo * level
-            if abs(last - rail) > SETTLED_SHARE * vo:
-                raise spice.SpiceError(f"{result.log}: {out.name} ends window {k} at {last:.4g} V, not within "
-                                       f"{SETTLED_SHARE:.0%} of {rail:.4g} V (load {load * 1e15:g} fF)")
+            for each in outputs_of(cell):
+                last = figure(result, f"y{k}_{j}{tag(cell, each)}")
+                rail = volts[each.power] * out_level(cell, each, stored)
+                if abs(last - rail) > SETTLED_SHARE * volts[each.power]:
+                    raise spice.SpiceError(f"{result.log}: {each.name} ends window {k} at {last:.4g} V, not within "
+                                           f"{SETTLED_SHARE:.0%} of {rail:.4g} V (load {load * 1e15:g} fF on {out.name})")
+            level = out_level(cell, out, stored)
             T = P - GAP
             energy = {s: volts[s] * (-figure(result, f"q{s.lower()}{k}_{j}") + figure(result, f"i{s.lower()}{k}_{j}") * T)
                       for s in cell.supplies}
@@ -448,8 +501,9 @@ def read_table_row(row: TableRow, result) -> dict:
                       for p in (flop.clock, flop.data)}
             if what[0] == "capture":
                 edge = "rise" if level else "fall"
-                if level:
-                    energy[out.power] -= load * vo**2  # the supply charged the load
+                for each in outputs_of(cell):
+                    if out_level(cell, each, stored):  # each capture moves every output: this one rose, its supply charged its load
+                        energy[each.power] -= (load if each.name == out.name else row.loads[0]) * volts[each.power] ** 2
                 found["delay"][edge, j] = figure(result, f"d{k}_{j}")
                 found["slew"][edge, j] = figure(result, f"s{k}_{j}")
                 found["energy"][edge, j] = energy
@@ -480,10 +534,10 @@ def leak_states(cell) -> list[dict]:
 
 
 def when_of_state(cell, state: dict) -> str:
+    """Liberty's `when` of a leakage state: CLK, D and each output's level (the tied inputs are not named)."""
     flop = cell.flop
-    out = output_of(cell)
-    level = out_level(cell, state["IQ"])
-    parts = [(flop.clock, state[flop.clock]), (flop.data, state[flop.data]), (out.name, level)]
+    parts = [(flop.clock, state[flop.clock]), (flop.data, state[flop.data])]
+    parts += [(out.name, out_level(cell, out, state["IQ"])) for out in outputs_of(cell)]
     return " & ".join(n if v else f"!{n}" for n, v in parts)
 
 
@@ -506,15 +560,16 @@ def leakage_deck(cell, corner, netlist) -> tuple[str, list[tuple[float, float]]]
     lines = header(cell, corner, netlist, f"{cell.name} {corner.name} leakage by state")
     lines.append(f"{source(flop.clock)} {node(flop.clock)} 0 {pwl(clk, r, 0, volts[cell.pin(flop.clock).power], flop.clock)}")
     lines.append(f"{source(flop.data)} {node(flop.data)} 0 {pwl(d, r, 0, volts[cell.pin(flop.data).power], flop.data)}")
-    out = output_of(cell)
-    lines.append(f"c{node(out.name)} {node(out.name)} 0 {LOADS[0]:.6g}")
+    for out in outputs_of(cell):
+        lines.append(f"c{node(out.name)} {node(out.name)} 0 {LOADS[0]:.6g}")
     body = [f"tran {r / 20:.4g} {stop_time(t + 1e-11):.12g} 0 50e-12"]
     for n, (a, b) in enumerate(windows):
         for s in cell.supplies:
             body.append(f"meas tran l{s.lower()}{n} avg i({source(s)}) from={a:.9g} to={b:.9g}")
         for p in (flop.clock, flop.data):
             body.append(f"meas tran l{p.lower()}{n} avg i({source(p)}) from={a:.9g} to={b:.9g}")
-        body.append(f"meas tran o{n} find v({node(out.name)}) at={b:.9g}")
+        for out in outputs_of(cell):
+            body.append(f"meas tran o{n}{tag(cell, out)} find v({node(out.name)}) at={b:.9g}")
         for k, net in enumerate(read_subckt(netlist.path, cell.name).internal_nets()):
             body.append(f"meas tran n{n}_{k} find v(xdut.{net}) at={b:.9g}")
     return "\n".join(lines) + "\n" + spice.control_block("\n".join(body)) + ".end\n", windows
@@ -527,7 +582,6 @@ def leakage_op_deck(cell, corner, netlist, states: list[dict], nodes: list[dict[
     slow recovery currents of a clock-coupled node in a one-off run, not kept)."""
     volts = volts_of(corner, cell)
     flop = cell.flop
-    out = output_of(cell)
     lines = models(corner, netlist, f"{cell.name} {corner.name} leakage by state, operating point")
     body = ["op"]
     for n, (step, found) in enumerate(zip(states, nodes)):
@@ -536,14 +590,17 @@ def leakage_op_deck(cell, corner, netlist, states: list[dict], nodes: list[dict[
         lines.append(f"xdut {' '.join(node(p) for p in netlist.ports)} {cell.name}")
         for p in (flop.clock, flop.data):
             lines.append(f"{source(p)} {node(p)} 0 {volts[cell.pin(p).power] * state[p]:.6g}")
-        lines.append(f"c{node(out.name)} {node(out.name)} 0 1e-15")
+        lines += tied_sources(cell, volts)
+        for out in outputs_of(cell):
+            lines.append(f"c{node(out.name)} {node(out.name)} 0 1e-15")
         lines.append(".ends")
         lines.append(f"xs{n} {' '.join('s' + str(n) + '_' + node(p) for p in netlist.ports if p in cell.supplies or p in cell.grounds)} leakstate{n}")
         for sup in list(cell.supplies) + list(cell.grounds):
             lines.append(f"v{sup.lower()}_{n} s{n}_{node(sup)} 0 {volts[sup]:.6g}")
         for net, v in found.items():
             lines.append(f".nodeset v(xs{n}.xdut.{net})={v:.6g}")
-        lines.append(f".nodeset v(xs{n}.{node(out.name)})={volts[out.power] * out_level(cell, state['IQ']):.6g}")
+        for out in outputs_of(cell):
+            lines.append(f".nodeset v(xs{n}.{node(out.name)})={volts[out.power] * out_level(cell, out, state['IQ']):.6g}")
         lets = []
         for sup in cell.supplies:
             body.append(f"let l{sup.lower()}{n} = i(v{sup.lower()}_{n})")
@@ -551,8 +608,9 @@ def leakage_op_deck(cell, corner, netlist, states: list[dict], nodes: list[dict[
         for p in (flop.clock, flop.data):
             body.append(f"let l{p.lower()}{n} = i(v.xs{n}.{source(p)})")
             lets.append(f"l{p.lower()}{n}")
-        body.append(f"let o{n} = v(xs{n}.{node(out.name)})")
-        lets.append(f"o{n}")
+        for out in outputs_of(cell):
+            body.append(f"let o{n}{tag(cell, out)} = v(xs{n}.{node(out.name)})")
+            lets.append(f"o{n}{tag(cell, out)}")
         body.append("print " + " ".join(lets))
     return "\n".join(lines) + "\n" + spice.control_block("\n".join(body)) + ".end\n"
 
@@ -567,19 +625,20 @@ def read_leakage(cell, corner, result) -> list[dict]:
     unexpected_miss(result)
     volts = volts_of(corner, cell)
     flop = cell.flop
-    out = output_of(cell)
     rows = []
     for n, step in enumerate(leak_states(cell)):
         state = step["state"]
-        level = out_level(cell, state["IQ"])
-        v = figure(result, f"o{n}")
-        rail = volts[out.power] * level
-        if abs(v - rail) > CAPTURE_SHARE * volts[out.power]:
-            raise spice.SpiceError(f"{result.log}: in state {when_of_state(cell, state)}, {out.name} is {v:.4g} V, not {rail:.4g} V")
+        levels = {}
+        for out in outputs_of(cell):
+            levels[out.name] = out_level(cell, out, state["IQ"])
+            v = figure(result, f"o{n}{tag(cell, out)}")
+            rail = volts[out.power] * levels[out.name]
+            if abs(v - rail) > CAPTURE_SHARE * volts[out.power]:
+                raise spice.SpiceError(f"{result.log}: in state {when_of_state(cell, state)}, {out.name} is {v:.4g} V, not {rail:.4g} V")
         powers = {s: -figure(result, f"l{s.lower()}{n}") * volts[s] for s in cell.supplies}
         inputs = {p: -figure(result, f"l{p.lower()}{n}") * volts[cell.pin(p).power] * state[p] for p in (flop.clock, flop.data)}
         rows.append({"when": when_of_state(cell, state), "state": {**{k: v for k, v in state.items() if k != "IQ"}, "IQ": state["IQ"]},
-                     "outputs": {out.name: level}, "supplies_w": powers, "inputs_w": inputs})
+                     "outputs": levels, "supplies_w": powers, "inputs_w": inputs})
     return rows
 
 
@@ -626,6 +685,11 @@ def bracket_of(point, seed_point, seed_value: float | None, reference_delay: flo
     return tight, loose, tol
 
 
+def slowest_reference(reference: dict[str, dict[int, float]]) -> float:
+    """The slowest reference clock-to-output over the outputs and captured values, which sizes a bracket."""
+    return max(d for by_value in reference.values() for d in by_value.values())
+
+
 def pulse_bracket(reference_delay: float, clk_slew: float) -> tuple[float, float, float]:
     tight = max(PULSE_SPAN[0] * reference_delay, 1.2 * ramp_of(clk_slew))
     loose = PULSE_SPAN[1] * reference_delay
@@ -653,7 +717,11 @@ class FlopPlan:
 
 
 def plan_flop(cell, corner) -> FlopPlan:
-    rows = [TableRow(cell, corner, i, LOADS, name=f"{cell.name}.{corner.name}.clk-{output_of(cell).name}.r{i}") for i in range(len(SLEWS))]
+    """One table row an output and CLK slew, the leakage walk, the references and the searches."""
+    outs = outputs_of(cell)
+    rows = [TableRow(cell, corner, i, LOADS, name=f"{cell.name}.{corner.name}.clk-{out.name}.r{i}",
+                     output=out.name if len(outs) > 1 else "")
+            for out in outs for i in range(len(SLEWS))]
     refs = tuple(sorted(set(CONSTRAINT_SLEW_INDEX) | {PULSE_SLEW_INDEX}))
     return FlopPlan(cell, corner, rows, refs)
 
@@ -666,7 +734,7 @@ class Runner:
         self.plan, self.netlist, self.runs, self.budget = plan, netlist, Path(runs), budget
         self.cell, self.corner = plan.cell, plan.corner
         self.base = f"{self.cell.name}.{self.corner.name}"
-        self.references: dict[int, dict[int, float]] = {}
+        self.references: dict[int, dict[str, dict[int, float]]] = {}  # CLK slew index -> output -> captured value -> delay
         self.searched: list[dict] = []
         self.seconds = 0.0  # one thread's seconds in ngspice, model loading included
         self.done = 0  # transients run
@@ -683,29 +751,32 @@ class Runner:
             self.seconds += time.time() - started
             self.done += job.transients
 
-    def reference(self, slew_index: int) -> dict[int, float]:
-        """Clock-to-output by captured value at one CLK slew, D settled far from the edges."""
+    def reference(self, slew_index: int) -> dict[str, dict[int, float]]:
+        """Clock-to-output by output and captured value at one CLK slew, D settled far from the edges."""
         clk_slew = SLEWS[slew_index]
         trial = trial_deck(self.cell, self.corner, self.netlist, "settled", None, 0.0, DATA_SLEW, clk_slew, CONSTRAINT_LOAD, 0.0)
         self.spend(1)
-        result = self.run_job(trial_job(f"{self.base}.reference.c{slew_index}", trial.deck))
+        result = self.run_job(trial_job(f"{self.base}.reference.c{slew_index}", trial))
         if isinstance(result, spice.Miss):
             raise spice.SpiceError(f"{result.log}: the cell failed to capture with D settled ({result.reason})")
         found = {}
-        for k, (_, value) in enumerate(trial.edges):
-            if f"d{k}" not in result.values:
-                raise spice.SpiceError(f"{result.log}: no clock-to-output for edge {k} with D settled")
-            found[value] = result.values[f"d{k}"]
+        for out in outputs_of(self.cell):
+            found[out.name] = {}
+            for k, (_, value) in enumerate(trial.edges):
+                name = f"d{k}{tag(self.cell, out)}"
+                if name not in result.values:
+                    raise spice.SpiceError(f"{result.log}: no clock-to-output of {out.name} for edge {k} with D settled")
+                found[out.name][value] = result.values[name]
         return found
 
     def search(self, name: str, kind: str, value: int | None, tight: float, loose: float, tol: float,
-               d_slew: float, clk_slew: float, reference: dict[int, float]) -> tuple[float, Search]:
+               d_slew: float, clk_slew: float, reference: dict[str, dict[int, float]]) -> tuple[float, Search]:
         search = Search(f"{self.base}.{name}", tight, loose, tol)
         span = max(abs(tight), abs(loose))
 
         def trial(offset: float, step: int):
             t = trial_deck(self.cell, self.corner, self.netlist, kind, value, offset, d_slew, clk_slew, CONSTRAINT_LOAD, span)
-            result = self.run_job(trial_job(f"{self.base}.{name}.s{step}", t.deck))
+            result = self.run_job(trial_job(f"{self.base}.{name}.s{step}", t))
             return read_trial(self.cell, self.corner, t, result, reference, f"{name} at {offset * 1e12:.4g} ps")
 
         found = search.run(trial, self.budget)
@@ -720,7 +791,7 @@ class Runner:
         for point, seed in chain_order():
             d_slew, clk_slew = point_slews(point)
             ref = self.references[CONSTRAINT_SLEW_INDEX[point[1]]]
-            tight, loose, tol = bracket_of(point, seed, values.get(seed) if seed else None, max(ref.values()), kind)
+            tight, loose, tol = bracket_of(point, seed, values.get(seed) if seed else None, slowest_reference(ref), kind)
             values[point], _ = self.search(f"{kind}_{edge}.d{point[0]}c{point[1]}", kind, value, tight, loose, tol,
                                            d_slew, clk_slew, ref)
         return [[values[i, j] for j in range(n)] for i in range(n)]
@@ -728,7 +799,7 @@ class Runner:
     def pulse(self, kind: str) -> float:
         ref = self.references[PULSE_SLEW_INDEX]
         clk_slew = SLEWS[PULSE_SLEW_INDEX]
-        tight, loose, tol = pulse_bracket(max(ref.values()), clk_slew)
+        tight, loose, tol = pulse_bracket(slowest_reference(ref), clk_slew)
         width, _ = self.search(kind, kind, None, tight, loose, tol, DATA_SLEW, clk_slew, ref)
         return width
 
@@ -768,7 +839,7 @@ def run_flops(plans: list[FlopPlan], netlists: dict, runs: Path, budget: spice.B
     for (what, r, arg), found in zip(first, done):
         key = (r.cell.name, r.corner.name)
         if what == "row":
-            measured[key]["rows"][arg.slew_index] = found
+            measured[key]["rows"][arg.out.name, arg.slew_index] = found
         elif what == "leak":
             measured[key]["leakage"] = found
         else:
@@ -827,37 +898,41 @@ DEFINITION = (
 
 
 def assemble(cell, corner, volts: dict, measured: dict, netlist) -> dict:
-    """The JSON of one flip-flop at one corner, in the combinational characteriser's form plus `flop`."""
+    """The JSON of one flip-flop at one corner, in the combinational characteriser's form plus `flop`:
+    one arc an output. measured["rows"] is keyed by (output, CLK slew index)."""
     flop = cell.flop
-    out = output_of(cell)
+    outs = outputs_of(cell)
     rows = measured["rows"]
     n, m = len(SLEWS), len(LOADS)
 
-    def grid(kind, edge, supply=None):
+    def grid(out, kind, edge, supply=None):
         values = []
         for i in range(n):
             line = []
             for j in range(m):
-                entry = rows[i][kind][edge, j]
+                entry = rows[out.name, i][kind][edge, j]
                 line.append(entry[supply] if supply else entry)
             values.append(line)
         return values
 
-    arc = {
+    arcs = [{
         "output": out.name, "related": flop.clock, "sense": "non_unate", "timing_type": "rising_edge", "sides": [{}],
-        "cell_rise": grid("delay", "rise"), "cell_fall": grid("delay", "fall"),
-        "rise_transition": grid("slew", "rise"), "fall_transition": grid("slew", "fall"),
-        "rise_energy": {s: grid("energy", "rise", s) for s in cell.supplies},
-        "fall_energy": {s: grid("energy", "fall", s) for s in cell.supplies},
-    }
+        "cell_rise": grid(out, "delay", "rise"), "cell_fall": grid(out, "delay", "fall"),
+        "rise_transition": grid(out, "slew", "rise"), "fall_transition": grid(out, "slew", "fall"),
+        "rise_energy": {s: grid(out, "energy", "rise", s) for s in cell.supplies},
+        "fall_energy": {s: grid(out, "energy", "fall", s) for s in cell.supplies},
+    } for out in outs]
     at = min(range(n), key=lambda i: abs(SLEWS[i] - DATA_SLEW))  # the CLK slew nearest D's
+    # CLK's and D's charge and energy: from the first output's row, at its lightest load, where every
+    # output carries LOADS[0] (every output's row is the same transient there).
+    first = rows[outs[0].name, at]
     pin_energy, pins = {}, charrecord.pin_entries(cell)
     for pin, rise_key, fall_key, slew in ((flop.clock, "rise", "fall_d0", SLEWS[at]), (flop.data, "rise", "fall", DATA_SLEW)):
-        charge = rows[at]["pin_charge"]
+        charge = first["pin_charge"]
         rise, fall = abs(charge[pin, rise_key, 0]), abs(charge[pin, fall_key, 0])
         pins[pin].update({"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2,
                           "capacitance_at": {"slew": slew, "load": LOADS[0]}})
-        energy = rows[at]["pin_energy"]
+        energy = first["pin_energy"]
         pin_energy[pin] = {s: {"rise": energy[pin, rise_key, 0][s], "fall": energy[pin, fall_key, 0][s]} for s in cell.supplies}
     pins[flop.clock]["clock"] = True
     constraints = measured["constraints"]
@@ -865,7 +940,7 @@ def assemble(cell, corner, volts: dict, measured: dict, netlist) -> dict:
     return {
         **charrecord.head(cell, netlist, corner, volts),
         "pins": pins,
-        "arcs": [arc],
+        "arcs": arcs,
         "leakage": measured["leakage"],
         "flop": {
             "clock": flop.clock, "data": flop.data, "next_state": flop.next_state, "state": list(flop.state),
@@ -877,7 +952,8 @@ def assemble(cell, corner, volts: dict, measured: dict, netlist) -> dict:
             "min_pulse_width": {"high": constraints["pulse_high"], "low": constraints["pulse_low"], "clk_slew": SLEWS[PULSE_SLEW_INDEX]},
             "pin_energy": pin_energy,
             "pin_energy_at": {"clock": f"CLK slew {SLEWS[at] * 1e12:g} ps, D low", "data": f"D slew {DATA_SLEW * 1e12:g} ps, CLK low"},
-            "references": {str(SLEWS[i]): {str(v): d for v, d in ref.items()} for i, ref in measured["references"].items()},
+            "references": {str(SLEWS[i]): {out: {str(v): d for v, d in by_value.items()} for out, by_value in ref.items()}
+                           for i, ref in measured["references"].items()},
             "searches": measured["searches"],
         },
     }

@@ -203,3 +203,15 @@ def test_a_function_of_a_tied_pin_fails(tmp_path):
     only_tied = head + pin.format("B", "input", 'tied = "VDD"') + pin.format("X", "output", 'function = "1"')
     with pytest.raises(celldesc.DescriptionError, match="and_tied.toml: a logic cell needs an input that is not tied"):
         celldesc.parse(only_tied, "and_tied.toml")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('levels = { VDD = "vddh" }', 'levels = {}', "levels name nothing; the supplies are VDD"),
+    ('levels = { VDD = "vddh" }', 'levels = { VDD = "vdd" }', "the level of VDD is 'vdd', none of vddl, vddh"),
+    ('function = "(A0 & !S) | (A1 & S)"', 'function = "(A0 & !S) | (A1 ? S)"', "output X: function '(A0 & !S) | (A1 ? S)': unknown character '?'"),
+    ('function = "(A0 & !S) | (A1 & S)"', 'function = "(A0 & !S) | (A2 & S)"', "output X: the function '(A0 & !S) | (A2 & S)' names A2"),
+], ids=["supply-without-level", "level-no-corner-gives", "unknown-function-token", "function-names-no-pin"])
+def test_a_bad_kit_shaped_description_fails_naming_its_file(tmp_path, old, new, message):
+    path = kit_edited(tmp_path, "sg13g2_mux2_1", old, new)
+    with pytest.raises(celldesc.DescriptionError, match=re.escape(str(path)) + ": .*" + re.escape(message)):
+        celldesc.read(path)

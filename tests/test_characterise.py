@@ -1,4 +1,4 @@
-"""The characteriser: its count bound, its choice of the slowest side state, its failures on bad
+"""The characteriser: its count bound, its choice of the worst side state for each table, its failures on bad
 inputs, and two figures against work done apart from it (a hand calculation and a .meas deck).
 
 The ngspice cases run on tests/cases/characterise/inv_2_standin.spice, inv_2 at the sizes of its
@@ -13,7 +13,7 @@ import pytest
 from anysupply import celldesc, cellnetlist, libfunction, runfigures, spice, subckt, template
 from anysupply import characterise as verb
 from anysupply import combinational as ch
-from anysupply.charconditions import volts_of
+from anysupply.charconditions import LOADS, SLEWS, volts_of
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 STANDIN = CASES / "inv_2_standin.spice"
@@ -63,20 +63,53 @@ def test_plan_at_the_bound_runs_and_writes_every_table(tmp_path, capsys):
     assert {s["when"] for s in data["leakage"]} == {"A", "!A"}
 
 
-# ---------------------------------------------------------------- the slowest side state
-def side(delay):
-    return {"delay": {("rise", 0): delay}, "slew": {("rise", 0): delay / 2}}
+# ---------------------------------------------------------------- the worst side state, by kind
+def side(delay, slew, energy=(0.0, 0.0)):
+    """One side state's measurements at every entry of both edges: the same figures everywhere."""
+    found = {"delay": {}, "slew": {}, "energy": {}}
+    for edge in ("rise", "fall"):
+        for j in range(len(LOADS)):
+            found["delay"][edge, j], found["slew"][edge, j] = delay, slew
+            found["energy"][edge, j] = {"VDDH": energy[0], "VDDL": energy[1]}
+    return found
 
 
-@pytest.mark.parametrize("order", [(1e-11, 2e-11), (2e-11, 1e-11)])
-def test_slowest_side_state_is_the_longest_delay_in_either_order(order):
-    found = ch.slowest([side(d) for d in order], "rise", 0)
-    assert found["delay"]["rise", 0] == 2e-11 and found["slew"]["rise", 0] == 1e-11
+# The side with the longer delay has the shorter transition (the mux's S to X, falling), and the other way.
+SLOW_SHARP, FAST_SOFT = side(40e-12, 26e-12), side(30e-12, 62e-12)
 
 
-def test_slowest_of_nothing_fails():
-    with pytest.raises(ValueError):
-        ch.slowest([], "rise", 0)
+@pytest.mark.parametrize("sides", [(SLOW_SHARP, FAST_SOFT), (FAST_SOFT, SLOW_SHARP)], ids=["slow-first", "slow-last"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_delay_and_transition_take_their_own_worst_side_state_in_either_order(sides, edge):
+    rows_by_slew = {i: list(sides) for i in range(len(SLEWS))}
+    delay, transition = ch.table(rows_by_slew, "delay", edge), ch.table(rows_by_slew, "slew", edge)
+    assert all(v == 40e-12 for row in delay for v in row)
+    assert all(v == 62e-12 for row in transition for v in row)
+
+
+def test_the_worst_side_state_is_taken_entry_by_entry():
+    one, other = side(40e-12, 26e-12), side(30e-12, 62e-12)
+    other["delay"]["rise", 4] = 45e-12  # at the heaviest load the other side is slower
+    one["slew"]["rise", 4] = 70e-12  # and the first has the larger slew
+    rows_by_slew = {i: [one, other] for i in range(len(SLEWS))}
+    assert ch.table(rows_by_slew, "delay", "rise")[0] == [40e-12] * 4 + [45e-12]
+    assert ch.table(rows_by_slew, "slew", "rise")[0] == [62e-12] * 4 + [70e-12]
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["greatest-first", "greatest-last"])
+def test_energy_takes_the_side_state_of_greatest_total_energy_every_supply_from_it(order):
+    """Totals 5 fJ against 4 fJ; the side of less total has the larger VDDH figure."""
+    sides = [side(40e-12, 26e-12, (1e-15, 4e-15)), side(30e-12, 62e-12, (3e-15, 1e-15))]
+    rows_by_slew = {i: sides[::-1] if order else sides for i in range(len(SLEWS))}
+    assert ch.table(rows_by_slew, "energy", "fall", "VDDH")[2][3] == 1e-15
+    assert ch.table(rows_by_slew, "energy", "fall", "VDDL")[2][3] == 4e-15
+
+
+def test_worst_of_nothing_or_of_an_unknown_kind_fails():
+    with pytest.raises(ValueError, match="no side state"):
+        ch.worst([], "delay", "rise", 0)
+    with pytest.raises(ValueError, match="no worst side state for 'charge'"):
+        ch.worst([side(1e-11, 1e-11)], "charge", "rise", 0)
 
 
 # ---------------------------------------------------------------- functions and arcs

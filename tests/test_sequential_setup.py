@@ -29,7 +29,7 @@ def need(path: Path) -> Path:
 
 def sweep_deck(cell, netlist: cellnetlist.Netlist, offsets: list[float]) -> str:
     tt = template.corners()["tt"]
-    out = sq.output_of(cell)
+    out = sq.only_output(cell)
     towards = "fall" if out.function == cell.flop.state[1] else "rise"  # the output's move when 1 is captured
     nodes = {"CLK": "ck", "D": "d", out.name: "out", "VDDH": "vh", "VDDL": "vl", "VSS": "0"}
     text = (CASES / "setup_sweep.sp").read_text()
@@ -79,10 +79,10 @@ def characteriser_setup(cell, netlist, tmp_path, edge: str):
     runner = sq.Runner(plan, netlist, tmp_path / "runs", None)
     runner.references[0] = runner.reference(0)
     ref = runner.references[0]
-    tight, loose, tol = sq.bracket_of((0, 0), None, None, max(ref.values()))
+    tight, loose, tol = sq.bracket_of((0, 0), None, None, sq.slowest_reference(ref))
     value = sq.captured_value("setup", edge)
     figure, _ = runner.search(f"setup_{edge}", "setup", value, tight, loose, tol, 10 * PS, 10 * PS, ref)
-    return figure, tol, ref
+    return figure, tol, ref[sq.only_output(cell).name]
 
 
 @pytest.mark.parametrize("name, path", [
@@ -104,7 +104,8 @@ def test_setup_of_a_rising_d_against_a_sweep_written_apart(tmp_path, name, path)
     result = spice.run(spice.Job("sweep", deck, transients=len(offsets)), tmp_path / "sweep")
     assert isinstance(result, spice.Values)
     high = template.corners()["tt"].vddh
-    towards_high = cell.pin(sq.output_of(cell).name).function == cell.flop.state[0]
+    out = sq.only_output(cell)
+    towards_high = out.function == cell.flop.state[0]
     delays, captured = [], []
     for k in range(len(offsets)):
         fin = result.values.get(f"fin_{k}")
