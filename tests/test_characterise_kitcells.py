@@ -12,7 +12,7 @@ import pytest
 from anysupply import cellnetlist, celldesc, spice, template
 from anysupply import combinational as ch
 from anysupply import flipflop as sq
-from anysupply.charconditions import LOADS, SLEWS, volts_of
+from anysupply.charconditions import SLEWS, volts_of
 
 KIT_CASES = Path(__file__).parent / "cases" / "kitcells"
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / template.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
