@@ -1,14 +1,17 @@
-"""The characterisation's plan and run: python -m anysupply characterise CELL... [--corner C].
+"""The characterisation's plan and run: python -m anysupply characterise CELL... [--corner C] [--cells DIR] [--out DIR] [--bound N].
 
-Each named cell's description (cells/<cell>/<cell>.toml) says what it is: a flip-flop (a description
+Each named cell's description (<cells>/<cell>/<cell>.toml; the project's cells/ unless --cells names another
+folder, such as kitref/cells for the kit's own cells) says what it is: a flip-flop (a description
 with [flop]) goes to the flip-flop characteriser (anysupply.flipflop), any other logic cell to the
 combinational one (anysupply.combinational). Every job is planned first and the plan is checked
 against the bound before anything runs: a Budget bounds the transients of one landing for tt and ss
 together (Library design, section 10). The flip-flops' searches are planned at their most steps, so the
-plan is a bound, and the count done may be lower.
+plan is a bound, and the count done may be lower. A run on another description folder has its own bound
+(--bound; the Makefile states the kit cells'), counted apart from the library's and printed under the folder's name.
 
 Input: build/extracted/<cell>.spice, the netlist that `signoff extract` writes.
-Output: build/char/<corner>/<cell>.json, in SI units (seconds, farads, joules, watts).
+Output: <out>/<corner>/<cell>.json, in SI units (seconds, farads, joules, watts), and each job's run folder
+under <out>/runs; <out> is build/char unless --out names another folder.
 """
 from __future__ import annotations
 
@@ -26,6 +29,12 @@ from .libfunction import FunctionError
 
 BOUND = 1500  # transients a landing, tt and ss together (Library design, section 10)
 BUILD = Path("build")
+
+
+def budget_name(root: Path) -> str:
+    """The count's name: the library's is "characterisation"; another folder's names the folder, so that
+    its count is printed apart from the library's."""
+    return "characterisation" if Path(root).resolve() == celldesc.CELLS else f"characterisation of {root}"
 
 
 def describe(name: str, root: Path = celldesc.CELLS) -> CellDescription:
@@ -77,10 +86,18 @@ def main(argv: list[str]) -> int:
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--corner", action="append", help="a Liberty corner (default: every one)")
     parser.add_argument("--netlist", help="use this netlist instead of build/extracted/CELL.spice (one cell only)")
+    parser.add_argument("--cells", dest="root", type=Path, default=celldesc.CELLS,
+                        help="the description folder: CELL is <folder>/CELL/CELL.toml (default: the project's cells/)")
+    parser.add_argument("--out", type=Path, default=BUILD / "char",
+                        help="write the records under OUT/<corner>/ and the runs under OUT/runs (default: build/char)")
     parser.add_argument("--workers", type=int, default=None)
-    parser.add_argument("--bound", type=int, default=BOUND, help=argparse.SUPPRESS)
+    parser.add_argument("--bound", type=int, default=BOUND,
+                        help=f"transients this run may plan, its corners together (default: {BOUND}, the library's landing)")
     args = parser.parse_args(argv)
-    cells = [describe(name) for name in args.cells]
+    if args.bound < 1:
+        print(f"characterise: --bound {args.bound} is no positive count of transients", file=sys.stderr)
+        return 2
+    cells = [describe(name, args.root) for name in args.cells]
     known = {c.name: c for c in template.liberty_corners()}
     names = args.corner or list(known)
     unknown = [n for n in names if n not in known]
@@ -92,9 +109,9 @@ def main(argv: list[str]) -> int:
         return 2
     try:
         netlists = {c.name: read_netlist(Path(args.netlist) if args.netlist else BUILD / "extracted" / f"{c.name}.spice", c) for c in cells}
-        budget = spice.Budget("characterisation", args.bound)
+        budget = spice.Budget(budget_name(args.root), args.bound)
         command = "python -m anysupply characterise " + " ".join(shlex.quote(a) for a in argv)
-        characterise(cells, [known[n] for n in names], netlists, budget, BUILD / "char" / "runs", args.workers, command=command)
+        characterise(cells, [known[n] for n in names], netlists, budget, args.out / "runs", args.workers, out=args.out, command=command)
     except (spice.SpiceError, FunctionError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

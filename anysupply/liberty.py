@@ -1,10 +1,15 @@
 """Liberty writer: one library a Liberty corner, from the characterised records in build/char/<corner>/
 (read with anysupply.charrecord, each checked against its cell's description).
 
-Each library states both supplies by voltage_map and pg_pin, each signal pin's related supply,
+The project's library is the default. Another library (a Library: the kit's own cells of kitref/cells,
+characterised into build/kitref/char) takes its descriptions, records and areas from its own folders, and is
+named after the kit's pattern from its cells' own supply levels, highest first (kitref_typ_1p20V_25C).
+
+Each library states its cells' supplies by voltage_map and pg_pin, each signal pin's related supply,
 the level each input tolerates (input_voltage with vimax) and each output's swing (output_voltage),
 delay and slew tables, internal energy per supply, and leakage by state per supply. A cell's area
-is read from its LEF's SIZE, or else from the prBoundary of its GDS.
+is read from its LEF's SIZE (its own, or a library LEF that holds every cell's MACRO), or else from the
+prBoundary of its GDS. A pin tied to a stated level (a description's `tied`) is written with its direction only.
 
 A level shifter (the characterised data says `level_shifter`: LH or HL) is written with
 is_level_shifter and level_shifter_type on the cell, level_shifter_data_pin on each input, and
@@ -17,7 +22,9 @@ Units: time 1 ns, capacitance 1 pF, voltage 1 V, leakage 1 pW, energy (cap x V^2
 from __future__ import annotations
 
 import argparse
+import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import celldesc, charrecord, lefread, template
@@ -30,6 +37,23 @@ GENERATOR = "python -m anysupply liberty"
 NS, PF, PJ, PW = 1e-9, 1e-12, 1e-12, 1e-12
 # An input's logic levels as shares of its related supply; outputs are judged within 10% of a rail.
 VIL, VIH, VOL, VOH = 0.3, 0.7, 0.1, 0.9
+COMMENT = "anysupply dual-supply cells for IHP SG13G2: VDDH and VDDL, level conversion inside the flip-flop"
+
+
+@dataclass(frozen=True)
+class Library:
+    """One Liberty library: its name's stem, its comment, its cells' description folder, its records'
+    folder, and the LEF that holds its cells' macros (None: each cell's own cells/<cell>/<cell>.lef).
+    `lef` may hold $PDK_ROOT, and is written so in each cell's area comment."""
+
+    stem: str = template.LIBRARY
+    comment: str = COMMENT
+    cells: Path = celldesc.CELLS
+    char: Path = BUILD / "char"
+    lef: str | None = None
+
+
+PROJECT = Library()
 
 
 class LibertyError(RuntimeError):
@@ -69,8 +93,11 @@ def area_from_gds(path: Path, cell: str) -> float:
     return box.width() * layout.dbu * box.height() * layout.dbu
 
 
-def area_of(cell: str, root: Path = Path("."), out: Path | None = None) -> tuple[float, str]:
-    """(area in um2, where it was read): the LEF under `out` (default: the project root), else the GDS."""
+def area_of(cell: str, root: Path = Path("."), out: Path | None = None, library_lef: str | None = None) -> tuple[float, str]:
+    """(area in um2, where it was read): the library LEF where one is named, else the cell's LEF under
+    `out` (default: the project root), else the GDS."""
+    if library_lef is not None:
+        return area_from_lef(root / os.path.expandvars(library_lef), cell), library_lef
     lef = (root if out is None else out) / "cells" / cell / f"{cell}.lef"
     if lef.is_file():
         return area_from_lef(lef, cell), f"cells/{cell}/{cell}.lef"
@@ -99,11 +126,23 @@ def voltage_names(supplies: dict) -> dict[str, str]:
     return {name: name for name in supplies}
 
 
+def library_name(library: Library, corner: template.Corner, supplies: dict[str, float]) -> str:
+    """The library's name after the kit's pattern: its stem, the corner's kind, its cells' supply levels
+    (each level once, highest first, grounds left out) and the temperature."""
+    levels = sorted({v for v in supplies.values() if v != 0}, reverse=True)
+    if not levels:
+        raise LibertyError(f"library {library.stem}: its cells have no supply above 0 V at corner {corner.name}")
+    return template.library_name(library.stem, corner, levels)
+
+
 def level_groups(cells: list[dict]) -> tuple[dict, dict]:
-    """input_voltage and output_voltage groups, by name: {(related, tolerates): name}, {related: name}."""
+    """input_voltage and output_voltage groups, by name: {(related, tolerates): name}, {related: name}.
+    A tied pin has none."""
     inputs, outputs = {}, {}
     for data in cells:
         for name, pin in data["pins"].items():
+            if pin.get("tied"):
+                continue
             if pin["direction"] == "input":
                 key = (pin["related_power"], pin.get("tolerates", pin["related_power"]))
                 inputs.setdefault(key, f"{key[0].lower()}_in" + (f"_{key[1].lower()}_tolerant" if key[1] != key[0] else ""))
@@ -112,11 +151,12 @@ def level_groups(cells: list[dict]) -> tuple[dict, dict]:
     return inputs, outputs
 
 
-def render(corner: template.Corner, cells: list[dict], areas: dict[str, tuple[float, str]], sources: list[str]) -> str:
+def render(corner: template.Corner, cells: list[dict], areas: dict[str, tuple[float, str]], sources: list[str],
+           library: Library = PROJECT) -> str:
     if not cells:
         raise LibertyError(f"no characterised cell for corner {corner.name}")
-    name = template.liberty_name(corner).removesuffix(".lib")
     supplies = cells[0]["supplies"]
+    name = library_name(library, corner, supplies)
     for data in cells:
         if data["supplies"] != supplies:
             raise LibertyError(f"{data['cell']}: supplies {data['supplies']} differ from {cells[0]['cell']}'s {supplies}")
@@ -136,7 +176,7 @@ def render(corner: template.Corner, cells: list[dict], areas: dict[str, tuple[fl
         f"/* Generated by `{GENERATOR}` from the characterised tables ({', '.join(sources)}); do not edit. */",
         f"/* Characterised by {cells[0]['run']['command']} on {cells[0]['run']['date']}. */",
         f"library ({name}) {{",
-        '  comment : "anysupply dual-supply cells for IHP SG13G2: VDDH and VDDL, level conversion inside the flip-flop";',
+        f'  comment : "{library.comment}";',
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1, pf);",
         '  current_unit : "1uA";',
@@ -304,6 +344,9 @@ def cell_group(data: dict, area: tuple[float, str], inputs: dict, outputs: dict,
     for pin, info in data["pins"].items():
         if info["direction"] != "input":
             continue
+        if info.get("tied"):
+            L += [f"    pin ({pin}) {{", "      direction : input;", "    }"]  # held at a level: no signal to time
+            continue
         key = (info["related_power"], info.get("tolerates", info["related_power"]))
         L += [
             f"    pin ({pin}) {{",
@@ -361,16 +404,16 @@ def cell_group(data: dict, area: tuple[float, str], inputs: dict, outputs: dict,
     return L
 
 
-def write(corner: template.Corner, root: Path = Path("."), out: Path | None = None) -> Path:
+def write(corner: template.Corner, root: Path = Path("."), out: Path | None = None, library: Library = PROJECT) -> Path:
     """Writes <out>/lib/<name>.lib; `out` defaults to the project root (the committed view)."""
-    folder = root / BUILD / "char" / corner.name
+    folder = root / library.char / corner.name
     paths = sorted(folder.glob("*.json"))
     if not paths:
         raise LibertyError(f"{folder}: no characterised cell (run python -m anysupply characterise first)")
-    cells = [charrecord.read(p, celldesc.describe(p.stem)) for p in paths]
-    areas = {data["cell"]: area_of(data["cell"], root, out) for data in cells}
-    text = render(corner, cells, areas, [f"build/char/{corner.name}/{p.name}" for p in paths])
-    target = (root if out is None else out) / LIB / template.liberty_name(corner)
+    cells = [charrecord.read(p, celldesc.describe(p.stem, root / library.cells)) for p in paths]
+    areas = {data["cell"]: area_of(data["cell"], root, out, library.lef) for data in cells}
+    text = render(corner, cells, areas, [f"{(library.char / corner.name / p.name).as_posix()}" for p in paths], library)
+    target = (root if out is None else out) / LIB / (library_name(library, corner, cells[0]["supplies"]) + ".lib")
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     return target
@@ -380,15 +423,37 @@ def main(argv: list[str]) -> int:
     parser = argparse.ArgumentParser(prog=GENERATOR, description="write lib/<library>_<corner>.lib from build/char")
     parser.add_argument("--corner", action="append", help="a Liberty corner (default: every one)")
     parser.add_argument("--views", type=Path, default=None, help="write under this folder instead of the project root")
+    parser.add_argument("--library", default=None, help=f"another library's name stem (default: {PROJECT.stem}, the project's)")
+    parser.add_argument("--cells", type=Path, default=None, help="another library's description folder (with --library)")
+    parser.add_argument("--char", type=Path, default=None, help="another library's records folder (with --library)")
+    parser.add_argument("--lef", default=None, help="the LEF that holds another library's macros, $PDK_ROOT allowed (with --library)")
     args = parser.parse_args(argv)
     corners = {c.name: c for c in template.liberty_corners()}
     names = args.corner or list(corners)
     try:
+        library = library_of(args)
         for name in names:
             if name not in corners:
                 raise LibertyError(f"no Liberty corner {name} (known: {', '.join(corners)})")
-            print(f"liberty: wrote {write(corners[name], out=args.views)}")
+            print(f"liberty: wrote {write(corners[name], out=args.views, library=library)}")
     except (LibertyError, charrecord.RecordError, celldesc.DescriptionError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def library_of(args) -> Library:
+    """The project's library, or, with --library, another: its --cells and --char are needed, its --lef
+    where its cells have no LEF of their own; its comment names the folder of its descriptions."""
+    others = {"--cells": args.cells, "--char": args.char, "--lef": args.lef}
+    if args.library is None:
+        given = [k for k, v in others.items() if v is not None]
+        if given:
+            raise LibertyError(f"{', '.join(given)} name another library's folders: give --library too")
+        return PROJECT
+    if args.library == PROJECT.stem:
+        raise LibertyError(f"--library {args.library} is the project's own library: leave --library out")
+    if args.cells is None or args.char is None:
+        raise LibertyError(f"library {args.library}: --cells and --char are needed")
+    comment = f"{args.library}: the cells described in {args.cells.as_posix()}, characterised by python -m anysupply characterise for IHP SG13G2"
+    return Library(args.library, comment, args.cells, args.char, args.lef)

@@ -280,9 +280,15 @@ def _ttag(t: float) -> str:
     return (f"m{int(-t)}" if t < 0 else f"{int(t)}") + "C"
 
 
+def library_name(library: str, corner: Corner, levels: list[float]) -> str:
+    """A Liberty library's name after the kit's pattern (sg13g2_stdcell_typ_1p20V_25C): its stem, the
+    corner's kind, each supply level in the order given, and the temperature."""
+    return f"{library}_{LIBERTY_PREFIX[corner.name]}_{'_'.join(_vtag(v) for v in levels)}_{_ttag(corner.temp)}"
+
+
 def liberty_name(corner: Corner) -> str:
     """Liberty file name after the kit's pattern, with both supplies."""
-    return f"{LIBRARY}_{LIBERTY_PREFIX[corner.name]}_{_vtag(corner.vddh)}_{_vtag(corner.vddl)}_{_ttag(corner.temp)}.lib"
+    return library_name(LIBRARY, corner, [corner.vddh, corner.vddl]) + ".lib"
 
 
 def liberty_corners(vddl_nom: float = VDDL_NOM) -> list[Corner]:
