@@ -1,6 +1,7 @@
 # anysupply-cells: the library's build.
 #   make                 the main job: every GDS, extraction, views (LEF, Liberty, Verilog, datasheets)
-#   make test            unit tests, the whole build, signoff run, then signoff/pending
+#   make test            unit tests, the whole build, signoff run, the kit cells' signoff run, then signoff/pending
+#   make kitref          the kit's own cells (kitref/cells) extracted, characterised and written as Liberty
 #   make gds CELL=inv_2  one cell's layout;  make views CELL=inv_2  one cell's views
 #   make results         the studies at full size (not on every landing)
 
@@ -24,11 +25,27 @@ VIEWS      := build/views
 SEL        := $(if $(CELL),$(CELL),$(CELLS))
 SEL_LOGIC  := $(if $(CELL),$(filter $(CELL),$(LOGIC)),$(LOGIC))
 
+# The kit's own cells, characterised as the library's are and judged by signoff/kitref.toml (kind models) against
+# ngspice and against the kit's own tables. Their descriptions are in kitref/cells; the records go to
+# build/kitref/char and the Liberty, one library a corner, to build/kitref/lib (neither is committed).
+KITREF        := signoff/kitref.toml
+KITREF_CELLS  := $(shell $(PYTHON) -m anysupply cells --root kitref/cells)
+KITREF_LEF    := $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+# The kit cells' transients, tt and ss together, are counted apart from the library's 1,500 (Library design,
+# section 10). The bound is the plan's count as `make kitref` printed it (2026-12-20): 350 for the combinational
+# tables (sg13g2_inv_2 25 and sg13g2_mux2_1 150 a corner: 1 and 6 side states, 5 slews x 5 loads) and at most 718
+# for sg13g2_dfrbp_1 (359 a corner: 50 for the Q and Q_N tables, 1 leakage walk, 4 references, 38 searches of at
+# most 8 steps). A plan that grows stops before anything runs, and this figure is fixed again from its count.
+KITREF_BOUND  := 1068
+# Cells left out of the kit cells' Liberty at a corner (CELL/CORNER), each with its row in signoff/pending: in kind
+# models a missed delay or slew cannot be pending, so the part is left out and listed (`signoff help models`).
+KITREF_LEFT_OUT := sg13g2_inv_2/tt
+
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 .PHONY: block-inputs block-checks publish all venv template gds extract lef characterise liberty verilog datasheet views \
-        test unit signoff pending results vddl clean
+        test unit signoff pending results vddl clean kitref kitref-signoff
 
 all: views block-checks
 	@echo "layouts:    build/gds/"
@@ -80,6 +97,18 @@ unit: venv
 signoff: views block-checks
 	signoff run $(CONFIG)
 
+# The kit's own cells: netlists from the kit's layout (build/extracted/<cell>.spice), records, Liberty.
+kitref: venv
+	rm -rf build/kitref
+	signoff extract $(KITREF)
+	$(PY) -m anysupply characterise --cells kitref/cells --out build/kitref/char --bound $(KITREF_BOUND) $(KITREF_CELLS)
+	$(PY) -m anysupply liberty --library kitref --cells kitref/cells --char build/kitref/char --lef '$(KITREF_LEF)' \
+	  $(foreach c,$(KITREF_LEFT_OUT),--leave-out $(c)) --views build/kitref
+
+# Reads what `make kitref` wrote.
+kitref-signoff:
+	signoff run $(KITREF)
+
 pending:
 	@echo "---- signoff/pending: what is not met yet ----"
 	@cat signoff/pending
@@ -87,13 +116,16 @@ pending:
 # Each stage prints its wall time. The signoff stage's status is the target's; pending prints either way.
 STAGE = t0=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - t0 )) s"; [ $$status -eq 0 ]
 
-# The build comes first: some unit tests read the extracted netlists.
+# The build comes first: some unit tests read the extracted netlists. The kit cells' run comes after the
+# library's, whatever the library's verdict; either failing fails the target, and pending prints either way.
 test: venv
 	@$(call STAGE,$(MAKE) --no-print-directory views,build)
 	@$(call STAGE,$(MAKE) --no-print-directory block-checks,block)
+	@$(call STAGE,$(MAKE) --no-print-directory kitref,kit cells)
 	@$(call STAGE,$(MAKE) --no-print-directory unit,unit tests)
-	@$(call STAGE,$(MAKE) --no-print-directory signoff,signoff run); status=$$?; \
-	  $(MAKE) --no-print-directory pending; exit $$status
+	@$(call STAGE,$(MAKE) --no-print-directory signoff,signoff run); library=$$?; \
+	  $(call STAGE,$(MAKE) --no-print-directory kitref-signoff,signoff run kitref); kit=$$?; \
+	  $(MAKE) --no-print-directory pending; [ $$library -eq 0 ] && [ $$kit -eq 0 ]
 
 # The block (Library design, section 11): the generator's netlist and fixed gapless placement, the domain
 # check, then block/Makefile's OpenROAD flow (grid, routing) and GDS merge, then the checks on the routed block.

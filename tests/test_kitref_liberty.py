@@ -1,7 +1,7 @@
 """The Liberty writer for a library other than the project's: the kit's own cells (kitref/cells), from a record
 of sg13g2_inv_2 (tests/cases/liberty/sg13g2_inv_2_tt.json, made by the characteriser on
 tests/cases/kitref/sg13g2_inv_2_standin.spice), named after the kit's pattern from the cells' own supplies,
-its areas from a library LEF, and a tied pin written with its direction only."""
+its areas from a library LEF, a tied pin written with its direction only, and a cell left out at a corner."""
 import copy
 import json
 import shutil
@@ -160,12 +160,64 @@ def test_a_garbled_record_of_the_kit_library_names_the_file(tmp_path, monkeypatc
         liberty.write(corner(), root=tmp_path, out=tmp_path / "build" / "kitref", library=KIT)
 
 
+# ---------------------------------------------------------------- leaving a cell out at a corner
+def two_cell_tree(tmp_path, monkeypatch):
+    """The kit tree with a second record: sg13g2_inv_2's, renamed sg13g2_inv_2b and described so."""
+    kit_tree(tmp_path, monkeypatch)
+    cells = tmp_path / "kitref" / "cells"
+    (cells / "sg13g2_inv_2b").mkdir()
+    text = (cells / "sg13g2_inv_2" / "sg13g2_inv_2.toml").read_text().replace('name = "sg13g2_inv_2"', 'name = "sg13g2_inv_2b"')
+    (cells / "sg13g2_inv_2b" / "sg13g2_inv_2b.toml").write_text(text)
+    data = json.loads(RECORD.read_text())
+    data["cell"] = "sg13g2_inv_2b"
+    (tmp_path / "build" / "kitref" / "char" / "tt" / "sg13g2_inv_2b.json").write_text(json.dumps(data))
+    with open(tmp_path / "cells.lef", "a") as lef:
+        lef.write(LEF.replace("sg13g2_inv_2", "sg13g2_inv_2b"))
+
+
+def leaving(*entries):
+    return liberty.Library(KIT.stem, KIT.comment, KIT.cells, KIT.char, KIT.lef, entries)
+
+
+def test_a_cell_left_out_at_a_corner_is_not_written_and_the_library_says_so(tmp_path, monkeypatch):
+    two_cell_tree(tmp_path, monkeypatch)
+    text = liberty.write(corner(), root=tmp_path, out=tmp_path / "out", library=leaving("sg13g2_inv_2/tt")).read_text()
+    assert "cell (sg13g2_inv_2b)" in text and "cell (sg13g2_inv_2)" not in text
+    assert "/* Left out of this library though characterised: sg13g2_inv_2 (listed in signoff/pending). */" in text
+
+
+def test_a_cell_left_out_at_another_corner_is_written(tmp_path, monkeypatch):
+    two_cell_tree(tmp_path, monkeypatch)
+    text = liberty.write(corner(), root=tmp_path, out=tmp_path / "out", library=leaving("sg13g2_inv_2/ss")).read_text()
+    assert "cell (sg13g2_inv_2)" in text and "Left out" not in text
+
+
+def test_leaving_out_a_cell_with_no_record_fails(tmp_path, monkeypatch):
+    kit_tree(tmp_path, monkeypatch)
+    with pytest.raises(liberty.LibertyError, match="no record of sg13g2_mux2_1, which --leave-out names"):
+        liberty.write(corner(), root=tmp_path, out=tmp_path / "out", library=leaving("sg13g2_mux2_1/tt"))
+
+
+def test_leaving_out_every_cell_fails(tmp_path, monkeypatch):
+    kit_tree(tmp_path, monkeypatch)
+    with pytest.raises(liberty.LibertyError, match="every characterised cell is left out at tt"):
+        liberty.write(corner(), root=tmp_path, out=tmp_path / "out", library=leaving("sg13g2_inv_2/tt"))
+
+
 # ---------------------------------------------------------------- the command line
 @pytest.mark.parametrize("argv, says", [
-    (["--cells", "kitref/cells"], "--cells name another library's folders: give --library too"),
+    (["--cells", "kitref/cells"], "--cells: another library's options: give --library too"),
     (["--library", "anysupply"], "--library anysupply is the project's own library"),
     (["--library", "kitref", "--cells", "kitref/cells"], "library kitref: --cells and --char are needed"),
+    (["--leave-out", "sg13g2_inv_2/tt"], "--leave-out: another library's options: give --library too"),
+    (["--library", "kitref", "--cells", "kitref/cells", "--char", "x", "--leave-out", "sg13g2_inv_2"],
+     "--leave-out sg13g2_inv_2: not CELL/CORNER"),
+    (["--library", "kitref", "--cells", "kitref/cells", "--char", "x", "--leave-out", "sg13g2_inv_2/ff"],
+     "--leave-out sg13g2_inv_2/ff: not CELL/CORNER"),
+    (["--library", "kitref", "--cells", "kitref/cells", "--char", "x", "--leave-out", "sg13g2_nand2_1/tt"],
+     "kitref/cells/sg13g2_nand2_1/sg13g2_nand2_1.toml: missing"),
 ])
-def test_the_other_librarys_options_go_together(argv, says, capsys):
+def test_the_other_librarys_options_go_together(argv, says, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
     assert liberty.main(argv) == 1
     assert says in capsys.readouterr().err
