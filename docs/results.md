@@ -127,6 +127,59 @@ searched by bisection, at most 8 steps a search; the resolution is about 27 to 3
   routed netlist (21 nets, 37 loads).
 - `signoff run signoff/anysupply.toml`, 2026-12-19: `routed` passed (every row cell as now drawn, DRC no violation, LVS 230 devices).
 
+## The kit's own cells through the characteriser (issue 10)
+
+`make kitref` on 2026-12-20 (8 cores, shared with other runs): `signoff extract signoff/kitref.toml` wrote the kit's layout of
+sg13g2_inv_2, sg13g2_mux2_1 and sg13g2_dfrbp_1, extracted (C only); `python -m anysupply characterise --cells kitref/cells
+--out build/kitref/char --bound 1068` characterised them at tt (process tt, 1.20 V, 25 C) and ss (process ss, 1.08 V, 125 C)
+on the library's conditions (5 x 5 tables, slews 10 to 1500 ps, loads 1 to 150 fF, 50% and 20% to 80% thresholds, a straight
+ramp); `python -m anysupply liberty --library kitref` wrote build/kitref/lib/kitref_typ_1p20V_25C.lib and
+kitref_slow_1p08V_125C.lib. dfrbp_1's RESET_B is held at VDD (a tied pin; signoff holds it there by `bias`).
+
+- Transients: 1,068 of 1,068 planned, counted apart from the library's 1,500 (bound 1,068, the plan's count, in the Makefile):
+  350 for the combinational tables (inv_2 25 and mux2_1 150 a corner) and 718 for dfrbp_1 (76 searches, each at its 8 steps).
+- Stage time: 231 s wall for `make kitref` (28 s the combinational cells, 199 s dfrbp_1); 0.57 s of one thread a
+  combinational transient and 2.04 s a flip-flop transient, model loading included. An earlier `make kitref` the same day,
+  with more of the machine taken by other runs, took 617 s (5.80 s of one thread a flip-flop transient).
+- `make test` runs `make kitref` as its stage "kit cells" and `signoff run signoff/kitref.toml` as "signoff run kitref". Both
+  are parallel ngspice runs: on 2 cores they take up to four times as long, about 18 minutes, which brings the estimate of
+  section CI from about 42 to about 60 minutes, the bound of Library design, section 10. `make test` and `.ci/run` were not
+  run with them, on 8 cores or on 2.
+- `signoff run signoff/kitref.toml`, 2026-12-20, 36 s: SIGNOFF OPEN. reference 2 of 2, logic 7 of 7, arcs 163 of 163 passed;
+  liberty 23 of 24, open: sg13g2_inv_2/tt/present (its row in `signoff/pending`; below).
+
+Median error of delays and slews against the kit's tables (sg13g2_stdcell_typ_1p20V_25C and sg13g2_stdcell_slow_1p08V_125C):
+|own - kit| / kit over the entries of our tables whose index lies inside the kit's (20 of 25 a table: 10 ps lies under the
+kit's least slew, 18.6 ps), read from build/signoff/kitref/models/reference.CORNER.csv. The row "all" is signoff's
+kit_median_error_CORNER_extracted_pct; the bound is 10%.
+
+| cell | tt | ss |
+|---|---|---|
+| sg13g2_inv_2 | 7.20% (run with it in, below) | 5.52% |
+| sg13g2_mux2_1 | 1.67% | 1.47% |
+| sg13g2_dfrbp_1 (Q and Q_N) | 2.45% | 2.18% |
+| all | 2.00% (2.49% with inv_2) | 2.17% |
+
+- dfrbp_1: clock-to-Q is faster than the kit's, by 5.0% (falling) and 4.2% (rising) at the median at tt (4.6% and 3.8% at ss),
+  16% at most; its transitions lie within 1% at the median.
+- mux2_1: each kind of table (cell_rise, cell_fall and the two transitions, its three arcs together) lies within 1.5% of the
+  kit's at the signed median. S to X falling now takes the worst transition over both side states: at tt,
+  25.4 ps against the kit's 24.1 ps at 50 ps and 1 fF, 458.5 against 464.3 ps at 50 ps and 150 fF.
+- inv_2 at tt: 14 of its 16 entries at 8 fF lie 9 to 29% over the kit's; at 80 and 150 fF all but one lie under it, by
+  up to 18%. 8 fF lies between the kit's index points 1 and 23.4 fF, where the kit's figure is an interpolation; our own
+  table misses ngspice by 5.9% between 1 and 8 fF (arcs, below). Why the heavy loads lie under the kit's was not found.
+- Constraints (setup, hold, pulse width) are 24% (tt) and 26% (ss) from the kit's at the median; signoff notes them and does
+  not judge them, as their definitions vary (ours: a 10% push-out of clock-to-output).
+
+inv_2 at tt is characterised but left out of the tt Liberty (the Makefile's KITREF_LEFT_OUT): in kind models a missed delay or
+slew cannot be pending. In the run with it in (`signoff run signoff/kitref.toml`, 2026-12-20, the same characterisation), arcs
+passed 186 of 188: two of its tables miss between grid points, cell_fall at 1050 ps and 4.5 fF (117.8 ps against 125.2 ps in
+ngspice, -5.9%) and rise_transition at 125 ps and 55 fF (125.3 against 118.9 ps, +5.4%); every grid point and bend of it agreed.
+The 5 x 5 index is too coarse there. On a copy of the project with a 9 x 9 index (each midpoint added: slews 10, 30, 50, 125,
+200, 400, 600, 1050, 1500 ps; loads 1, 4.5, 8, 19, 30, 55, 80, 115, 150 fF), inv_2 and mux2_1 at tt and ss passed arcs 89 of 89,
+reference, liberty and logic (1,134 transients, 84 s wall, 2026-12-20). The characterisers take one index for every cell; an
+index of the kit cells' own is a change to them, and was not made here.
+
 ## Second computations of reported figures
 
 Run by `make test` (the unit tests) on 2026-12-19, on the extracted inv_2 at tt:
