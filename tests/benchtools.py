@@ -1,6 +1,8 @@
 """Helpers shared by the benches' tests: load a bench script as a module, read printed figures, run a deck
-with a header written in place of signoff's, run a second deck that writes waveforms, find crossings."""
+with a header written in place of signoff's, run a second deck that writes waveforms, find crossings, read a
+pin's capacitance from the committed tt Liberty."""
 import importlib.util
+import re
 import shutil
 import subprocess
 import sys
@@ -79,3 +81,15 @@ def crossing(t, v, level, rising, after):
         if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
             return t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
     raise AssertionError(f"no crossing of {level} V after {after} s")
+
+
+def liberty_capacitance(cell: str, pin: str) -> float:
+    """The tt Liberty's capacitance of a pin, in fF (the committed file in lib/, named by anysupply.template)."""
+    path = ROOT / "lib" / template.liberty_name(template.corners()["tt"])
+    text = path.read_text()
+    m = re.search(rf"\n  cell \({cell}\) \{{(.*?)\n  \}}", text, re.S)
+    assert m, f"{path}: no cell {cell}"
+    m = re.search(rf"\n    pin \({pin}\) \{{(.*?)\n    \}}", m.group(1), re.S)
+    assert m, f"{path}: cell {cell} has no pin {pin}"
+    (value,) = re.findall(r"\n\s*capacitance : ([-+.\deE]+);", m.group(1))
+    return float(value) * 1e3  # pF to fF
