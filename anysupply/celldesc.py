@@ -20,6 +20,9 @@ Makefile's cell lists, the block's flow and its GDS merge all read it. Its field
                    names, stored bit and its inverse)
     [settle]       the window after an input edge, where a cell needs other than the default:
                    least_s (s) and per_farad_s (s a farad of load)
+    [index]        a combinational cell's own table index, where the library's 5 x 5 is too coarse for it:
+                   slews_s (input slews, 20% to 80%, s) and loads_f (output loads, F), either or both; each
+                   at least two positive values, increasing. A flip-flop keeps the library's index.
 
 The reader names no supply: a cell on one supply (VDD, VSS) is described as well as one on two.
 A tied input is a port of the netlist, and the decks hold it at its level (DC); it has no arc, no side
@@ -27,8 +30,9 @@ state, no capacitance figure and no part in the leakage states, and `tolerates` 
 `inputs` lists the inputs that are driven; `tied` lists the tied ones; `pins` lists both, in port order.
 SPICE and Liberty pin names are compared as written here; the netlist reader compares them case-folded.
 A bad description (a missing or unknown field, an unknown class or direction, an output function
-naming no input, a pin related to or tied to a supply the cell does not have) fails with a message
-naming the file.
+naming no input, a pin related to or tied to a supply the cell does not have, an index that is not at
+least two positive values increasing, an index on a flip-flop or a cell with no logic) fails with a
+message naming the file.
 
     python -m anysupply cells [--class logic]    the described cells' names, one a line
 """
@@ -51,10 +55,11 @@ LEVEL_SHIFTER_TYPES = ("LH", "HL")
 SETTLE_LEAST = 1.5e-9  # s: the window after an edge, at no load
 SETTLE_PER_FARAD = 40e-12 / 1e-15  # s a farad: 40 ps more for each fF of load
 
-TOP_FIELDS = {"name", "class", "about", "supplies", "grounds", "levels", "level_shifter", "holds", "pin", "flop", "settle"}
+TOP_FIELDS = {"name", "class", "about", "supplies", "grounds", "levels", "level_shifter", "holds", "pin", "flop", "settle", "index"}
 PIN_FIELDS = {"name", "direction", "power", "ground", "tolerates", "function", "tied"}
 FLOP_FIELDS = {"clock", "data", "next_state", "state"}
 SETTLE_FIELDS = {"least_s", "per_farad_s"}
+INDEX_FIELDS = {"slews_s", "loads_f"}
 
 
 class DescriptionError(ValueError):
@@ -103,6 +108,9 @@ class CellDescription:
     settle_per_farad: float = SETTLE_PER_FARAD
     holds: tuple[str, ...] = ()
     path: Path | None = None
+    # The cell's own table index ([index]); None: the library's (anysupply.charconditions, slews_of and loads_of).
+    index_slews: tuple[float, ...] | None = None
+    index_loads: tuple[float, ...] | None = None
 
     @property
     def inputs(self) -> list[Pin]:
@@ -267,10 +275,41 @@ def parse(text: str, path: Path | str) -> CellDescription:
     if level_shifter is not None and level_shifter not in LEVEL_SHIFTER_TYPES:
         raise DescriptionError(f"{path}: level_shifter {level_shifter!r} is none of {', '.join(LEVEL_SHIFTER_TYPES)}")
 
+    index_slews, index_loads = _index(data, path)
     cell = CellDescription(name, kind, about, supplies, grounds, tuple((s, levels[s]) for s in supplies), tuple(pins), level_shifter, flop,
-                           float(least), float(per_farad), holds, Path(path))
+                           float(least), float(per_farad), holds, Path(path), index_slews, index_loads)
     _check_class(cell, path)
+    if (index_slews or index_loads) and (cell.kind != "logic" or cell.flop):
+        raise DescriptionError(f"{path}: [index] is for a combinational logic cell (a flip-flop keeps the library's index)")
     return cell
+
+
+def _index(data: dict, path) -> tuple[tuple[float, ...] | None, tuple[float, ...] | None]:
+    """The [index] table's slews and loads, each None where it is not stated: at least two positive
+    numbers, each greater than the one before."""
+    if "index" not in data:
+        return None, None
+    table = _need(data, "index", dict, "the description", path)
+    _unknown(table, INDEX_FIELDS, "[index]", path)
+    if not table:
+        raise DescriptionError(f"{path}: [index] states neither slews_s nor loads_f")
+    found = []
+    for key in ("slews_s", "loads_f"):
+        if key not in table:
+            found.append(None)
+            continue
+        values = _need(table, key, list, "[index]", path)
+        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
+            raise DescriptionError(f"{path}: [index]: {key} is {values!r}, not a list of numbers")
+        if len(values) < 2:
+            raise DescriptionError(f"{path}: [index]: {key} has {len(values)} point(s), fewer than 2")
+        if any(v <= 0 for v in values):
+            raise DescriptionError(f"{path}: [index]: {key} holds {next(v for v in values if v <= 0)!r}, not a positive value")
+        for before, after in zip(values, values[1:]):
+            if not after > before:
+                raise DescriptionError(f"{path}: [index]: {key} is not increasing ({before!r} then {after!r})")
+        found.append(tuple(float(v) for v in values))
+    return found[0], found[1]
 
 
 def _function_names(function: str, allowed: set[str], where: str, what: str, path) -> list[str]:

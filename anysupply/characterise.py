@@ -24,7 +24,6 @@ from pathlib import Path
 from . import celldesc, combinational, flipflop, spice, template
 from .cellnetlist import Netlist, read_netlist
 from .celldesc import CellDescription
-from .charconditions import LOADS
 from .libfunction import FunctionError
 
 BOUND = 1500  # transients a landing, tt and ss together (Library design, section 10)
@@ -56,7 +55,7 @@ def characterise(cells: list[CellDescription], corners: list[template.Corner], n
     cells = [c for c in cells if not c.flop]
     plans = {(c.name, k.name): combinational.plan_rows(c, k) for c in cells for k in corners}
     flop_plans = [flipflop.plan_flop(c, k) for c in flops for k in corners]
-    transients = sum(len(rows) * len(LOADS) for rows in plans.values())
+    transients = sum(len(row.loads) for rows in plans.values() for row in rows)
     flop_transients = sum(p.transients for p in flop_plans)
     landing = transients + flop_transients
     names = ", ".join(k.name for k in corners)

@@ -2,7 +2,9 @@
 
 Table indices: input slew 10, 50, 200, 600 and 1500 ps (20% to 80%); output load 1, 8, 30, 80 and
 150 fF. They span the kit's practical range: a fast edge to the kit's own 1.5 ns input limit, and a
-lone light gate to about 25 inv_2 inputs.
+lone light gate to about 25 inv_2 inputs. A combinational cell whose tables bend too sharply for this
+index between its points states its own ([index] of its description); slews_of and loads_of give a
+cell's index. A flip-flop keeps the library's.
 
 Thresholds: 50% of the pin's own swing for delay, 20% to 80% for slews. The driver is a straight
 ramp from 0 to the input's related supply, rail to rail in slew / 0.6. Each pin swings between its
@@ -27,6 +29,16 @@ TAIL = 0.05e-9  # time after the last window, so that a measure at its end lies 
 GAP = 0.02e-9  # quiet time between a window's end and the next input edge: the standing current is read there
 SETTLED_SHARE = 0.02  # an output at the end of a window lies within 2% of its swing of the rail
 OPTIONS = ".option method=gear reltol=1e-4 chgtol=1e-16"
+
+
+def slews_of(cell: CellDescription) -> tuple[float, ...]:
+    """The cell's input slew index, s: its description's, else the library's."""
+    return cell.index_slews or SLEWS
+
+
+def loads_of(cell: CellDescription) -> tuple[float, ...]:
+    """The cell's output load index, F: its description's, else the library's."""
+    return cell.index_loads or LOADS
 
 
 def ramp_of(slew: float) -> float:

@@ -1,10 +1,11 @@
 """The characterised record: build/char/<corner>/<cell>.json, one a cell and corner, in SI units.
 
 The characterisers write it (`head` gives the fields that begin every record); the Liberty, Verilog
-and datasheet writers read it with `read`, which checks what each of them needs: the tables' shapes,
-a flip-flop's constraint tables and pulse widths, a level shifter's levels, and, given the cell's
-description, that the record's pins, function, level shifter and flip-flop are the description's (a
-record made from another description fails, naming the file: characterise the cell again).
+and datasheet writers read it with `read`, which checks what each of them needs: the table index (at
+least two positive values a side, increasing), the tables' shapes, a flip-flop's constraint tables and
+pulse widths, a level shifter's levels, and, given the cell's description, that the record's pins,
+function, level shifter, flip-flop and index are the description's (a record made from another
+description fails, naming the file: characterise the cell again).
 """
 from __future__ import annotations
 
@@ -13,7 +14,7 @@ from pathlib import Path
 
 from . import template
 from .celldesc import CellDescription, LEVEL_SHIFTER_TYPES
-from .charconditions import DELAY_SHARE, LOADS, SLEW_LOWER, SLEW_UPPER, SLEWS
+from .charconditions import DELAY_SHARE, SLEW_LOWER, SLEW_UPPER, loads_of, slews_of
 
 GENERATOR = "python -m anysupply characterise"
 
@@ -33,8 +34,8 @@ def head(cell: CellDescription, netlist, corner: template.Corner, volts: dict) -
         "corner": {"name": corner.name, "process": corner.process, "temp": corner.temp, "vddh": corner.vddh, "vddl": corner.vddl},
         "supplies": volts,
         "thresholds": {"delay": DELAY_SHARE, "slew_lower": SLEW_LOWER, "slew_upper": SLEW_UPPER, "driver": "straight ramp"},
-        "index_slew": list(SLEWS),
-        "index_load": list(LOADS),
+        "index_slew": list(slews_of(cell)),
+        "index_load": list(loads_of(cell)),
     }
 
 
@@ -99,6 +100,8 @@ def read(path: Path, cell: CellDescription | None = None) -> dict:
             raise RecordError(f"{path}: pin {name}: direction {info['direction']!r} is neither input nor output")
     if "level_shifter" in data:
         shifter_levels(data, path)
+    for key in ("index_slew", "index_load"):
+        index_checked(data[key], key, path)
     n, m = len(data["index_slew"]), len(data["index_load"])
     for arc in data["arcs"]:
         for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
@@ -129,6 +132,9 @@ def described_as(data: dict, cell: CellDescription, path: Path) -> None:
             raise RecordError(f"{path}: pin {pin} is {facts[pin]} in the record, {entry} in {source} {stale}")
     if data.get("level_shifter") != cell.level_shifter:
         raise RecordError(f"{path}: level_shifter {data.get('level_shifter')}, {source} says {cell.level_shifter} {stale}")
+    for key, wanted_index in (("index_slew", slews_of(cell)), ("index_load", loads_of(cell))):
+        if data[key] != list(wanted_index):
+            raise RecordError(f"{path}: {key} {data[key]}, {source} gives {list(wanted_index)} {stale}")
     if set(data["supplies"]) != set(cell.supplies) | set(cell.grounds):
         raise RecordError(f"{path}: supplies {', '.join(data['supplies'])}, {source} names {', '.join(cell.supplies + cell.grounds)} {stale}")
     flop = data.get("flop")
@@ -139,6 +145,14 @@ def described_as(data: dict, cell: CellDescription, path: Path) -> None:
         mine = (cell.flop.clock, cell.flop.data, cell.flop.next_state, cell.flop.state)
         if theirs != mine:
             raise RecordError(f"{path}: flip-flop {theirs}, {source} describes {mine} {stale}")
+
+
+def index_checked(values, key: str, path: Path) -> None:
+    """A record's index: a list of at least two positive numbers, each greater than the one before."""
+    if not isinstance(values, list) or any(not isinstance(v, (int, float)) or isinstance(v, bool) for v in values):
+        raise RecordError(f"{path}: {key} is {values!r}, not a list of numbers")
+    if len(values) < 2 or any(v <= 0 for v in values) or any(not b > a for a, b in zip(values, values[1:])):
+        raise RecordError(f"{path}: {key} {values} is not two or more positive values, increasing")
 
 
 # The description's facts of a pin, as the record carries them; the rest of a pin's entry is measured.

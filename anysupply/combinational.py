@@ -2,8 +2,8 @@
 no state, in ngspice, on the netlist that `signoff extract` writes.
 
 For each cell and each Liberty corner it measures:
-- delay and output slew, 5 x 5 tables over input slew and output load, for every arc that the
-  cell's function gives. Where an arc has more than one side state, each entry of a delay table is
+- delay and output slew, tables over input slew and output load (the library's 5 x 5, or the index
+  that the cell's description states), for every arc that the cell's function gives. Where an arc has more than one side state, each entry of a delay table is
   that of the side state with the longest delay there, and each entry of a transition table that of
   the side state with the largest slew there, which may be another side state;
 - input pin capacitance, as charge over swing;
@@ -14,7 +14,8 @@ For each cell and each Liberty corner it measures:
   no `when`, so a power estimate reads it at every switching of the input and must not come out low;
 - leakage power by input state, from each supply.
 
-The grids, thresholds and settle window are anysupply.charconditions'. Supplies are the description's,
+The thresholds and settle window are anysupply.charconditions', and so is the index of a cell that
+states none. Supplies are the description's,
 by its names. A level shifter (an input on a lower supply than its output) is measured with no special
 case: delay from 50% of the input's swing to 50% of the output's, slews 20% to 80% of the output's
 swing, the input's capacitance as charge over its own swing. Its description names its level_shifter
@@ -36,7 +37,7 @@ from .cellnetlist import Netlist
 from .celldesc import CellDescription
 from .chardeck import header, node, source
 from .charconditions import (DELAY_SHARE, GAP, LEAD, LOADS, RAMP_PER_SLEW, SETTLED_SHARE, SLEW_LOWER, SLEW_UPPER,
-                             SLEWS, TAIL, settle, volts_of)
+                             SLEWS, TAIL, loads_of, settle, slews_of, volts_of)
 from .libfunction import FunctionError, parse_function
 from .runfigures import figure, unexpected_miss
 
@@ -87,20 +88,25 @@ def when_of(state: dict[str, int]) -> str:
 # ---------------------------------------------------------------- decks
 @dataclass
 class Row:
-    """One job's plan: a table row of one arc under one side state."""
+    """One job's plan: a table row of one arc under one side state. `slew_index` is of the cell's slew
+    index; `loads` are the cell's load index unless given."""
 
     cell: CellDescription
     corner: template.Corner
     arc: Arc
     side: tuple[tuple[str, int], ...]
     slew_index: int
-    loads: tuple[float, ...] = LOADS
+    loads: tuple[float, ...] | None = None
     name: str = ""
     times: dict = field(default_factory=dict)
 
+    def __post_init__(self):
+        if self.loads is None:
+            self.loads = loads_of(self.cell)
+
     @property
     def slew(self) -> float:
-        return SLEWS[self.slew_index]
+        return slews_of(self.cell)[self.slew_index]
 
     @property
     def ramp(self) -> float:
@@ -165,7 +171,7 @@ def leakage_deck(cell: CellDescription, corner: template.Corner, netlist: Netlis
     for p in cell.inputs:
         lines.append(f"{source(p.name)} {node(p.name)} 0 0")
     for out in cell.outputs:
-        lines.append(f"c{node(out.name)} {node(out.name)} 0 {LOADS[0]:.6g}")
+        lines.append(f"c{node(out.name)} {node(out.name)} 0 {loads_of(cell)[0]:.6g}")
     body = []
     for n, state in enumerate(states_of(cell)):
         for p in cell.inputs:
@@ -231,12 +237,14 @@ def worst(per_side: list[dict], kind: str, edge: str, j: int) -> dict:
     return max(per_side, key=lambda found: found[kind][edge, j])
 
 
-def table(rows_by_slew: dict[int, list[dict]], kind: str, edge: str, supply: str | None = None) -> list[list[float]]:
-    """A slew x load table of `kind`, each entry from the worst side state for `kind` at that entry."""
+def table(rows_by_slew: dict[int, list[dict]], kind: str, edge: str, supply: str | None = None,
+          shape: tuple[int, int] = (len(SLEWS), len(LOADS))) -> list[list[float]]:
+    """A slew x load table of `kind`, `shape` (slews, loads) entries, each entry from the worst side state
+    for `kind` at that entry."""
     values = []
-    for i in range(len(SLEWS)):
+    for i in range(shape[0]):
         line = []
-        for j in range(len(LOADS)):
+        for j in range(shape[1]):
             found = worst(rows_by_slew[i], kind, edge, j)
             entry = found[kind][edge, j]
             line.append(entry[supply] if supply else entry)
@@ -298,7 +306,7 @@ def plan_rows(cell: CellDescription, corner: template.Corner) -> list[Row]:
     rows = []
     for arc in arcs_of(cell):
         for n, side in enumerate(arc.sides):
-            for i in range(len(SLEWS)):
+            for i in range(len(slews_of(cell))):
                 row = Row(cell, corner, arc, side, i)
                 row.name = f"{cell.name}.{corner.name}.{arc.related}-{arc.output}.s{n}.r{i}"
                 rows.append(row)
@@ -349,7 +357,7 @@ def run_and_write(cells, corners, plans, netlists, budget, transients, landing, 
                     measured.setdefault(row.arc, {}).setdefault(row.slew_index, []).append(read_row(row, result, volts))
             leak = read_leakage(c, k, next(r for j, r in zip(leak_jobs, leak_results) if j.name == f"{c.name}.{k.name}.leakage"))
             data = assemble(c, k, volts, measured, leak, netlists[c.name])
-            done = len(plans[c.name, k.name]) * len(LOADS)
+            done = sum(len(row.loads) for row in plans[c.name, k.name])
             data["run"] = charrecord.run_entry(command, date, done, landing, per_transient, wall)
             written[c.name, k.name] = charrecord.write(data, out)
     return written
@@ -357,7 +365,9 @@ def run_and_write(cells, corners, plans, netlists, budget, transients, landing, 
 
 def assemble(cell: CellDescription, corner: template.Corner, volts: dict, measured: dict, leak: list[dict], netlist: Netlist) -> dict:
     pins = charrecord.pin_entries(cell)
-    cap_slew = min(range(len(SLEWS)), key=lambda i: abs(SLEWS[i] - 50e-12))
+    slews, loads = slews_of(cell), loads_of(cell)
+    shape = (len(slews), len(loads))
+    cap_slew = min(range(len(slews)), key=lambda i: abs(slews[i] - 50e-12))
     arcs = []
     for arc, rows_by_slew in measured.items():
         entry = {
@@ -365,12 +375,12 @@ def assemble(cell: CellDescription, corner: template.Corner, volts: dict, measur
             "related": arc.related,
             "sense": arc.sense,
             "sides": [dict(s) for s in arc.sides],
-            "cell_rise": table(rows_by_slew, "delay", "rise"),
-            "cell_fall": table(rows_by_slew, "delay", "fall"),
-            "rise_transition": table(rows_by_slew, "slew", "rise"),
-            "fall_transition": table(rows_by_slew, "slew", "fall"),
-            "rise_energy": {s: table(rows_by_slew, "energy", "rise", s) for s in cell.supplies},
-            "fall_energy": {s: table(rows_by_slew, "energy", "fall", s) for s in cell.supplies},
+            "cell_rise": table(rows_by_slew, "delay", "rise", shape=shape),
+            "cell_fall": table(rows_by_slew, "delay", "fall", shape=shape),
+            "rise_transition": table(rows_by_slew, "slew", "rise", shape=shape),
+            "fall_transition": table(rows_by_slew, "slew", "fall", shape=shape),
+            "rise_energy": {s: table(rows_by_slew, "energy", "rise", s, shape) for s in cell.supplies},
+            "fall_energy": {s: table(rows_by_slew, "energy", "fall", s, shape) for s in cell.supplies},
         }
         arcs.append(entry)
         # Input capacitance: charge over swing, at the lightest load and the slew nearest 50 ps.
@@ -380,7 +390,7 @@ def assemble(cell: CellDescription, corner: template.Corner, volts: dict, measur
             found = least_charge([found["charge"][edge, 0] for found in rows_by_slew[cap_slew]])
             pin[key] = greatest([pin[key], found]) if key in pin else found
         pin["capacitance"] = (pin["rise_capacitance"] + pin["fall_capacitance"]) / 2
-        pin["capacitance_at"] = {"slew": SLEWS[cap_slew], "load": LOADS[0]}
+        pin["capacitance_at"] = {"slew": slews[cap_slew], "load": loads[0]}
     for p in cell.inputs:
         if "capacitance" not in pins[p.name]:
             raise spice.SpiceError(f"{cell.name}: input {p.name} drives no arc, so it has no measured capacitance")
