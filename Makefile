@@ -32,14 +32,16 @@ KITREF        := signoff/kitref.toml
 KITREF_CELLS  := $(shell $(PYTHON) -m anysupply cells --root kitref/cells)
 KITREF_LEF    := $$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 # The kit cells' transients, tt and ss together, are counted apart from the library's 1,500 (Library design,
-# section 10). The bound is the plan's count as `make kitref` printed it (2026-12-20): 350 for the combinational
-# tables (sg13g2_inv_2 25 and sg13g2_mux2_1 150 a corner: 1 and 6 side states, 5 slews x 5 loads) and at most 718
-# for sg13g2_dfrbp_1 (359 a corner: 50 for the Q and Q_N tables, 1 leakage walk, 4 references, 38 searches of at
-# most 8 steps). A plan that grows stops before anything runs, and this figure is fixed again from its count.
-KITREF_BOUND  := 1068
+# section 10). The bound is the plan's count as `make kitref` printed it (2026-12-20): 462 for the combinational
+# tables (sg13g2_inv_2 81 a corner: 1 side state, its own 9 slews x 9 loads; sg13g2_mux2_1 150 a corner: 6 side
+# states, 5 slews x 5 loads) and at most 718 for sg13g2_dfrbp_1 (359 a corner: 50 for the Q and Q_N tables, 1 leakage
+# walk, 4 references, 38 searches of at most 8 steps). A plan that grows stops before anything runs, and this figure
+# is fixed again from its count.
+KITREF_BOUND  := 1180
 # Cells left out of the kit cells' Liberty at a corner (CELL/CORNER), each with its row in signoff/pending: in kind
 # models a missed delay or slew cannot be pending, so the part is left out and listed (`signoff help models`).
-KITREF_LEFT_OUT := sg13g2_inv_2/tt
+# None is left out.
+KITREF_LEFT_OUT :=
 
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1

@@ -1,17 +1,19 @@
 """The characterise verb on another description folder (the kit's own cells in kitref/cells): its own count
-bound, printed apart from the library's, its records and runs under --out, and the kit cells' descriptions
-against signoff/kitref.toml.
+bound, printed apart from the library's, its records and runs under --out, the kit cells' descriptions
+against signoff/kitref.toml, the kit inverter's own index and the Makefile's count bound.
 
 The ngspice case runs on tests/cases/kitref/sg13g2_inv_2_standin.spice, the kit's inverter at the device
 sizes of its layout, so that it needs no extraction."""
 import json
+import re
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from anysupply import celldesc
+from anysupply import celldesc, combinational, flipflop, template
 from anysupply import characterise as verb
+from anysupply.charconditions import LOADS, SLEWS, loads_of, slews_of
 
 ROOT = Path(__file__).parent.parent
 KIT = ROOT / "kitref" / "cells"
@@ -25,20 +27,22 @@ def run(tmp_path, monkeypatch, *extra):
 
 
 def test_kit_cells_one_transient_over_their_bound_fail_before_running(tmp_path, monkeypatch, capsys):
-    assert run(tmp_path, monkeypatch, "--bound", "24") == 1
+    """The kit inverter states its own 9 x 9 index: 81 transients at tt."""
+    assert run(tmp_path, monkeypatch, "--bound", "80") == 1
     err = capsys.readouterr().err
-    assert f"budget characterisation of {KIT}: plan of 25 transients exceeds the bound of 24" in err
+    assert f"budget characterisation of {KIT}: plan of 81 transients exceeds the bound of 80" in err
     assert not (tmp_path / "out").exists()
 
 
 def test_kit_cells_at_their_bound_run_apart_and_write_under_out(tmp_path, monkeypatch, capsys):
-    assert run(tmp_path, monkeypatch, "--bound", "25") == 0
+    assert run(tmp_path, monkeypatch, "--bound", "81") == 0
     printed = capsys.readouterr().out
-    assert "25 transients planned for 1 cell(s) at tt (bound 25, 0 already planned)" in printed
-    assert f"characterisation of {KIT}: 25 of 25 transients done (bound 25)" in printed
+    assert "81 transients planned for 1 cell(s) at tt (bound 81, 0 already planned)" in printed
+    assert f"characterisation of {KIT}: 81 of 81 transients done (bound 81)" in printed
     data = json.loads((tmp_path / "out" / "tt" / "sg13g2_inv_2.json").read_text())
     assert data["supplies"] == {"VDD": 1.2, "VSS": 0.0}
-    assert data["run"]["command"].endswith("--bound 25")
+    assert len(data["index_slew"]) == len(data["index_load"]) == 9 and len(data["arcs"][0]["cell_fall"]) == 9
+    assert data["run"]["command"].endswith("--bound 81")
     assert (tmp_path / "out" / "runs").is_dir()
     assert not (tmp_path / "build").exists()  # nothing under the library's build/char
 
@@ -82,3 +86,32 @@ def test_each_tied_pin_is_a_port_that_signoff_holds_at_its_level():
         wanted = {p.name: "0" if p.tied in cell.grounds else "vdd" for p in cell.tied}
         assert all(cell.level_of(p.tied) == "vddh" for p in cell.tied if p.tied in cell.supplies)  # signoff's vdd
         assert bias.get(cell.name, {}) == wanted, cell.name
+
+
+# ---------------------------------------------------------------- the kit inverter's own index and the count bound
+def with_midpoints(points):
+    """The points with the midpoint of each pair of neighbours between them."""
+    found = [points[0]]
+    for before, after in zip(points, points[1:]):
+        found += [(before + after) / 2, after]
+    return tuple(found)
+
+
+def test_the_kit_inverter_states_the_librarys_index_with_every_midpoint_and_the_others_keep_the_librarys():
+    inverter = celldesc.describe("sg13g2_inv_2", KIT)
+    assert slews_of(inverter) == pytest.approx(with_midpoints(SLEWS), rel=1e-12)
+    assert loads_of(inverter) == pytest.approx(with_midpoints(LOADS), rel=1e-12)
+    for name in ("sg13g2_mux2_1", "sg13g2_dfrbp_1"):
+        cell = celldesc.describe(name, KIT)
+        assert (slews_of(cell), loads_of(cell)) == (SLEWS, LOADS), name
+
+
+def test_the_makefiles_kit_bound_is_the_plans_count():
+    """KITREF_BOUND is the count that the plan of the kit cells at tt and ss prints: a grown plan stops the run."""
+    (bound,) = re.findall(r"^KITREF_BOUND\s*:=\s*(\d+)\s*$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    cells = celldesc.described(KIT)
+    corners = template.liberty_corners()
+    rows = sum(len(row.loads) for c in cells if not c.flop for k in corners for row in combinational.plan_rows(c, k))
+    searches = sum(flipflop.plan_flop(c, k).transients for c in cells if c.flop for k in corners)
+    assert (rows, searches) == (462, 718)
+    assert int(bound) == rows + searches

@@ -156,7 +156,7 @@ def test_a_garbled_record_of_the_kit_library_names_the_file(tmp_path, monkeypatc
     data = json.loads(path.read_text())
     del data["arcs"][0]["cell_rise"]
     path.write_text(json.dumps(data))
-    with pytest.raises(charrecord.RecordError, match="sg13g2_inv_2.json: arc A->Y has no 5 x 5 cell_rise table"):
+    with pytest.raises(charrecord.RecordError, match="sg13g2_inv_2.json: arc A->Y has no 9 x 9 cell_rise table"):
         liberty.write(corner(), root=tmp_path, out=tmp_path / "build" / "kitref", library=KIT)
 
 
