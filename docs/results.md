@@ -133,56 +133,72 @@ searched by bisection, at most 8 steps a search; the resolution is about 27 to 3
 
 ## The kit's own cells through the characteriser (issue 10)
 
-`make kitref` on 2026-12-20 (8 cores, shared with other runs): `signoff extract signoff/kitref.toml` wrote the kit's layout of
-sg13g2_inv_2, sg13g2_mux2_1 and sg13g2_dfrbp_1, extracted (C only); `python -m anysupply characterise --cells kitref/cells
---out build/kitref/char --bound 1068` characterised them at tt (process tt, 1.20 V, 25 C) and ss (process ss, 1.08 V, 125 C)
-on the library's conditions (5 x 5 tables, slews 10 to 1500 ps, loads 1 to 150 fF, 50% and 20% to 80% thresholds, a straight
-ramp); `python -m anysupply liberty --library kitref` wrote build/kitref/lib/kitref_typ_1p20V_25C.lib and
-kitref_slow_1p08V_125C.lib. dfrbp_1's RESET_B is held at VDD (a tied pin; signoff holds it there by `bias`).
+`make kitref` on 2026-12-20 02:00 UTC (8 cores, shared with other runs; load average 18 to 23 during it):
+`signoff extract signoff/kitref.toml` wrote the kit's layout of sg13g2_inv_2, sg13g2_mux2_1 and sg13g2_dfrbp_1, extracted
+(C only); `python -m anysupply characterise --cells kitref/cells --out build/kitref/char --bound 1180` characterised them at
+tt (process tt, 1.20 V, 25 C) and ss (process ss, 1.08 V, 125 C) on the library's conditions (50% and 20% to 80% thresholds,
+a straight ramp); `python -m anysupply liberty --library kitref` wrote build/kitref/lib/kitref_typ_1p20V_25C.lib and
+kitref_slow_1p08V_125C.lib, each with every cell. dfrbp_1's RESET_B is held at VDD (a tied pin; signoff holds it there by `bias`).
 
-- Transients: 1,068 of 1,068 planned, counted apart from the library's 1,500 (bound 1,068, the plan's count, in the Makefile):
-  350 for the combinational tables (inv_2 25 and mux2_1 150 a corner) and 718 for dfrbp_1 (76 searches, each at its 8 steps).
-- Stage time: 231 s wall for `make kitref` (28 s the combinational cells, 199 s dfrbp_1); 0.57 s of one thread a
-  combinational transient and 2.04 s a flip-flop transient, model loading included. An earlier `make kitref` the same day,
-  with more of the machine taken by other runs, took 617 s (5.80 s of one thread a flip-flop transient).
-- `make test` runs `make kitref` as its stage "kit cells" and `signoff run signoff/kitref.toml` as "signoff run kitref". Both
-  are parallel ngspice runs: on 2 cores they take up to four times as long, about 18 minutes, which brings the estimate of
-  section CI from about 42 to about 60 minutes, the bound of Library design, section 10. `make test` and `.ci/run` were not
-  run with them, on 8 cores or on 2.
-- `signoff run signoff/kitref.toml`, 2026-12-20, 36 s: SIGNOFF OPEN. reference 2 of 2, logic 7 of 7, arcs 163 of 163 passed;
-  liberty 23 of 24, open: sg13g2_inv_2/tt/present (its row in `signoff/pending`; below).
+- Index: mux2_1 and dfrbp_1 on the library's 5 x 5 (slews 10, 50, 200, 600, 1500 ps; loads 1, 8, 30, 80, 150 fF). inv_2
+  on its own 9 x 9, stated in its description: the 5 x 5 with every midpoint (slews 10, 30, 50, 125, 200, 400, 600, 1050,
+  1500 ps; loads 1, 4.5, 8, 19, 30, 55, 80, 115, 150 fF). Each Liberty has the templates delay_5x5, energy_5x5, delay_9x9 and
+  energy_9x9; inv_2's tables name the 9 x 9 ones.
+- Transients: 1,180 of 1,180 planned, counted apart from the library's 1,500 (bound 1,180, the plan's count, in the Makefile):
+  462 for the combinational tables (inv_2 81 and mux2_1 150 a corner) and 718 for dfrbp_1 (76 searches, each at its 8 steps).
+- Stage time: 544 s wall for `make kitref` (71.5 s the combinational cells, 468.4 s dfrbp_1); 1.17 s of one thread a
+  combinational transient and 4.97 s a flip-flop transient, model loading included, on a machine loaded by other runs (the
+  run of 2026-12-20 before this one, on the 5 x 5 for every cell: 231 s wall, 0.57 s and 2.04 s).
+- `signoff run signoff/kitref.toml`, 2026-12-20 02:14 UTC: SIGNOFF PASS. liberty 26 of 26, reference 2 of 2, logic 8 of 8,
+  arcs 164 of 164 passed. `make test` and `.ci/run` were not run.
 
 Median error of delays and slews against the kit's tables (sg13g2_stdcell_typ_1p20V_25C and sg13g2_stdcell_slow_1p08V_125C):
-|own - kit| / kit over the entries of our tables whose index lies inside the kit's (20 of 25 a table: 10 ps lies under the
-kit's least slew, 18.6 ps), read from build/signoff/kitref/models/reference.CORNER.csv. The row "all" is signoff's
-kit_median_error_CORNER_extracted_pct; the bound is 10%.
+|own - kit| / kit over the entries of our tables whose index lies inside the kit's (10 ps lies under the kit's least slew,
+18.6 ps: 20 of 25 entries a 5 x 5 table, 72 of 81 a 9 x 9 one), read from build/signoff/kitref/models/reference.CORNER.csv of
+that run. The row "all" is signoff's kit_median_error_CORNER_extracted_pct; the bound is 10%.
 
 | cell | tt | ss |
 |---|---|---|
-| sg13g2_inv_2 | 7.20% (run with it in, below) | 5.52% |
-| sg13g2_mux2_1 | 1.67% | 1.47% |
-| sg13g2_dfrbp_1 (Q and Q_N) | 2.45% | 2.18% |
-| all | 2.00% (2.49% with inv_2) | 2.17% |
+| sg13g2_inv_2 (288 entries a corner) | 7.80% | 6.34% |
+| sg13g2_mux2_1 (240) | 1.67% | 1.47% |
+| sg13g2_dfrbp_1, Q and Q_N (160) | 2.45% | 2.18% |
+| all (688) | 3.53% | 3.33% |
 
+- inv_2 weighs more in "all" than before (288 entries of 688 against 80 of 480 on the 5 x 5), so "all" rose from 2.49% (tt,
+  with inv_2 in) and 2.17% (ss) on the 5 x 5 to 3.53% and 3.33%. On the 5 x 5, inv_2 alone was 7.20% (tt) and 5.52% (ss).
+  At tt, between the kit's index points 1 and 23.4 fF (where the kit's figure is an interpolation), 24 to 28 of the 32
+  entries at each of 4.5, 8 and 19 fF lie over the kit's (signed median +14% to +20%), as its 8 fF entries did on the 5 x 5;
+  at 55 fF and above all but one of 32 at each load lie under it (signed median -5% to -6%). Why was not found.
 - dfrbp_1: clock-to-Q is faster than the kit's, by 5.0% (falling) and 4.2% (rising) at the median at tt (4.6% and 3.8% at ss),
-  16% at most; its transitions lie within 1% at the median.
+  16% at most; its transitions lie within 1% at the median (read from the run before this one; dfrbp_1's and mux2_1's
+  medians are the same in both runs).
 - mux2_1: each kind of table (cell_rise, cell_fall and the two transitions, its three arcs together) lies within 1.5% of the
-  kit's at the signed median. S to X falling now takes the worst transition over both side states: at tt,
-  25.4 ps against the kit's 24.1 ps at 50 ps and 1 fF, 458.5 against 464.3 ps at 50 ps and 150 fF.
-- inv_2 at tt: 14 of its 16 entries at 8 fF lie 9 to 29% over the kit's; at 80 and 150 fF all but one lie under it, by
-  up to 18%. 8 fF lies between the kit's index points 1 and 23.4 fF, where the kit's figure is an interpolation; our own
-  table misses ngspice by 5.9% between 1 and 8 fF (arcs, below). Why the heavy loads lie under the kit's was not found.
-- Constraints (setup, hold, pulse width) are 24% (tt) and 26% (ss) from the kit's at the median; signoff notes them and does
-  not judge them, as their definitions vary (ours: a 10% push-out of clock-to-output).
+  kit's at the signed median. S to X falling takes the worst transition over both side states: at tt, 25.4 ps against the
+  kit's 24.1 ps at 50 ps and 1 fF, 458.5 against 464.3 ps at 50 ps and 150 fF.
+- Constraints (setup, hold, pulse width) are 24.1% (tt) and 26.5% (ss) from the kit's at the median (signoff's
+  kit_median_error_CORNER_constraints_pct); signoff notes them and does not judge them, as their definitions vary (ours: a 10%
+  push-out of clock-to-output).
 
-inv_2 at tt is characterised but left out of the tt Liberty (the Makefile's KITREF_LEFT_OUT): in kind models a missed delay or
-slew cannot be pending. In the run with it in (`signoff run signoff/kitref.toml`, 2026-12-20, the same characterisation), arcs
-passed 186 of 188: two of its tables miss between grid points, cell_fall at 1050 ps and 4.5 fF (117.8 ps against 125.2 ps in
-ngspice, -5.9%) and rise_transition at 125 ps and 55 fF (125.3 against 118.9 ps, +5.4%); every grid point and bend of it agreed.
-The 5 x 5 index is too coarse there. On a copy of the project with a 9 x 9 index (each midpoint added: slews 10, 30, 50, 125,
-200, 400, 600, 1050, 1500 ps; loads 1, 4.5, 8, 19, 30, 55, 80, 115, 150 fF), inv_2 and mux2_1 at tt and ss passed arcs 89 of 89,
-reference, liberty and logic (1,134 transients, 84 s wall, 2026-12-20). The characterisers take one index for every cell; an
-index of the kit cells' own is a change to them, and was not made here.
+How inv_2's index was found. On the 5 x 5, two of its tt tables missed arcs between grid points: cell_fall at 1050 ps and
+4.5 fF (117.8 ps against 125.2 ps in ngspice, -5.9%) and rise_transition at 125 ps and 55 fF (125.3 against 118.9 ps,
++5.4%); every grid point and bend agreed. It was left out of the tt Liberty and listed in `signoff/pending` until this run.
+Five indices were each characterised on inv_2 alone (`python -m anysupply characterise --cells` a folder with the index
+stated), written as Liberty and judged by `signoff run` on a configuration with inv_2 alone at tt and ss (kind models, the
+kit's layout extracted), 2026-12-20 01:55 to 02:00 UTC. signoff takes one point between grid points a table; the point
+moves with the index, and a run on one index takes the same points each time (two runs of the 7 x 7 compared).
+
+| index (slews x loads) | points added to the 5 x 5 | transients, tt and ss | arcs | worst point between grid points |
+|---|---|---|---|---|
+| 5 x 5 | none | 50 | fail | tt cell_fall, 1050 ps, 4.5 fF: -5.9% |
+| 7 x 5 | 125, 1050 ps | 70 | fail | tt cell_fall, 400 ps, 4.5 fF: -7.2% |
+| 5 x 7 | 4.5, 55 fF | 70 | fail | tt rise_transition, 125 ps, 42.5 fF: +5.7% |
+| 7 x 7 | 125, 1050 ps; 4.5, 55 fF | 98 | pass | tt cell_fall, 400 ps, 6.25 fF: -4.7% |
+| 9 x 9 | every midpoint | 162 | pass | tt cell_rise, 162.5 ps, 13.5 fF: -2.5% |
+
+The 7 x 7 passes with fewer points, but its tested point lies 0.3 percentage points inside the bound, in the slew interval 200 to
+600 ps that it keeps from the 5 x 5 and where the 7 x 5 missed by 7.2% at 4.5 fF; its other cells of that interval were
+not judged. The 9 x 9 halves every interval and passed with 2.5% at most; it costs 64 transients more than the 7 x 7,
+counted in the kit cells' bound. inv_2 takes the 9 x 9.
 
 ## Second computations of reported figures
 
