@@ -283,6 +283,15 @@ failed is a row of `signoff/pending`.
   each built by `make gds CELL=cclc_1`: `cclc_as_inverter` and `vddl_inverter_drives_vddh_pmos` fail
   `static_cclc_1`; `cclc_contention_xp1_on_ab` fails `leak_cclc_1`. Planned: `mux_swap_i0_i1` (lcmux2_2, fails
   logic) and `driver_vddl_tie_removed` (an lcebufn whose VDDL NWell loses its tie, fails lvs or routed).
+- A second configuration, `signoff/kitref.toml` (kind `models`, kit `ihp-sg13g2`), judges the characteriser itself
+  on the kit's own sg13g2_inv_2, sg13g2_mux2_1 and sg13g2_dfrbp_1 (descriptions in `kitref/cells/`; dfrbp_1's
+  RESET_B tied inactive at VDD): `make kitref` extracts their layouts (`signoff extract signoff/kitref.toml`),
+  characterises them at tt and ss as the library's cells are, and writes their Liberty under `build/kitref/lib`
+  (not committed). `signoff run signoff/kitref.toml` compares those tables with ngspice (`arcs`, `logic`,
+  `liberty`) and with the kit's own tables (`reference`: median error at most 10% on the extracted layouts).
+  `make test` runs it after the library's run and fails when it fails. Its figures are in Results, section
+  "The kit's own cells through the characteriser". sg13g2_inv_2 states its own 9 x 9 index (the 5 x 5 with
+  every midpoint): signoff's arcs check missed 5% between the 5 x 5's points at tt.
 - `signoff/pending` holds one row for each item not met: `anysupply:<check>:<item>` for a failing sign-off
   item, `brief:<kind>:<name>` for the project's own (cells, faults, corners, use cases, studies). A row under
   which nothing fails is removed.
@@ -295,6 +304,7 @@ Bounds by count, checked by the code that spends them. Times are for a 2-core ma
 |---|---|---|
 | `.ci/run` | 60 minutes with HOME empty; aim 45 | 742 s on 8 cores (2026-12-19, Results, section CI) |
 | characterisation | 1,500 transients a landing for tt and ss together, checked before anything runs | 1,436 for four cells; 1.16 s of one thread a flip-flop transient (`make views`, 2026-12-19); 2.12 s (dfflc_mscc_1) and 1.92 s (dfflc_phl_1) in the characterisation of 2026-12-20 00:37 UTC (Results, section Characterisation budget) |
+| kit cells' characterisation (`make kitref`) | `KITREF_BOUND` in the Makefile: the plan's count, counted apart from the library's 1,500 and printed | 1,180 transients, 544 s wall on a loaded 8-core machine (2026-12-20, Results, section The kit's own cells) |
 | a constraint search | at most 8 bisection steps, brackets seeded from the neighbouring point | resolution about 27 to 37 ps |
 | use case 1 | every design, both benches, at tt, on every landing; a count printed as done of planned | planned |
 | energy-delay sweep on a landing | 12 evaluations, compared with the committed log | planned |
