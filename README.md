@@ -26,8 +26,8 @@ The design follows "Level conversion for dual-supply systems" (IEEE journal pape
 | tap | ntap1 in each NWell, ptap1 in the substrate | - | built |
 | inv_2 | Y = !A | VDDL | built |
 | cclc_1 | X = A, level shifter from VDDL to VDDH (cross-coupled pMOS converter) | VDDL in, VDDH out | built |
-| dfflc_mscc_1 | Q = D at the rising edge of CLK; master-slave LCFF with a cross-coupled converter | D, CLK at VDDL; Q at VDDH | built (first sizes; CLK 15.26 fF, over the 3 fF bound) |
-| dfflc_phl_1 | QN = !D at the rising edge of CLK; pulsed half-latch LCFF | D, CLK at VDDL; QN at VDDH | built (first sizes; CLK 7.75 fF, over the 3 fF bound) |
+| dfflc_mscc_1 | Q = D at the rising edge of CLK; master-slave LCFF with a cross-coupled converter | D, CLK at VDDL; Q at VDDH | built (first sizes; CLK 19.5 fF at tt by the bench cin_dfflc_mscc_1, over the 3 fF bound) |
+| dfflc_phl_1 | QN = !D at the rising edge of CLK; pulsed half-latch LCFF | D, CLK at VDDL; QN at VDDH | built (first sizes; CLK 7.8 fF at tt by the bench cin_dfflc_phl_1, over the 3 fF bound) |
 | dfflc_mshl_1, lcmux2_2, lcebufn_4, lcebufn_8, buf_4, tie, fill_1, fill_2 | see `signoff/pending` | | not built yet |
 | dfflc_ppr_1, dfflc_psa_1, scan_mux_lcff | see `signoff/pending` | | later |
 
@@ -38,8 +38,8 @@ GDS merge read the description (`python -m anysupply cells` lists the cells); a 
 `signoff/anysupply.toml` keeps its own cell list, and a unit test fails where the two differ.
 Liberty is one library per corner in `lib/`, named as the kit's files are, with both supplies. The Verilog models come
 from the tt characterisation record, the data the tt Liberty is written from.
-The CLK capacitances are those of the datasheets (the characterisation of 2026-12-20, with the figures of `make views`
-on 2026-12-19); their rows are in `signoff/pending`.
+The CLK capacitances are the cin benches' greatest edge (`signoff run --only spec`, 2026-12-20); the datasheets give the
+characteriser's mean of two edges. Their rows are in `signoff/pending`.
 
 ## Commands
 
