@@ -53,8 +53,10 @@ gds: template
 extract: gds
 	signoff extract $(CONFIG) $(SEL)
 
+# The LEF abstracts, then the pin-access check on them: each signal pin needs two Via1 points on the routing grid.
 lef: gds
 	$(foreach c,$(SEL),$(PY) -m anysupply lef --to $(VIEWS)/cells/$(c) $(c) &&) true
+	$(PY) -m anysupply pin-access $(foreach c,$(SEL),$(VIEWS)/cells/$(c)/$(c).lef)
 
 characterise: extract
 	$(if $(SEL_LOGIC),$(PY) -m anysupply characterise $(SEL_LOGIC),@echo "no logic cell selected")

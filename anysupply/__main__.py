@@ -11,6 +11,7 @@ VERBS = {
     "signoff-corners": ("anysupply.signoffcorners", "main", "write signoff/corners.toml from the template"),
     "gds": ("anysupply.layout", "build_main", "CELL...: run cells/CELL/CELL.py into build/gds/CELL.gds"),
     "lef": ("anysupply.abstract", "main", "CELL...: write cells/CELL/CELL.lef from build/gds/CELL.gds"),
+    "pin-access": ("anysupply.pinaccess", "main", "LEF...: each signal pin's Via1 points on the grid; fail one with fewer than two"),
     "characterise": ("anysupply.characterise", "main", "CELL... [--corner C]: tables from build/extracted"),
     "liberty": ("anysupply.liberty", "main", "write lib/<library>_<corner>.lib from the characterised tables"),
     "verilog": ("anysupply.verilog", "main", "CELL...: write cells/CELL/CELL.v"),
@@ -20,6 +21,7 @@ VERBS = {
     "block-place": ("anysupply.block.placement", "main", "write build/block/placement.tcl and placement.json"),
     "gapless-check": ("anysupply.block.gapless", "main", "PLACEMENT.json|DEF: fail on a row with a gap or an overlap"),
     "domain-check": ("anysupply.block.domain", "main", "R1 and R2 of the domain rules on the block's netlist"),
+    "via1-grid": ("anysupply.block.via1grid", "main", "DEF: count the routed block's signal Via1 and those off the routing grid"),
     "corners": ("anysupply.templatedoc", "corners_main", "print the corner table built from VDDL_NOM"),
 }
 

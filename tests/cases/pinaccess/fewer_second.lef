@@ -1,0 +1,58 @@
+# A test input for the pin-access check: pin A has two points and Y one, in that order: the summary names Y
+# as the pin with the fewest (fewer_first.lef has them the other way round).
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO pin_x
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN pin_x 0 0 ;
+  SIZE 1.92 BY 5.46 ;
+  SYMMETRY X Y ;
+  SITE anysupply_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.535 0.585 2.245 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 1.535 1.065 1.825 ;
+    END
+  END Y
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 0.69 1.92 0.99 ;
+    END
+  END VDDL
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.4 0.4 1.6 1.37 ;
+    LAYER Via1 ;
+      RECT 1.405 0.745 1.595 0.935 ;
+  END
+END pin_x
+
+END LIBRARY

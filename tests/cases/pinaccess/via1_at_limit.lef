@@ -1,0 +1,59 @@
+# A test input for the pin-access check: as just_wide.lef, with a Via1 cut in OBS whose lower edge is
+# y = 2.415, V1.b (0.22 um) above a Via1 at (0.48, 2.10): A keeps both points.
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO pin_x
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN pin_x 0 0 ;
+  SIZE 1.92 BY 5.46 ;
+  SYMMETRY X Y ;
+  SITE anysupply_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+    ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 1.535 0.585 2.245 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 1.535 1.065 2.665 ;
+    END
+  END Y
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 0.69 1.92 0.99 ;
+    END
+  END VDDL
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.4 0.4 1.6 1.37 ;
+    LAYER Via1 ;
+      RECT 1.405 0.745 1.595 0.935 ;
+      RECT 0.385 2.415 0.575 2.605 ;
+  END
+END pin_x
+
+END LIBRARY
