@@ -1,8 +1,10 @@
 """LEF abstracts, written from the layout: python -m anysupply lef CELL...
 
-For each cell, build/gds/<cell>.gds gives the size (prBoundary), the metal and the labels;
-cells/<cell>/<cell>.spice gives the ports, their order and their directions. Each port's PIN holds
-every piece of metal on its net (traced through Via1 to Via4); metal on no labelled net is OBS.
+For each cell, build/gds/<cell>.gds gives the size (prBoundary), the metal, the pin shapes and the
+labels; cells/<cell>/<cell>.spice gives the ports, their order and their directions. Each port's net is
+traced through Via1 to Via4. Its PIN holds, on each metal, the pieces of that net that carry a shape on
+the metal's pin purpose (8/2 for Metal1, as the cell scripts draw them): the access metal that the cell
+offers the router. The rest of the net inside the cell is OBS, as is metal on no labelled net.
 A signal PIN states the gate area (ANTENNAGATEAREA) and the diffusion area (ANTENNADIFFAREA) that
 its net reaches through Cont, for the router's antenna rules.
 - USE: VSS and GND are GROUND, names with VDD are POWER (DIRECTION INOUT), the rest SIGNAL.
@@ -12,7 +14,8 @@ its net reaches through Cont, for the router's antenna rules.
 - CLASS: CORE; CORE WELLTAP for a cell with Activ and no device; CORE SPACER with neither.
 - Via cuts (Via1 to Via4) are OBS on their own layers, so that a router keeps its own vias clear of them.
 A missing or unreadable GDS or schematic, a label on no metal, two names on one net, a port with
-no metal or metal labelled with a name that is no port: each stops the writer with an error.
+no metal or no pin shape, a pin shape on no labelled metal, or metal labelled with a name that is no
+port: each stops the writer with an error.
 """
 from __future__ import annotations
 
@@ -33,6 +36,7 @@ CUTS = {"Metal2": 19, "Metal3": 29, "Metal4": 49, "Metal5": 66}
 # LEF name of the cut below each metal, for OBS.
 CUT_NAMES = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
 TEXT_PURPOSES = (0, 2, 25)  # texts on a metal's drawing, pin or label purpose name its net
+PIN_DATATYPE = 2  # the kit's pin purpose (Metal1.pin is 8/2), on which anysupply.layout draws a port's access metal
 BOUNDARY = t.LAYERS["prBoundary"]
 ACTIV = t.LAYERS["Activ"]
 GATPOLY = t.LAYERS["GatPoly"]
@@ -286,6 +290,8 @@ def abstract(gds: Path, schematic: Path, name: str) -> Abstract:
     part = read_schematic(schematic, name)
     nets = trace(layout, cell)
     ports = {subckt.fold(port): port for port in part.ports}
+    pin_shapes = {metal: _region(layout, cell, number, PIN_DATATYPE) for metal, number in METALS.items()}
+    unclaimed = {metal: region.dup() for metal, region in pin_shapes.items()}
     by_port: dict[str, dict[str, db.Region]] = {}
     areas: dict[str, list[int]] = {}  # port: [gate area, diffusion area] in dbu squared
     obstructions: dict[str, db.Region] = {}
@@ -299,14 +305,31 @@ def abstract(gds: Path, schematic: Path, name: str) -> Abstract:
         label = subckt.fold(next(iter(net.names)))
         if label not in ports:
             raise AbstractError(f"{name}: the label {next(iter(net.names))} names no port of .subckt {name}")
+        # The PIN: the pieces of the net's metal that carry a pin shape; the rest of the net is OBS.
         for metal, region in net.shapes.items():
-            by_port.setdefault(ports[label], {}).setdefault(metal, db.Region()).insert(region)
+            merged = region.merged()
+            access = merged.interacting(pin_shapes[metal])
+            unclaimed[metal] -= merged
+            if not access.is_empty():
+                by_port.setdefault(ports[label], {}).setdefault(metal, db.Region()).insert(access)
+            rest = merged.not_interacting(pin_shapes[metal])
+            if not rest.is_empty():
+                obstructions.setdefault(metal, db.Region()).insert(rest)
         area = areas.setdefault(ports[label], [0, 0])
         area[0] += net.gate_area
         area[1] += net.diffusion_area
-    missing = [port for port in part.ports if port not in by_port]
+    labelled = {ports[subckt.fold(next(iter(net.names)))] for net in nets if net.names}
+    missing = [port for port in part.ports if port not in labelled]
     if missing:
         raise AbstractError(f"{name}: the ports {', '.join(missing)} have no labelled metal")
+    stray = [f"{metal} at {region.bbox().center().x * dbu:g}, {region.bbox().center().y * dbu:g}"
+             for metal, region in unclaimed.items() if not region.is_empty()]
+    if stray:
+        raise AbstractError(f"{name}: pin shapes on no labelled metal: {'; '.join(stray)}")
+    shapeless = [port for port in part.ports if port not in by_port]
+    if shapeless:
+        raise AbstractError(f"{name}: the ports {', '.join(shapeless)} have no pin shape (a metal's pin purpose, "
+                            f"datatype {PIN_DATATYPE}) on their metal")
     has_activ = not _region(layout, cell, *ACTIV).is_empty()
     kind = "CORE" if part.devices else "CORE WELLTAP" if has_activ else "CORE SPACER"
     pins = [(part.port(port), {metal: rects(region) for metal, region in sorted(by_port[port].items(), key=lambda m: list(METALS).index(m[0]))})

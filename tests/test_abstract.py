@@ -1,5 +1,5 @@
-"""The LEF writer (anysupply.abstract): pins from labelled metal, OBS for the rest, and a failure for
-every input it cannot read or that would give a false abstract."""
+"""The LEF writer (anysupply.abstract): pins from the labelled metal that carries a pin shape, OBS for the
+rest, and a failure for every input it cannot read or that would give a false abstract."""
 import shutil
 from pathlib import Path
 
@@ -10,6 +10,12 @@ from anysupply import abstract
 
 CASES = Path(__file__).parent / "cases" / "abstract"
 M1, M2, V1, BOUNDARY, M1_LABEL, M2_LABEL = (8, 0), (10, 0), (19, 0), (189, 4), (8, 25), (10, 25)
+M1_PIN, M2_PIN = (8, 2), (10, 2)
+
+
+def pinned(layer, box):
+    """A port's metal: the drawing shape and the same shape on the pin purpose, as anysupply.layout draws it."""
+    return [(layer, box), ({M1: M1_PIN, M2: M2_PIN}[layer], box)]
 
 
 def write_gds(path, name, boxes, texts, boundary=(0, 0, 1.92, 5.46)):
@@ -27,14 +33,14 @@ def write_gds(path, name, boxes, texts, boundary=(0, 0, 1.92, 5.46)):
 
 
 def rails(w=1.92):
-    boxes = [(M1, (0, -0.22, w, 0.22)), (M1, (0, 5.24, w, 5.68)), (M2, (0, 0.69, w, 0.99))]
+    boxes = [*pinned(M1, (0, -0.22, w, 0.22)), *pinned(M1, (0, 5.24, w, 5.68)), *pinned(M2, (0, 0.69, w, 0.99))]
     texts = [(M1_LABEL, "VSS", 0.5, 0), (M1_LABEL, "VDDH", 0.5, 5.46), (M2_LABEL, "VDDL", 0.5, 0.84)]
     return boxes, texts
 
 
 def buf_case(tmp_path, extra_boxes=(), extra_texts=(), drop=()):
     boxes, texts = rails()
-    boxes += [(M1, (0.43, 1.55, 0.71, 1.9)), (M1, (0.92, 0.4, 1.17, 2.92)), *extra_boxes]
+    boxes += [*pinned(M1, (0.43, 1.55, 0.71, 1.9)), *pinned(M1, (0.92, 0.4, 1.17, 2.92)), *extra_boxes]
     texts += [(M1_LABEL, "A", 0.57, 1.68), (M1_LABEL, "X", 1.045, 2.1), *extra_texts]
     texts = [t for t in texts if t[1] not in drop]
     return write_gds(tmp_path / "buf_x.gds", "buf_x", boxes, texts)
@@ -63,12 +69,43 @@ def test_unlabelled_metal_becomes_obs(tmp_path):
     assert [(b.left, b.bottom, b.right, b.top) for b in found.obstructions["Metal1"]] == [(1450, 3500, 1700, 4000)]
 
 
-def test_via1_joins_metal1_to_its_rail(tmp_path):
+def test_via1_joins_metal1_to_its_rail_and_the_metal1_with_no_pin_shape_is_obs(tmp_path):
     gds = buf_case(tmp_path, extra_boxes=[(M1, (1.45, 0.4, 1.66, 1.37)), (V1, (1.46, 0.745, 1.65, 0.935))])
     found = abstract.abstract(gds, CASES / "buf_x.spice", "buf_x")
     vddl = dict((p.name, s) for p, s in found.pins)["VDDL"]
-    assert set(vddl) == {"Metal1", "Metal2"}
-    assert set(found.obstructions) == {"Via1"}  # no metal is OBS; the cut is, for the router
+    assert set(vddl) == {"Metal2"}  # the rail, which carries the pin shape
+    assert set(found.obstructions) == {"Metal1", "Via1"}  # the Metal1 under the cut, and the cut, for the router
+    assert [(b.left, b.bottom, b.right, b.top) for b in found.obstructions["Metal1"]] == [(1450, 400, 1660, 1370)]
+
+
+def test_a_signal_pin_holds_its_access_metal_and_the_rest_of_its_net_is_obs(tmp_path):
+    # X's pin strip, a Via1 up to a Metal2 wire, and a second Metal1 piece of X that the wire reaches.
+    extra = [(V1, (0.95, 2.6, 1.14, 2.79)), (M2, (0.9, 2.55, 1.8, 2.85)), (V1, (1.55, 2.6, 1.74, 2.79)),
+             (M1, (1.5, 2.5, 1.8, 3.2))]
+    found = abstract.abstract(buf_case(tmp_path, extra_boxes=extra), CASES / "buf_x.spice", "buf_x")
+    x = dict((p.name, s) for p, s in found.pins)["X"]
+    assert set(x) == {"Metal1"}
+    assert [(b.left, b.bottom, b.right, b.top) for b in x["Metal1"]] == [(920, 400, 1170, 2920)]
+    assert [(b.left, b.bottom, b.right, b.top) for b in found.obstructions["Metal1"]] == [(1500, 2500, 1800, 3200)]
+    assert [(b.left, b.bottom, b.right, b.top) for b in found.obstructions["Metal2"]] == [(900, 2550, 1800, 2850)]
+    text = abstract.lef_text(found, "x")
+    pin_x = text[text.index("PIN X"):text.index("END X")]
+    assert "Metal2" not in pin_x and "RECT 1.5 2.5 1.8 3.2 ;" not in pin_x
+
+
+def test_a_port_with_no_pin_shape_fails(tmp_path):
+    boxes, texts = rails()
+    boxes += [*pinned(M1, (0.43, 1.55, 0.71, 1.9)), (M1, (0.92, 0.4, 1.17, 2.92))]  # X drawn, no pin shape
+    texts += [(M1_LABEL, "A", 0.57, 1.68), (M1_LABEL, "X", 1.045, 2.1)]
+    gds = write_gds(tmp_path / "buf_x.gds", "buf_x", boxes, texts)
+    with pytest.raises(abstract.AbstractError, match="the ports X have no pin shape"):
+        abstract.abstract(gds, CASES / "buf_x.spice", "buf_x")
+
+
+def test_a_pin_shape_on_unlabelled_metal_fails(tmp_path):
+    gds = buf_case(tmp_path, extra_boxes=pinned(M1, (1.45, 3.5, 1.7, 4.0)))
+    with pytest.raises(abstract.AbstractError, match="pin shapes on no labelled metal: Metal1 at 1.575, 3.75"):
+        abstract.abstract(gds, CASES / "buf_x.spice", "buf_x")
 
 
 def test_tap_like_cell_is_welltap_and_spacer_without_activ(tmp_path):
