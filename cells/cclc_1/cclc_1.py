@@ -7,13 +7,19 @@
   XPO 0.75/0.13 (the output inverter).
 
 Left to right: a VSS strap on the left side, the input inverter (XPI over XNI, A's GatPoly contact
-between the bands), XN1 under XP1 (their XB drains on one Metal1 strip), XN2 under XP2 (XT), XNO
+above XNI), XN1 under XP1 (their XB drains on one Metal1 strip), XN2 under XP2 (XT), XNO
 under XPO (X). XP1 and XP2 sit at the top of the VDDH band; their gates run down below them to
 GatPoly contacts: XP1's reaches the XT strip by a Metal1 route, XP2's reaches the XB strip by a
 second route higher up, and a GatPoly bar under the XT strip joins XP2's gate to the output
 inverter's. A reaches XN1 by a GatPoly bar under the AB strip; AB reaches XN2 by a GatPoly bar
 through the empty right part of the VDDL band. Each nMOS source has its own Metal1 strap to the VSS
 rail. No VDDL-swing net (A, AB) touches a VDDH pMOS gate.
+
+Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48,
+y of 0.42 from the cell's origin) whose Metal1 enclosure lies inside it. A is a Metal1 strip over
+(0.48, 2.94) and (0.48, 3.36), above XNI's VSS bar, clear of the VSS strap that keeps a pin between
+the bands off x = 0.48. X is widened to the left between the VSS strap under it and the VDDH strap
+above it, over (4.32, 2.94), (4.32, 3.36) and (4.32, 3.78).
 The schematic (cclc_1.spice) is written apart; LVS compares the two.
 """
 from anysupply import template as t
@@ -57,12 +63,20 @@ def build() -> CellLayout:
         raise ValueError("the drain columns of the nMOS and the VDDH pMOS do not line up")
 
     # ---------------------------------------------------------------- A
-    # XPI's gate runs on to XNI's; A's GatPoly contact lies between the bands, as in inv_2.
+    # XPI's gate runs on to XNI's, and on up to A's GatPoly contact, jogged left, on the track y = 2.94.
+    # A's Metal1 is a strip at x = 0.48 that holds a Via1 with its Metal1 end caps (V1.c1) on the
+    # tracks y = 2.94 and 3.36, and covers the contact.
     ga = xpi.gates[0]
     cell.rect("GatPoly", (ga[0], ga[3] - 0.1, ga[2], xni.gates[0][1] + 0.1))
-    a_cont = cell.gate_contact(0.625, 1.70)
-    cell.rect("GatPoly", (a_cont[0] - 0.07, a_cont[1] - 0.07, ga[2], a_cont[3] + 0.07))
-    cell.pin("A", "Metal1", [(0.43, 1.55, 0.755, 1.85)], label_at=(0.59, 1.70))
+    a_y = t.grid_y(7)  # 2.94
+    a_cont = cell.gate_contact(0.60, a_y)
+    cell.rect("GatPoly", (ga[0], xni.gates[0][3] - 0.1, ga[2], a_cont[3] + 0.07))
+    half = round(t.RULES["V1_a"] / 2 + t.RULES["V1_c1"], 3)  # 0.145: Metal1 past a Via1's centre on its end-cap sides
+    side = round(t.RULES["V1_a"] / 2 + t.RULES["V1_c"], 3)  # 0.105: the same on the other sides
+    a_x = t.SITE_WIDTH  # 0.48: a Metal2 track
+    a_strip = (round(a_x - side, 3), round(a_y - half, 3), round(a_x + side, 3), round(t.grid_y(8) + half, 3))
+    a_pad = (a_strip[0], a_cont[1], round(a_cont[2] + t.RULES["M1_c1"], 3), a_cont[3])
+    cell.pin("A", "Metal1", [a_strip, a_pad], label_at=(a_x, a_y))
     # A to XN1's gate: a GatPoly bar under the AB strip.
     g1 = xn1.gates[0]
     cell.rect("GatPoly", (ga[0], 1.61, g1[2], 1.77))
@@ -103,8 +117,13 @@ def build() -> CellLayout:
     cell.rect("GatPoly", (go[0], xno.gates[0][3] - 0.1, go[2], go[1] + 0.1))
 
     # ---------------------------------------------------------------- X
-    cell.pin("X", "Metal1", [(round(x_x - 0.08, 3), xno.metal1[1][1], round(x_x + 0.08, 3), xpo.metal1[1][3])],
-             label_at=(x_x, t.grid_y(8)))
+    # X's strip, widened to the left between XNO's VSS strap and XPO's VDDH strap (M1.b from each), so
+    # that a Via1 with its Metal1 end caps (V1.c1) lands at x = 4.32 on the tracks y = 2.94, 3.36, 3.78.
+    x_strip = (round(x_x - 0.08, 3), xno.metal1[1][1], round(x_x + 0.08, 3), xpo.metal1[1][3])
+    x_wide_x = round(9 * t.SITE_WIDTH, 3)  # 4.32
+    x_wide = (round(x_wide_x - side, 3), round(xno.metal1[0][3] + t.RULES["M1_b"], 3), x_strip[2],
+              round(xpo.metal1[0][1] - t.RULES["M1_b"], 3))  # over the strip too: X's label lies on both shapes
+    cell.pin("X", "Metal1", [x_strip, x_wide], label_at=(x_x, t.grid_y(8)))
 
     # ---------------------------------------------------------------- VDDH
     for s, column in ((xp1, 1), (xp2, 0), (xpo, 0)):

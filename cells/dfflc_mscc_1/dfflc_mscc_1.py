@@ -24,6 +24,14 @@ and SB join their chains and the latch on Metal1 bars at 3.83 to 3.99; SB reache
 Metal2 at 3.00 and the output inverter on Metal1 at 3.22 to 3.38. The P region's sources reach the
 VDDL rail by Via1; every other source has its own Metal1 strap to its rail.
 No VDDL-swing net (CLK, CKB, D, M, MB, MB2) reaches a VDDH pMOS gate: those gates are S and SB only.
+
+Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48,
+y of 0.42 from the cell's origin) whose Metal1 enclosure lies inside it, clear of the Metal2 tracks.
+The cell is to be redrawn; these are the least changes that give each pin two or more points. CLK's
+strip (XPC1's pad) is widened over x = 1.44 on the tracks y = 1.68 to 2.52, under the M track. D's
+stub (XPD1's pad) is widened to the left over x = 4.80 on the tracks y = 1.68 and 2.10; for that,
+XPF2's CLK pad stands at y = 2.60 (CLK_CLEAR_PAD) rather than at P_HIGH, so that its stub starts M1.b
+above D. Q's strip is widened to 0.21 um, centred on x = 17.76, on the tracks y = 2.52 to 4.62.
 """
 from anysupply import template as t
 from anysupply.layout import CellLayout
@@ -44,6 +52,7 @@ OUT_BAR = (3.22, 3.38)  # Metal1 from SB to the output inverter's gate pad
 
 # Gate pad heights (Cont centres) and their jog from the gate line's centre.
 P_LOW, P_HIGH = 1.70, 2.20  # over the VDDL pMOS (Activ top 1.39)
+CLK_CLEAR_PAD = 2.60  # XPF2's CLK pad: its stub starts M1.b above D's access metal (to y = 2.245)
 CLK_BAR = 3.50  # the write chains' CLK pad, over the VSS column
 JOG = 0.20  # a low pad's centre from its line, over the source column beside it
 HIGH_JOG = 0.125  # a high pad's centre from its line, away from the drain column
@@ -142,8 +151,8 @@ def build() -> CellLayout:
     w.to_track("CKB", x, high_bottom, TRACK["CKB"])
     w.to_track("MB", pm.columns[2], pm.metal1[2][1], TRACK["MB"])
     x = r(gx(pm.gates[2]) + HIGH_JOG)
-    pad(cell, pm.gates[2], x, P_HIGH)
-    w.to_track("CLK", x, high_bottom, TRACK["CLK"])
+    pad(cell, pm.gates[2], x, CLK_CLEAR_PAD)
+    w.to_track("CLK", x, r(CLK_CLEAR_PAD - 0.13), TRACK["CLK"])
     d_pin_x = r(gx(pm.gates[3]) + JOG)
     pad(cell, pm.gates[3], d_pin_x, P_LOW)
 
@@ -283,11 +292,27 @@ def build() -> CellLayout:
     w.tracks()
 
     # ================================================================ pins
-    cell.pin("CLK", "Metal1", [(r(clk_pin_x - 0.08), r(P_LOW - 0.13), r(clk_pin_x + 0.08), 4.70)],
+    # Each pin's access metal: a Via1 (V1.a) with V1.c of Metal1 at its sides and V1.c1 at its ends
+    # around each point of the routing grid that it offers.
+    half = r(t.RULES["V1_a"] / 2 + t.RULES["V1_c1"])  # 0.145
+    side = r(t.RULES["V1_a"] / 2 + t.RULES["V1_c"])  # 0.105
+
+    def access(x: float, low: int, high: int) -> tuple:
+        """Metal1 around Via1 points at x on the tracks low to high (t.grid_y), end caps above and below."""
+        return (r(x - side), r(t.grid_y(low) - half), r(x + side), r(t.grid_y(high) + half))
+
+    clk_strip = (r(clk_pin_x - 0.08), r(P_LOW - 0.13), r(clk_pin_x + 0.08), 4.70)
+    clk_access = access(r(3 * t.SITE_WIDTH), 4, 6)  # x = 1.44; y = 1.68 to 2.52
+    clk_access = (min(clk_access[0], clk_strip[0]), *clk_access[1:])  # no step at the strip's left edge
+    d_access = access(r(10 * t.SITE_WIDTH), 4, 5)  # x = 4.80; y = 1.68, 2.10
+    d_access = (*d_access[:2], max(d_access[2], d_stub[2]), d_access[3])  # over the stub's width: no step
+    q_strip = (r(q_x - 0.08), out[0].metal1[1][1], r(q_x + 0.08), out[1].metal1[1][3])
+    q_x_grid = r(37 * t.SITE_WIDTH)  # 17.76
+    q_access = (r(q_x_grid - side), q_strip[1], r(q_x_grid + side), q_strip[3])
+    cell.pin("CLK", "Metal1", [clk_strip, clk_access],
              label_at=(clk_pin_x, t.grid_y(6)))
-    cell.pin("D", "Metal1", [d_stub], label_at=(d_pin_x, t.grid_y(5)))
-    cell.pin("Q", "Metal1", [(r(q_x - 0.08), out[0].metal1[1][1], r(q_x + 0.08), out[1].metal1[1][3])],
-             label_at=(q_x, t.grid_y(8)))
+    cell.pin("D", "Metal1", [d_stub, d_access], label_at=(d_pin_x, t.grid_y(5)))
+    cell.pin("Q", "Metal1", [q_strip, q_access], label_at=(q_x, t.grid_y(8)))
     return cell
 
 

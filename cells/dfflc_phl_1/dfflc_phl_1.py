@@ -27,6 +27,15 @@ the nMOS band. C3 (y = 3.50) and CLK (y = 3.92) run on Metal2 above the delay li
 Metal1 strap to the VSS rail, every VDDH pMOS source one to the VDDH rail, every VDDL pMOS source a Via1 to
 the VDDL rail.
 No VDDL-swing net (CLK, C1, C2, C3, PB, CK, D) reaches a VDDH pMOS gate: those gates are X and XB only.
+
+Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48,
+y of 0.42 from the cell's origin) whose Metal1 enclosure lies inside it, clear of the Metal2 tracks.
+The cell is not redrawn here (its sizes come from the energy-delay sweep); these are the least changes
+that give each pin two or more points. CLK's strip is widened to 0.21 um, centred on x = 0.96, and run
+down to y = 2.375, over the tracks y = 2.52 to 3.36. D's bar has a Metal1 block over it, from MN1's
+D column over (9.60, 3.36) and (10.08, 3.36), M1.b above MN3's VSS strap. QN's strip is widened to the
+left over x = 14.88 on the tracks y = 2.52 and 2.94, below the X bar that reaches the output inverter's
+pad.
 """
 from anysupply import template as t
 from anysupply.layout import CellLayout
@@ -293,11 +302,26 @@ def build() -> CellLayout:
     d.m1(hl.x_x - 0.08, LATCH_BAR[0], x_pad + 0.13, LATCH_BAR[1])
 
     # ================================================================ pins
+    # Each pin's access metal: a Via1 (V1.a) with V1.c of Metal1 at its sides and V1.c1 at its ends
+    # around each point of the routing grid that it offers.
+    half = r(t.RULES["V1_a"] / 2 + t.RULES["V1_c1"])  # 0.145
+    side = r(t.RULES["V1_a"] / 2 + t.RULES["V1_c"])  # 0.105
     qn = xno.columns[1]
     qn_strip = (r(qn - 0.08), xno.metal1[1][1], r(qn + 0.08), xpo.metal1[1][3])
-    cell.pin("QN", "Metal1", [qn_strip], label_at=(qn, t.grid_y(7)))
-    cell.pin("CLK", "Metal1", [clk_pin], label_at=(clk_x, t.grid_y(8)))
-    cell.pin("D", "Metal1", [d_pin], label_at=(d_x, t.grid_y(6)))
+    qn_x = r(31 * t.SITE_WIDTH)  # 14.88
+    qn_access = (r(qn_x - side), r(t.grid_y(6) - half), qn_strip[2], r(t.grid_y(7) + half))  # y = 2.52, 2.94
+    if qn_access[3] + t.RULES["M1_b"] > LATCH_BAR[0] + 1e-9:
+        raise ValueError("QN's access metal is too near the X bar")
+    clk_grid = r(2 * t.SITE_WIDTH)  # 0.96
+    clk_access = (r(clk_grid - side), r(t.grid_y(6) - half), r(clk_grid + side), r(t.grid_y(8) + half))  # y = 2.52 to 3.36
+    # D: a block over the D bar from MN1's D column, over x = 9.60 and 10.08 on the track y = 3.36, under
+    # the X track; D's label sits where the column meets the bar, on both pin shapes.
+    d_access = (d_pin[0], r(D_PAD - 0.08), r(21 * t.SITE_WIDTH + half), r(t.grid_y(8) + half))
+    if d_access[1] < mn3.metal1[0][3] + t.RULES["M1_b"] - 1e-9:
+        raise ValueError("D's access metal is too near MN3's VSS strap")
+    cell.pin("QN", "Metal1", [qn_strip, qn_access], label_at=(qn, t.grid_y(7)))
+    cell.pin("CLK", "Metal1", [clk_pin, clk_access], label_at=(clk_x, t.grid_y(8)))
+    cell.pin("D", "Metal1", [d_pin, d_access], label_at=(d_x, D_PAD))
     right = max(xno.activ[2], xpo.activ[2])
     if right + 0.18 > cell.width:
         raise ValueError(f"the output inverter's Activ ({right}) is too near the cell's side ({cell.width})")
