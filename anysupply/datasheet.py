@@ -1,7 +1,7 @@
 """Datasheet writer: cells/<cell>/datasheet.md, one page from the cell's tt characterisation.
 
-A text symbol, the function table, the pins with their swing and related supply, the area, a few
-tt figures (delays, input capacitance, leakage, energy), the specification rows that name the cell
+A text symbol, the function table, the pins with their swing and related supply, each signal pin's
+access points (anysupply.pinaccess, from the cell's LEF), the area, a few tt figures (delays, input capacitance, leakage, energy), the specification rows that name the cell
 (those of the sign-off configuration, and those that signoff/pending still lists), and the run that
 made the figures. A level shifter's page says from which supply to which it converts, and gives its
 energy by supply.
@@ -15,7 +15,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import celldesc, charrecord, liberty, template
+from . import celldesc, charrecord, liberty, pinaccess, template
 from .libfunction import parse_function
 
 GENERATOR = "python -m anysupply datasheet"
@@ -208,7 +208,23 @@ def flop_figures(data: dict) -> list[str]:
     return L
 
 
-def render(data: dict, area: tuple[float, str], rows: list[dict], lib_name: str, made: str) -> str:
+def access_lines(found: list[pinaccess.PinPoints], lef: str) -> list[str]:
+    """The section that gives each signal pin's access points, as the pin-access check counts them."""
+    L = ["## Pin access", "",
+         f"Via1 points on the routing grid (x a multiple of {pinaccess.X_PITCH / pinaccess.NM:g} um, y of "
+         f"{pinaccess.Y_PITCH / pinaccess.NM:g} um, from the cell's origin) whose Metal1 enclosure (V1.c at two sides, "
+         "V1.c1 at the others) lies inside the pin, clear of the cell's other Via1 and Metal2, read from "
+         f"{lef} by `{pinaccess.GENERATOR}`; each signal pin has at least {pinaccess.MIN_POINTS}.", "",
+         "| pin | points | where (um) |", "|---|---|---|"]
+    for pin in found:
+        where = ", ".join(f"({pinaccess.um(x)}, {pinaccess.um(y)})" for x, y in pin.points) or "-"
+        L.append(f"| {pin.pin} | {len(pin.points)} | {where} |")
+    return L + [""]
+
+
+def render(data: dict, area: tuple[float, str], rows: list[dict], lib_name: str, made: str,
+           access: list[str] | None = None) -> str:
+    """The page. access: the lines of access_lines, placed after the pins (write always gives them)."""
     cell, run = data["cell"], data["run"]
     corner = data["corner"]
     inputs = [p for p, i in data["pins"].items() if i["direction"] == "input"]
@@ -254,6 +270,7 @@ def render(data: dict, area: tuple[float, str], rows: list[dict], lib_name: str,
         "",
         f"Supply pins: {', '.join(data['supplies'])}. At tt: {supplies}.",
         "",
+        *(access or []),
         "## Area",
         "",
         f"{area[0]:.4g} um2, from {area[1]}.",
@@ -368,12 +385,18 @@ def write(cell: str, root: Path = Path("."), out: Path | None = None) -> Path:
     except (charrecord.RecordError, celldesc.DescriptionError) as error:
         raise DatasheetError(str(error)) from None
     area = liberty.area_of(cell, root, out)
+    lef = (root if out is None else out) / "cells" / cell / f"{cell}.lef"
+    try:
+        found = pinaccess.check_lef(lef)
+    except pinaccess.PinAccessError as error:
+        raise DatasheetError(f"{cell}: the pins' access points cannot be read: {error}") from None
     rows = bound_rows(cell, root)
     made = data["run"]["date"]
     tt = template.corners()["tt"]
     target = (root if out is None else out) / "cells" / cell / "datasheet.md"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(render(data, area, rows, template.liberty_name(tt), made))
+    target.write_text(render(data, area, rows, template.liberty_name(tt), made,
+                             access_lines(found, f"cells/{cell}/{cell}.lef")))
     return target
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import celldesc, charrecord, datasheet
+from anysupply import celldesc, charrecord, datasheet, pinaccess
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -69,3 +69,20 @@ def test_physical_cell_of_a_class_with_no_placement_rule_fails():
                           'levels = { VDDH = "vddh", VDDL = "vddl" }\n', "fill_1.toml")
     with pytest.raises(datasheet.DatasheetError, match="fill_1.toml: no placement rule for a fill cell"):
         datasheet.render_physical(fill, (1.0, "x.lef"))
+
+
+# ---------------------------------------------------------------- the pins' access points
+def test_page_gives_each_signal_pin_its_access_points_after_the_pins():
+    found = pinaccess.check_lef(Path(__file__).parent / "cases" / "pinaccess" / "fewer_first.lef")
+    data = charrecord.read(CASES / "inv_2_tt.json")
+    text = datasheet.render(data, (10.4832, "cells/inv_2/inv_2.lef"), [], "x.lib", "",
+                            datasheet.access_lines(found, "cells/inv_2/inv_2.lef"))
+    assert text.index("## Pins") < text.index("## Pin access") < text.index("## Area")
+    assert "| A | 1 | (0.48, 1.68) |" in text
+    assert "| Y | 3 | (0.96, 1.68), (0.96, 2.1), (0.96, 2.52) |" in text
+    assert "read from cells/inv_2/inv_2.lef by `python -m anysupply pin-access`; each signal pin has at least 2." in text
+
+
+def test_a_pin_with_no_point_reads_as_a_dash():
+    found = pinaccess.check_lef(Path(__file__).parent / "cases" / "pinaccess" / "no_point.lef")
+    assert "| A | 0 | - |" in datasheet.access_lines(found, "x.lef")
