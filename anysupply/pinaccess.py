@@ -144,7 +144,8 @@ def pin_points(macro: lefread.Macro, name: str, rules: Rules) -> PinPoints:
     return PinPoints(macro.name, name, points, blocked)
 
 
-def signal_pins(macro: lefread.Macro, where: Path) -> list[str]:
+def signal_pins(macro: lefread.Macro) -> list[str]:
+    """The names of the macro's signal pins; a pin that states no USE fails."""
     names = []
     for pin in macro.pins.values():
         if not pin.use:
@@ -161,7 +162,7 @@ def check_lef(path: Path, rules: Rules | None = None) -> list[PinPoints]:
         found = lefread.macros(path)
     except lefread.LefError as error:
         raise PinAccessError(str(error)) from None
-    return [pin_points(macro, name, rules) for macro in found for name in signal_pins(macro, path)]
+    return [pin_points(macro, name, rules) for macro in found for name in signal_pins(macro)]
 
 
 def line(found: PinPoints) -> str:

@@ -3,10 +3,11 @@
 Reads the DEF that the block's flow writes (build/block/6_final.def) and counts every Via1 of every
 signal net in NETS (a via of the kit's named Via1_* or of a VIAS entry whose LAYERS hold Via1), and
 those whose centre lies off the grid: x off the Metal2 tracks, y off the Metal1 tracks, as the DEF's
-TRACKS statements give them (start and step). A Via1 off the grid is one that the router could not
-land on a pin's access point on the grid. The counts are printed with each off-grid via's net and
-place in um; the verb measures and does not judge (exit 0), but a missing or garbled DEF, a DEF with no
-TRACKS for Metal2 X or Metal1 Y, an unreadable NETS section or an unknown via name fails (exit 2).
+TRACKS statements give them (start and step). A signal Via1 in a cell's row lands on a pin; one off
+the grid lands where no Metal2 track crosses a Metal1 track. The counts are printed with each off-grid
+via's net and place in um. The verb measures and does not judge (exit 0), but a missing or garbled DEF,
+a DEF with no TRACKS for Metal2 X or Metal1 Y, an unreadable NETS section or an unknown via name fails
+(exit 2).
 """
 from __future__ import annotations
 
