@@ -18,7 +18,7 @@ module dfflc_mscc_1 (
   specify
     (posedge CLK => (Q +: D)) = (0.177, 0.518);  // rising_edge
     // Checks: the larger of rise_constraint and fall_constraint at index_1[1] = 0.2 ns (D slew) and index_2[1] = 0.2 ns (CLK slew): setup fall_constraint, hold rise_constraint.
-    $setuphold(posedge CLK, D, 0.748, -0.311);
+    $setuphold(posedge CLK, D, 0.749, -0.312);
     $width(posedge CLK, 0.228);
     $width(negedge CLK, 1.044);
   endspecify

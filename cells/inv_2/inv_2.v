@@ -13,7 +13,7 @@ module inv_2 (
 );
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.072, 0.069);  // negative_unate
+    (A -=> Y) = (0.072, 0.068);  // negative_unate
   endspecify
 endmodule
 `endcelldefine

@@ -26,12 +26,21 @@ Level shifter from VDDL to VDDH (Liberty: is_level_shifter, level_shifter_type L
 
 | pin | direction | swing | related supply | highest level it tolerates | capacitance at tt |
 |---|---|---|---|---|---|
-| A | input | VSS to VDDL | VDDL | VDDH | 2.85 fF |
+| A | input | VSS to VDDL | VDDL | VDDH | 2.79 fF |
 | X | output | VSS to VDDH | VDDH | - | - |
 
 Capacitance is charge over swing: the charge that the pin's source delivers over the whole switching window of an edge (the input ramp, the output's transition and its settling, less the standing current), over the pin's swing, at 1 fF on the output and the input slew nearest 50 ps; the table gives the mean of the rising and the falling edge. It counts the gate's overlap and Miller charge while the output moves, so it is an upper bound of the pin's load; a Liberty that counts only part of the window, as the kit's does, gives less for the same gate. A combinational input takes the least over its side states (one that holds the output still spares the Miller charge), then the greatest over the arcs it drives.
 
 Supply pins: VDDH, VDDL, VSS. At tt: VDDH = 1.2 V, VDDL = 0.825 V, VSS = 0 V.
+
+## Pin access
+
+Via1 points on the routing grid (x a multiple of 0.48 um, y of 0.42 um, from the cell's origin) whose Metal1 enclosure (V1.c at two sides, V1.c1 at the others) lies inside the pin, clear of the cell's other Via1 and Metal2, read from cells/cclc_1/cclc_1.lef by `python -m anysupply pin-access`; each signal pin has at least 2.
+
+| pin | points | where (um) |
+|---|---|---|
+| A | 2 | (0.48, 2.94), (0.48, 3.36) |
+| X | 3 | (4.32, 2.94), (4.32, 3.36), (4.32, 3.78) |
 
 ## Area
 
@@ -43,22 +52,22 @@ Delays at 50% of each pin's own swing, slews 20% to 80%, a straight input ramp.
 
 | arc | input slew | load | delay, output rise | delay, output fall | slew, rise | slew, fall |
 |---|---|---|---|---|---|---|
-| A to X | 50 ps | 1 fF | 118.1 ps | 545.5 ps | 34.2 ps | 53.6 ps |
-| A to X | 50 ps | 8 fF | 161.5 ps | 597.4 ps | 73.7 ps | 87.3 ps |
-| A to X | 200 ps | 30 fF | 350.2 ps | 762.9 ps | 196.3 ps | 162.8 ps |
-| A to X | 600 ps | 150 fF | 1095.5 ps | 1318.1 ps | 896.7 ps | 570.3 ps |
+| A to X | 50 ps | 1 fF | 119.7 ps | 545.0 ps | 35.2 ps | 54.7 ps |
+| A to X | 50 ps | 8 fF | 163.1 ps | 596.6 ps | 74.5 ps | 88.3 ps |
+| A to X | 200 ps | 30 fF | 351.5 ps | 762.1 ps | 196.7 ps | 164.0 ps |
+| A to X | 600 ps | 150 fF | 1096.8 ps | 1317.2 ps | 897.2 ps | 571.3 ps |
 
 | leakage state | VDDH | VDDL |
 |---|---|---|
 | !A | 92.9 pW | 6.4 pW |
 | A | 69.5 pW | 7.9 pW |
 
-Internal energy of an output rise and fall together (A to X, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 34.54 fJ.
+Internal energy of an output rise and fall together (A to X, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 34.82 fJ.
 
 | supply | output rise | output fall |
 |---|---|---|
-| VDDH | 11.74 fJ | 20.35 fJ |
-| VDDL | 0.03 fJ | 2.41 fJ |
+| VDDH | 11.83 fJ | 20.59 fJ |
+| VDDL | 0.07 fJ | 2.33 fJ |
 
 ## Specification rows that bind the cell
 
@@ -73,5 +82,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 00:37 UTC, on build/extracted/cclc_1.spice; 1436 transients in that run, 0.987 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 01:57 UTC, on build/extracted/cclc_1.spice; 1436 transients in that run, 0.424 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet cclc_1`, from that run's figures.

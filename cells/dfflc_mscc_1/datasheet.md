@@ -28,13 +28,23 @@ Rising-edge flip-flop: Q = D at the rising edge of CLK (Liberty: ff (IQ, IQN) { 
 
 | pin | direction | swing | related supply | highest level it tolerates | capacitance at tt |
 |---|---|---|---|---|---|
-| CLK | input | VSS to VDDL | VDDL | VDDH | 15.26 fF |
-| D | input | VSS to VDDL | VDDL | VDDH | 2.06 fF |
+| CLK | input | VSS to VDDL | VDDL | VDDH | 15.27 fF |
+| D | input | VSS to VDDL | VDDL | VDDH | 2.10 fF |
 | Q | output | VSS to VDDH | VDDH | - | - |
 
 Capacitance is charge over swing: the charge that the pin's source delivers over the whole switching window of an edge (the input ramp, the output's transition and its settling, less the standing current), over the pin's swing, at 1 fF on the output and the input slew nearest 50 ps; the table gives the mean of the rising and the falling edge. It counts the gate's overlap and Miller charge while the output moves, so it is an upper bound of the pin's load; a Liberty that counts only part of the window, as the kit's does, gives less for the same gate. A combinational input takes the least over its side states (one that holds the output still spares the Miller charge), then the greatest over the arcs it drives.
 
 Supply pins: VDDH, VDDL, VSS. At tt: VDDH = 1.2 V, VDDL = 0.825 V, VSS = 0 V.
+
+## Pin access
+
+Via1 points on the routing grid (x a multiple of 0.48 um, y of 0.42 um, from the cell's origin) whose Metal1 enclosure (V1.c at two sides, V1.c1 at the others) lies inside the pin, clear of the cell's other Via1 and Metal2, read from cells/dfflc_mscc_1/dfflc_mscc_1.lef by `python -m anysupply pin-access`; each signal pin has at least 2.
+
+| pin | points | where (um) |
+|---|---|---|
+| CLK | 3 | (1.44, 1.68), (1.44, 2.1), (1.44, 2.52) |
+| D | 2 | (4.8, 1.68), (4.8, 2.1) |
+| Q | 6 | (17.76, 2.52), (17.76, 2.94), (17.76, 3.36), (17.76, 3.78), (17.76, 4.2), (17.76, 4.62) |
 
 ## Area
 
@@ -46,41 +56,41 @@ Delays at 50% of each pin's own swing, slews 20% to 80%, a straight input ramp. 
 
 | arc | input slew | load | delay, output rise | delay, output fall | slew, rise | slew, fall |
 |---|---|---|---|---|---|---|
-| CLK to Q | 50 ps | 1 fF | 141.3 ps | 462.5 ps | 34.9 ps | 67.7 ps |
-| CLK to Q | 50 ps | 8 fF | 177.3 ps | 518.2 ps | 61.2 ps | 102.0 ps |
-| CLK to Q | 200 ps | 30 fF | 318.7 ps | 683.2 ps | 142.7 ps | 168.8 ps |
-| CLK to Q | 600 ps | 150 fF | 844.3 ps | 1156.2 ps | 613.7 ps | 493.8 ps |
+| CLK to Q | 50 ps | 1 fF | 141.4 ps | 462.8 ps | 35.0 ps | 67.9 ps |
+| CLK to Q | 50 ps | 8 fF | 177.2 ps | 518.3 ps | 61.3 ps | 102.4 ps |
+| CLK to Q | 200 ps | 30 fF | 318.7 ps | 683.6 ps | 142.7 ps | 168.9 ps |
+| CLK to Q | 600 ps | 150 fF | 844.3 ps | 1156.6 ps | 613.8 ps | 494.1 ps |
 
 Setup and hold of D (ps), rows: D slew, columns: CLK slew; setup: least D-to-CLK offset (50% to 50%, D first) at which the cell captures D with clock-to-output at most 10% over the reference (D settled); hold: least CLK-to-D offset (D moving away from the captured value) with the same test; pulse widths: least CLK high or low time (50% to 50%) at which both values are captured with the same test. Reference and trials at 17 fF. A search reports the passing end of its final bracket.
 
 | setup, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 748.1 | 602.8 | 307.0 |
-| D 200 ps | 836.9 | 699.7 | 387.7 |
-| D 1500 ps | 1465.6 | 1328.3 | 942.4 |
+| D 10 ps | 748.5 | 603.2 | 307.4 |
+| D 200 ps | 837.3 | 700.1 | 380.0 |
+| D 1500 ps | 1466.0 | 1328.7 | 934.7 |
 
 | setup, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 748.1 | 651.3 | 1132.0 |
-| D 200 ps | 845.0 | 748.1 | 1204.6 |
-| D 1500 ps | 1436.7 | 1339.8 | 1722.4 |
+| D 10 ps | 748.5 | 659.7 | 1140.5 |
+| D 200 ps | 845.4 | 748.5 | 1213.1 |
+| D 1500 ps | 1437.1 | 1340.2 | 1730.8 |
 
 | hold, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -255.0 | -214.6 | 81.2 |
-| D 200 ps | -368.0 | -311.5 | -23.7 |
-| D 1500 ps | -959.6 | -866.1 | -578.4 |
+| D 10 ps | -255.1 | -214.7 | 81.1 |
+| D 200 ps | -360.0 | -311.6 | -15.8 |
+| D 1500 ps | -951.7 | -866.3 | -570.4 |
 
 | hold, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -192.3 | -289.1 | -954.8 |
-| D 200 ps | -297.2 | -377.9 | -1035.5 |
-| D 1500 ps | -741.0 | -821.7 | -1479.2 |
+| D 10 ps | -192.4 | -289.2 | -954.9 |
+| D 200 ps | -297.3 | -386.1 | -1043.7 |
+| D 1500 ps | -741.1 | -829.9 | -1487.4 |
 
-Least CLK pulse width (CLK slew 50 ps): high 227.5 ps, low 1043.7 ps.
+Least CLK pulse width (CLK slew 50 ps): high 227.6 ps, low 1044.2 ps.
 
-Internal energy of CLK toggling with the output steady (CLK slew 50 ps, D low), less leakage: VDDH -1.18 fJ rising and 1.26 fJ falling, VDDL -1.01 fJ rising and 6.23 fJ falling.
-Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), less leakage: VDDH 0.27 fJ rising and -0.54 fJ falling, VDDL 10.23 fJ rising and 14.88 fJ falling.
+Internal energy of CLK toggling with the output steady (CLK slew 50 ps, D low), less leakage: VDDH -1.18 fJ rising and 1.27 fJ falling, VDDL -0.97 fJ rising and 6.25 fJ falling.
+Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), less leakage: VDDH 0.27 fJ rising and -0.54 fJ falling, VDDL 10.23 fJ rising and 14.89 fJ falling.
 
 | leakage state | VDDH | VDDL |
 |---|---|---|
@@ -93,7 +103,7 @@ Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), le
 | !CLK & !D & Q | 114.4 pW | 56.7 pW |
 | !CLK & D & Q | 82.6 pW | 72.4 pW |
 
-Internal energy of an output rise and fall together (CLK to Q, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 43.32 fJ.
+Internal energy of an output rise and fall together (CLK to Q, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 43.39 fJ.
 
 ## Specification rows that bind the cell
 
@@ -111,5 +121,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 00:37 UTC, on build/extracted/dfflc_mscc_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 2.118 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 01:57 UTC, on build/extracted/dfflc_mscc_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 2.563 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet dfflc_mscc_1`, from that run's figures.

@@ -28,13 +28,23 @@ Rising-edge flip-flop: QN = !D at the rising edge of CLK (Liberty: ff (IQ, IQN) 
 
 | pin | direction | swing | related supply | highest level it tolerates | capacitance at tt |
 |---|---|---|---|---|---|
-| CLK | input | VSS to VDDL | VDDL | VDDH | 7.75 fF |
-| D | input | VSS to VDDL | VDDL | VDDL | 2.52 fF |
+| CLK | input | VSS to VDDL | VDDL | VDDH | 7.76 fF |
+| D | input | VSS to VDDL | VDDL | VDDL | 2.59 fF |
 | QN | output | VSS to VDDH | VDDH | - | - |
 
 Capacitance is charge over swing: the charge that the pin's source delivers over the whole switching window of an edge (the input ramp, the output's transition and its settling, less the standing current), over the pin's swing, at 1 fF on the output and the input slew nearest 50 ps; the table gives the mean of the rising and the falling edge. It counts the gate's overlap and Miller charge while the output moves, so it is an upper bound of the pin's load; a Liberty that counts only part of the window, as the kit's does, gives less for the same gate. A combinational input takes the least over its side states (one that holds the output still spares the Miller charge), then the greatest over the arcs it drives.
 
 Supply pins: VDDH, VDDL, VSS. At tt: VDDH = 1.2 V, VDDL = 0.825 V, VSS = 0 V.
+
+## Pin access
+
+Via1 points on the routing grid (x a multiple of 0.48 um, y of 0.42 um, from the cell's origin) whose Metal1 enclosure (V1.c at two sides, V1.c1 at the others) lies inside the pin, clear of the cell's other Via1 and Metal2, read from cells/dfflc_phl_1/dfflc_phl_1.lef by `python -m anysupply pin-access`; each signal pin has at least 2.
+
+| pin | points | where (um) |
+|---|---|---|
+| CLK | 3 | (0.96, 2.52), (0.96, 2.94), (0.96, 3.36) |
+| D | 2 | (9.6, 3.36), (10.08, 3.36) |
+| QN | 2 | (14.88, 2.52), (14.88, 2.94) |
 
 ## Area
 
@@ -46,41 +56,41 @@ Delays at 50% of each pin's own swing, slews 20% to 80%, a straight input ramp. 
 
 | arc | input slew | load | delay, output rise | delay, output fall | slew, rise | slew, fall |
 |---|---|---|---|---|---|---|
-| CLK to QN | 50 ps | 1 fF | 263.9 ps | 576.5 ps | 30.0 ps | 117.1 ps |
-| CLK to QN | 50 ps | 8 fF | 302.6 ps | 644.3 ps | 74.1 ps | 149.8 ps |
-| CLK to QN | 200 ps | 30 fF | 489.0 ps | 831.6 ps | 227.0 ps | 208.6 ps |
-| CLK to QN | 600 ps | 150 fF | 1244.0 ps | 1285.1 ps | 1053.7 ps | 416.5 ps |
+| CLK to QN | 50 ps | 1 fF | 264.2 ps | 577.7 ps | 30.1 ps | 117.5 ps |
+| CLK to QN | 50 ps | 8 fF | 302.9 ps | 645.4 ps | 74.3 ps | 150.2 ps |
+| CLK to QN | 200 ps | 30 fF | 489.4 ps | 832.9 ps | 227.2 ps | 209.0 ps |
+| CLK to QN | 600 ps | 150 fF | 1244.3 ps | 1286.8 ps | 1053.9 ps | 417.2 ps |
 
 Setup and hold of D (ps), rows: D slew, columns: CLK slew; setup: least D-to-CLK offset (50% to 50%, D first) at which the cell captures D with clock-to-output at most 10% over the reference (D settled); hold: least CLK-to-D offset (D moving away from the captured value) with the same test; pulse widths: least CLK high or low time (50% to 50%) at which both values are captured with the same test. Reference and trials at 17 fF. A search reports the passing end of its final bracket.
 
 | setup, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -195.6 | -308.6 | -752.3 |
-| D 200 ps | -114.8 | -203.6 | -679.7 |
-| D 1500 ps | 587.8 | 536.0 | -14.0 |
+| D 10 ps | -195.9 | -309.0 | -752.7 |
+| D 200 ps | -115.2 | -204.0 | -680.1 |
+| D 1500 ps | 587.4 | 535.6 | -14.4 |
 
 | setup, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -195.6 | -284.4 | -765.1 |
-| D 200 ps | -82.5 | -171.3 | -652.1 |
-| D 1500 ps | 841.9 | 790.1 | 198.5 |
+| D 10 ps | -195.9 | -284.7 | -765.5 |
+| D 200 ps | -82.9 | -171.7 | -652.4 |
+| D 1500 ps | 841.6 | 789.7 | 198.1 |
 
 | hold, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 1624.2 | 1680.7 | 2050.5 |
-| D 200 ps | 1495.0 | 1567.7 | 1937.5 |
-| D 1500 ps | 1310.2 | 1419.8 | 1789.6 |
+| D 10 ps | 1627.4 | 1675.8 | 2082.6 |
+| D 200 ps | 1490.1 | 1562.8 | 1937.3 |
+| D 1500 ps | 1305.2 | 1414.9 | 1789.3 |
 
 | hold, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 1597.1 | 1653.6 | 2023.4 |
-| D 200 ps | 1492.1 | 1564.8 | 1942.6 |
-| D 1500 ps | 1085.3 | 1195.0 | 1572.8 |
+| D 10 ps | 1600.2 | 1656.7 | 2026.5 |
+| D 200 ps | 1495.2 | 1567.9 | 1937.7 |
+| D 1500 ps | 1088.4 | 1198.1 | 1567.9 |
 
-Least CLK pulse width (CLK slew 50 ps): high 261.9 ps, low 2204.2 ps.
+Least CLK pulse width (CLK slew 50 ps): high 262.2 ps, low 2208.1 ps.
 
-Internal energy of CLK toggling with the output steady (CLK slew 50 ps, D low), less leakage: VDDH -0.10 fJ rising and 0.16 fJ falling, VDDL 14.60 fJ rising and 9.00 fJ falling.
-Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), less leakage: VDDH -0.00 fJ rising and 0.18 fJ falling, VDDL -0.01 fJ rising and 0.01 fJ falling.
+Internal energy of CLK toggling with the output steady (CLK slew 50 ps, D low), less leakage: VDDH -0.10 fJ rising and 0.16 fJ falling, VDDL 14.60 fJ rising and 9.01 fJ falling.
+Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), less leakage: VDDH -0.02 fJ rising and 0.22 fJ falling, VDDL -0.01 fJ rising and 0.01 fJ falling.
 
 | leakage state | VDDH | VDDL |
 |---|---|---|
@@ -93,7 +103,7 @@ Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), le
 | !CLK & !D & !QN | 129.8 pW | 199.3 pW |
 | !CLK & D & !QN | 95.9 pW | 199.3 pW |
 
-Internal energy of an output rise and fall together (CLK to QN, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 57.70 fJ.
+Internal energy of an output rise and fall together (CLK to QN, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 57.77 fJ.
 
 ## Specification rows that bind the cell
 
@@ -111,5 +121,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 00:37 UTC, on build/extracted/dfflc_phl_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 1.920 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 01:57 UTC, on build/extracted/dfflc_phl_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 4.570 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet dfflc_phl_1`, from that run's figures.

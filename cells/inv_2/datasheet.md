@@ -24,12 +24,21 @@ Inverter supplied from VDDL: Y = !A.
 
 | pin | direction | swing | related supply | highest level it tolerates | capacitance at tt |
 |---|---|---|---|---|---|
-| A | input | VSS to VDDL | VDDL | VDDH | 5.87 fF |
+| A | input | VSS to VDDL | VDDL | VDDH | 5.79 fF |
 | Y | output | VSS to VDDL | VDDL | - | - |
 
 Capacitance is charge over swing: the charge that the pin's source delivers over the whole switching window of an edge (the input ramp, the output's transition and its settling, less the standing current), over the pin's swing, at 1 fF on the output and the input slew nearest 50 ps; the table gives the mean of the rising and the falling edge. It counts the gate's overlap and Miller charge while the output moves, so it is an upper bound of the pin's load; a Liberty that counts only part of the window, as the kit's does, gives less for the same gate. A combinational input takes the least over its side states (one that holds the output still spares the Miller charge), then the greatest over the arcs it drives.
 
 Supply pins: VDDH, VDDL, VSS. At tt: VDDH = 1.2 V, VDDL = 0.825 V, VSS = 0 V.
+
+## Pin access
+
+Via1 points on the routing grid (x a multiple of 0.48 um, y of 0.42 um, from the cell's origin) whose Metal1 enclosure (V1.c at two sides, V1.c1 at the others) lies inside the pin, clear of the cell's other Via1 and Metal2, read from cells/inv_2/inv_2.lef by `python -m anysupply pin-access`; each signal pin has at least 2.
+
+| pin | points | where (um) |
+|---|---|---|
+| A | 2 | (0.48, 3.78), (0.96, 3.78) |
+| Y | 3 | (0.96, 1.68), (0.96, 2.1), (0.96, 2.52) |
 
 ## Area
 
@@ -41,17 +50,17 @@ Delays at 50% of each pin's own swing, slews 20% to 80%, a straight input ramp.
 
 | arc | input slew | load | delay, output rise | delay, output fall | slew, rise | slew, fall |
 |---|---|---|---|---|---|---|
-| A to Y | 50 ps | 1 fF | 47.2 ps | 46.5 ps | 19.5 ps | 16.7 ps |
-| A to Y | 50 ps | 8 fF | 72.0 ps | 68.7 ps | 51.5 ps | 44.3 ps |
-| A to Y | 200 ps | 30 fF | 224.9 ps | 217.2 ps | 154.6 ps | 134.1 ps |
-| A to Y | 600 ps | 150 fF | 837.7 ps | 798.4 ps | 708.4 ps | 611.4 ps |
+| A to Y | 50 ps | 1 fF | 46.9 ps | 46.3 ps | 19.5 ps | 16.8 ps |
+| A to Y | 50 ps | 8 fF | 71.7 ps | 68.4 ps | 52.0 ps | 44.3 ps |
+| A to Y | 200 ps | 30 fF | 224.6 ps | 216.9 ps | 154.5 ps | 134.1 ps |
+| A to Y | 600 ps | 150 fF | 837.3 ps | 798.1 ps | 708.3 ps | 611.3 ps |
 
 | leakage state | VDDH | VDDL |
 |---|---|---|
 | !A | 0.0 pW | 26.4 pW |
 | A | 0.0 pW | 52.2 pW |
 
-Internal energy of an output rise and fall together (A to Y, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 2.48 fJ.
+Internal energy of an output rise and fall together (A to Y, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 2.46 fJ.
 
 ## Specification rows that bind the cell
 
@@ -61,5 +70,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 00:37 UTC, on build/extracted/inv_2.spice; 1436 transients in that run, 0.987 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 01:57 UTC, on build/extracted/inv_2.spice; 1436 transients in that run, 0.424 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet inv_2`, from that run's figures.
