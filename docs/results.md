@@ -131,6 +131,84 @@ searched by bisection, at most 8 steps a search; the resolution is about 27 to 3
   vias (102) and 0 violations; `check_power_grid` reached every shape of the three nets; detailed_route 10.35 s;
   both checks passed on the placement and on the routed block; 67 s wall for the whole target, pip install included.
 
+## Pins on the routing grid (issue 11, items 3 and 5)
+
+The rule: every signal pin has at least two Via1 points on the block's routing grid, x a multiple of 0.48 um and y a
+multiple of 0.42 um from the cell's origin (`block/flow.tcl` makes its tracks at those pitches from the die's origin,
+offset 0.0 on every layer; the kit's technology LEF gives Metal1 and Metal2 OFFSET 0.0; the core starts at 21 sites
+and 26 tracks), at which a Via1 (V1.a) with V1.c of Metal1 on two opposite sides and V1.c1 on the other two, either
+way round, lies inside the pin's Metal1, and the cut keeps V1.b from every other Via1 of the cell and its Metal2
+(Mn.c, Mn.c1) keeps Mn.b from every Metal2 that is not the pin's (the VDDL rail, OBS). `python -m anysupply pin-access`
+counts them from each LEF, reading the rules by name from the kit; `make lef` runs it on the LEFs it writes and fails on
+a pin with fewer than two. A pin's LEF PIN now holds only its access metal (the pieces of its net that carry a pin
+shape, 8/2); the rest of the net inside the cell is OBS. dfflc_mscc_1's CLK PIN is 3 Metal1 rectangles within x = 1.30
+to 1.545 um (it was 14 Metal1 and 5 Metal2 rectangles over 14.8 um); each cell's VDDL Metal1 under its Via1 is OBS,
+and VDDL's PIN is the Metal2 rail.
+
+Before, on the LEFs of main (commit 1273696), `python -m anysupply pin-access cells/*/*.lef`, 2026-12-20: 0 points
+on each of the 10 signal pins. Each pin's Metal1 is narrower than a Via1's enclosure (0.21 by 0.29 um) where it
+crosses a grid point: inv_2's A pad (x = 0.43 to 0.705) would need Metal1 from x = 0.375 for a point at
+x = 0.48, 0.125 um from its VSS strap (M1.b is 0.18). (The issue counted 5 pins with no point and one on inv_2's A; that
+count's measure is not recorded.)
+
+After, on the LEFs that `make views` wrote on 2026-12-20 (the committed ones), each pin's points in the cell's um:
+
+| cell | pin | points | where | what was drawn |
+|---|---|---|---|---|
+| inv_2 | A | 2 | (0.48, 3.78), (0.96, 3.78) | the left gate runs up past the VSS bar to a contact under a Metal1 bar on y = 3.78; the pad between the bands is gone |
+| inv_2 | Y | 3 | (0.96, 1.68), (0.96, 2.10), (0.96, 2.52) | the strip widened to the left between the bands |
+| cclc_1 | A | 2 | (0.48, 2.94), (0.48, 3.36) | XPI's and XNI's gate runs up to a contact above XNI under a strip at x = 0.48; the pad between the bands is gone |
+| cclc_1 | X | 3 | (4.32, 2.94), (4.32, 3.36), (4.32, 3.78) | the strip widened to the left between XNO's VSS strap and XPO's VDDH strap |
+| dfflc_mscc_1 | CLK | 3 | (1.44, 1.68), (1.44, 2.10), (1.44, 2.52) | XPC1's pad strip widened to the right, under the M track |
+| dfflc_mscc_1 | D | 2 | (4.80, 1.68), (4.80, 2.10) | XPD1's pad widened to the left; XPF2's CLK pad moved up from y = 2.20 to 2.60 to clear it |
+| dfflc_mscc_1 | Q | 6 | x = 17.76, y = 2.52 to 4.62 | the strip 0.21 um wide, centred on x = 17.76 |
+| dfflc_phl_1 | CLK | 3 | (0.96, 2.52), (0.96, 2.94), (0.96, 3.36) | the strip 0.21 um wide, centred on x = 0.96, down to y = 2.375 |
+| dfflc_phl_1 | D | 2 | (9.60, 3.36), (10.08, 3.36) | a block over the D bar, under the X track |
+| dfflc_phl_1 | QN | 2 | (14.88, 2.52), (14.88, 2.94) | the strip widened to the left below the X bar |
+
+No circuit and no device changed; the cells' scripts changed pins' Metal1, and inv_2's and cclc_1's A contacts and
+dfflc_mscc_1's XPF2 CLK pad moved with their GatPoly. The fault patch `vddl_inverter_drives_vddh_pmos` was rebased on
+the new cclc_1 script (its context only). dfflc_mscc_1 is to be redrawn later in this issue; these are the least
+changes that meet the rule.
+
+The block, `make block-checks` on 2026-12-20 (8 shared cores), with the new LEFs against main's:
+
+| figure | main's LEFs | the new LEFs |
+|---|---|---|
+| detailed routing violations | 0 | 0 |
+| signal wire | 512 um (Metal2 45.2, Metal3 369.4, Metal4 97.6) | 535 um (Metal2 52.9, Metal3 398.4, Metal4 83.4) |
+| vias | 102 | 107 |
+| signal Via1 (`python -m anysupply via1-grid build/block/6_final.def`) | 43 | 46 |
+| of them off the Metal2 tracks (x, 0.48 um) | 17 | 0 |
+| off the Metal1 tracks (y, 0.42 um) | 17 | 0 |
+| off either | 23 | 0 |
+| detailed_route wall time | 9.7 s | 9.1 s |
+
+The gapless and domain checks passed on the placement and on the routed block in both runs.
+
+Sign-off, `signoff run signoff/anysupply.toml --only drc,lvs,abutment,lef,original,routed,rebuilt`, 2026-12-20: drc 5 of
+5, lvs 10 of 10, abutment 1 of 1, lef 15 of 15, original 4 of 4, routed 7 of 7, rebuilt 11 of 11, all passed (37 s
+wall). `--only faults`: 3 of 3 caught (81 s). Unit tests (`python -m pytest`): 744 passed and 1 listed miss (xfail),
+4 min 46 s.
+
+The views: `make views` on 2026-12-20 01:57 UTC (`python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1
+inv_2`, 1,436 of 1,436 transients, 11 min 9 s wall; 3.680 s of one thread per flip-flop transient on cores shared with
+other runs), then `make publish`. Against the committed Liberty of 2026-12-20 00:37 UTC (`git diff`, each figure read
+back from both files):
+
+- input capacitances move where the pin's metal moved: inv_2 A 5.87 to 5.79 fF (-1.3%, its pad no longer lies beside
+  Y), cclc_1 A 2.85 to 2.79 fF (-2.1%), dfflc_mscc_1 D 2.06 to 2.10 fF (+1.9%), dfflc_phl_1 D 2.52 to 2.59 fF (+2.5%)
+  at tt; at ss the same within 2.9%; both CLK pins by 0.2% or less (dfflc_mscc_1 15.26 to 15.27 fF, dfflc_phl_1 7.75 to
+  7.76 fF);
+- delays and slews of the arcs into the widened outputs: cclc_1 A to X by at most 3.1% of an entry (1.7 ps of 96 ps
+  at tt), inv_2 A to Y by at most 1.3%, the flip-flops' clock to Q and QN by under 1%;
+- setup, hold and pulse widths by at most 2.7% of their table's largest entry: D's constraints of dfflc_mscc_1 by at
+  most 8.5 ps at tt and 47 ps at ss, of dfflc_phl_1 by at most 32 ps at tt and 33 ps at ss; the CLK pulse widths by
+  at most 4 ps at tt, and dfflc_phl_1's low pulse width at ss from 2.758 to 2.683 ns;
+- internal energies by at most 0.26 fJ an entry (cclc_1's falling X at tt); dfflc_phl_1's D energy with the output
+  steady rises by 0.040 fJ, its added capacitance times VDDL squared (0.063 fF x 0.68 V2 = 0.043 fJ);
+- leakage in the sixth significant figure of one entry a corner; areas, functions and the rest as before.
+
 ## Second computations of reported figures
 
 Run by `make test` (the unit tests) on 2026-12-19, on the extracted inv_2 at tt:
