@@ -18,7 +18,7 @@ Via1 can land on the pin with no Metal1 added:
 
 The rules are the kit's, read by name (anysupply.kitrules). Each signal pin needs MIN_POINTS points; the
 check prints every pin's points and fails a pin with fewer. A missing or garbled LEF, a LEF with no MACRO
-and a signal pin with no DIRECTION fail too (the reader is anysupply.lefread). Supply pins are reached by
+and a pin that states no USE fail too (the reader is anysupply.lefread). Supply pins are reached by
 the block's grid and are not counted.
 """
 from __future__ import annotations
