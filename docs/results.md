@@ -189,7 +189,10 @@ The gapless and domain checks passed on the placement and on the routed block in
 Sign-off, `signoff run signoff/anysupply.toml --only drc,lvs,abutment,lef,original,routed,rebuilt`, 2026-12-20: drc 5 of
 5, lvs 10 of 10, abutment 1 of 1, lef 15 of 15, original 4 of 4, routed 7 of 7, rebuilt 11 of 11, all passed (37 s
 wall). `--only faults`: 3 of 3 caught (81 s). Unit tests (`python -m pytest`): 744 passed and 1 listed miss (xfail),
-4 min 46 s.
+4 min 46 s. The whole `signoff run signoff/anysupply.toml` after `make publish`, 2026-12-20 (2 min 15 s wall): SIGNOFF
+OPEN; lock, drc, abutment, lvs, pex, lef, original, routed, logic, liberty 52 of 52, arcs 135 of 135, rebuilt and
+faults passed; spec 11 of 27, every row that failed a row of `signoff/pending` (cells and benches not built yet, and
+the cin_clk_ rows); cin_dfflc_mscc_1 2.13 fF and cin_dfflc_phl_1 2.70 fF at tt (at most 3 fF), D's metal included.
 
 The views: `make views` on 2026-12-20 01:57 UTC (`python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1
 inv_2`, 1,436 of 1,436 transients, 11 min 9 s wall; 3.680 s of one thread per flip-flop transient on cores shared with
