@@ -74,7 +74,7 @@ Internal energy of an output rise and fall together (A to X, 50 ps, 1 fF), from 
 | row | figure | bound | about | state |
 |---|---|---|---|---|
 | static_cclc_1 | static_cclc_1.ivddh_ratio | max 10 | cclc_1: worst static state, VDDH current with VDDL-swing inputs at VDDL over the same state with them at VDDH | judged by `signoff run` |
-| cin_cclc_1 | cin_cclc_1.a_ff | max 3 fF | cclc_1: A input capacitance, charge over swing at VDDL | pending: the bench cin_cclc_1 is not written yet (issue 11) |
+| cin_cclc_1 | cin_cclc_1.a_ff | max 3 fF | cclc_1: A input capacitance, charge over swing at VDDL | judged by `signoff run` |
 | leak_cclc_1 | static_cclc_1.ivddh_max_na | max 10 nA | cclc_1: worst static state, VDDH current with A at VDDL swing | judged by `signoff run` |
 | convert_cclc_1 | convert_cclc_1.converts | min 1 | cclc_1 at the cross corner (process sf, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM, -40 C and 125 C, A ramp 100 ps, 10 fF on X): after each edge of A, X crosses 50% of VDDH and ends within 10% of the rail | judged by `signoff run` |
 
