@@ -194,7 +194,8 @@ def refuse_faults(rules: kitrules.KitRules | None = None, f=None) -> None:
 
 
 def grid_x(site: int) -> float:
-    """The centre of a site: where Metal2 tracks and the tap's contacts lie."""
+    """The centre of a site: where the tap's contacts lie. The block's Metal2 tracks lie on the site edges
+    (multiples of SITE_WIDTH from the die origin, block/flow.tcl), not here."""
     return round((site + 0.5) * SITE_WIDTH, 3)
 
 
