@@ -30,7 +30,7 @@ Vertical figures are um from the cell's bottom edge, the centre line of the VSS 
 | VDDH NWell | y = 3.50 to 5.85, full width, 0.24 past each side | NW.b1 above the VDDL NWell; NW.e around the VDDH tie |
 | VDDH pMOS band | Activ y = 3.81 to 4.98 (1.17) | NW.c below; pSD.i inside the upper pSD band above |
 | VDDH rail | Metal1, 0.44 wide, centred on y = 5.46 | shared with the flipped row above |
-| pins | Metal1, y = 1.19 to 5.04, on the 0.48 x 0.42 grid where possible | above the VDDL rail: a pin under it has no access point (DRT-0073) |
+| pins | Metal1, y = 1.19 to 5.04; each signal pin holds at least two Via1 points on the routing grid (0.48 x 0.42 from the die origin) whose Metal1 enclosure lies inside it; `python -m anysupply pin-access` counts them from the LEF in `make lef` and fails a pin with fewer | above the VDDL rail: a pin under it has no access point (DRT-0073); two points so that the router needs no Metal1 patch |
 | well labels | text `VDDL` and `VDDH` on NWell 31/0 in every cell | sign-off names an untied well from its label only; Magic reads 31/0 and 31/2, not 31/25 |
 | tap | 2 sites (0.96); ntap1 shapes in both NWells, ptap1 in the PWell band | cells are tapless; LU.a and LU.b allow 20 um to a tie: a tap at most 35 um apart in a row |
 
@@ -194,8 +194,9 @@ Its modules:
 | pcells | the KLayout PCell library `anysupply`: transistor stacks with shared diffusion (mosstack), well ties without nBuLay (welltie), the half-latch keeper with its dog-bone pMOS (halflatch); every rule through kitrules |
 | layout | rails, wells and labels, pSD bands, pins, Via1 and Metal1 routing; runs a cell's script into its GDS |
 | subckt | the .subckt reader, the package's only one: `+` lines joined, names compared case-folded, ports and elements; a line it cannot read fails, naming the file and line |
-| lefread | the LEF reader, the package's only one: a MACRO's SIZE, for the Liberty and datasheet writers and the block's placement and gapless check |
-| abstract | the LEF writer |
+| lefread | the LEF reader, the package's only one: each MACRO's SIZE, pins, ports and OBS, for the Liberty and datasheet writers, the pin-access check and the block's placement and gapless check; a line it cannot read fails, naming the file and line |
+| pinaccess | each signal pin's Via1 points on the routing grid, counted from the LEF with the kit's Via1 rules; a pin with fewer than two fails |
+| abstract | the LEF writer: a PIN holds the metal drawn as the pin's shapes; the rest of its net inside the cell is OBS |
 | deckheader | the deck header, the package's only one (the characterisers, the VDDL sweep, the sizing studies and the tests' benches begin their decks with it): title, the kit's MOS models at a process corner, temperature, options, parameters, included netlists |
 | spice | the ngspice runner: one thread a run, one run folder a job, counts bounded, a time-out a job, three outcomes (below) |
 | cellnetlist | a cell's netlist read against its description (port order); the supply an input tolerates as its schematic dictates |
@@ -205,11 +206,11 @@ Its modules:
 | charrecord | the characterisation record (`build/char/<corner>/<cell>.json`): its head, its writer, and its reader, which checks it against the cell's description |
 | libfunction | Liberty's `function` syntax: a tree, its pins, its value for given levels, the same function in Verilog |
 | characterise | the verb: plans every job, checks the plan against the bound before anything runs, sends a flip-flop (a description with `[flop]`) to flipflop and any other logic cell to combinational |
-| combinational | the combinational characteriser: 5 x 5 delay and slew tables, pin capacitance, internal energy, leakage by state |
-| flipflop | the flip-flop characteriser: clock-to-output tables, setup and hold (3 x 3) and pulse widths by bisection, leakage by state |
+| combinational | the combinational characteriser: delay and slew tables on the library's 5 x 5 or the cell's own stated index, each entry from the worst side state for delay and, apart, for transition; pin capacitance, internal energy, leakage by state |
+| flipflop | the flip-flop characteriser: clock-to-output tables for each output (Q and Q_N), setup and hold (3 x 3) and pulse widths by bisection judged on every output, leakage by state; tied pins held at their level |
 | liberty, verilog, datasheet | the writers; each reads the records through charrecord (Verilog and datasheet the tt record) |
 | studies | the VDDL sweep (vddl) and the CVS path model (cvs); planned: the energy-delay sweep, the CVS path simulator |
-| block | the block's netlist generator, gapless placement, the gapless and domain checks; the structural Verilog reader (verilog_in) and the Liberty reader (liberty_in), the package's only one |
+| block | the block's netlist generator, gapless placement, the gapless and domain checks; the structural Verilog reader (verilog_in) and the Liberty reader (liberty_in), the package's only one; via1grid counts the routed block's signal Via1 on and off the routing tracks |
 
 - Imports go downward: no module of `anysupply/` imports a module that imports it back, and an import inside a
   function carries a comment that says why (`tests/test_imports.py` checks both; the one such import today is
