@@ -15,6 +15,7 @@ from anysupply import celldesc, cellnetlist, charrecord, liberty, spice, templat
 from anysupply import characterise as verb
 from anysupply import combinational as ch
 from anysupply.charconditions import LOADS, SLEWS, loads_of, slews_of
+from liberty_text import group
 
 ROOT = Path(__file__).parent.parent
 KIT = ROOT / "kitref" / "cells"
@@ -197,17 +198,6 @@ def regridded(name, slews, loads):
 def rendered(cells):
     areas = {d["cell"]: (7.2576, LIBRARY.lef) for d in cells}
     return liberty.render(tt(), cells, areas, sorted(f"build/kitref/char/tt/{d['cell']}.json" for d in cells), LIBRARY)
-
-
-def group(text, head):
-    """The body of the first group that starts with head."""
-    start = text.index(head)
-    depth, at = 0, text.index("{", start)
-    for end in range(at, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[end], 0)
-        if depth == 0:
-            return text[at + 1:end]
-    raise AssertionError(f"{head} never closes")
 
 
 def index_texts(body):

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from anysupply import celldesc, charrecord, liberty, template
+from liberty_text import group
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -35,17 +36,6 @@ def record():
 def rendered(data=None):
     data = data or record()
     return liberty.render(corner(), [data], {data["cell"]: (7.2576, KIT.lef)}, ["build/kitref/char/tt/sg13g2_inv_2.json"], KIT)
-
-
-def group(text, head):
-    """The body of the first group that starts with head."""
-    start = text.index(head)
-    depth, at = 0, text.index("{", start)
-    for end in range(at, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[end], 0)
-        if depth == 0:
-            return text[at + 1:end]
-    raise AssertionError(f"{head} never closes")
 
 
 # ---------------------------------------------------------------- the library's name

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from anysupply import charrecord, liberty, template
+from liberty_text import group
 
 # The case inv_2_tt.json was characterised at VDDL_NOM = 0.90 V; the corners are built from that, not from the template's V.
 CASE_VDDL = 0.90
@@ -24,17 +25,6 @@ def rendered(data=None, corner=None):
     data = data or charrecord.read(CHAR)
     area = (liberty.area_from_lef(LEF, "inv_2"), "cells/inv_2/inv_2.lef")
     return liberty.render(corner or tt(), [data], {"inv_2": area}, ["build/char/tt/inv_2.json"])
-
-
-def group(text, head):
-    """The body of the first group that starts with head."""
-    start = text.index(head)
-    depth, at = 0, text.index("{", start)
-    for end in range(at, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[end], 0)
-        if depth == 0:
-            return text[at + 1:end]
-    raise AssertionError(f"{head} never closes")
 
 
 def test_first_line_says_generated():

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from anysupply import charrecord, liberty, template
+from liberty_text import group
 
 # The case cclc_1_tt.json was characterised at VDDL_NOM = 0.825 V; the corners are built from that.
 CASE_VDDL = 0.825
@@ -24,17 +25,6 @@ def rendered(data=None):
     data = data or charrecord.read(CHAR)
     area = (liberty.area_from_lef(LEF, "cclc_1"), "cells/cclc_1/cclc_1.lef")
     return liberty.render(tt(), [data], {"cclc_1": area}, ["build/char/tt/cclc_1.json"])
-
-
-def group(text, head):
-    """The body of the first group that starts with head."""
-    start = text.index(head)
-    depth, at = 0, text.index("{", start)
-    for end in range(at, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[end], 0)
-        if depth == 0:
-            return text[at + 1:end]
-    raise AssertionError(f"{head} never closes")
 
 
 def numbers(body):

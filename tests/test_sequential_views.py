@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from anysupply import celldesc, cellnetlist, charrecord, datasheet, liberty, template, verilog
+from liberty_text import group
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 ROOT = Path(__file__).parent.parent
@@ -29,16 +30,6 @@ def rendered(*datas):
     datas = datas or (char("dfflc_mscc_1"), char("dfflc_phl_1"))
     areas = {d["cell"]: (30.0, f"cells/{d['cell']}/{d['cell']}.lef") for d in datas}
     return liberty.render(tt(), list(datas), areas, [f"build/char/tt/{d['cell']}.json" for d in datas])
-
-
-def group(text, head):
-    start = text.index(head)
-    depth, at = 0, text.index("{", start)
-    for end in range(at, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[end], 0)
-        if depth == 0:
-            return text[at + 1:end]
-    raise AssertionError(f"{head} never closes")
 
 
 # ---------------------------------------------------------------- the descriptions
