@@ -113,7 +113,7 @@ Internal energy of an output rise and fall together (CLK to QN, 50 ps, 1 fF), fr
 | cin_dfflc_phl_1 | cin_dfflc_phl_1.d_ff | max 3 fF | dfflc_phl_1: D input capacitance, charge over swing at VDDL | judged by `signoff run` |
 | uc1_dq_dfflc_phl_1 | uc1.dq_ratio_dfflc_phl_1 | max 1 | dfflc_phl_1: D-to-output delay over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
 | uc1_energy_dfflc_phl_1 | uc1.energy_ratio_dfflc_phl_1 | max 1 | dfflc_phl_1: energy per cycle at 10% data activity over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
-| cin_clk_dfflc_phl_1 | cin_dfflc_phl_1.clk_ff | max 3 fF | dfflc_phl_1: CLK input capacitance, charge over swing at VDDL | pending: CLK is 7.83 fF at tt and 7.47 fF at ss (clk_ff of the bench cin_dfflc_phl_1, signoff run --only spec, 2026-12-20; greatest edge: CLK rising with stored 1 and D low), over the 3 fF bound: its delay line and ND1 hang on CLK (issue 14 resizes the cell) |
+| cin_clk_dfflc_phl_1 | cin_dfflc_phl_1.clk_ff | max 3 fF | dfflc_phl_1: CLK input capacitance, charge over swing at VDDL | pending: CLK is 7.85 fF at tt and 7.49 fF at ss (clk_ff of the bench cin_dfflc_phl_1, signoff run in .ci/run on a clean clone, 2026-12-20, after the pins change; greatest edge: CLK rising with stored 1 and D low), over the 3 fF bound: its delay line and ND1 hang on CLK (issue 14 resizes the cell) |
 | convert_dfflc_phl_1 | convert_dfflc_phl_1.captures | min 1 | dfflc_phl_1 at the cross corner (process sf, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM, -40 C and 125 C, CLK slews 100 ps and 1.5 ns, 17 fF on QN): QN crosses 50% of VDDH after each capturing edge and is within 10% of its rail before the next; clock-to-QN printed, not bounded | judged by `signoff run` |
 | leak_dfflc_phl_1 | static_dfflc_phl_1.ivddh_max_na | max 10 nA | dfflc_phl_1: worst static state, VDDH current with D and CLK at VDDL swing | judged by `signoff run` |
 
