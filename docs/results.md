@@ -338,11 +338,23 @@ routed block: 547 unit tests passed and 1 listed miss (xfail), SIGNOFF OPEN (ope
 | signoff run (faults and routed included) | 265 s |
 | total | 742 s |
 
-Since that run, issue 9 deleted the unit tests that restated `signoff`'s checks or could not fail and added tests
-of the cell descriptions, the readers, the kit's rules, the imports and the runner; the count above is that run's.
-`.ci/run` has not been repeated here since.
+`HOME=$(mktemp -d) bash .ci/run` on a clean clone of main at commit 6905421, 2026-12-20, 8 cores shared with other work
+(a circuit study ran beside it): 859 unit tests passed and 1 listed miss (xfail); `signoff run signoff/anysupply.toml` SIGNOFF
+OPEN (open: spec only, each failing row in `signoff/pending`); `signoff run signoff/kitref.toml` SIGNOFF PASS.
+
+| stage | wall time |
+|---|---|
+| install (apt, venv, pip) | 44 s |
+| build (`make views`) | 383 s |
+| block | 12 s |
+| kit cells (`make kitref`: extraction, 1,180 transients, Liberty) | 359 s |
+| unit tests | 342 s |
+| signoff run (faults and routed included) | 612 s |
+| signoff run kitref | 35 s |
+| total | 1,789 s |
 
 The budget is 60 minutes on 2 cores, aim 45 (Library design, section 10). This run was not repeated on 2 cores. The unit tests run one
 at a time and should take about as long there. The build and signoff's simulations are parallel ngspice runs and take up to four
-times as long on 2 cores: about 42 minutes in all, inside the bound but near the aim. The flip-flops' characterisation
+times as long on 2 cores: about 42 minutes in all for the 2026-12-19 run; the kit cells' stage and their sign-off add about 18 minutes more on 2 cores (an
+estimate, not run), which brings `.ci/run` near the 60-minute bound there. The flip-flops' characterisation
 (1,336 transients at 1.16 s of one thread) is the largest share; the next cell must bring it down before it adds its own.
