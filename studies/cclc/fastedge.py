@@ -1,0 +1,287 @@
+"""cclc_1 with both output edges fast and a light A: the candidate circuits, their sizing search and their
+figures, on schematics (cells/cclc_1/sizing.md, "Both output edges fast" gives the runs).
+
+    .venv/bin/python studies/cclc/fastedge.py --search TOPOLOGY     # coordinate search from START[TOPOLOGY]
+    .venv/bin/python studies/cclc/fastedge.py --table [NAME ...]    # every figure of the named candidates
+    .venv/bin/python studies/cclc/fastedge.py --write NAME          # write CANDIDATES[NAME] as a study deck
+    .venv/bin/python studies/cclc/fastedge.py --margin NAME         # the candidate with its VDDL-gated nMOS narrowed
+
+Topologies (each output edge follows a falling internal node, or a VDDL node rising into an nMOS gate):
+- cclc: the committed cell, cells/cclc_1/cclc_1.spice (the baseline).
+- pullup: the committed converter (A and AB pull XB and XT low against a weak cross-coupled pMOS pair, X = !XB)
+  with a conditional pull-up of XB: while A is low and X still high, AB and X discharge U, and U's strong
+  VDDH pMOS raises XB. The discharge stops when X falls; a pMOS gated by X raises U again.
+- direct: no converter latch. X's nMOS is on AB (VDDL), so X falls one VDDL inverter after A; X's pMOS is on U,
+  which A and XN = !X discharge while X is still low, so X rises one discharge after A. U's discharge stops when
+  X has risen (XN low), and a pMOS gated by XN raises U again; a weak pMOS gated by XN keeps X high while A is
+  high, and AB's nMOS holds X low while A is low.
+
+Figures: the characteriser's own deck (anysupply/combinational.py) at tt, A slew 50 ps, 8 fF and 17 fF (both
+edges' delays, A's charge over swing); signoff's benches on the schematic (convert_cclc_1 at the cross corner,
+static_cclc_1 at tt and ss); rule R3 read from the schematic (tests/schematic_tools.py); the area estimate
+(studies/site_estimate.py). Runs go through anysupply.spice (one ngspice thread a run) under
+build/studies/fastedge/cclc_1.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+for path in (ROOT / "studies", ROOT / "tests"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import converter_benches as cb  # noqa: E402  (studies/converter_benches.py)
+import site_estimate  # noqa: E402  (studies/site_estimate.py)
+from schematic_tools import r3_faults, read_subckt  # noqa: E402  (tests/schematic_tools.py: the R3 reader)
+
+CELL = "cclc_1"
+PORTS = "A X VDDH VDDL VSS"
+LOADS = (8e-15, 17e-15)
+COMMITTED = ROOT / "cells" / CELL / f"{CELL}.spice"
+SCRATCH = cb.RUNS / CELL / "netlists"
+A_SEARCH_FF = 2.5  # the search's bound on A's charge over swing: 3 fF on the drawn cell, less the wiring on A
+D = cb.Device
+
+
+def pullup(sz: dict) -> tuple[list[D], dict[str, str]]:
+    devs = [
+        D("XNI", "n", "AB", "A", "VSS", sz["wni"]), D("XPI", "pl", "AB", "A", "VDDL", sz["wpi"]),
+        D("XN1", "n", "XB", "A", "VSS", sz["wn1"]), D("XN2", "n", "XT", "AB", "VSS", sz["wn2"]),
+        D("XP1", "ph", "XB", "XT", "VDDH", sz["wp1"], sz["lp1"]), D("XP2", "ph", "XT", "XB", "VDDH", sz["wp2"], sz["lp2"]),
+        # U low while A is low and X still high: AB and X, against the weak XPUK
+        D("XNU1", "n", "U", "AB", "U1", sz["wnu"]), D("XNU2", "n", "U1", "X", "VSS", sz["wnu"]),
+        D("XPUK", "ph", "U", "XB", "VDDH", sz["wpuk"], sz["lpuk"]), D("XPUR", "ph", "U", "X", "VDDH", sz["wpur"]),
+        D("XPR", "ph", "XB", "U", "VDDH", sz["wpr"]),
+        D("XNO", "n", "X", "XB", "VSS", sz["wno"]), D("XPO", "ph", "X", "XB", "VDDH", sz["wpo"]),
+    ]
+    bands = {"pl": "XPI", "n": "XNI|XN1|XN2 XNU1-XNU2|XNO", "ph": "XP1|XP2 XPUK|XPUR XPR|XPO"}
+    return devs, bands
+
+
+def direct(sz: dict) -> tuple[list[D], dict[str, str]]:
+    devs = [
+        D("XNI", "n", "AB", "A", "VSS", sz["wni"]), D("XPI", "pl", "AB", "A", "VDDL", sz["wpi"]),
+        # X low: AB's nMOS
+        D("XND", "n", "X", "AB", "VSS", sz["wnd"]),
+        # U low while A is high and X still low (XN high): A and XN, against the weak XPUK
+        D("XNU1", "n", "U", "A", "U1", sz["wnu1"]), D("XNU2", "n", "U1", "XN", "VSS", sz["wnu2"]),
+        D("XPUK", "ph", "U", "X", "VDDH", sz["wpuk"], sz["lpuk"]), D("XPUR", "ph", "U", "XN", "VDDH", sz["wpur"]),
+        # X high: U's pMOS; XN = !X; X kept high by a weak pMOS gated by XN
+        D("XPU", "ph", "X", "U", "VDDH", sz["wpu"]),
+        D("XNX", "n", "XN", "X", "VSS", sz["wnx"]), D("XPX", "ph", "XN", "X", "VDDH", sz["wpx"]),
+        D("XPK", "ph", "X", "XN", "VDDH", sz["wpk"], sz["lpk"]),
+    ]
+    bands = {"pl": "XPI", "n": "XNI|XND XNU1-XNU2|XNX", "ph": "XPUK|XPUR|XPX|XPK|XPU"}
+    return devs, bands
+
+
+TOPOLOGIES = {"pullup": pullup, "direct": direct}
+START = {
+    "pullup": {"wni": 0.30, "wpi": 0.45, "wn1": 0.60, "wn2": 0.30, "wp1": 0.30, "lp1": 0.50, "wp2": 0.50, "lp2": 0.13,
+               "wnu": 0.80, "wpuk": 0.30, "lpuk": 0.80, "wpur": 0.50, "wpr": 1.20, "wno": 0.62, "wpo": 0.90},
+    "direct": {"wni": 0.30, "wpi": 0.55, "wnd": 1.60, "wnu1": 0.80, "wnu2": 1.00, "wpuk": 0.30, "lpuk": 1.00,
+               "wpur": 0.40, "wpu": 1.20, "wnx": 0.30, "wpx": 0.30, "wpk": 0.30, "lpk": 0.26},
+}
+SEARCHED = {
+    "pullup": ("wni", "wpi", "wn1", "wn2", "lp1", "wp2", "wnu", "lpuk", "wpur", "wpr", "wno", "wpo"),
+    "direct": ("wni", "wpi", "wnd", "wnu1", "wnu2", "lpuk", "wpur", "wpu", "wnx", "wpx", "lpk"),
+}
+LEAST_W, LEAST_L = 0.30, 0.13
+MOST_W, MOST_L = 2.36, 2.00
+STEPS = (0.25, 0.10)
+MAX_ROUNDS = 6
+
+CANDIDATES: dict[str, tuple[str, dict]] = {
+    "pullup_start": ("pullup", START["pullup"]),
+    "direct_start": ("direct", START["direct"]),
+    # --search pullup (2026-12-20): 12 batches
+    "pullup_a": ("pullup", {"lp1": 0.5, "lp2": 0.13, "lpuk": 0.72, "wn1": 0.6, "wn2": 0.3, "wni": 0.3, "wno": 1.49,
+                            "wnu": 0.88, "wp1": 0.3, "wp2": 0.5, "wpi": 0.3, "wpo": 0.73, "wpr": 1.2, "wpuk": 0.3,
+                            "wpur": 0.38}),
+    # --search direct (2026-12-20): 8 batches
+    "direct_a": ("direct", {"lpk": 0.51, "lpuk": 0.42, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
+                            "wpi": 0.61, "wpk": 0.3, "wpu": 1.2, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
+}
+
+
+def build(topology: str, sz: dict):
+    return TOPOLOGIES[topology](sz)
+
+
+DESCRIPTION = {
+    "pullup": [
+        "The committed converter (Level conversion for dual-supply systems, Section III, Fig. 1(a)): A pulls XB",
+        "low (XN1) and AB = !A pulls XT low (XN2) against the cross-coupled pair XP1, XP2 on VDDH; X = !XB.",
+        "A conditional pull-up raises XB for a falling A: AB and X (XNU1, XNU2) discharge U while X is still",
+        "high, and U's pMOS XPR raises XB; X's fall stops the discharge and XPUR (gate X) raises U again;",
+        "XPUK (gate XB) keeps U high in between.",
+    ],
+    "direct": [
+        "No converter latch. X falls through XND, on AB = !A (the VDDL inverter XNI, XPI): one VDDL inverter",
+        "after A falls. X rises through XPU, on U: A and XN = !X (XNU1, XNU2) discharge U while X is still low,",
+        "against the weak XPUK (gate X); once X has risen, XN falls, the discharge stops and XPUR (gate XN)",
+        "raises U again. The weak XPK (gate XN) keeps X high while A is high; XND holds X low while A is low.",
+        "Each output edge follows a VDDL node rising into an nMOS gate (AB) or a falling VDDH node (U).",
+        "Swings: A and AB are VDDL-swing and drive nMOS gates and the VDDL pMOS XPI only. The VDDH pMOS gates",
+        "(U, X, XN) swing to VDDH in every static state (Library design, section 2, R3).",
+    ],
+}
+
+
+def notes(name: str, topology: str) -> list[str]:
+    return [f"cclc_1, study deck {name} ({topology} topology): written by studies/cclc/fastedge.py --write {name};",
+            "not the cell's schematic. X = A, A at VDDL swing, X at VDDH swing.", *DESCRIPTION[topology],
+            "cells/cclc_1/sizing.md, \"Both output edges fast\", gives its runs and figures.",
+            "Widths in um are totals; ng is the finger count in the template's bands."]
+
+
+def netlist(name: str, topology: str, sz: dict, folder: Path = SCRATCH) -> Path:
+    devs, _ = build(topology, sz)
+    return cb.write(folder / f"{name}.spice", cb.subckt(CELL, PORTS, devs, notes(name, topology)))
+
+
+def r3(path: Path) -> list[str]:
+    _, devices = read_subckt(path, CELL)
+    return r3_faults(devices, ("A",))
+
+
+def plan(name: str, path: Path):
+    """What the search reads, as jobs for one pool: the tt row (LOADS[0]) and the cross corner's -40 C transient (fast CLK)."""
+    row_jobs, read_row = cb.comb_row_plan(path, CELL, (LOADS[0],), name)
+    conv_jobs, read_conv = cb.convert_plan(CELL, path, name, cold_fast_only=True)
+
+    def read(results) -> dict:
+        row = read_row(results[:len(row_jobs)])[LOADS[0]]
+        conv = read_conv(results[len(row_jobs):])
+        return dict(row, converts=int(conv["converts"]), cross_tpd_max_ps=conv.get("tpd_max_ps", float("inf")))
+    return row_jobs + conv_jobs, read
+
+
+def evaluate(batch: list[tuple[str, Path]]) -> list[dict]:
+    """Each (name, schematic) of a batch, in one pool of ngspice runs; a point that does not simulate to the
+    end is a miss of the search, its first error line kept."""
+    found = cb.run_plans([plan(n, p) for n, p in batch], cb.RUNS / CELL / "search", workers=2)
+    out = []
+    for f in found:
+        if isinstance(f, cb.spice.SpiceError):
+            error = f
+            f = {"rise_ps": float("inf"), "fall_ps": float("inf"), "cin_ff": 0.0, "converts": 0,
+                "cross_tpd_max_ps": float("inf"), "error": str(error).splitlines()[0][:200]}
+        out.append(f)
+    return out
+
+
+def objective(f: dict) -> float:
+    worst = max(f["rise_ps"], f["fall_ps"])
+    return worst + 1000.0 * (1 - f["converts"]) + 1000.0 * max(0.0, f["cin_ff"] - A_SEARCH_FF)
+
+
+def clamp(key: str, value: float) -> float:
+    low, high = (LEAST_L, MOST_L) if key.startswith("l") else (LEAST_W, MOST_W)
+    return round(min(high, max(low, value)), 2)
+
+
+def line(name: str, f: dict) -> str:
+    return (f"{name}: rise {f['rise_ps']:.1f} ps, fall {f['fall_ps']:.1f} ps (8 fF) | A {f['cin_ff']:.3f} fF"
+            f" | cross {'converts' if f['converts'] else 'MISSES'} (worst {f['cross_tpd_max_ps']:.0f} ps)"
+            + (f" | {f['error']}" if "error" in f else ""))
+
+
+def search(topology: str) -> dict:
+    """Coordinate search, as studies/mscc/fastedge.py's: deterministic, at most len(STEPS) x MAX_ROUNDS batches."""
+    best = dict(START[topology])
+    best_f = evaluate([(f"{topology}_s0", netlist(f"{topology}_s0", topology, best))])[0]
+    batch = 1
+    print("start", line(topology, best_f), flush=True)
+    for step in STEPS:
+        for rnd in range(MAX_ROUNDS):
+            cands = []
+            for key in SEARCHED[topology]:
+                for sign in (1, -1):
+                    trial = dict(best)
+                    trial[key] = clamp(key, best[key] * (1 + sign * step))
+                    if trial[key] != best[key]:
+                        cands.append((f"{topology}_b{batch}_{key}{'+' if sign > 0 else '-'}", trial))
+            found = evaluate([(n, netlist(n, topology, t)) for n, t in cands])
+            batch += 1
+            k = min(range(len(cands)), key=lambda i: objective(found[i]))
+            print(f"step {step} round {rnd}: best of {len(cands)}: {line(cands[k][0], found[k])}", flush=True)
+            if objective(found[k]) < objective(best_f) - 0.5:
+                best, best_f = cands[k][1], found[k]
+            else:
+                break
+    print("chosen", line(topology, best_f))
+    print(json.dumps({k: best[k] for k in sorted(best)}))
+    return best
+
+
+def margin(name: str) -> None:
+    """The candidate with its VDDL-gated nMOS that fight a pMOS at 75%, 60% and 50% of their width."""
+    topology, sz = CANDIDATES[name]
+    keys = {"pullup": ("wn1", "wnu"), "direct": ("wnu1", "wnd")}[topology]
+    trials = [(f"{name}_x{int(s * 100)}", dict(sz, **{k: clamp(k, sz[k] * s) for k in keys})) for s in (1.0, 0.75, 0.6, 0.5)]
+    found = evaluate([(n, netlist(n, topology, t)) for n, t in trials])
+    for (n, _), f in zip(trials, found):
+        print(line(n, f))
+
+
+# The committed schematic on the template's bands, diffusion shared where two neighbours share a net.
+COMMITTED_BANDS = {"pl": "XPI", "n": "XNI|XN1 XN2|XNO", "ph": "XP1|XP2 XPO"}
+
+
+def table(names: list[str]) -> list[dict]:
+    rows = []
+    for name in names:
+        if name == "cclc":
+            path = COMMITTED
+            est = site_estimate.sites(COMMITTED_BANDS, site_estimate.from_schematic(COMMITTED, CELL))
+        else:
+            topology, sz = CANDIDATES[name]
+            path = netlist(name, topology, sz)
+            devs, bands = build(topology, sz)
+            est = site_estimate.sites(bands, site_estimate.from_devices(devs))
+        tasks = [lambda: cb.comb_row(path, CELL, LOADS, name),
+                 lambda: cb.convert(CELL, path, name),
+                 lambda: cb.static(CELL, path, "tt", name),
+                 lambda: cb.static(CELL, path, "ss", name)]
+        rowd, conv, st_tt, st_ss = cb.run_parallel(tasks)
+        out = {"name": name,
+               **{f"{k}_{int(l * 1e15)}fF": v for l, f in rowd.items() for k, v in f.items()},
+               "converts": int(conv["converts"]), "cross_tpd_max_ps": conv.get("tpd_max_ps"),
+               "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
+               "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"],
+               "r3": r3(path), "sites": est[0] if est else None}
+        print(json.dumps(out), flush=True)
+        rows.append(out)
+    return rows
+
+
+def write_deck(name: str) -> Path:
+    """studies/<cell's study>/<cell>_<name>.spice: the candidate as a study deck, for the redraw."""
+    topology, sz = CANDIDATES[name]
+    devs, _ = build(topology, sz)
+    return cb.write(HERE / f"{CELL}_{name}.spice", cb.subckt(CELL, PORTS, devs, notes(name, topology)))
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--search", choices=sorted(TOPOLOGIES))
+    parser.add_argument("--table", nargs="*")
+    parser.add_argument("--write")
+    parser.add_argument("--margin")
+    args = parser.parse_args()
+    if args.search:
+        search(args.search)
+    elif args.table is not None:
+        table(args.table or ["cclc", *CANDIDATES])
+    elif args.write:
+        print(write_deck(args.write))
+    elif args.margin:
+        margin(args.margin)
+    else:
+        parser.print_help()

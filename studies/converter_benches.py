@@ -1,0 +1,316 @@
+"""Benches of the converter studies (studies/cclc/fastedge.py, studies/mscc/fastedge.py), on a schematic file.
+
+- `Device`, `subckt`: a candidate's schematic from its device list, one card a device, fingers from the
+  template's band widths (docs/template.md: nMOS 1.18, VDDL pMOS 1.12, VDDH pMOS 1.17 um).
+- `comb_row`, `flop_row`: the characteriser's own table rows (anysupply.combinational, anysupply.flipflop)
+  at tt, with the loads given: delays of both output edges, and each input's charge over its swing.
+- `flop_constraints`: the characteriser's setup and hold searches (anysupply.flipflop.Runner) at tt.
+- `convert`, `static`, `cin_d`: signoff's benches run on the schematic as their tests run them
+  (tests/benchtools.py): the command bench with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set; a deck
+  bench with a header in the form signoff writes (models, temperature, vdd and vddl, the netlist) and its
+  post script's report on the log.
+
+Every run goes through the project's runner (anysupply.spice): one ngspice thread a run, one folder a run,
+under build/studies/fastedge.
+"""
+from __future__ import annotations
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from anysupply import celldesc, cellnetlist, combinational, deckheader, flipflop, spice, template  # noqa: E402
+
+RUNS = ROOT / "build" / "studies" / "fastedge"
+BENCHES = ROOT / "benches"
+BAND = {"n": 1.18, "pl": 1.12, "ph": 1.17}  # the template's finger widths, um
+MODEL = {"n": "sg13_lv_nmos", "pl": "sg13_lv_pmos", "ph": "sg13_lv_pmos"}
+BODY = {"n": "VSS", "pl": "VDDL", "ph": "VDDH"}
+WORKERS = 2  # tasks side by side: each convert run starts four ngspice runs of its own, on 8 shared cores
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor: band n (nMOS), pl (VDDL pMOS) or ph (VDDH pMOS); w is the total width in um."""
+
+    name: str
+    band: str
+    d: str
+    g: str
+    s: str
+    w: float
+    l: float = 0.13
+
+    @property
+    def fingers(self) -> int:
+        return max(1, math.ceil(self.w / BAND[self.band] - 1e-9))
+
+    def _replace_s(self, source: str) -> "Device":
+        """The same device with its source on another net."""
+        return Device(self.name, self.band, self.d, self.g, source, self.w, self.l)
+
+    def card(self) -> str:
+        return (f"{self.name} {self.d} {self.g} {self.s} {BODY[self.band]} {MODEL[self.band]} "
+                f"w={self.w:.2f}u l={self.l:.2f}u ng={self.fingers}")
+
+
+def subckt(cell: str, ports: str, devices: list[Device], notes: list[str]) -> str:
+    """A schematic: its notes as comment lines (the first says what it is), then the .subckt."""
+    names = [d.name for d in devices]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{cell}: two devices share a name")
+    lines = [f"* {n}" if n else "*" for n in notes]
+    lines += [f".subckt {cell} {ports}", *[d.card() for d in devices], f".ends {cell}"]
+    return "\n".join(lines) + "\n"
+
+
+def write(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def describe(cell: str):
+    return celldesc.describe(cell)
+
+
+def tt() -> template.Corner:
+    return template.corners()["tt"]
+
+
+# ---------------------------------------------------------------- the characteriser's rows
+def comb_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1) -> dict:
+    """One combinational row at tt (input slew SLEWS[slew_index]): per load, the output's rise and fall
+    delays in ps and the input's charge over its swing on each edge in fF."""
+    cell = describe(cell_name)
+    net = cellnetlist.read_netlist(netlist, cell)
+    (arc,) = combinational.arcs_of(cell)
+    row = combinational.Row(cell, tt(), arc, arc.sides[0], slew_index, loads=loads, name=f"{tag}.row")
+    (found,) = combinational.measure_rows([row], net, RUNS / cell_name, workers=1)
+    out = {}
+    for j, load in enumerate(loads):
+        out[load] = {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
+                     "cin_ff": max(abs(found["charge"][e, j]) for e in ("rise", "fall")) * 1e15}
+    return out
+
+
+def comb_row_plan(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1):
+    """comb_row as one job and the function that reads its result."""
+    cell = describe(cell_name)
+    net = cellnetlist.read_netlist(netlist, cell)
+    (arc,) = combinational.arcs_of(cell)
+    row = combinational.Row(cell, tt(), arc, arc.sides[0], slew_index, loads=loads, name=f"{tag}.row")
+    deck, row.times = combinational.row_deck(row, net)
+    volts = combinational.volts_of(row.corner, cell)
+
+    def read(result) -> dict:
+        found = combinational.read_row(row, result, volts)
+        return {load: {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
+                       "cin_ff": max(abs(found["charge"][e, j]) for e in ("rise", "fall")) * 1e15}
+                for j, load in enumerate(loads)}
+    return [spice.Job(row.name, deck, transients=len(loads))], lambda results: read(results[0])
+
+
+def flop_row_plan(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1):
+    """flop_row as one job and the function that reads its result."""
+    cell = describe(cell_name)
+    net = cellnetlist.read_netlist(netlist, cell)
+    row = flipflop.TableRow(cell, tt(), slew_index, loads, name=f"{tag}.row")
+    job = spice.Job(row.name, flipflop.table_deck(row, net), transients=len(loads))
+
+    def read(result) -> dict:
+        found = flipflop.read_table_row(row, result)
+        out = {}
+        for j, load in enumerate(loads):
+            charge = {pin: max(abs(v) for (p, _, k), v in found["pin_charge"].items() if p == pin and k == j) * 1e15
+                      for pin in (cell.flop.clock, cell.flop.data)}
+            out[load] = {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
+                         "clk_ff": charge[cell.flop.clock], "d_ff": charge[cell.flop.data]}
+        return out
+    return [job], lambda results: read(results[0])
+
+
+def convert_plan(cell_name: str, netlist: Path, tag: str, cold_fast_only: bool = False):
+    """The cross-corner bench's transients, the decks its script writes (its own functions), as jobs, and
+    the function that gives its printed figures: for a search, whose jobs share one pool. The table runs the
+    script itself (`convert`). cold_fast_only: the -40 C run alone (and, for a flip-flop, its fast CLK),
+    the one that decides capture in every run made so far; the table runs all of them."""
+    bench = _post("convert_cclc_1" if cell_name == "cclc_1" else "convert_lcff")
+    cross = template.corners()["cross"]
+    header = bench.cross_header(header_text(tt(), netlist), cross.process)
+    ports = bench.subckt_ports(netlist.read_text(), cell_name)
+    path = str(netlist.resolve())
+    if cell_name == "cclc_1":
+        plan = [t for t in cross.temps if t < 0 or not cold_fast_only]
+        jobs = [spice.Job(f"{tag}.convert_{bench.temp_tag(t)}", bench.deck(header, path, ports, t, cross.vddh, cross.vddl),
+                          may_fail=("tplh", "tphl")) for t in plan]
+    else:
+        lcff = bench.lcff(cell_name)
+        plan = [(t, s) for t in cross.temps for s in bench.CLK_SLEWS_PS
+                if not cold_fast_only or (t < 0 and s == min(bench.CLK_SLEWS_PS))]
+        jobs = [spice.Job(f"{tag}.convert_{bench.run_tag(t, s)}",
+                          bench.deck(lcff, header, path, ports, t, s, cross.vddh, cross.vddl), may_fail=bench.MAY_FAIL)
+                for t, s in plan]
+
+    def read(results) -> dict[str, float]:
+        per = {}
+        for key, result in zip(plan, results):
+            if not isinstance(result, spice.Values):
+                raise spice.SpiceError(f"convert {tag} {key}: {result}")
+            per[key] = result.values
+        lines = bench.figures(per, cross.vddh) if cell_name == "cclc_1" else bench.figures(lcff, per, cross.vddh)
+        return dict(lines)
+    return jobs, read
+
+
+def run_plans(plans: list, folder: Path, workers: int = 4) -> list:
+    """Run every plan's jobs in one pool of `workers` ngspice runs; each plan's reader on its own results.
+    A plan whose reader raises a SpiceError gives that error in its place."""
+    jobs = [j for p in plans for j in p[0]]
+    if len({j.name for j in jobs}) != len(jobs):
+        raise spice.SpiceError("two jobs share a run folder name")
+
+    def one(job):
+        try:
+            return spice.run(job, Path(folder) / job.name)
+        except spice.SpiceError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, jobs))
+    out, k = [], 0
+    for plan_jobs, read in plans:
+        mine = results[k:k + len(plan_jobs)]
+        k += len(plan_jobs)
+        failed = [r for r in mine if isinstance(r, spice.SpiceError)]
+        try:
+            if failed:
+                raise failed[0]
+            out.append(read(mine))
+        except spice.SpiceError as error:
+            out.append(error)
+    return out
+
+
+def flop_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1) -> dict:
+    """One flip-flop table row at tt (CLK slew SLEWS[slew_index], D slew 50 ps): per load, clock-to-output
+    for the output rising and falling in ps, and CLK's and D's greatest charge over swing of their edges
+    (with the output steady) in fF."""
+    cell = describe(cell_name)
+    net = cellnetlist.read_netlist(netlist, cell)
+    row = flipflop.TableRow(cell, tt(), slew_index, loads, name=f"{tag}.row")
+    result = spice.run(spice.Job(row.name, flipflop.table_deck(row, net), transients=len(loads)),
+                       RUNS / cell_name / row.name)
+    found = flipflop.read_table_row(row, result)
+    out = {}
+    for j, load in enumerate(loads):
+        charge = {pin: max(abs(v) for (p, _, k), v in found["pin_charge"].items() if p == pin and k == j) * 1e15
+                  for pin in (cell.flop.clock, cell.flop.data)}
+        out[load] = {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
+                     "clk_ff": charge[cell.flop.clock], "d_ff": charge[cell.flop.data]}
+    return out
+
+
+def flop_constraints(netlist: Path, cell_name: str, tag: str, point: tuple[int, int] = (0, 0)) -> dict:
+    """Setup and hold in ps at tt, for a rising and a falling D, at one (D slew, CLK slew) point of the
+    characteriser's constraint grid (default: 10 ps, 10 ps), by its own bisection (at most 8 steps each)."""
+    cell = describe(cell_name)
+    net = cellnetlist.read_netlist(netlist, cell)
+    plan = flipflop.FlopPlan(cell, tt(), [], ())
+    runner = flipflop.Runner(plan, net, RUNS / cell_name / tag, None)
+    d_slew, clk_slew = flipflop.point_slews(point)
+    clk_index = flipflop.CONSTRAINT_SLEW_INDEX[point[1]]
+    runner.references[clk_index] = runner.reference(clk_index)
+    ref = runner.references[clk_index]
+    out = {"reference_ps": {v: ref[o][v] * 1e12 for o in ref for v in ref[o]}}
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            tight, loose, tol = flipflop.bracket_of(point, None, None, flipflop.slowest_reference(ref), kind)
+            value, _ = runner.search(f"{kind}_{edge}", kind, flipflop.captured_value(kind, edge), tight, loose, tol,
+                                     d_slew, clk_slew, ref)
+            out[f"{kind}_{edge}_ps"] = value * 1e12
+    return out
+
+
+# ---------------------------------------------------------------- signoff's benches on a schematic
+def header_text(corner: template.Corner, netlist: Path) -> str:
+    """The header in the form signoff writes before a deck: models, temperature, vdd and vddl, the cell."""
+    lines = deckheader.header(corner.process, corner.temp, params={"vdd": corner.vddh, "vddl": corner.vddl},
+                              includes=[netlist.resolve()])
+    return "\n".join(lines) + "\n"
+
+
+def figures(text: str) -> dict[str, float]:
+    """`name = value` lines; other lines are skipped."""
+    out = {}
+    for line in text.splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2 and not line.startswith("*"):
+            try:
+                out[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                continue
+    return out
+
+
+def convert(cell_name: str, netlist: Path, tag: str) -> dict[str, float]:
+    """benches/convert_cclc_1.py or benches/convert_lcff.py on the schematic, at the cross corner."""
+    folder = RUNS / cell_name / f"{tag}.convert"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = write(folder / "header.spice", header_text(tt(), netlist))
+    script = BENCHES / ("convert_cclc_1.py" if cell_name == "cclc_1" else "convert_lcff.py")
+    argv = [sys.executable, str(script)] + ([] if cell_name == "cclc_1" else [cell_name])
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist.resolve()))
+    proc = subprocess.run(argv, capture_output=True, text=True, cwd=ROOT, env=env)
+    if proc.returncode != 0:
+        raise spice.SpiceError(f"{script.name} on {netlist}: exit {proc.returncode}: {proc.stderr.strip()}")
+    return figures(proc.stdout)
+
+
+def _post(name: str):
+    """A script of benches/ as a module (static_ratio, cin_charge, convert_lcff, ...), loaded once."""
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules[name] = module  # dataclasses in the script look their module up here
+        spec.loader.exec_module(module)
+    return sys.modules[name]
+
+
+def deck_bench(bench: str, netlist: Path, corner: template.Corner, tag: str, post: str) -> dict[str, float]:
+    """A deck bench of benches/ (static_<cell>.sp, cin_<cell>.sp) on the schematic at a corner, and its
+    post script's figures. The runner needs its finish mark: it is echoed before the deck's .endc."""
+    title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    if body.count(".endc") != 1:
+        raise spice.SpiceError(f"benches/{bench}.sp: one .endc expected")
+    body = body.replace(".endc", f"echo {spice.DONE_MARK}\n.endc")
+    deck = f"{title}\n{header_text(corner, netlist)}{body}"
+    cell_name = bench.split("_", 1)[1]
+    job = spice.Job(f"{tag}.{bench}.{corner.name}", deck)
+    result = spice.run(job, RUNS / cell_name / job.name)
+    return figures(_post(post).report(result.log.read_text()))
+
+
+def static(cell_name: str, netlist: Path, corner_name: str, tag: str) -> dict[str, float]:
+    """static_<cell> and benches/static_ratio.py: ivddh_ratio (worst state) and ivddh_max_na."""
+    return deck_bench(f"static_{cell_name}", netlist, template.corners()[corner_name], tag, "static_ratio")
+
+
+def cin_d(cell_name: str, netlist: Path, tag: str) -> float:
+    """cin_<cell> and benches/cin_charge.py at tt: D's greatest charge over swing, fF."""
+    return deck_bench(f"cin_{cell_name}", netlist, tt(), tag, "cin_charge")["d_ff"]
+
+
+def run_parallel(tasks: list, workers: int = WORKERS) -> list:
+    """Call each task (a function of no argument) in a pool, each one ngspice run at a time; results in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return [f.result() for f in [pool.submit(t) for t in tasks]]

@@ -1,0 +1,480 @@
+"""dfflc_mscc_1 with both output edges fast and light inputs: the candidate circuits, their sizing search and
+their figures, on schematics (cells/dfflc_mscc_1/sizing.md, "Both output edges fast" gives the runs).
+
+    .venv/bin/python studies/mscc/fastedge.py --search TOPOLOGY     # coordinate search from START[TOPOLOGY]
+    .venv/bin/python studies/mscc/fastedge.py --table [NAME ...]    # every figure of the named candidates
+    .venv/bin/python studies/mscc/fastedge.py --write NAME          # write CANDIDATES[NAME] as a study deck
+    .venv/bin/python studies/mscc/fastedge.py --margin NAME         # the candidate with its VDDL-gated stacks narrowed
+
+Topologies (each output edge follows a falling internal node):
+- mscc: the committed cell, cells/dfflc_mscc_1/dfflc_mscc_1.spice (the baseline).
+- pullup: the committed slave, written from one side, with a conditional pull-up: M and CLK pull SB low as today;
+  for a 0, MB2, S and CLK discharge U, and U's strong VDDH pMOS raises SB. U's discharge stops when S falls.
+  Q = !SB. Q rises after SB falls, falls after U falls.
+- cond: two conditionally discharged VDDH nodes and no converter latch: U1 (M, QB, CLK) drives Q's pMOS,
+  U0 (MB2, Q, CLK) drives Q's nMOS through Z = !U0. Each discharge stops when Q has moved (QB or Q goes low),
+  and a pMOS gated by Q or QB raises the node again; a weak pMOS gated by the other keeps it high while it waits. Q is held by a keeper whose pMOS chain is cut by Z and
+  whose nMOS chain is cut by U1, so that neither driver fights it. Q rises after U1 falls, falls after U0 falls.
+Both: one CLK foot shared by the two discharge paths (only one of them conducts at an edge); the master's
+clocked devices on CKB = !CLK and CKI = !CKB, so that CLK drives the clock inverter and the foot only.
+
+Figures: the characteriser's own decks (anysupply/flipflop.py) at tt, 17 fF, CLK slew 50 ps (clock-to-Q of
+both edges, CLK's and D's charge over swing); its setup and hold searches at 10 ps slews; signoff's benches on
+the schematic (convert_dfflc_mscc_1 at the cross corner, static_dfflc_mscc_1 at tt and ss, cin_dfflc_mscc_1);
+rule R3 read from the schematic (tests/schematic_tools.py); the area estimate (studies/site_estimate.py).
+Runs go through anysupply.spice (one ngspice thread a run) under build/studies/fastedge/dfflc_mscc_1.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+for path in (ROOT / "studies", ROOT / "tests"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import converter_benches as cb  # noqa: E402  (studies/converter_benches.py)
+import site_estimate  # noqa: E402  (studies/site_estimate.py)
+from schematic_tools import r3_faults, read_subckt  # noqa: E402  (tests/schematic_tools.py: the R3 reader)
+
+CELL = "dfflc_mscc_1"
+PORTS = "CLK D Q VDDH VDDL VSS"
+LOAD = 17e-15
+COMMITTED = ROOT / "cells" / CELL / f"{CELL}.spice"
+SCRATCH = cb.RUNS / CELL / "netlists"
+# The search's bounds on the schematic: CLK and D at most 3 fF on the drawn cell (the lock), less room
+# for the layout's wiring on each pin. On the cells drawn with short pins the extracted input capacitance
+# is within 0.02 fF of the schematic's (cclc_1's A: 2.841 against 2.828 fF, cells/cclc_1/sizing.md; inv_2's
+# A: 5.87 fF in the tt Liberty against 6.36 fF on the schematic); dfflc_mscc_1's CLK, drawn across 14.8 um,
+# gained 5.5 fF. 0.4 fF is kept for CLK and 0.5 fF for D.
+CLK_SEARCH_FF = 2.6
+D_SEARCH_FF = 2.5
+WORKERS = 3  # ngspice runs side by side in a search
+D = cb.Device
+
+
+def clock_and_master(sz: dict) -> list[D]:
+    """CKB = !CLK, CKI = !CKB; the master on VDDL, transparent while CLK is low, clocked by CKB and CKI;
+    MB2 = !M."""
+    return [
+        D("XNC1", "n", "CKB", "CLK", "VSS", sz["wnc1"]), D("XPC1", "pl", "CKB", "CLK", "VDDL", sz["wpc1"]),
+        D("XNC2", "n", "CKI", "CKB", "VSS", sz["wnc2"]), D("XPC2", "pl", "CKI", "CKB", "VDDL", sz["wpc2"]),
+        D("XND1", "n", "N1", "D", "VSS", sz["wnd"]), D("XND2", "n", "MB", "CKB", "N1", sz["wnd"]),
+        D("XPD1", "pl", "P1", "D", "VDDL", sz["wpd"]), D("XPD2", "pl", "MB", "CKI", "P1", sz["wpd"]),
+        D("XNM", "n", "M", "MB", "VSS", sz["wnm"]), D("XPM", "pl", "M", "MB", "VDDL", sz["wpm"]),
+        D("XNF1", "n", "N2", "M", "VSS", sz["wnf"]), D("XNF2", "n", "MB", "CKI", "N2", sz["wnf"]),
+        D("XPF1", "pl", "P2", "M", "VDDL", sz["wpf"]), D("XPF2", "pl", "MB", "CKB", "P2", sz["wpf"]),
+        D("XNB", "n", "MB2", "M", "VSS", sz["wnb"]), D("XPB", "pl", "MB2", "M", "VDDL", sz["wpb"]),
+    ]
+
+
+MASTER_BANDS = {"pl": "XPC1|XPC2 XPD2-XPD1|XPF1-XPF2 XPM|XPB", "n": "XNC1|XNC2 XND2-XND1|XNF1-XNF2 XNM|XNB"}
+
+
+def pullup(sz: dict) -> tuple[list[D], dict[str, str]]:
+    devs = clock_and_master(sz) + [
+        # SB low for a 1: M and CLK, against the weak XPL1
+        D("XNW1", "n", "SB", "M", "K", sz["wnw"]),
+        # U low for a 0, while SB is still low (S high): MB2, S and CLK, against the weak XPUK
+        D("XNU1", "n", "U", "MB2", "U1", sz["wnu"]), D("XNU2", "n", "U1", "S", "K", sz["wnu"]),
+        D("XNCK", "n", "K", "CLK", "VSS", sz["wf"]),
+        D("XPUK", "ph", "U", "SB", "VDDH", sz["wpuk"], sz["lpuk"]), D("XPUR", "ph", "U", "S", "VDDH", sz["wpur"]),
+        D("XPR", "ph", "SB", "U", "VDDH", sz["wpr"]),
+        # the latch: S = !SB; SB kept by a weak inverter from S
+        D("XPL1", "ph", "SB", "S", "VDDH", sz["wpl1"], sz["lpl1"]), D("XNL1", "n", "SB", "S", "VSS", sz["wnl1"], sz["lnl1"]),
+        D("XPL2", "ph", "S", "SB", "VDDH", sz["wpl2"]), D("XNL2", "n", "S", "SB", "VSS", sz["wnl2"]),
+        D("XNO", "n", "Q", "SB", "VSS", sz["wno"]), D("XPO", "ph", "Q", "SB", "VDDH", sz["wpo"]),
+    ]
+    bands = {"pl": MASTER_BANDS["pl"],
+             "n": MASTER_BANDS["n"] + " XNW1|XNCK|XNU2-XNU1 XNL1|XNL2 XNO",
+             "ph": "XPUK|XPUR XPR|XPL1 XPL2|XPO"}
+    return devs, bands
+
+
+def cond(sz: dict) -> tuple[list[D], dict[str, str]]:
+    devs = clock_and_master(sz) + [
+        # U1 low for a 1 while Q is low (QB high): QB, M and CLK, against the weak XPK1
+        D("XNU1", "n", "U1", "QB", "A1", sz["wc1"]), D("XNW1", "n", "A1", "M", "K", sz["wn1"]),
+        # U0 low for a 0 while Q is high: Q, MB2 (or MB itself, sz["mb2"] = 0) and CLK, against the weak XPK0
+        D("XNU0", "n", "U0", "Q", "A0", sz["wc0"]), D("XNW0", "n", "A0", "MB2" if sz.get("mb2", 1) else "MB", "K", sz["wn0"]),
+        D("XNCK", "n", "K", "CLK", "VSS", sz["wf"]),
+        D("XPK1", "ph", "U1", "Q", "VDDH", sz["wpk1"], sz["lpk1"]), D("XPR1", "ph", "U1", "QB", "VDDH", sz["wpr1"]),
+        D("XPK0", "ph", "U0", "QB", "VDDH", sz["wpk0"], sz["lpk0"]), D("XPR0", "ph", "U0", "Q", "VDDH", sz["wpr0"]),
+        D("XNZ", "n", "Z", "U0", "VSS", sz["wnz"]), D("XPZ", "ph", "Z", "U0", "VDDH", sz["wpz"]),
+        # Q's drivers, and QB = !Q
+        D("XPQ", "ph", "Q", "U1", "VDDH", sz["wpq"]), D("XNQ", "n", "Q", "Z", "VSS", sz["wnq"]),
+        D("XNQB", "n", "QB", "Q", "VSS", sz["wnqb"]), D("XPQB", "ph", "QB", "Q", "VDDH", sz["wpqb"]),
+        # Q's keeper: its pMOS chain cut by Z, its nMOS chain by U1
+        D("XPK", "ph", "Q", "QB", "KP", sz["wkp"]), D("XPK2", "ph", "KP", "Z", "VDDH", sz["wkp"]),
+        D("XNK", "n", "Q", "QB", "KN", sz["wkn"]), D("XNK2", "n", "KN", "U1", "VSS", sz["wkn"]),
+    ]
+    bands = {"pl": MASTER_BANDS["pl"],
+             "n": MASTER_BANDS["n"] + " XNU1-XNW1|XNW0-XNU0 XNCK|XNZ XNQB|XNQ|XNK-XNK2",
+             "ph": "XPR1|XPK1 XPZ|XPQ|XPK-XPK2|XPQB XPR0|XPK0"}
+    if not sz.get("mb2", 1):
+        devs = [d for d in devs if d.name not in ("XNB", "XPB")]
+        bands = {k: v.replace(" XPM|XPB", " XPM").replace(" XNM|XNB", " XNM") for k, v in bands.items()}
+    return devs, bands
+
+
+def on_ckb(devs: list[D], bands: dict[str, str]) -> tuple[list[D], dict[str, str]]:
+    """No foot of its own: the two discharge paths end on CKB, which the clock inverter's nMOS (XNC1, on CLK)
+    pulls low when CLK rises; while CLK is low CKB stands at VDDL and the paths' VDDL-gated devices are off
+    (gate at most VDDL, source at VDDL)."""
+    devs = [d for d in devs if d.name != "XNCK"]
+    devs = [d._replace_s("CKB") if d.s == "K" else d for d in devs]
+    bands = dict(bands, n=bands["n"].replace("XNCK|XNZ", "XNZ"))
+    return devs, bands
+
+
+def cond_ckb(sz: dict) -> tuple[list[D], dict[str, str]]:
+    """cond, its paths ending on CKB (on_ckb)."""
+    return on_ckb(*cond(sz))
+
+
+def cond_cki(sz: dict) -> tuple[list[D], dict[str, str]]:
+    """cond with its foot on CKI = !CKB, two VDDL inverters after CLK, so that the foot may be wide while CLK
+    drives the first inverter alone."""
+    devs, bands = cond(sz)
+    return [D("XNCK", "n", "K", "CKI", "VSS", d.w) if d.name == "XNCK" else d for d in devs], bands
+
+
+def cond_nor(sz: dict) -> tuple[list[D], dict[str, str]]:
+    """cond with the stop built into the data: M1 = NOR(MB, Q) (M while Q is low) and M0 = NOR(M, QB) (MB while
+    Q is high), two VDDL NOR gates in place of MB2, so that each discharge path is two nMOS (data, foot)."""
+    dropped = {"wc1": LEAST_W, "wc0": LEAST_W, "wnb": LEAST_W, "wpb": LEAST_W}  # sizes of the devices it drops
+    devs, bands = cond({**dropped, **sz})
+    drop = {"XNB", "XPB", "XNU1", "XNU0", "XNW1", "XNW0"}
+    devs = [d for d in devs if d.name not in drop] + [
+        D("XNA1", "n", "M1", "MB", "VSS", sz["wna"]), D("XNA2", "n", "M1", "Q", "VSS", sz["wna"]),
+        D("XPA1", "pl", "PA", "Q", "VDDL", sz["wpa"]), D("XPA2", "pl", "M1", "MB", "PA", sz["wpa"]),
+        D("XNB1", "n", "M0", "M", "VSS", sz["wna"]), D("XNB2", "n", "M0", "QB", "VSS", sz["wna"]),
+        D("XPB1", "pl", "PB", "QB", "VDDL", sz["wpa"]), D("XPB2", "pl", "M0", "M", "PB", sz["wpa"]),
+        D("XNW1", "n", "U1", "M1", "K", sz["wn1"]), D("XNW0", "n", "U0", "M0", "K", sz["wn0"]),
+    ]
+    bands = {"pl": "XPC1|XPC2 XPD2-XPD1|XPF1-XPF2 XPM XPA2-XPA1 XPB1-XPB2",
+             "n": "XNC1|XNC2 XND2-XND1|XNF1-XNF2 XNM XNA1|XNA2 XNB1|XNB2 XNW1|XNW0 XNCK|XNZ XNQB|XNQ|XNK-XNK2",
+             "ph": bands["ph"]}
+    return devs, bands
+
+
+def cond_nor_ckb(sz: dict) -> tuple[list[D], dict[str, str]]:
+    """cond_nor, its paths ending on CKB (on_ckb)."""
+    return on_ckb(*cond_nor(sz))
+
+
+def cond_top(sz: dict) -> tuple[list[D], dict[str, str]]:
+    """cond with a clocked nMOS of its own at the top of each path (next to U1 and U0) and the data nMOS at the
+    bottom, so that the nodes under the clocked nMOS are already discharged when CLK rises."""
+    devs, bands = cond(sz)
+    b0 = "MB2" if sz.get("mb2", 1) else "MB"
+    devs = [d for d in devs if d.name not in ("XNU1", "XNW1", "XNU0", "XNW0", "XNCK")] + [
+        D("XNT1", "n", "U1", "CLK", "A1", sz["wf"]), D("XNU1", "n", "A1", "QB", "B1", sz["wc1"]),
+        D("XNW1", "n", "B1", "M", "VSS", sz["wn1"]),
+        D("XNT0", "n", "U0", "CLK", "A0", sz["wf"]), D("XNU0", "n", "A0", "Q", "B0", sz["wc0"]),
+        D("XNW0", "n", "B0", b0, "VSS", sz["wn0"]),
+    ]
+    bands = dict(bands, n=bands["n"].replace("XNU1-XNW1|XNW0-XNU0 XNCK|XNZ", "XNT1-XNU1-XNW1|XNW0-XNU0-XNT0 XNZ"))
+    return devs, bands
+
+
+def cond_buf(sz: dict) -> tuple[list[D], dict[str, str]]:
+    """cond with U1 buffered into Q's pMOS by two VDDH inverters (Y1 = !U1, G1 = !Y1), so that the discharge
+    path carries one small gate in place of Q's driver and its Miller charge; the keeper's nMOS chain is cut by
+    G1."""
+    devs, bands = cond(sz)
+    devs = [D("XPQ", "ph", "Q", "G1", "VDDH", d.w) if d.name == "XPQ"
+            else D("XNK2", "n", "KN", "G1", "VSS", d.w) if d.name == "XNK2" else d for d in devs]
+    devs += [D("XNY1", "n", "Y1", "U1", "VSS", sz["wny"]), D("XPY1", "ph", "Y1", "U1", "VDDH", sz["wpy"]),
+             D("XNG1", "n", "G1", "Y1", "VSS", sz["wng"]), D("XPG1", "ph", "G1", "Y1", "VDDH", sz["wpg"])]
+    bands = dict(bands, n=bands["n"] + " XNY1|XNG1", ph=bands["ph"] + " XPY1|XPG1")
+    return devs, bands
+
+
+TOPOLOGIES = {"pullup": pullup, "cond": cond, "cond_mb": cond, "cond_top": cond_top, "cond_buf": cond_buf, "cond_ckb": cond_ckb, "cond_cki": cond_cki, "cond_nor": cond_nor,
+              "cond_nor_ckb": cond_nor_ckb}
+
+MASTER_START = {"wnc1": 0.30, "wpc1": 0.30, "wnc2": 0.30, "wpc2": 0.45, "wnd": 0.45, "wpd": 0.60, "wnf": 0.30,
+                "wpf": 0.30, "wnm": 0.60, "wpm": 0.80, "wnb": 0.45, "wpb": 0.60}
+START = {
+    "pullup": dict(MASTER_START, wf=1.0, wnw=1.5, wnu=0.9, wpuk=0.30, lpuk=0.50, wpur=0.40, wpr=0.80, wpl1=0.30,
+                   lpl1=1.00, wnl1=0.30, lnl1=0.50, wpl2=0.30, wnl2=0.30, wno=0.74, wpo=1.12),
+    "cond_ckb": dict(MASTER_START, wnc1=1.2, wf=0.0, wn1=1.2, wc1=1.2, wn0=1.2, wc0=1.2, wpk1=0.30, lpk1=1.00,
+                     wpr1=0.40, wpk0=0.30, lpk0=1.00, wpr0=0.40, wnz=0.30, wpz=0.60, wpq=1.50, wnq=1.00, wnqb=0.30,
+                     wpqb=0.30, wkp=0.50, wkn=0.50),
+    "cond_nor": dict(MASTER_START, wf=1.0, wna=0.30, wpa=0.60, wn1=1.2, wn0=1.2, wpk1=0.30, lpk1=1.50, wpr1=0.40,
+                     wpk0=0.30, lpk0=1.50, wpr0=0.40, wnz=0.30, wpz=0.60, wpq=1.50, wnq=1.00, wnqb=0.30, wpqb=0.30,
+                     wkp=0.50, wkn=0.50),
+    "cond_mb": dict(MASTER_START, mb2=0, wf=1.0, wn1=1.2, wc1=1.2, wn0=1.2, wc0=1.2, wpk1=0.30, lpk1=1.50, wpr1=0.40,
+                    wpk0=0.30, lpk0=1.50, wpr0=0.40, wnz=0.30, wpz=0.60, wpq=1.50, wnq=1.00, wnqb=0.30, wpqb=0.30,
+                    wkp=0.50, wkn=0.50),
+    "cond_top": {"lpk0": 1.5, "lpk1": 1.5, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.6, "wkn": 0.5, "wkp": 0.38, "wn0": 1.2,
+                 "wn1": 1.5, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45, "wnf": 0.3, "wnm": 0.6, "wnq": 1.0,
+                 "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3, "wpc2": 0.45, "wpd": 0.6, "wpf": 0.3, "wpk0": 0.3,
+                 "wpk1": 0.3, "wpm": 0.8, "wpq": 1.5, "wpqb": 0.3, "wpr0": 0.4, "wpr1": 0.4, "wpz": 0.6},
+    "cond": dict(MASTER_START, wf=1.2, wn1=1.2, wc1=1.2, wn0=1.2, wc0=1.2, wpk1=0.30, lpk1=1.00, wpr1=0.40,
+                 wpk0=0.30, lpk0=1.00, wpr0=0.40, wnz=0.30, wpz=0.60, wpq=1.50, wnq=1.00, wnqb=0.30, wpqb=0.30,
+                 wkp=0.50, wkn=0.50),
+}
+# The search varies these; the rest stay at START (the master's widths are set apart, for setup).
+SEARCHED = {
+    "pullup": ("wf", "wnw", "wnu", "lpuk", "wpur", "wpr", "lpl1", "lnl1", "wpl2", "wnl2", "wno", "wpo", "wnm", "wpm"),
+    "cond_ckb": ("wnc1", "wn1", "wc1", "wn0", "wc0", "lpk1", "lpk0", "wpr1", "wpr0", "wnz", "wpz", "wpq", "wnq",
+                 "wnqb", "wpqb", "wkp", "wkn", "wnm", "wpm", "wnb", "wpb"),
+    "cond_nor": ("wf", "wn1", "wn0", "wna", "wpa", "lpk1", "lpk0", "wpr1", "wpr0", "wnz", "wpz", "wpq", "wnq",
+                 "wnqb", "wpqb", "wkp", "wkn", "wnm", "wpm"),
+    "cond_mb": ("wf", "wn1", "wc1", "wn0", "wc0", "lpk1", "lpk0", "wpr1", "wpr0", "wnz", "wpz", "wpq", "wnq", "wnqb",
+                "wpqb", "wkp", "wkn"),
+    "cond_top": ("wf", "wn1", "wc1", "wn0", "wc0", "lpk1", "lpk0", "wpr1", "wpr0", "wnz", "wpz", "wpq", "wnq", "wnqb",
+                 "wpqb", "wkp", "wkn"),
+    "cond": ("wf", "wn1", "wc1", "wn0", "wc0", "lpk1", "lpk0", "wpr1", "wpr0", "wnz", "wpz", "wpq", "wnq", "wnqb",
+             "wpqb", "wkp", "wkn", "wnm", "wpm", "wnb", "wpb"),
+}
+LEAST_W, LEAST_L = 0.30, 0.13  # um: the least width with a Cont in the Activ (no dog-bone), Gat.a
+MOST_W, MOST_L = 2.36, 2.00  # um: two fingers of the nMOS band; the longest gate tried
+STEPS = (0.25, 0.10)  # relative steps of the coordinate search
+MAX_ROUNDS = 6  # rounds at each step
+
+# Candidates with their sizes (um). Filled from the searches' results (cells/dfflc_mscc_1/sizing.md).
+CANDIDATES: dict[str, tuple[str, dict]] = {
+    "pullup_start": ("pullup", START["pullup"]),
+    "cond_start": ("cond", START["cond"]),
+    "cond_ckb_start": ("cond_ckb", START["cond_ckb"]),
+    "cond_nor_start": ("cond_nor", START["cond_nor"]),
+    "cond_cki_start": ("cond_cki", dict(START["cond"], wf=2.0, lpk1=1.5, lpk0=1.5, wpc1=0.45, wnc2=0.6, wpc2=0.9)),
+    "cond_buf_start": ("cond_buf", dict(START["cond_mb"], lpk1=0.84, wf=0.94, wn1=1.5, wkp=0.38, wny=0.3, wpy=0.3,
+                                        wng=0.6, wpg=0.3)),
+    # --search cond_mb (2026-12-20): 7 batches
+    "cond_mb_a": ("cond_mb", {"lpk0": 1.5, "lpk1": 0.84, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.94, "wkn": 0.5,
+                              "wkp": 0.38, "wn0": 1.2, "wn1": 1.5, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45,
+                              "wnf": 0.3, "wnm": 0.6, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
+                              "wpc2": 0.45, "wpd": 0.6, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 0.8, "wpq": 1.5,
+                              "wpqb": 0.3, "wpr0": 0.4, "wpr1": 0.4, "wpz": 0.6}),
+    "cond_top_start": ("cond_top", START["cond_top"]),
+    # --search cond_top (2026-12-20): 7 batches
+    "cond_top_a": ("cond_top", {"lpk0": 1.5, "lpk1": 0.84, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.6, "wkn": 0.38,
+                                "wkp": 0.38, "wn0": 1.2, "wn1": 2.35, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45,
+                                "wnf": 0.3, "wnm": 0.6, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
+                                "wpc2": 0.45, "wpd": 0.6, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 0.8, "wpq": 1.5,
+                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.4, "wpz": 0.6}),
+    # cond_top_a with the master's widths set for setup (a sweep of the master's widths with the setup search,
+    # cells/dfflc_mscc_1/sizing.md)
+    "cond_top_b": ("cond_top", {"lpk0": 1.5, "lpk1": 0.84, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.6, "wkn": 0.38,
+                                "wkp": 0.38, "wn0": 1.2, "wn1": 2.35, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.58,
+                                "wnf": 0.3, "wnm": 0.45, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
+                                "wpc2": 0.45, "wpd": 0.82, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.3, "wpq": 1.5,
+                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.4, "wpz": 0.6}),
+    # --search cond_nor (2026-12-20): 11 batches
+    "cond_nor_a": ("cond_nor", {"lpk0": 1.5, "lpk1": 1.12, "wf": 0.99, "wkn": 0.3, "wkp": 0.5, "wn0": 0.9, "wn1": 1.2,
+                                "wna": 0.3, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45, "wnf": 0.3, "wnm": 0.6,
+                                "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpa": 1.13, "wpb": 0.6, "wpc1": 0.3, "wpc2": 0.45,
+                                "wpd": 0.6, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 0.8, "wpq": 1.5, "wpqb": 0.3,
+                                "wpr0": 0.4, "wpr1": 0.4, "wpz": 0.6}),
+}
+
+
+def build(topology: str, sz: dict) -> tuple[list[D], dict[str, str]]:
+    return TOPOLOGIES[topology](sz)
+
+
+MASTER_NOTE = [
+    "Clock on VDDL: CKB = !CLK (XNC1, XPC1), CKI = !CKB (XNC2, XPC2). Master on VDDL, transparent while CLK is",
+    "low: the clocked inverter XND1, XND2 (CKB), XPD1, XPD2 (CKI) from D to MB; M = !MB (XNM, XPM); the clocked",
+    "inverter XNF1, XNF2 (CKI), XPF1, XPF2 (CKB) from M back to MB. D reaches gates only.",
+]
+DESCRIPTION = {
+    "pullup": ["The committed slave written from one side (M and CLK pull SB low), SB raised by XPR on U, which",
+               "MB2, S and CLK discharge while SB is still low. Q = !SB."],
+    "cond": ["Two conditionally discharged VDDH nodes; U1 (QB, M, CLK) drives Q's pMOS, U0 (Q, MB2, CLK) drives",
+             "Q's nMOS through Z = !U0; one CLK foot shared."],
+    "cond_ckb": ["cond, its discharge paths ending on CKB (the clock inverter's nMOS is their foot)."],
+    "cond_cki": ["cond, its foot on CKI (two VDDL inverters after CLK)."],
+    "cond_buf": ["cond, U1 buffered into Q's pMOS by two VDDH inverters."],
+    "cond_nor": ["cond, the stop built into the data by two VDDL NOR gates (M1 = NOR(MB, Q), M0 = NOR(M, QB))."],
+    "cond_top": [
+        "Slave: two conditionally discharged VDDH nodes and no converter latch. For a 1, U1 is discharged through",
+        "XNT1 (CLK, at the top), XNU1 (QB: only while Q is low) and XNW1 (M, at the bottom), against the weak",
+        "XPK1 (gate Q); U1 drives Q's pMOS XPQ, so Q rises one discharge after CLK. For a 0, U0 is discharged",
+        "through XNT0 (CLK), XNU0 (Q: only while Q is high) and XNW0 (MB), against the weak XPK0 (gate QB);",
+        "Z = !U0 (XNZ, XPZ) drives Q's nMOS XNQ, so Q falls one discharge and one VDDH inverter after CLK.",
+        "Once Q has moved, QB (XNQB, XPQB) or Q stops the discharge and XPR1 (gate QB) or XPR0 (gate Q) raises",
+        "the node again, so that neither driver of Q fights the other at the next edge. Q is kept between",
+        "edges by XPK, XPK2 (gates QB, Z) and XNK, XNK2 (gates QB, U1): the chain that would fight a driver is",
+        "cut by that driver's own gate. Each output edge follows a falling VDDH node (U1, U0); the VDDL-gated",
+        "nMOS fight a weak keeper only, and only until Q moves. With D = Q at an edge nothing switches.",
+        "Swings: CLK, CKB, CKI, D, MB and M are VDDL-swing and drive nMOS gates and VDDL pMOS gates only. The",
+        "VDDH pMOS gates (U1, U0, Z, Q, QB) swing to VDDH in every static state (Library design, section 2, R3).",
+    ],
+}
+
+
+def notes(name: str, topology: str) -> list[str]:
+    return [f"dfflc_mscc_1, study deck {name} ({topology} topology): written by studies/mscc/fastedge.py --write {name};",
+            "not the cell's schematic. Q = D at the rising edge of CLK; D and CLK at VDDL swing, Q at VDDH swing.",
+            *MASTER_NOTE, *DESCRIPTION[topology],
+            "cells/dfflc_mscc_1/sizing.md, \"Both output edges fast\", gives its runs and figures.",
+            "Widths in um are totals; ng is the finger count in the template's bands."]
+
+
+def netlist(name: str, topology: str, sz: dict, folder: Path = SCRATCH) -> Path:
+    devs, _ = build(topology, sz)
+    return cb.write(folder / f"{name}.spice", cb.subckt(CELL, PORTS, devs, notes(name, topology)))
+
+
+def r3(path: Path) -> list[str]:
+    _, devices = read_subckt(path, CELL)
+    return r3_faults(devices, ("CLK", "D"))
+
+
+def objective(f: dict) -> float:
+    """The slower edge at tt, pushed up by each bound it misses."""
+    worst = max(f["rise_ps"], f["fall_ps"])
+    penalty = 1000.0 * (1 - f["captures"])
+    penalty += 1000.0 * max(0.0, f["clk_ff"] - CLK_SEARCH_FF) + 1000.0 * max(0.0, f["d_ff"] - D_SEARCH_FF)
+    return worst + penalty
+
+
+def clamp(key: str, value: float) -> float:
+    low, high = (LEAST_L, MOST_L) if key.startswith("l") else (LEAST_W, MOST_W)
+    return round(min(high, max(low, value)), 2)
+
+
+def plan(name: str, path: Path):
+    """What the search reads, as jobs for one pool: the tt row (LOAD) and the cross corner's -40 C transient (fast CLK)."""
+    row_jobs, read_row = cb.flop_row_plan(path, CELL, (LOAD,), name)
+    conv_jobs, read_conv = cb.convert_plan(CELL, path, name, cold_fast_only=True)
+
+    def read(results) -> dict:
+        row = read_row(results[:len(row_jobs)])[LOAD]
+        conv = read_conv(results[len(row_jobs):])
+        return dict(row, captures=int(conv["captures"]), cross_tcq_max_ps=conv.get("tcq_max_ps", float("inf")))
+    return row_jobs + conv_jobs, read
+
+
+def evaluate(batch: list[tuple[str, Path]]) -> list[dict]:
+    """Each (name, schematic) of a batch, in one pool of ngspice runs; a point that does not simulate to the
+    end is a miss of the search, its first error line kept."""
+    found = cb.run_plans([plan(n, p) for n, p in batch], cb.RUNS / CELL / "search", workers=WORKERS)
+    out = []
+    for f in found:
+        if isinstance(f, cb.spice.SpiceError):
+            error = f
+            f = {"rise_ps": float("inf"), "fall_ps": float("inf"), "clk_ff": 0.0, "d_ff": 0.0, "captures": 0,
+                "cross_tcq_max_ps": float("inf"), "error": str(error).splitlines()[0][:200]}
+        out.append(f)
+    return out
+
+
+def line(name: str, f: dict) -> str:
+    return (f"{name}: rise {f['rise_ps']:.1f} ps, fall {f['fall_ps']:.1f} ps | CLK {f['clk_ff']:.3f} fF, D {f['d_ff']:.3f} fF"
+            f" | cross {'captures' if f['captures'] else 'MISSES'} (worst {f['cross_tcq_max_ps']:.0f} ps)"
+            + (f" | {f['error']}" if "error" in f else ""))
+
+
+def search(topology: str) -> dict:
+    """Coordinate search: at each step, every searched size up and down in one batch; the best move is kept;
+    a step ends when no move gains 0.5 ps. Deterministic; at most len(STEPS) x MAX_ROUNDS batches."""
+    best = dict(START[topology])
+    best_f = evaluate([(f"{topology}_s0", netlist(f"{topology}_s0", topology, best))])[0]
+    batch = 1
+    print("start", line(topology, best_f), flush=True)
+    for step in STEPS:
+        for rnd in range(MAX_ROUNDS):
+            cands = []
+            for key in SEARCHED[topology]:
+                for sign in (1, -1):
+                    trial = dict(best)
+                    trial[key] = clamp(key, best[key] * (1 + sign * step))
+                    if trial[key] != best[key]:
+                        cands.append((f"{topology}_b{batch}_{key}{'+' if sign > 0 else '-'}", trial))
+            found = evaluate([(n, netlist(n, topology, t)) for n, t in cands])
+            batch += 1
+            k = min(range(len(cands)), key=lambda i: objective(found[i]))
+            print(f"step {step} round {rnd}: best of {len(cands)}: {line(cands[k][0], found[k])}", flush=True)
+            if objective(found[k]) < objective(best_f) - 0.5:
+                best, best_f = cands[k][1], found[k]
+            else:
+                break
+    print("chosen", line(topology, best_f))
+    print(json.dumps({k: best[k] for k in sorted(best)}))
+    return best
+
+
+def margin(name: str) -> None:
+    """The candidate with every VDDL-gated discharge device (data and foot) at 75%, 60% and 50% of its width:
+    where cross-corner capture is lost."""
+    topology, sz = CANDIDATES[name]
+    keys = {"pullup": ("wf", "wnw", "wnu"), "cond": ("wf", "wn1", "wn0"), "cond_mb": ("wf", "wn1", "wn0"),
+            "cond_top": ("wf", "wn1", "wn0"), "cond_nor": ("wf", "wn1", "wn0"), "cond_ckb": ("wnc1", "wn1", "wn0")}[topology]
+    trials = [(f"{name}_x{int(s * 100)}", dict(sz, **{k: clamp(k, sz[k] * s) for k in keys})) for s in (1.0, 0.75, 0.6, 0.5)]
+    found = evaluate([(n, netlist(n, topology, t)) for n, t in trials])
+    for (n, _), f in zip(trials, found):
+        print(line(n, f))
+
+
+# The committed schematic on the template's bands, diffusion shared where two neighbours share a net (the
+# redraw of issue 11, item 1): the estimate that the candidates' is compared with.
+COMMITTED_BANDS = {
+    "pl": "XPC1 XPD2-XPD1|XPF1-XPF2 XPM|XPB",
+    "n": "XNC1 XND2-XND1|XNF1-XNF2 XNM|XNB XNW1A-XNW2A|XNW2B-XNW1B XNW3A-XNW4A|XNW4B-XNW3B XNL1|XNL2 XNO",
+    "ph": "XPL1|XPL2 XPO",
+}
+
+
+def table(names: list[str]) -> list[dict]:
+    """Every figure of each named candidate ('mscc' is the committed cell)."""
+    rows = []
+    for name in names:
+        if name == "mscc":
+            path = COMMITTED
+            est = site_estimate.sites(COMMITTED_BANDS, site_estimate.from_schematic(COMMITTED, CELL))
+        else:
+            topology, sz = CANDIDATES[name]
+            path = netlist(name, topology, sz)
+            devs, bands = build(topology, sz)
+            est = site_estimate.sites(bands, site_estimate.from_devices(devs))
+        tasks = [lambda: cb.flop_row(path, CELL, (LOAD,), name)[LOAD],
+                 lambda: cb.flop_constraints(path, CELL, name),
+                 lambda: cb.convert(CELL, path, name),
+                 lambda: cb.static(CELL, path, "tt", name),
+                 lambda: cb.static(CELL, path, "ss", name),
+                 lambda: cb.cin_d(CELL, path, name)]
+        row, cons, conv, st_tt, st_ss, d_ff = cb.run_parallel(tasks)
+        out = {"name": name, **row, **{k: v for k, v in cons.items() if k != "reference_ps"},
+               "captures": int(conv["captures"]), "cross_tcq_max_ps": conv.get("tcq_max_ps"),
+               "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
+               "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"], "cin_d_ff": d_ff,
+               "r3": r3(path), "sites": est[0] if est else None}
+        print(json.dumps(out), flush=True)
+        rows.append(out)
+    return rows
+
+
+def write_deck(name: str) -> Path:
+    """studies/<cell's study>/<cell>_<name>.spice: the candidate as a study deck, for the redraw."""
+    topology, sz = CANDIDATES[name]
+    devs, _ = build(topology, sz)
+    return cb.write(HERE / f"{CELL}_{name}.spice", cb.subckt(CELL, PORTS, devs, notes(name, topology)))
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--search", choices=sorted(TOPOLOGIES))
+    parser.add_argument("--table", nargs="*")
+    parser.add_argument("--write")
+    parser.add_argument("--margin")
+    args = parser.parse_args()
+    if args.search:
+        search(args.search)
+    elif args.table is not None:
+        table(args.table or ["mscc", *CANDIDATES])
+    elif args.write:
+        print(write_deck(args.write))
+    elif args.margin:
+        margin(args.margin)
+    else:
+        parser.print_help()
