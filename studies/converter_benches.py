@@ -88,13 +88,15 @@ def tt() -> template.Corner:
 
 
 # ---------------------------------------------------------------- the characteriser's rows
-def comb_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1) -> dict:
-    """One combinational row at tt (input slew SLEWS[slew_index]): per load, the output's rise and fall
+def comb_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1,
+             corner: str = "tt") -> dict:
+    """One combinational row at a corner (input slew SLEWS[slew_index]): per load, the output's rise and fall
     delays in ps and the input's charge over its swing on each edge in fF."""
     cell = describe(cell_name)
     net = cellnetlist.read_netlist(netlist, cell)
     (arc,) = combinational.arcs_of(cell)
-    row = combinational.Row(cell, tt(), arc, arc.sides[0], slew_index, loads=loads, name=f"{tag}.row")
+    row = combinational.Row(cell, template.corners()[corner], arc, arc.sides[0], slew_index, loads=loads,
+                            name=f"{tag}.row.{corner}")
     (found,) = combinational.measure_rows([row], net, RUNS / cell_name, workers=1)
     out = {}
     for j, load in enumerate(loads):
@@ -201,13 +203,14 @@ def run_plans(plans: list, folder: Path, workers: int = 4) -> list:
     return out
 
 
-def flop_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1) -> dict:
-    """One flip-flop table row at tt (CLK slew SLEWS[slew_index], D slew 50 ps): per load, clock-to-output
+def flop_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1,
+             corner: str = "tt") -> dict:
+    """One flip-flop table row at a corner (CLK slew SLEWS[slew_index], D slew 50 ps): per load, clock-to-output
     for the output rising and falling in ps, and CLK's and D's greatest charge over swing of their edges
     (with the output steady) in fF."""
     cell = describe(cell_name)
     net = cellnetlist.read_netlist(netlist, cell)
-    row = flipflop.TableRow(cell, tt(), slew_index, loads, name=f"{tag}.row")
+    row = flipflop.TableRow(cell, template.corners()[corner], slew_index, loads, name=f"{tag}.row.{corner}")
     result = spice.run(spice.Job(row.name, flipflop.table_deck(row, net), transients=len(loads)),
                        RUNS / cell_name / row.name)
     found = flipflop.read_table_row(row, result)

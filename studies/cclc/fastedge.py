@@ -38,6 +38,7 @@ for path in (ROOT / "studies", ROOT / "tests"):
 import converter_benches as cb  # noqa: E402  (studies/converter_benches.py)
 import site_estimate  # noqa: E402  (studies/site_estimate.py)
 from schematic_tools import r3_faults, read_subckt  # noqa: E402  (tests/schematic_tools.py: the R3 reader)
+from anysupply import spice  # noqa: E402  (on the path from converter_benches)
 
 CELL = "cclc_1"
 PORTS = "A X VDDH VDDL VSS"
@@ -106,6 +107,13 @@ CANDIDATES: dict[str, tuple[str, dict]] = {
     # --search direct (2026-12-20): 8 batches
     "direct_a": ("direct", {"lpk": 0.51, "lpuk": 0.42, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
                             "wpi": 0.61, "wpk": 0.3, "wpu": 1.2, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
+    # --search direct --start direct_a_k (2026-12-20): 4 batches, cross corner asked at 75% (MARGIN); XPU then
+    # set to 1.17 um, one finger of the VDDH band, from 1.20 (two)
+    "direct_b": ("direct", {"lpk": 0.64, "lpuk": 0.6, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
+                            "wpi": 0.61, "wpk": 0.3, "wpu": 1.17, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
+    # direct_a with XPUK long enough for conversion at the cross corner with the fighting nMOS at 75%
+    "direct_a_k": ("direct", {"lpk": 0.51, "lpuk": 0.8, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
+                              "wpi": 0.61, "wpk": 0.3, "wpu": 1.2, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
 }
 
 
@@ -150,10 +158,20 @@ def r3(path: Path) -> list[str]:
     return r3_faults(devices, ("A",))
 
 
-def plan(name: str, path: Path):
+# The nMOS that fight a pMOS in each topology: conversion at the cross corner is asked of the candidate with
+# these at MARGIN of their width (the search), so that the drawn cell keeps that much width in hand.
+MARGIN = 0.75
+MARGIN_KEYS = {"pullup": ("wn1", "wn2", "wnu"), "direct": ("wnu1", "wnu2", "wnd")}
+
+
+def margined(sz: dict, topology: str, share: float = MARGIN) -> dict:
+    return dict(sz, **{k: clamp(k, sz[k] * share) for k in MARGIN_KEYS[topology]})
+
+
+def plan(name: str, path: Path, conv_path: Path | None = None):
     """What the search reads, as jobs for one pool: the tt row (LOADS[0]) and the cross corner's -40 C transient (fast CLK)."""
     row_jobs, read_row = cb.comb_row_plan(path, CELL, (LOADS[0],), name)
-    conv_jobs, read_conv = cb.convert_plan(CELL, path, name, cold_fast_only=True)
+    conv_jobs, read_conv = cb.convert_plan(CELL, conv_path or path, name, cold_fast_only=True)
 
     def read(results) -> dict:
         row = read_row(results[:len(row_jobs)])[LOADS[0]]
@@ -162,13 +180,13 @@ def plan(name: str, path: Path):
     return row_jobs + conv_jobs, read
 
 
-def evaluate(batch: list[tuple[str, Path]]) -> list[dict]:
-    """Each (name, schematic) of a batch, in one pool of ngspice runs; a point that does not simulate to the
-    end is a miss of the search, its first error line kept."""
-    found = cb.run_plans([plan(n, p) for n, p in batch], cb.RUNS / CELL / "search", workers=2)
+def evaluate(batch: list[tuple]) -> list[dict]:
+    """Each (name, schematic[, schematic for the cross-corner run]) of a batch, in one pool of ngspice runs; a
+    point that does not simulate to the end is a miss of the search, its first error line kept."""
+    found = cb.run_plans([plan(*item) for item in batch], cb.RUNS / CELL / "search", workers=2)
     out = []
     for f in found:
-        if isinstance(f, cb.spice.SpiceError):
+        if isinstance(f, spice.SpiceError):
             error = f
             f = {"rise_ps": float("inf"), "fall_ps": float("inf"), "cin_ff": 0.0, "converts": 0,
                 "cross_tpd_max_ps": float("inf"), "error": str(error).splitlines()[0][:200]}
@@ -192,10 +210,15 @@ def line(name: str, f: dict) -> str:
             + (f" | {f['error']}" if "error" in f else ""))
 
 
-def search(topology: str) -> dict:
+def point(name: str, topology: str, sz: dict) -> tuple[str, Path, Path]:
+    """A search point: its schematic, and the same with its discharge devices at MARGIN (the cross-corner run)."""
+    return (name, netlist(name, topology, sz), netlist(f"{name}_m{int(MARGIN * 100)}", topology, margined(sz, topology)))
+
+
+def search(topology: str, start: dict | None = None) -> dict:
     """Coordinate search, as studies/mscc/fastedge.py's: deterministic, at most len(STEPS) x MAX_ROUNDS batches."""
-    best = dict(START[topology])
-    best_f = evaluate([(f"{topology}_s0", netlist(f"{topology}_s0", topology, best))])[0]
+    best = dict(start or START[topology])
+    best_f = evaluate([point(f"{topology}_s0", topology, best)])[0]
     batch = 1
     print("start", line(topology, best_f), flush=True)
     for step in STEPS:
@@ -207,7 +230,7 @@ def search(topology: str) -> dict:
                     trial[key] = clamp(key, best[key] * (1 + sign * step))
                     if trial[key] != best[key]:
                         cands.append((f"{topology}_b{batch}_{key}{'+' if sign > 0 else '-'}", trial))
-            found = evaluate([(n, netlist(n, topology, t)) for n, t in cands])
+            found = evaluate([point(n, topology, t) for n, t in cands])
             batch += 1
             k = min(range(len(cands)), key=lambda i: objective(found[i]))
             print(f"step {step} round {rnd}: best of {len(cands)}: {line(cands[k][0], found[k])}", flush=True)
@@ -221,10 +244,10 @@ def search(topology: str) -> dict:
 
 
 def margin(name: str) -> None:
-    """The candidate with its VDDL-gated nMOS that fight a pMOS at 75%, 60% and 50% of their width."""
+    """The candidate with its discharge devices (MARGIN_KEYS) at 100%, 75%, 60% and 50% of their width: where
+    the cross-corner run (-40 C, fast edge) loses."""
     topology, sz = CANDIDATES[name]
-    keys = {"pullup": ("wn1", "wnu"), "direct": ("wnu1", "wnd")}[topology]
-    trials = [(f"{name}_x{int(s * 100)}", dict(sz, **{k: clamp(k, sz[k] * s) for k in keys})) for s in (1.0, 0.75, 0.6, 0.5)]
+    trials = [(f"{name}_x{int(x * 100)}", margined(sz, topology, x)) for x in (1.0, 0.75, 0.6, 0.5)]
     found = evaluate([(n, netlist(n, topology, t)) for n, t in trials])
     for (n, _), f in zip(trials, found):
         print(line(n, f))
@@ -246,13 +269,15 @@ def table(names: list[str]) -> list[dict]:
             devs, bands = build(topology, sz)
             est = site_estimate.sites(bands, site_estimate.from_devices(devs))
         tasks = [lambda: cb.comb_row(path, CELL, LOADS, name),
+                 lambda: cb.comb_row(path, CELL, (LOADS[0],), name, corner="ss")[LOADS[0]],
                  lambda: cb.convert(CELL, path, name),
                  lambda: cb.static(CELL, path, "tt", name),
                  lambda: cb.static(CELL, path, "ss", name)]
-        rowd, conv, st_tt, st_ss = cb.run_parallel(tasks)
-        out = {"name": name,
+        rowd, row_ss, conv, st_tt, st_ss = cb.run_parallel(tasks)
+        out = {"name": name, "rise_ss_ps_8fF": row_ss["rise_ps"], "fall_ss_ps_8fF": row_ss["fall_ps"],
                **{f"{k}_{int(l * 1e15)}fF": v for l, f in rowd.items() for k, v in f.items()},
                "converts": int(conv["converts"]), "cross_tpd_max_ps": conv.get("tpd_max_ps"),
+               "cross_ps": {k: v for k, v in conv.items() if k.endswith("_ps") and k != "tpd_max_ps"},
                "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
                "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"],
                "r3": r3(path), "sites": est[0] if est else None}
@@ -271,12 +296,13 @@ def write_deck(name: str) -> Path:
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--search", choices=sorted(TOPOLOGIES))
+    parser.add_argument("--start", help="with --search: start from this candidate's sizes, not START")
     parser.add_argument("--table", nargs="*")
     parser.add_argument("--write")
     parser.add_argument("--margin")
     args = parser.parse_args()
     if args.search:
-        search(args.search)
+        search(args.search, CANDIDATES[args.start][1] if args.start else None)
     elif args.table is not None:
         table(args.table or ["cclc", *CANDIDATES])
     elif args.write:

@@ -28,6 +28,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -40,6 +41,7 @@ for path in (ROOT / "studies", ROOT / "tests"):
 import converter_benches as cb  # noqa: E402  (studies/converter_benches.py)
 import site_estimate  # noqa: E402  (studies/site_estimate.py)
 from schematic_tools import r3_faults, read_subckt  # noqa: E402  (tests/schematic_tools.py: the R3 reader)
+from anysupply import celldesc, cellnetlist, flipflop, spice  # noqa: E402  (on the path from converter_benches)
 
 CELL = "dfflc_mscc_1"
 PORTS = "CLK D Q VDDH VDDL VSS"
@@ -268,6 +270,25 @@ CANDIDATES: dict[str, tuple[str, dict]] = {
                                 "wnf": 0.3, "wnm": 0.45, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
                                 "wpc2": 0.45, "wpd": 0.82, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.3, "wpq": 1.5,
                                 "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.4, "wpz": 0.6}),
+    # cond_top_b with keepers long enough for capture at the cross corner with the discharge devices at 75%
+    "cond_top_k": ("cond_top", {"lpk0": 2.0, "lpk1": 1.5, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.6, "wkn": 0.38,
+                                "wkp": 0.38, "wn0": 1.2, "wn1": 2.35, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.58,
+                                "wnf": 0.3, "wnm": 0.45, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
+                                "wpc2": 0.45, "wpd": 0.82, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.3, "wpq": 1.5,
+                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.4, "wpz": 0.6}),
+    # --search cond_top --start cond_top_k (2026-12-20): 9 batches, cross corner asked at 75% (MARGIN)
+    "cond_top_c": ("cond_top", {"lpk0": 1.8, "lpk1": 1.01, "mb2": 0, "wc0": 1.2, "wc1": 1.5, "wf": 0.6, "wkn": 0.3,
+                                "wkp": 0.38, "wn0": 1.5, "wn1": 2.35, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.58,
+                                "wnf": 0.3, "wnm": 0.45, "wnq": 1.25, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
+                                "wpc2": 0.45, "wpd": 0.82, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.3, "wpq": 1.5,
+                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.3, "wpz": 0.6}),
+    # cond_top_c with the master's widths and XNW1 set for setup (a sweep with the setup search,
+    # cells/dfflc_mscc_1/sizing.md): the chosen circuit
+    "cond_top_d": ("cond_top", {"lpk0": 1.8, "lpk1": 1.01, "mb2": 0, "wc0": 1.2, "wc1": 1.5, "wf": 0.6, "wkn": 0.3,
+                                "wkp": 0.38, "wn0": 1.5, "wn1": 2.0, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.6,
+                                "wnf": 0.3, "wnm": 0.45, "wnq": 1.25, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
+                                "wpc2": 0.45, "wpd": 0.84, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.4, "wpq": 1.5,
+                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.3, "wpz": 0.6}),
     # --search cond_nor (2026-12-20): 11 batches
     "cond_nor_a": ("cond_nor", {"lpk0": 1.5, "lpk1": 1.12, "wf": 0.99, "wkn": 0.3, "wkp": 0.5, "wn0": 0.9, "wn1": 1.2,
                                 "wna": 0.3, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45, "wnf": 0.3, "wnm": 0.6,
@@ -291,6 +312,7 @@ DESCRIPTION = {
                "MB2, S and CLK discharge while SB is still low. Q = !SB."],
     "cond": ["Two conditionally discharged VDDH nodes; U1 (QB, M, CLK) drives Q's pMOS, U0 (Q, MB2, CLK) drives",
              "Q's nMOS through Z = !U0; one CLK foot shared."],
+    "cond_mb": ["cond with MB in place of MB2 (no MB2 inverter)."],
     "cond_ckb": ["cond, its discharge paths ending on CKB (the clock inverter's nMOS is their foot)."],
     "cond_cki": ["cond, its foot on CKI (two VDDL inverters after CLK)."],
     "cond_buf": ["cond, U1 buffered into Q's pMOS by two VDDH inverters."],
@@ -343,10 +365,23 @@ def clamp(key: str, value: float) -> float:
     return round(min(high, max(low, value)), 2)
 
 
-def plan(name: str, path: Path):
+# The discharge devices of each topology: capture at the cross corner is asked of the candidate with these at
+# MARGIN of their width (the search), so that the drawn cell keeps that much width in hand.
+MARGIN = 0.75
+MARGIN_KEYS = {"pullup": ("wf", "wnw", "wnu"), "cond": ("wf", "wn1", "wc1", "wn0", "wc0"),
+               "cond_mb": ("wf", "wn1", "wc1", "wn0", "wc0"), "cond_top": ("wf", "wn1", "wc1", "wn0", "wc0"),
+               "cond_nor": ("wf", "wn1", "wn0"), "cond_ckb": ("wnc1", "wn1", "wc1", "wn0", "wc0"),
+               "cond_cki": ("wf", "wn1", "wc1", "wn0", "wc0"), "cond_buf": ("wf", "wn1", "wc1", "wn0", "wc0")}
+
+
+def margined(sz: dict, topology: str, share: float = MARGIN) -> dict:
+    return dict(sz, **{k: clamp(k, sz[k] * share) for k in MARGIN_KEYS[topology]})
+
+
+def plan(name: str, path: Path, conv_path: Path | None = None):
     """What the search reads, as jobs for one pool: the tt row (LOAD) and the cross corner's -40 C transient (fast CLK)."""
     row_jobs, read_row = cb.flop_row_plan(path, CELL, (LOAD,), name)
-    conv_jobs, read_conv = cb.convert_plan(CELL, path, name, cold_fast_only=True)
+    conv_jobs, read_conv = cb.convert_plan(CELL, conv_path or path, name, cold_fast_only=True)
 
     def read(results) -> dict:
         row = read_row(results[:len(row_jobs)])[LOAD]
@@ -355,13 +390,13 @@ def plan(name: str, path: Path):
     return row_jobs + conv_jobs, read
 
 
-def evaluate(batch: list[tuple[str, Path]]) -> list[dict]:
-    """Each (name, schematic) of a batch, in one pool of ngspice runs; a point that does not simulate to the
-    end is a miss of the search, its first error line kept."""
-    found = cb.run_plans([plan(n, p) for n, p in batch], cb.RUNS / CELL / "search", workers=WORKERS)
+def evaluate(batch: list[tuple]) -> list[dict]:
+    """Each (name, schematic[, schematic for the cross-corner run]) of a batch, in one pool of ngspice runs; a
+    point that does not simulate to the end is a miss of the search, its first error line kept."""
+    found = cb.run_plans([plan(*item) for item in batch], cb.RUNS / CELL / "search", workers=WORKERS)
     out = []
     for f in found:
-        if isinstance(f, cb.spice.SpiceError):
+        if isinstance(f, spice.SpiceError):
             error = f
             f = {"rise_ps": float("inf"), "fall_ps": float("inf"), "clk_ff": 0.0, "d_ff": 0.0, "captures": 0,
                 "cross_tcq_max_ps": float("inf"), "error": str(error).splitlines()[0][:200]}
@@ -375,11 +410,16 @@ def line(name: str, f: dict) -> str:
             + (f" | {f['error']}" if "error" in f else ""))
 
 
-def search(topology: str) -> dict:
+def point(name: str, topology: str, sz: dict) -> tuple[str, Path, Path]:
+    """A search point: its schematic, and the same with its discharge devices at MARGIN (the cross-corner run)."""
+    return (name, netlist(name, topology, sz), netlist(f"{name}_m{int(MARGIN * 100)}", topology, margined(sz, topology)))
+
+
+def search(topology: str, start: dict | None = None) -> dict:
     """Coordinate search: at each step, every searched size up and down in one batch; the best move is kept;
     a step ends when no move gains 0.5 ps. Deterministic; at most len(STEPS) x MAX_ROUNDS batches."""
-    best = dict(START[topology])
-    best_f = evaluate([(f"{topology}_s0", netlist(f"{topology}_s0", topology, best))])[0]
+    best = dict(start or START[topology])
+    best_f = evaluate([point(f"{topology}_s0", topology, best)])[0]
     batch = 1
     print("start", line(topology, best_f), flush=True)
     for step in STEPS:
@@ -391,7 +431,7 @@ def search(topology: str) -> dict:
                     trial[key] = clamp(key, best[key] * (1 + sign * step))
                     if trial[key] != best[key]:
                         cands.append((f"{topology}_b{batch}_{key}{'+' if sign > 0 else '-'}", trial))
-            found = evaluate([(n, netlist(n, topology, t)) for n, t in cands])
+            found = evaluate([point(n, topology, t) for n, t in cands])
             batch += 1
             k = min(range(len(cands)), key=lambda i: objective(found[i]))
             print(f"step {step} round {rnd}: best of {len(cands)}: {line(cands[k][0], found[k])}", flush=True)
@@ -405,12 +445,10 @@ def search(topology: str) -> dict:
 
 
 def margin(name: str) -> None:
-    """The candidate with every VDDL-gated discharge device (data and foot) at 75%, 60% and 50% of its width:
-    where cross-corner capture is lost."""
+    """The candidate with its discharge devices (MARGIN_KEYS) at 100%, 75%, 60% and 50% of their width: where
+    the cross-corner run (-40 C, fast edge) loses."""
     topology, sz = CANDIDATES[name]
-    keys = {"pullup": ("wf", "wnw", "wnu"), "cond": ("wf", "wn1", "wn0"), "cond_mb": ("wf", "wn1", "wn0"),
-            "cond_top": ("wf", "wn1", "wn0"), "cond_nor": ("wf", "wn1", "wn0"), "cond_ckb": ("wnc1", "wn1", "wn0")}[topology]
-    trials = [(f"{name}_x{int(s * 100)}", dict(sz, **{k: clamp(k, sz[k] * s) for k in keys})) for s in (1.0, 0.75, 0.6, 0.5)]
+    trials = [(f"{name}_x{int(x * 100)}", margined(sz, topology, x)) for x in (1.0, 0.75, 0.6, 0.5)]
     found = evaluate([(n, netlist(n, topology, t)) for n, t in trials])
     for (n, _), f in zip(trials, found):
         print(line(n, f))
@@ -438,20 +476,79 @@ def table(names: list[str]) -> list[dict]:
             devs, bands = build(topology, sz)
             est = site_estimate.sites(bands, site_estimate.from_devices(devs))
         tasks = [lambda: cb.flop_row(path, CELL, (LOAD,), name)[LOAD],
+                 lambda: cb.flop_row(path, CELL, (LOAD,), name, corner="ss")[LOAD],
                  lambda: cb.flop_constraints(path, CELL, name),
                  lambda: cb.convert(CELL, path, name),
                  lambda: cb.static(CELL, path, "tt", name),
                  lambda: cb.static(CELL, path, "ss", name),
                  lambda: cb.cin_d(CELL, path, name)]
-        row, cons, conv, st_tt, st_ss, d_ff = cb.run_parallel(tasks)
-        out = {"name": name, **row, **{k: v for k, v in cons.items() if k != "reference_ps"},
+        row, row_ss, cons, conv, st_tt, st_ss, d_ff = cb.run_parallel(tasks)
+        out = {"name": name, **row, "rise_ss_ps": row_ss["rise_ps"], "fall_ss_ps": row_ss["fall_ps"], **{k: v for k, v in cons.items() if k != "reference_ps"},
                "captures": int(conv["captures"]), "cross_tcq_max_ps": conv.get("tcq_max_ps"),
+               "cross_ps": {k: v for k, v in conv.items() if k.endswith("_ps") and k != "tcq_max_ps"},
                "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
                "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"], "cin_d_ff": d_ff,
                "r3": r3(path), "sites": est[0] if est else None}
         print(json.dumps(out), flush=True)
         rows.append(out)
     return rows
+
+
+# The master's widths (and XNW1's) against setup: each variant is the named candidate with these changes.
+SWEEPS = {
+    "cond_top_a": {
+        "A": {"wnd": 0.6, "wpd": 0.8}, "B": {"wnm": 0.9, "wpm": 1.2}, "C": {"wnd": 0.6, "wpd": 0.8, "wnm": 0.9, "wpm": 1.2},
+        "D": {"wnd": 0.6, "wpd": 0.8, "wnm": 0.9, "wpm": 1.2, "wn1": 1.5},
+        "E": {"wnd": 0.6, "wpd": 0.8, "wnm": 1.2, "wpm": 1.6},
+        "F": {"wnd": 0.6, "wpd": 0.8, "wnm": 0.9, "wpm": 1.2, "wn0": 0.9},
+        "G": {"wnd": 0.6, "wpd": 0.8, "wpm": 1.2}, "H": {"wnd": 0.6, "wpd": 0.8, "wn1": 1.8},
+        "K": {"wnd": 0.6, "wpd": 0.8, "wpm": 1.0, "wn1": 2.0}, "L": {"wnd": 0.7, "wpd": 0.7, "wpm": 1.1},
+        "M": {"wnd": 0.6, "wpd": 0.8, "wpm": 1.2, "wnm": 0.45}, "N": {"wnd": 0.6, "wpd": 0.8, "wpm": 1.4, "wnm": 0.45, "wn1": 2.0},
+        "P": {"wnd": 0.5, "wpd": 0.9, "wpm": 1.2, "wnm": 0.45}, "R": {"wnd": 0.55, "wpd": 0.85, "wpm": 1.2, "wnm": 0.45},
+        "S": {"wnd": 0.5, "wpd": 0.9, "wpm": 1.1, "wnm": 0.45}, "T": {"wnd": 0.55, "wpd": 0.85, "wpm": 1.3, "wnm": 0.45, "wn0": 1.1},
+        "U": {"wnd": 0.58, "wpd": 0.82, "wpm": 1.2, "wnm": 0.45}, "V": {"wnd": 0.58, "wpd": 0.82, "wpm": 1.3, "wnm": 0.45},
+        "W": {"wnd": 0.6, "wpd": 0.85, "wpm": 1.2, "wnm": 0.45}, "X": {"wnd": 0.57, "wpd": 0.85, "wpm": 1.25, "wnm": 0.45},
+    },
+    "cond_top_c": {
+        "c1": {"wpm": 1.4}, "c2": {"wpm": 1.5}, "c3": {"wpm": 1.4, "wnd": 0.6, "wpd": 0.8}, "c4": {"wpm": 1.45, "wnm": 0.5},
+        "d1": {"wn1": 2.0, "wpm": 1.4, "wnd": 0.6, "wpd": 0.8}, "d2": {"wn1": 2.0, "wn0": 1.2, "wpm": 1.4, "wnd": 0.6, "wpd": 0.8},
+        "d3": {"wn0": 1.2, "wpm": 1.4, "wnd": 0.6, "wpd": 0.8}, "d4": {"wn1": 1.8, "wn0": 1.2, "wpm": 1.3},
+        "e1": {"wn1": 2.0, "wpm": 1.4, "wnd": 0.5, "wpd": 0.9}, "e2": {"wn1": 2.0, "wpm": 1.5, "wnd": 0.5, "wpd": 0.9},
+        "e3": {"wn1": 2.0, "wpm": 1.4, "wnd": 0.55, "wpd": 0.85}, "e4": {"wn1": 2.2, "wpm": 1.5, "wnd": 0.5, "wpd": 0.9},
+        "f1": {"wn1": 2.0, "wpm": 1.4, "wnd": 0.58, "wpd": 0.82}, "f2": {"wn1": 2.0, "wpm": 1.3, "wnd": 0.58, "wpd": 0.82},
+        "f3": {"wn1": 2.0, "wpm": 1.4, "wnd": 0.58, "wpd": 0.84}, "f4": {"wn1": 2.0, "wpm": 1.4, "wnd": 0.6, "wpd": 0.84},
+    },
+}
+
+
+def sweep(name: str) -> None:
+    """SWEEPS[name]: each variant's tt clock-to-Q, CLK and D charge, setup and hold (10 ps slews)."""
+    topology, base = CANDIDATES[name]
+
+    def one(key: str, change: dict) -> str:
+        tag = f"sweep_{name}_{key}"
+        path = netlist(tag, topology, dict(base, **change))
+        row = cb.flop_row(path, CELL, (LOAD,), tag)[LOAD]
+        cons = cb.flop_constraints(path, CELL, tag)
+        return (f"{key} {json.dumps(change)}: rise {row['rise_ps']:.1f} ps, fall {row['fall_ps']:.1f} ps, CLK {row['clk_ff']:.2f} fF, "
+                f"D {row['d_ff']:.2f} fF | setup {cons['setup_rise_ps']:.1f} / {cons['setup_fall_ps']:.1f} ps, "
+                f"hold {cons['hold_rise_ps']:.1f} / {cons['hold_fall_ps']:.1f} ps")
+    for text in cb.run_parallel([lambda k=k, c=c: one(k, c) for k, c in SWEEPS[name].items()], workers=4):
+        print(text, flush=True)
+
+
+def kit_reference() -> None:
+    """The same tt row (CLK slew 50 ps, 17 fF) on the kit's sg13g2_dfrbp_1 schematic, at VDDH: its description
+    is the characteriser's test input tests/cases/kitcells/sg13g2_dfrbp_1 (RESET_B held at VDD)."""
+    kit_cell = celldesc.describe("sg13g2_dfrbp_1", ROOT / "tests" / "cases" / "kitcells")
+    spice_file = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    net = cellnetlist.read_netlist(spice_file, kit_cell)
+    row = flipflop.TableRow(kit_cell, cb.tt(), 1, (LOAD,), name="sg13g2_dfrbp_1.row", output="Q")
+    result = spice.run(spice.Job(row.name, flipflop.table_deck(row, net)), cb.RUNS / "sg13g2_dfrbp_1" / row.name)
+    found = flipflop.read_table_row(row, result)
+    clk = max(abs(v) for (p, _, _), v in found["pin_charge"].items() if p == "CLK")
+    print(f"sg13g2_dfrbp_1 (schematic, tt, CLK slew 50 ps, 17 fF): Q rise {found['delay']['rise', 0] * 1e12:.1f} ps, "
+          f"fall {found['delay']['fall', 0] * 1e12:.1f} ps; CLK {clk * 1e15:.2f} fF (charge over a 1.2 V swing)")
 
 
 def write_deck(name: str) -> Path:
@@ -464,17 +561,24 @@ def write_deck(name: str) -> Path:
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--search", choices=sorted(TOPOLOGIES))
+    parser.add_argument("--start", help="with --search: start from this candidate's sizes, not START")
     parser.add_argument("--table", nargs="*")
     parser.add_argument("--write")
     parser.add_argument("--margin")
+    parser.add_argument("--sweep", choices=sorted(SWEEPS))
+    parser.add_argument("--kit", action="store_true", help="the tt row on the kit's sg13g2_dfrbp_1")
     args = parser.parse_args()
     if args.search:
-        search(args.search)
+        search(args.search, CANDIDATES[args.start][1] if args.start else None)
     elif args.table is not None:
         table(args.table or ["mscc", *CANDIDATES])
     elif args.write:
         print(write_deck(args.write))
     elif args.margin:
         margin(args.margin)
+    elif args.sweep:
+        sweep(args.sweep)
+    elif args.kit:
+        kit_reference()
     else:
         parser.print_help()

@@ -1,4 +1,4 @@
-* cclc_1, study deck direct_a (direct topology): written by studies/cclc/fastedge.py --write direct_a;
+* cclc_1, study deck direct_b (direct topology): written by studies/cclc/fastedge.py --write direct_b;
 * not the cell's schematic. X = A, A at VDDL swing, X at VDDH swing.
 * No converter latch. X falls through XND, on AB = !A (the VDDL inverter XNI, XPI): one VDDL inverter
 * after A falls. X rises through XPU, on U: A and XN = !X (XNU1, XNU2) discharge U while X is still low,
@@ -15,10 +15,10 @@ XPI AB A VDDL VDDL sg13_lv_pmos w=0.61u l=0.13u ng=1
 XND X AB VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=2
 XNU1 U A U1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XNU2 U1 XN VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
-XPUK U X VDDH VDDH sg13_lv_pmos w=0.30u l=0.42u ng=1
+XPUK U X VDDH VDDH sg13_lv_pmos w=0.30u l=0.60u ng=1
 XPUR U XN VDDH VDDH sg13_lv_pmos w=0.40u l=0.13u ng=1
-XPU X U VDDH VDDH sg13_lv_pmos w=1.20u l=0.13u ng=2
+XPU X U VDDH VDDH sg13_lv_pmos w=1.17u l=0.13u ng=1
 XNX XN X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPX XN X VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
-XPK X XN VDDH VDDH sg13_lv_pmos w=0.30u l=0.51u ng=1
+XPK X XN VDDH VDDH sg13_lv_pmos w=0.30u l=0.64u ng=1
 .ends cclc_1

@@ -1,4 +1,4 @@
-* dfflc_mscc_1, study deck cond_top_b (cond_top topology): written by studies/mscc/fastedge.py --write cond_top_b;
+* dfflc_mscc_1, study deck cond_top_d (cond_top topology): written by studies/mscc/fastedge.py --write cond_top_d;
 * not the cell's schematic. Q = D at the rising edge of CLK; D and CLK at VDDL swing, Q at VDDH swing.
 * Clock on VDDL: CKB = !CLK (XNC1, XPC1), CKI = !CKB (XNC2, XPC2). Master on VDDL, transparent while CLK is
 * low: the clocked inverter XND1, XND2 (CKB), XPD1, XPD2 (CKI) from D to MB; M = !MB (XNM, XPM); the clocked
@@ -22,34 +22,34 @@ XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNC2 CKI CKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPC2 CKI CKB VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1
-XND1 N1 D VSS VSS sg13_lv_nmos w=0.58u l=0.13u ng=1
-XND2 MB CKB N1 VSS sg13_lv_nmos w=0.58u l=0.13u ng=1
-XPD1 P1 D VDDL VDDL sg13_lv_pmos w=0.82u l=0.13u ng=1
-XPD2 MB CKI P1 VDDL sg13_lv_pmos w=0.82u l=0.13u ng=1
+XND1 N1 D VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XND2 MB CKB N1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XPD1 P1 D VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
+XPD2 MB CKI P1 VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
 XNM M MB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XPM M MB VDDL VDDL sg13_lv_pmos w=1.30u l=0.13u ng=2
+XPM M MB VDDL VDDL sg13_lv_pmos w=1.40u l=0.13u ng=2
 XNF1 N2 M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XNF2 MB CKI N2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPF1 P2 M VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 XPF2 MB CKB P2 VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
-XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.84u ng=1
-XPR1 U1 QB VDDH VDDH sg13_lv_pmos w=0.40u l=0.13u ng=1
-XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.30u l=1.50u ng=1
+XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.30u l=1.01u ng=1
+XPR1 U1 QB VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.30u l=1.80u ng=1
 XPR0 U0 Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNZ Z U0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPZ Z U0 VDDH VDDH sg13_lv_pmos w=0.60u l=0.13u ng=1
 XPQ Q U1 VDDH VDDH sg13_lv_pmos w=1.50u l=0.13u ng=2
-XNQ Q Z VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNQ Q Z VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=2
 XNQB QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPQB QB Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
 XPK Q QB KP VDDH sg13_lv_pmos w=0.38u l=0.13u ng=1
 XPK2 KP Z VDDH VDDH sg13_lv_pmos w=0.38u l=0.13u ng=1
-XNK Q QB KN VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
-XNK2 KN U1 VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
+XNK Q QB KN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNK2 KN U1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XNU1 A1 QB B1 VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
-XNW1 B1 M VSS VSS sg13_lv_nmos w=2.35u l=0.13u ng=2
+XNU1 A1 QB B1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=2
+XNW1 B1 M VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
 XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XNU0 A0 Q B0 VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
-XNW0 B0 MB VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XNW0 B0 MB VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=2
 .ends dfflc_mscc_1
