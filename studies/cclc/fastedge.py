@@ -1,10 +1,14 @@
 """cclc_1 with both output edges fast and a light A: the candidate circuits, their sizing search and their
 figures, on schematics (cells/cclc_1/sizing.md, "Both output edges fast" gives the runs).
 
-    .venv/bin/python studies/cclc/fastedge.py --search TOPOLOGY     # coordinate search from START[TOPOLOGY]
+    .venv/bin/python studies/cclc/fastedge.py --search TOPOLOGY [--start NAME]  # coordinate search
     .venv/bin/python studies/cclc/fastedge.py --table [NAME ...]    # every figure of the named candidates
-    .venv/bin/python studies/cclc/fastedge.py --write NAME          # write CANDIDATES[NAME] as a study deck
-    .venv/bin/python studies/cclc/fastedge.py --margin NAME         # the candidate with its VDDL-gated nMOS narrowed
+    .venv/bin/python studies/cclc/fastedge.py --margin NAME         # the candidate with its fighting nMOS narrowed
+    .venv/bin/python studies/cclc/fastedge.py --write NAME          # CANDIDATES[NAME] as studies/cclc/cclc_1_NAME.spice
+
+The search minimises the slower edge at tt (8 fF, A slew 50 ps), with a penalty of 1000 ps for a miss at the
+cross corner (-40 C; from the searches of direct_a_k on, the nMOS of MARGIN_KEYS at MARGIN = 75% of their width)
+and of 1000 ps a fF over A_SEARCH_FF. It is deterministic (no random draw); its count is bounded.
 
 Topologies (each output edge follows a falling internal node, or a VDDL node rising into an nMOS gate):
 - cclc: the committed cell, cells/cclc_1/cclc_1.spice (the baseline).

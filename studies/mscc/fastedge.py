@@ -1,10 +1,17 @@
 """dfflc_mscc_1 with both output edges fast and light inputs: the candidate circuits, their sizing search and
 their figures, on schematics (cells/dfflc_mscc_1/sizing.md, "Both output edges fast" gives the runs).
 
-    .venv/bin/python studies/mscc/fastedge.py --search TOPOLOGY     # coordinate search from START[TOPOLOGY]
+    .venv/bin/python studies/mscc/fastedge.py --search TOPOLOGY [--start NAME]  # coordinate search
     .venv/bin/python studies/mscc/fastedge.py --table [NAME ...]    # every figure of the named candidates
-    .venv/bin/python studies/mscc/fastedge.py --write NAME          # write CANDIDATES[NAME] as a study deck
-    .venv/bin/python studies/mscc/fastedge.py --margin NAME         # the candidate with its VDDL-gated stacks narrowed
+    .venv/bin/python studies/mscc/fastedge.py --margin NAME         # the candidate with its discharge devices narrowed
+    .venv/bin/python studies/mscc/fastedge.py --sweep NAME          # SWEEPS[NAME]: the master's widths against setup
+    .venv/bin/python studies/mscc/fastedge.py --kit                 # the tt row on the kit's sg13g2_dfrbp_1
+    .venv/bin/python studies/mscc/fastedge.py --write NAME          # CANDIDATES[NAME] as studies/mscc/dfflc_mscc_1_NAME.spice
+
+The search minimises the slower clock-to-Q edge at tt (17 fF, CLK slew 50 ps), with a penalty of 1000 ps for
+a miss at the cross corner (-40 C, CLK slew 100 ps; the discharge devices of MARGIN_KEYS at MARGIN = 75% of
+their width) and of 1000 ps a fF over CLK_SEARCH_FF or D_SEARCH_FF. It is deterministic (no random draw);
+its count is bounded (STEPS x MAX_ROUNDS batches).
 
 Topologies (each output edge follows a falling internal node):
 - mscc: the committed cell, cells/dfflc_mscc_1/dfflc_mscc_1.spice (the baseline).
@@ -15,8 +22,13 @@ Topologies (each output edge follows a falling internal node):
   U0 (MB2, Q, CLK) drives Q's nMOS through Z = !U0. Each discharge stops when Q has moved (QB or Q goes low),
   and a pMOS gated by Q or QB raises the node again; a weak pMOS gated by the other keeps it high while it waits. Q is held by a keeper whose pMOS chain is cut by Z and
   whose nMOS chain is cut by U1, so that neither driver fights it. Q rises after U1 falls, falls after U0 falls.
-Both: one CLK foot shared by the two discharge paths (only one of them conducts at an edge); the master's
-clocked devices on CKB = !CLK and CKI = !CKB, so that CLK drives the clock inverter and the foot only.
+Variants of cond (the functions of the same names): cond_mb (MB in place of MB2), cond_ckb (the paths end on
+CKB), cond_cki (the foot on CKI), cond_buf (U1 buffered into Q's pMOS), cond_nor (the stop built into the data by
+two VDDL NOR gates) and cond_top (a clocked nMOS of each path's own at its top, the data nMOS at its bottom: the
+chosen circuit, cond_top_d).
+All: one CLK foot shared by the two discharge paths (only one of them conducts at an edge), but in cond_top;
+the master's clocked devices on CKB = !CLK and CKI = !CKB, so that CLK drives the clock inverter and the slave's
+clocked nMOS only.
 
 Figures: the characteriser's own decks (anysupply/flipflop.py) at tt, 17 fF, CLK slew 50 ps (clock-to-Q of
 both edges, CLK's and D's charge over swing); its setup and hold searches at 10 ps slews; signoff's benches on

@@ -73,3 +73,103 @@ against XP2, and the long, narrow XP1 raises XB into the output inverter's gates
 Not run: mismatch, the ff corner, input slews other than the one above, loads other than 17 fF, energy.
 XPI and XNI at 0.15 um (a dog-bone Activ) would free A's capacitance for XN1 and a faster input
 inverter; the project's mos_stack does not draw a dog-bone.
+
+## Both output edges fast (issue 11, item 2: the circuit study)
+
+A study on schematics; the cell's schematic and layout are not changed here. The redraw takes the chosen
+circuit into the cell. `studies/cclc/fastedge.py` holds the candidates, their search and their figures; the
+chosen circuit is the study deck `studies/cclc/cclc_1_direct_b.spice` (its first lines say what it is).
+
+### The problem
+
+In the committed cell X falls when XB rises, and XB rises through XP1, a pMOS made narrow and long so that
+the VDDL-driven XN1 and XN2 overcome the pair at the cross corner. On the bench below the committed schematic
+falls in 547 ps and rises in 156 ps at 8 fF (the tt Liberty, on the extracted cell: 597 / 161 ps).
+
+### The remedy: each output edge follows a falling node
+
+The chosen circuit ("direct") has no converter latch:
+- X falls through XND, an nMOS on AB = !A, one VDDL inverter after A. An nMOS may take a VDDL-swing gate.
+- X rises through XPU, a VDDH pMOS on U. U is a VDDH node that A and XN = !X discharge (XNU1, XNU2) while X is
+  still low, against the weak XPUK only. Once X has risen, XN falls: the discharge stops and XPUR (gate XN)
+  raises U again, so that XPU is off before the next falling A, and XND never fights it.
+- XPK (gate XN), weak, keeps X high while A is high; XND holds X low while A is low. A low X with A high is
+  corrected by the same discharge (XN high opens it), so that X follows A in every static state.
+
+The VDDL-driven nMOS fight only weak pMOS (XPUK while U falls, XPK while X falls), and no pMOS must be weak
+for X to rise. The operating point with A high or low is unique (X has no pull-down with A high, no pull-up
+but the weak XPK with A low), so that the static and leakage decks, which start from `op`, find the state.
+
+### Bench (`--table`, `--search`, `--margin`)
+
+All on schematics, ngspice with the kit's PSP models, one ngspice thread a run (anysupply.spice), no random
+draw, counts bounded (a search is at most 2 x 6 batches).
+- Delays and A's capacitance: the characteriser's own row deck (anysupply/combinational.py, `Row`, `row_deck`)
+  at tt, A a straight ramp of 50 ps slew (20% to 80%), 8 fF and 17 fF on X; delay from A at 50% of VDDL to X
+  at 50% of VDDH; A's capacitance the charge into A over each edge over VDDL, the larger of the two.
+  The same row at ss (8 fF) for the ss delays.
+- Conversion: benches/convert_cclc_1.py, run as its tests run it (SIGNOFF_DIR, SIGNOFF_HEADER with a header
+  in signoff's form, SIGNOFF_NETLIST the schematic): the cross corner, process sf, VDDH 1.32 V, VDDL 0.742 V,
+  -40 C and 125 C, 10 fF on X.
+- Static rows: benches/static_cclc_1.sp with a header in signoff's form at tt and ss, and
+  benches/static_ratio.py on its log: ivddh_ratio (the locked row, at most 10) and ivddh_max_na (leak_cclc_1,
+  at most 10 nA). Rule R3 read from the schematic by tests/schematic_tools.py (the cells' R3 test).
+- Area: `studies/site_estimate.py`, the longest of the template's three bands (VDDL pMOS, nMOS, VDDH pMOS) as
+  Activ with diffusion shared between neighbours that share a net, in sites. It counts no wiring: it gives 9
+  sites for the committed cell as drawn (one stack a device), which is drawn on 11; 7 with its diffusions
+  shared. The bands of each candidate are in the script.
+- The search: a coordinate search as `studies/cclc/sizing.py`'s, on the slower edge at 8 fF, with A's
+  capacitance held under 2.5 fF (room for the wiring on A: the drawn cell's A was 2.841 fF extracted against
+  2.828 fF on the schematic) and conversion at the cross corner, -40 C. From `direct_a_k` on, that run is made
+  with XNU1, XNU2 and XND at 75% of their width (`MARGIN`), so that the chosen sizes keep that much in hand.
+
+### Candidates (2026-12-20)
+
+`python studies/cclc/fastedge.py --table cclc pullup_start pullup_a direct_start direct_a direct_a_k direct_b`
+made every figure of this table; `--margin NAME` the last column. Delays at tt in ps, rise / fall.
+
+| candidate | circuit | sizes (um) | 8 fF | 17 fF | A (fF) | cross corner: converts (worst delay) | fighting nMOS at 75% | static ratio tt / ss | leak tt / ss (nA) | R3 | sites (est.) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cclc | committed (Fig. 1(a)) | `cells/cclc_1/sizing.md` above | 156 / 547 | 197 / 587 | 2.83 | yes (1410 ps) | misses (run 2 above: XN1 misses at 0.58 um, 83% of 0.70) | 1.00 / 1.00 | 0.08 / 0.49 | clean | 7 (11 as drawn) |
+| pullup_start | committed + conditional pull-up of XB | XPR 1.20, XNU 0.80, XPUK 0.30/0.80, XN1 0.60 | 236 / 296 | 272 / 321 | 2.87 | yes (1932 ps) | not run | 1.00 / 1.00 | 0.15 / 0.80 | clean | 13 |
+| pullup_a | the same, `--search pullup` (12 batches) | XPR 1.20, XNU 0.88, XPUK 0.30/0.72, XNO 1.49 | 272 / 319 | 313 / 331 | 2.60 | yes (2178 ps) | not run | 1.00 / 1.00 | 0.17 / 0.96 | clean | 13 |
+| direct_start | direct | XND 1.60, XNU1 0.80, XNU2 1.00, XPU 1.20, XPUK 0.30/1.00, XPK 0.30/0.26 | 143 / 188 | 168 / 227 | 2.34 | yes (527 ps) | not run | 1.00 / 1.00 | 0.14 / 0.72 | clean | 10 |
+| direct_a | direct, `--search direct` (8 batches, nominal widths at the cross corner) | XPI 0.61, XPUK 0.30/0.42, XPK 0.30/0.51 | 142 / 172 | 169 / 208 | 2.45 | yes (865 ps) | misses | 1.00 / 1.00 | 0.12 / 0.70 | clean | 9 |
+| direct_a_k | direct_a, XPUK 0.30/0.80 | | 141 / 174 | 166 / 211 | 2.45 | yes (389 ps) | yes | 1.00 / 1.00 | 0.13 / 0.70 | clean | 10 |
+| **direct_b** | direct, `--search direct --start direct_a_k` (4 batches), XPU then 1.17 (one finger) | below | **144 / 173** | **170 / 209** | **2.45** | **yes (404 ps)** | **yes; misses at 60%** | **1.00 / 1.00** | **0.12 / 0.69** | **clean** | **9** |
+
+The pullup candidates keep the committed converter and add a pMOS that raises XB once a discharged node U
+falls. The fall still waits for AB, U and XB in turn, and A carries XN1 as before: 296 ps at best, and under
+2.5 fF on A the search found no point under 319 ps. The direct circuit takes one node out of each path.
+
+### The chosen circuit: direct_b
+
+| device | role | W | L |
+|---|---|---|---|
+| XNI, XPI | AB = !A, on VDDL | 0.30, 0.61 | 0.13 |
+| XND | X low, gate AB | 1.60 (two fingers) | 0.13 |
+| XNU1, XNU2 | U low, gates A and XN | 0.80, 1.00 | 0.13 |
+| XPUK | keeps U high, gate X | 0.30 | 0.60 |
+| XPUR | raises U once X is high, gate XN | 0.40 | 0.13 |
+| XPU | X high, gate U | 1.17 | 0.13 |
+| XNX, XPX | XN = !X, on VDDH | 0.30, 0.30 | 0.13 |
+| XPK | keeps X high, gate XN | 0.30 | 0.64 |
+
+Figures (schematic): tt 143.5 / 173.0 ps at 8 fF (aim 250 ps: met), 169.8 / 209.3 ps at 17 fF; ss 228.7 /
+285.0 ps at 8 fF; A 2.45 fF (the lock: 3 fF); cross corner -40 C 404 / 370 ps, 125 C 197 / 233 ps (the
+committed cell: 1318 / 1410 and 240 / 622 ps). Conversion at the cross corner holds with XNU1, XNU2 and XND at
+75% of their width (worst delay 1238 ps) and is lost at 60% (`--margin direct_b`). The committed sizing bench
+(`studies/cclc/sizing.py`'s `evaluate` on the deck: A through inv_2, 17 fF) gives 167.1 / 199.2 ps at tt, A
+2.425 fF, conversion at tt, ss and the cross corner at both temperatures. 11 devices against 8; 9 sites
+estimated against the committed cell's 7 (both with diffusion shared).
+
+### Not met, not run, weaknesses
+
+- Every aim of this part is met on the schematic. The figures of the drawn cell are not run: there is no
+  layout of the circuit yet.
+- X's high level is held by XPK, 0.30/0.64 um, between edges: a weaker hold than an inverter's. A disturbance
+  that takes X below XN's threshold opens U's discharge, and XPU restores X.
+- XPUK and XPK are the devices that the VDDL-driven nMOS overcome; conversion at the cross corner, -40 C, is
+  lost with those nMOS at 60% of their width.
+- Not run: mismatch, the ff corner, input slews other than 50 ps (and inv_2's), loads other than 8 and 17 fF
+  (10 fF at the cross corner), energy, the characterisation and the Liberty.

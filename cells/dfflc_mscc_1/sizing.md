@@ -154,3 +154,169 @@ next step in area and setup time.
 
 Hold time, setup and hold by bisection (the characteriser's job), mismatch, the ff corner, loads other than
 17 fF, input slews of D other than 60 ps, energy, the static VDDH current (the bench static_dfflc_mscc_1).
+
+## Both output edges fast (issue 11, item 2: the circuit study)
+
+A study on schematics; the cell's schematic and layout are not changed here. The redraw takes the chosen
+circuit into the cell. `studies/mscc/fastedge.py` holds the candidates, their searches and their figures; the
+chosen circuit is the study deck `studies/mscc/dfflc_mscc_1_cond_top_d.spice` (its first lines say what it is).
+The benches are shared with the cclc_1 study (`studies/converter_benches.py`).
+
+### The problem
+
+Q falls when SB rises, and SB rises through XPL1, narrow and long so that the VDDL-gated write stacks overcome
+it at the cross corner. On the bench below the committed schematic gives clock-to-Q 206 ps rising and 543 ps
+falling, setup 443 / 463 ps, and CLK 9.74 fF: the clock inverter, two clocked master devices and four write
+feet of 1.18 um. The extracted cell adds 5.5 fF of wiring on CLK (15.3 fF in the tt Liberty).
+
+### The remedy: conditional discharge
+
+The chosen slave has no converter latch and no pMOS that a VDDL-gated nMOS must overcome but weak keepers.
+Two VDDH nodes, U1 and U0, stand high between edges:
+- For a 1, XNT1 (CLK), XNU1 (QB) and XNW1 (M) discharge U1; U1 drives Q's pMOS XPQ. Q rises one discharge
+  after CLK.
+- For a 0, XNT0 (CLK), XNU0 (Q) and XNW0 (MB) discharge U0; Z = !U0 drives Q's nMOS XNQ. Q falls one
+  discharge and one VDDH inverter after CLK.
+- The middle nMOS (QB, Q) stop a discharge once Q has moved, and XPR1 (gate QB) or XPR0 (gate Q) raises the
+  node again, so that at the next edge the other driver of Q meets no fight. With D = Q at an edge the data
+  nMOS (XNW1, XNW0) or the stop nMOS keeps each path open, and no node switches.
+- Q is kept between edges by a pMOS chain (XPK, XPK2: gates QB, Z) and an nMOS chain (XNK, XNK2: gates QB,
+  U1); each chain is cut by the gate of the driver that it would fight.
+- The clocked nMOS sit at the top of each path, next to U1 and U0, and the data nMOS at the bottom, so that
+  the nodes under XNT1 and XNT0 are already discharged when CLK rises.
+- CLK drives the clock inverter (0.30 / 0.30 um) and the two clocked nMOS (0.60 um each) only; the master's
+  clocked devices are on CKB = !CLK and CKI = !CKB. MB itself drives XNW0 (no MB2).
+
+Each output edge follows a falling VDDH node (U1, U0). The VDDL-gated nMOS fight the weak XPK1 (0.30/1.01,
+gate Q) or XPK0 (0.30/1.80, gate QB) only, and only until Q moves. Where a transient starts from an operating
+point with Q mid-rail, XNU1 and XNU0 are both partly on, so that the first edge's discharge is not blocked
+(the NOR stop of cond_nor blocks it: below).
+
+### Bench (`--table`, `--search`, `--margin`, `--sweep`, `--kit`)
+
+All on schematics, ngspice with the kit's PSP models, one ngspice thread a run (anysupply.spice), no random
+draw, counts bounded (a search is at most 2 x 6 batches, a setup or hold search at most 8 transients).
+- Clock-to-Q, CLK and D: the characteriser's own table deck (anysupply/flipflop.py, `TableRow`, `table_deck`,
+  `read_table_row`) at tt (and ss), CLK slew 50 ps, D slew 50 ps, 17 fF on Q. CLK and D: the charge over swing
+  of each edge with Q steady, the greatest. D also from benches/cin_dfflc_mscc_1.sp (the locked row
+  cin_dfflc_mscc_1) with benches/cin_charge.py.
+- Setup and hold: the characteriser's own searches (`Runner.reference`, `Runner.search`, `bracket_of`) at tt,
+  D and CLK slews 10 ps, 17 fF: the least offset at which Q captures with clock-to-Q at most 10% over the
+  reference. The bisection ends within about 8 ps.
+- Capture at the cross corner: benches/convert_lcff.py, run as its tests run it (SIGNOFF_DIR, SIGNOFF_HEADER
+  with a header in signoff's form, SIGNOFF_NETLIST the schematic): process sf, VDDH 1.32 V, VDDL 0.742 V,
+  -40 C and 125 C, CLK slews 100 ps and 1.5 ns.
+- Static rows: benches/static_dfflc_mscc_1.sp at tt and ss with benches/static_ratio.py: ivddh_ratio (the
+  locked row, at most 10) and ivddh_max_na (leak_dfflc_mscc_1, at most 10 nA). R3 read from the schematic by
+  tests/schematic_tools.py.
+- Area: `studies/site_estimate.py` (cells/cclc_1/sizing.md gives the method): the longest band's Activ, in
+  sites, with diffusion shared between neighbours. The committed schematic estimates at 25 sites so; it is
+  drawn on 38.
+- Searches: a coordinate search (steps 25% and 10%) on the slower edge at tt, with CLK under 2.6 fF and D under
+  2.5 fF on the schematic (the lock is 3 fF on the drawn cell; the cells drawn with short pins gained under
+  0.02 fF of wiring on an input, the committed MSCC's CLK, drawn across 14.8 um, 5.5 fF) and capture at the
+  cross corner, -40 C, CLK slew 100 ps. The searches for cond_nor_a, cond_mb_a and cond_top_a ask capture with
+  nominal widths; the one for cond_top_c asks it with the discharge nMOS (clocked, data and stop) at 75% of
+  their width (`MARGIN`).
+- `--sweep NAME`: the master's widths (and XNW1's) against setup, each variant with the setup and hold searches.
+- `--kit`: the same tt row on the kit's sg13g2_dfrbp_1 schematic at VDDH: 233.4 ps rising, 209.4 ps falling
+  (the brief gives 221 / 213 ps for its bench); CLK 3.75 fF over a 1.2 V swing.
+
+### Candidates (2026-12-20)
+
+`python studies/mscc/fastedge.py --table mscc pullup_start cond_start cond_ckb_start cond_cki_start
+cond_buf_start cond_nor_start cond_nor_a cond_mb_a cond_top_start cond_top_a cond_top_b cond_top_k cond_top_c
+cond_top_d` made every figure of this table (a run a few candidates at a time); `--margin NAME` the 75% column.
+Times in ps at tt, D rising / falling for setup and hold; capacitances in fF; each candidate's sizes are in
+`CANDIDATES` in the script.
+
+| candidate | circuit | clock-to-Q rise / fall | setup | hold | CLK | D (row / cin bench) | cross corner captures (worst) | at 75% | static ratio tt / ss | leak ss (nA) | R3 | sites (est.) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| mscc | committed | 206 / 543 | 443 / 463 | -207 / -126 | 9.74 | 1.85 / 1.87 | yes (1561) | yes (run 4 above) | 1.00 / 1.00 | 0.98 | clean | 25 (38 as drawn) |
+| pullup_start | committed slave written from one side, SB raised by a pMOS on a discharged node U | 279 / 362 | 312 / 404 | -160 / -42 | 2.72 | 1.86 / 1.87 | no | not run | 1.00 / 1.00 | 1.55 | clean | 23 |
+| cond_start | two discharged nodes, stop nMOS at the top, one shared foot on CLK (1.20), MB2 | 263 / 243 | 310 / 430 | -158 / -66 | 2.75 | 1.86 / 1.87 | yes (1665) | no | 1.03 / 1.00 | 1.39 | clean | 29 |
+| cond_ckb_start | cond, the paths ending on CKB (XNC1 1.20 the foot) | 303 / 285 | 293 / 380 | -166 / -46 | 2.73 | 1.86 / 1.87 | yes (1737) | not run | 1.00 / 1.01 | 1.39 | clean | 28 |
+| cond_cki_start | cond, the foot (2.00) on CKI | 460 / 444 | 200 / 216 | -122 / 14 | 1.43 | 1.85 / 1.87 | yes (1849) | not run | 1.05 / 1.00 | 1.40 | clean | 29 |
+| cond_buf_start | cond, MB, U1 into XPQ through two VDDH inverters | 287 / 267 | 344 / 374 | -2 / -104 | 2.58 | 1.85 / 1.87 | yes (1881) | not run | 1.02 / 1.00 | 1.58 | clean | 30 |
+| cond_nor_start | cond, the stop in the data: M1 = NOR(MB, Q), M0 = NOR(M, QB) | 259 / 239 | 377 / 494 | -182 / -56 | 2.63 | 1.85 / 1.87 | yes (1517) | not run | 1.00 / 1.00 | 1.41 | clean | 30 |
+| cond_nor_a | the same, `--search cond_nor` (11 batches) | 232 / 233 | 338 / 467 | -204 / -99 | 2.61 | 1.86 / 1.87 | yes (1553) | yes | 1.00 / 1.00 | 1.39 | clean | 29 |
+| cond_mb_a | cond, MB, `--search cond_mb` (7 batches) | 267 / 267 | 345 / 354 | -2 / -86 | 2.58 | 1.85 / 1.87 | yes (1807) | no | 1.02 / 1.01 | 1.39 | clean | 27 |
+| cond_top_start | clocked nMOS at the top of each path (0.60 each), data at the bottom, MB | 261 / 233 | 394 / 422 | -40 / -153 | 2.54 | 1.85 / 1.87 | yes (1696) | not run | 1.00 / 1.00 | 1.30 | clean | 27 |
+| cond_top_a | the same, `--search cond_top` (7 batches) | 229 / 229 | 408 / 425 | -34 / -166 | 2.54 | 1.86 / 1.87 | yes (2029) | no | 1.00 / 1.00 | 1.42 | clean | 27 |
+| cond_top_b | cond_top_a, master from `--sweep cond_top_a` (variant V) | 229 / 229 | 335 / 343 | -34 / -125 | 2.54 | 2.48 / 2.49 | yes (2029) | no | 1.00 / 1.00 | 1.42 | clean | 27 |
+| cond_top_k | cond_top_b, XPK1 0.30/1.50, XPK0 0.30/2.00 | 236 / 236 | 336 / 344 | -35 / -128 | 2.54 | 2.48 / 2.49 | yes (1564) | yes | 1.00 / 1.00 | 1.42 | clean | 27 |
+| cond_top_c | `--search cond_top --start cond_top_k` (9 batches, capture asked at 75%) | 217 / 217 | 353 / 345 | -40 / -133 | 2.54 | 2.48 / 2.49 | yes (1707) | yes | 1.00 / 1.00 | 1.42 | clean | 28 |
+| **cond_top_d** | cond_top_c, master and XNW1 from `--sweep cond_top_c` (variant f4) | **222 / 217** | **337 / 337** | **-41 / -128** | **2.55** | **2.54 / 2.57** | **yes (1767)** | **yes (5594); no at 60%** | **1.00 / 1.00** | **1.36** | **clean** | **28** |
+
+What the table shows:
+- The committed slave written from one side with a pulled-up SB (pullup) keeps the slow node: SB carries Q's
+  inverter, the latch and the pull-up's drain, and the pull-up's own node U stalls at 1.02 V against XPUK at the
+  cross corner, -40 C (a transient of pullup_start written apart; not committed); no point of `--search pullup`
+  captured there in the 4 batches run before it was stopped.
+- CLK's bound sets the clocked nMOS's width. Buffering CLK (cond_cki) frees the width but adds two VDDL
+  inverters: 100 to 120 ps each at these sizes (CKB fell from 0.83 to 0.10 V in 120 ps, CKI rose in
+  100 ps, in a transient of cond_cki_start written apart; not committed). Ending the paths on CKB (cond_ckb) gains nothing over a foot
+  of its own.
+- The NOR stop (cond_nor) is fast, but a stored state that starts mid-rail blocks both NOR gates: with
+  XNA and XPA at 0.45 / 1.50 um the characteriser's reference transient started from Q at 0.58 V, the first edge
+  did not write, and Q settled high 2 ns later, after CLK had fallen (a sweep variant of cond_nor_a, not kept).
+  The chosen circuit keeps the stop nMOS in the path, which a mid-rail Q leaves partly on.
+- The clocked nMOS at the top of each path, a device of its own, against one shared foot at the bottom, both
+  searched: 229 / 229 ps at CLK 2.54 fF (cond_top_a) against 267 / 267 ps at 2.58 fF (cond_mb_a).
+- Setup is set by the master: D to MB (the clocked inverter) and MB to M, which drives XNW1. The sweeps
+  trade XND/XPD (D's capacitance), XPM and XNW1; variant f4 of `--sweep cond_top_c` gives 337 ps for both edges.
+
+### The chosen circuit: cond_top_d
+
+| device | role | W | L |
+|---|---|---|---|
+| XNC1, XPC1 | CKB = !CLK, on VDDL | 0.30, 0.30 | 0.13 |
+| XNC2, XPC2 | CKI = !CKB, on VDDL | 0.30, 0.45 | 0.13 |
+| XND1, XND2 | master input, nMOS (gates D, CKB) | 0.60 | 0.13 |
+| XPD1, XPD2 | master input, VDDL pMOS (gates D, CKI) | 0.84 | 0.13 |
+| XNM, XPM | M = !MB | 0.45, 1.40 (two fingers) | 0.13 |
+| XNF1, XNF2, XPF1, XPF2 | master feedback (gates M, CKI; M, CKB) | 0.30 | 0.13 |
+| XNT1, XNU1, XNW1 | U1's path: CLK (top), QB, M (bottom) | 0.60, 1.50, 2.00 | 0.13 |
+| XNT0, XNU0, XNW0 | U0's path: CLK (top), Q, MB (bottom) | 0.60, 1.20, 1.50 | 0.13 |
+| XPK1, XPR1 | keep U1 high (gate Q), raise U1 (gate QB) | 0.30, 0.30 | 1.01, 0.13 |
+| XPK0, XPR0 | keep U0 high (gate QB), raise U0 (gate Q) | 0.30, 0.30 | 1.80, 0.13 |
+| XNZ, XPZ | Z = !U0, on VDDH | 0.30, 0.60 | 0.13 |
+| XPQ, XNQ | Q's drivers (gates U1, Z) | 1.50, 1.25 | 0.13 |
+| XNQB, XPQB | QB = !Q, on VDDH | 0.30 | 0.13 |
+| XPK, XPK2 | Q's keeper, pMOS chain (gates QB, Z) | 0.38 | 0.13 |
+| XNK, XNK2 | Q's keeper, nMOS chain (gates QB, U1) | 0.30 | 0.13 |
+
+34 devices (the committed cell: 28). XNU0 at 1.20 um is 0.02 um over one finger of the nMOS band: 1.18 um
+draws it on one.
+
+Figures (schematic), 2026-12-20:
+- tt, 17 fF, CLK slew 50 ps: 222.2 ps rising, 217.1 ps falling (aim 250 ps: met). ss: 372.7 / 359.4 ps.
+- setup 337 ps for both D edges (aim 350 ps: met on the schematic), hold -41 / -128 ps (tt, 10 ps slews).
+- CLK 2.55 fF, D 2.54 fF (row) and 2.57 fF (cin bench) on the schematic; the lock is 3 fF on the drawn cell.
+- Cross corner: captures at -40 C and 125 C with both CLK slews; clock-to-Q 790 / 533 ps (-40 C, 100 ps),
+  1767 / 1450 ps (-40 C, 1.5 ns), 340 / 315 ps and 1155 / 1033 ps at 125 C. With the discharge nMOS at 75% of
+  their width it still captures (the slowest 5594 ps); at 60% it misses.
+- Static rows: ivddh_ratio 1.00 at tt and ss; worst VDDH current 0.22 nA at tt, 1.36 nA at ss. R3: no VDDH
+  pMOS gate on a VDDL-swing net.
+- The committed sizing bench (`python studies/mscc/sizing.py --check --netlist
+  studies/mscc/dfflc_mscc_1_cond_top_d.spice`): captures at tt, ss and the cross corner with both CLK slews;
+  clock-to-Q (rise / fall) tt 222.1 / 216.6 ps, tt with the 1.5 ns CLK 1008.5 / 903.6 ps, ss 391.2 / 376.1 ps,
+  ss with 1.5 ns 1228.5 / 1134.9 ps. Its D-to-MB2 figure does not apply (no MB2).
+- Area: 28 sites estimated (the committed schematic: 25 on the same estimate, 38 as drawn; the redraw's aim is
+  28).
+
+### Not met, not run, weaknesses
+
+- Every aim of this part is met on the schematic, with little room: clock-to-Q 28 ps under 250, setup 13 ps
+  under 350, CLK 0.45 fF and D 0.43 fF under 3 fF for the drawn cell's wiring. The drawn cell is not run: there
+  is no layout of the circuit yet, and the committed cell's setup doubled from its schematic to its extracted
+  netlist (its master's long Metal2).
+- Capture at the cross corner keeps 25% of the discharge nMOS's width (the committed cell: between 25% and
+  38%); at 75% the capture at -40 C takes 5.6 ns.
+- Q is held between edges by the keeper chains (0.38 and 0.30 um, two in series), not by an inverter.
+- With the 1.5 ns CLK slew, clock-to-Q rising at tt is 1008 ps (the committed cell: 834 ps): the clocked nMOS
+  are on CLK itself, 0.60 um, and conduct only as CLK ramps.
+- Sharing: at a capturing edge the other path's node shares charge with the nodes under its clocked nMOS
+  (U0 dipped to 0.79 V, Z stayed under 0.02 V, in a transient written apart at tt; not committed).
+- Not run: the ff corner, mismatch, energy, setup and hold at slews other than 10 ps, loads other than 17 fF,
+  the characterisation and the Liberty.
