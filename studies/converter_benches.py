@@ -9,6 +9,9 @@
   (tests/benchtools.py): the command bench with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set; a deck
   bench with a header in the form signoff writes (models, temperature, vdd and vddl, the netlist) and its
   post script's report on the log.
+- `comb_row_plan`, `flop_row_plan`, `convert_plan`, `run_plans`: the same rows and the cross-corner bench's own
+  decks (written by its functions) as jobs with their readers, so that a search runs many candidates' jobs in
+  one pool of a fixed size; a candidate whose run fails is a miss of the search, not a stop.
 
 Every run goes through the project's runner (anysupply.spice): one ngspice thread a run, one folder a run,
 under build/studies/fastedge.
