@@ -1,40 +1,46 @@
-"""cclc_1: X = A, A at VDDL swing, X at VDDH swing, on eleven sites (5.28 um). One finger a device:
+"""cclc_1: X = A, A at VDDL swing, X at VDDH swing, on nine sites (4.32 um), the library's one cell of odd
+width. Eleven devices (cclc_1.spice), one finger each but XND (two), in three rows of shared diffusion
+(anysupply.gaterow, which steps the Activ between neighbours of unequal width):
 
-- VDDL pMOS band: XPI (sg13_lv_pmos 0.30/0.13), the input inverter's pull-up, source and body VDDL;
-- nMOS band: XNI 0.30/0.13 (AB = !A), XN1 0.70/0.13 (A pulls XB low), XN2 1.16/0.13 (AB pulls XT low),
-  XNO 0.62/0.13 (the output inverter);
-- VDDH pMOS band: XP1 0.30/0.50 (gate XT, pulls XB up), XP2 0.30/0.26 (gate XB, pulls XT up),
-  XPO 0.75/0.13 (the output inverter).
+- VDDH pMOS band, one Activ, tops on the band's top, left to right:
+  VDDH |XPUR| U |XPUK| VDDH |XPU| X |XPK| VDDH |XPX| XN;
+- nMOS band, two Activ, bottoms on the band's bottom:
+  U |XNU1| U1 |XNU2| VSS |XNI| AB   and   VSS |XND| X |XND| VSS |XNX| XN;
+- VDDL pMOS band: XPI (VDDL | A | AB) under XNI on the A column, at the band's bottom.
 
-Left to right: a VSS strap on the left side, the input inverter (XPI over XNI, A's GatPoly contact
-above XNI), XN1 under XP1 (their XB drains on one Metal1 strip), XN2 under XP2 (XT), XNO
-under XPO (X). XP1 and XP2 sit at the top of the VDDH band; their gates run down below them to
-GatPoly contacts: XP1's reaches the XT strip by a Metal1 route, XP2's reaches the XB strip by a
-second route higher up, and a GatPoly bar under the XT strip joins XP2's gate to the output
-inverter's. A reaches XN1 by a GatPoly bar under the AB strip; AB reaches XN2 by a GatPoly bar
-through the empty right part of the VDDL band. Each nMOS source has its own Metal1 strap to the VSS
-rail. No VDDL-swing net (A, AB) touches a VDDH pMOS gate.
+Floorplan, left to right: the U node's devices (XPUR and XPUK over XNU1 and XNU2), the input inverter
+(XPI under XNI on one GatPoly column) under XPU, the output (XPU and XPK over the two fingers of XND; X's
+columns 0.51 um apart, joined in the channel between the bands), and the VDDH inverter XN = !X (XPX over XNX
+on one GatPoly column, XN on one Metal1 strip at the right).
 
-Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48,
-y of 0.42 from the cell's origin) whose Metal1 enclosure lies inside it. A is a Metal1 strip over
-(0.48, 2.94) and (0.48, 3.36), above XNI's VSS bar, clear of the VSS strap that keeps a pin between
-the bands off x = 0.48. X is widened to the left between the VSS strap under it and the VDDH strap
-above it, over (4.32, 2.94), (4.32, 3.36) and (4.32, 3.78).
-The schematic (cclc_1.spice) is written apart; LVS compares the two.
+Nets (Metal1 and GatPoly, nothing above Metal1 but the VDDL rail):
+- A: the A column runs from XPI to XNI; a GatPoly bar under the nMOS band takes it left to XNU1's gate.
+  The pin is a Metal1 strip at x = 0.48 over a contact on that bar, Via1 points (0.48, 1.68) and
+  (0.48, 2.10); XNU1's drain (U) has its contact at the top only, to leave room for it.
+- AB: XPI's and XNI's drains on one strip; a contact right of it and a GatPoly bar under the nMOS band,
+  under the left VSS strap of the right nMOS Activ, to both fingers of XND.
+- U: XPUK's and XPUR's shared drain down into the channel, and XNU1's drain up, on one Metal1 bar to a
+  contact on XPU's gate below its Activ.
+- XN: the XN strip; a Metal1 bar in the VDDH band below XPX and the VDDH strap to a contact on XPK's gate;
+  XPK's GatPoly runs down into the channel, and a GatPoly bar there, under X's Metal1 and below the
+  contact on XPU's gate, takes XN left to XNU2's gate and XPUR's gate, which runs down to meet it.
+- X: the shared drain of XPU and XPK is the pin, widened to the right to x = 2.505, over the Via1 points
+  (2.40, 3.78), (2.40, 4.20) and (2.40, 4.62). A Metal1 bar in the VDDH band, under the VDDH strap
+  between XPUK and XPU (that column's lowest contact is left out for it), goes left to a contact on
+  XPUK's gate; a bar in the channel goes right to XND's drain and to a contact on the XNX-XPX column.
+- VSS: the left nMOS Activ's VSS column sits over XPI's VDDL column; its strap jogs left above XPI
+  and below the A pin. The two VSS columns of the right Activ go straight down.
+- VDDH: three straps up to the rail. VDDL: XPI's source by Via1 to the rail.
+No VDDL-swing net (A, AB) touches a VDDH pMOS gate. The schematic (cclc_1.spice) is written apart; LVS
+compares the two.
 """
 from anysupply import template as t
+from anysupply.gaterow import Gate, gate_row
 from anysupply.layout import CellLayout
-from anysupply.pcells import StackSpec
 
 NAME = "cclc_1"
-SITES = 11
-LOW, HIGH = 0.13, 0.50  # gate lengths: all but XP1 (LOW), XP1 (HIGH)
-XP2_L = 0.26
-
-
-def strip(cell: CellLayout, x: float, bottom: float, top: float, layer: str = "Metal1"):
-    """A 0.16 um wide vertical Metal1 strip centred on x."""
-    return cell.wire(layer, (round(x - 0.08, 3), round(bottom, 3), round(x + 0.08, 3), round(top, 3)))
+SITES = 9
+LONG_PUK, LONG_PK = 0.60, 0.64  # the weak pMOS's gate lengths
 
 
 def build() -> CellLayout:
@@ -42,100 +48,120 @@ def build() -> CellLayout:
     cell.template()
     nlow, nhigh = t.NMOS_BAND
     plow, phigh = t.PMOS_HIGH_BAND
+    side = t.CELL_ACTIV_MARGIN
 
     # ---------------------------------------------------------------- devices
-    xpi = cell.stack(StackSpec("p", 0.30, LOW, "CC"), 0.385, round(t.PMOS_LOW_BAND[1] - 0.30, 3))  # [VDDL | A | AB]
-    xni = cell.stack(StackSpec("n", 0.30, LOW, "CC"), 0.385, 2.08)  # [VSS | A | AB]
-    xn1 = cell.stack(StackSpec("n", 0.70, LOW, "CC"), 1.405, nlow)  # [XB | A | VSS]
-    xn2 = cell.stack(StackSpec("n", 1.16, LOW, "CC"), 2.925, round(nlow + 0.01, 3))  # [VSS | AB | XT]
-    xno = cell.stack(StackSpec("n", 0.62, LOW, "CC"), 3.945, nlow)  # [VSS | XB | X]
-    xp1 = cell.stack(StackSpec("p", 0.30, HIGH, "CC"), 1.405, round(phigh - 0.30, 3))  # [XB | XT | VDDH]
-    xp2 = cell.stack(StackSpec("p", 0.30, XP2_L, "CC"), 2.795, round(phigh - 0.30, 3))  # [VDDH | XB | XT]
-    xpo = cell.stack(StackSpec("p", 0.75, LOW, "CC"), 3.945, round(phigh - 0.75, 3))  # [VDDH | XB | X]
-    for s in (xni, xn1, xn2, xno):
-        if not (nlow <= s.activ[1] and s.activ[3] <= nhigh):
-            raise ValueError(f"nMOS Activ {s.activ} leaves the band {t.NMOS_BAND}")
-    for s in (xp1, xp2, xpo):
-        if not (plow <= s.activ[1] and s.activ[3] <= phigh):
-            raise ValueError(f"VDDH pMOS Activ {s.activ} leaves the band {t.PMOS_HIGH_BAND}")
-    xb_x, xt_x, x_x = xn1.columns[0], xn2.columns[1], xno.columns[1]
-    if (xp1.columns[0], xp2.columns[1], xpo.columns[1]) != (xb_x, xt_x, x_x):
-        raise ValueError("the drain columns of the nMOS and the VDDH pMOS do not line up")
+    # VDDH: column 2 (VDDH between XPUK and XPU) keeps its two upper Cont rows: X's bar passes under it.
+    ph = gate_row([Gate("XPUR", 0.40), Gate("XPUK", 0.30, LONG_PUK), Gate("XPU", 1.17), Gate("XPK", 0.30, LONG_PK),
+                   Gate("XPX", 0.30)], "CCCCCC", side, phigh, "top", keep={2: (4.20, phigh)})
+    # nMOS, left: XNU1's drain (U) keeps its upper Cont only: the A pin lies below it.
+    n1 = gate_row([Gate("XNU1", 0.80), Gate("XNU2", 1.00), Gate("XNI", 0.30)], "C-CC", side, nlow, "bottom",
+                  keep={0: (2.50, nhigh)})
+    n2 = gate_row([Gate("XND1", 0.80), Gate("XND2", 0.80), Gate("XNX", 0.30)], "CCCC", 2.165, nlow, "bottom")
+    xni = n1.gate("XNI")
+    pl = gate_row([Gate("XPI", 0.61)], "CC", round(xni[0] - 0.34, 3), t.PMOS_LOW_BAND[0], "bottom")
+    for row in (ph, n1, n2, pl):
+        row.draw(cell)
+    for row, (low, high) in ((ph, t.PMOS_HIGH_BAND), (n1, t.NMOS_BAND), (n2, t.NMOS_BAND), (pl, t.PMOS_LOW_BAND)):
+        for box in row.activ:
+            if not (low <= box[1] and box[3] <= high and side <= box[0] and box[2] <= cell.width - side):
+                raise ValueError(f"Activ {box} leaves its band {low}-{high} or the cell's sides")
+    if pl.gate("XPI")[0] != xni[0]:
+        raise ValueError("XPI is not under XNI")
+    xpx, xnx = ph.gate("XPX"), n2.gate("XNX")
+    if (xpx[0], xpx[2]) != (xnx[0], xnx[2]) or ph.columns[5] != n2.columns[3]:
+        raise ValueError("XPX is not over XNX, or XN's columns do not line up")
+
+    u_p, x_p, xn_x = ph.columns[1], ph.columns[3], ph.columns[5]
+    u_n, vss_l, ab_x = n1.columns[0], n1.columns[2], n1.columns[3]
+    vss_a, x_n, vss_b = n2.columns[0], n2.columns[1], n2.columns[2]
+    half = round(t.RULES["M1_a"] / 2, 3)
+
+    def strip(x: float, bottom: float, top: float) -> None:
+        cell.wire("Metal1", (round(x - half, 3), round(bottom, 3), round(x + half, 3), round(top, 3)))
 
     # ---------------------------------------------------------------- A
-    # XPI's gate runs on to XNI's, and on up to A's GatPoly contact, jogged left, on the track y = 2.94.
-    # A's Metal1 is a strip at x = 0.48 that holds a Via1 with its Metal1 end caps (V1.c1) on the
-    # tracks y = 2.94 and 3.36, and covers the contact.
-    ga = xpi.gates[0]
-    cell.rect("GatPoly", (ga[0], ga[3] - 0.1, ga[2], xni.gates[0][1] + 0.1))
-    a_y = t.grid_y(7)  # 2.94
-    a_cont = cell.gate_contact(0.60, a_y)
-    cell.rect("GatPoly", (ga[0], xni.gates[0][3] - 0.1, ga[2], a_cont[3] + 0.07))
-    half = round(t.RULES["V1_a"] / 2 + t.RULES["V1_c1"], 3)  # 0.145: Metal1 past a Via1's centre on its end-cap sides
-    side = round(t.RULES["V1_a"] / 2 + t.RULES["V1_c"], 3)  # 0.105: the same on the other sides
-    a_x = t.SITE_WIDTH  # 0.48: a Metal2 track
-    a_strip = (round(a_x - side, 3), round(a_y - half, 3), round(a_x + side, 3), round(t.grid_y(8) + half, 3))
-    a_pad = (a_strip[0], a_cont[1], round(a_cont[2] + t.RULES["M1_c1"], 3), a_cont[3])
-    cell.pin("A", "Metal1", [a_strip, a_pad], label_at=(a_x, a_y))
-    # A to XN1's gate: a GatPoly bar under the AB strip.
-    g1 = xn1.gates[0]
-    cell.rect("GatPoly", (ga[0], 1.61, g1[2], 1.77))
-    cell.rect("GatPoly", (g1[0], 1.61, g1[2], g1[1] + 0.1))
+    # The A column from XPI to XNI; a GatPoly bar under the nMOS band to XNU1's gate, and the pin's
+    # contact on XNU1's gate below its Activ.
+    xpi, xnu1 = pl.gate("XPI"), n1.gate("XNU1")
+    cell.rect("GatPoly", (xpi[0], xpi[3] - 0.1, xpi[2], xni[1] + 0.1))
+    cell.rect("GatPoly", (xnu1[0], 1.49, xpi[2], 1.65))  # Gat.b under XNU2's end cap
+    cell.rect("GatPoly", (xnu1[0], 1.49, xnu1[2], xnu1[1] + 0.1))
+    a_x = t.SITE_WIDTH  # 0.48
+    cell.gate_contact(a_x, 1.68)
+    v_side = round(t.RULES["V1_a"] / 2 + t.RULES["V1_c"], 3)  # 0.105: Metal1 past a Via1's centre, side
+    v_end = round(t.RULES["V1_a"] / 2 + t.RULES["V1_c1"], 3)  # 0.145: the same, end caps
+    a_pin = (round(a_x - v_side, 3), round(t.grid_y(4) - v_end, 3), round(a_x + v_side, 3), round(t.grid_y(5) + v_end, 3))
+    cell.pin("A", "Metal1", [a_pin], label_at=(a_x, t.grid_y(4)))
 
     # ---------------------------------------------------------------- AB
-    # XPI's and XNI's drains on one strip; a GatPoly contact to its right in the VDDL band, empty
-    # there, and a GatPoly bar from it to XN2's gate.
-    ab_x = xpi.columns[1]
-    strip(cell, ab_x, xpi.metal1[1][1], xni.metal1[1][3])
-    ab_cont = cell.gate_contact(1.42, 1.26)
-    cell.wire("Metal1", (round(ab_x - 0.08, 3), ab_cont[1], round(ab_cont[2] + 0.05, 3), ab_cont[3]))
-    g2 = xn2.gates[0]
-    cell.rect("GatPoly", (ab_cont[0] - 0.07, 1.14, g2[2], 1.30))
-    cell.rect("GatPoly", (g2[0], 1.14, g2[2], g2[1] + 0.1))
+    strip(ab_x, pl.metal1[1][1], n1.metal1[3][3])
+    ab_cont = cell.gate_contact(1.97, 1.63)
+    cell.wire("Metal1", (round(ab_x - half, 3), round(ab_cont[1] - 0.05, 3), ab_cont[2], round(ab_cont[3] + 0.05, 3)))
+    xnd1, xnd2 = n2.gate("XND1"), n2.gate("XND2")
+    cell.rect("GatPoly", (round(ab_cont[0] - 0.07, 3), ab_cont[1], xnd2[2], ab_cont[3]))
+    for g in (xnd1, xnd2):
+        cell.rect("GatPoly", (g[0], ab_cont[1], g[2], g[1] + 0.1))
 
-    # ---------------------------------------------------------------- VDDL
-    cell.via1(xpi.columns[0], t.VDDL_RAIL_Y)
-    strip(cell, xpi.columns[0], t.VDDL_RAIL_Y - 0.145, xpi.metal1[0][3])
-
-    # ---------------------------------------------------------------- XB and XT
-    # XB: XN1's and XP1's drains on one strip; XT: XN2's and XP2's.
-    strip(cell, xb_x, xn1.metal1[0][1], xp1.metal1[0][3])
-    strip(cell, xt_x, xn2.metal1[1][1], xp2.metal1[1][3])
-    # XT to XP1's gate: its GatPoly runs down to a contact, a Metal1 route goes right to the XT strip.
-    gp1 = xp1.gates[0]
-    xt_cont = cell.gate_contact(round((gp1[0] + gp1[2]) / 2, 3), 3.95)
-    cell.rect("GatPoly", (gp1[0], xt_cont[1] - 0.07, gp1[2], gp1[1] + 0.1))
-    cell.wire("Metal1", (round(xt_cont[0] - 0.05, 3), xt_cont[1], round(xt_x + 0.08, 3), xt_cont[3]))
-    # XB to XP2's gate: its GatPoly runs down past a contact, a Metal1 route goes left to the XB strip.
-    gp2 = xp2.gates[0]
-    xb_cont = cell.gate_contact(round(gp2[0] + 0.06, 3), 4.35)  # left of centre: M1.b to the XT strip
-    cell.wire("Metal1", (round(xb_x - 0.08, 3), xb_cont[1], round(xb_cont[2] + 0.05, 3), xb_cont[3]))
-    cell.rect("GatPoly", (gp2[0], 3.55, gp2[2], gp2[1] + 0.1))
-    # XB to the output inverter: a GatPoly bar under the XT strip to the gate that XNO and XPO share.
-    go = xpo.gates[0]
-    cell.rect("GatPoly", (gp2[0], 3.55, go[2], 3.70))
-    cell.rect("GatPoly", (go[0], xno.gates[0][3] - 0.1, go[2], go[1] + 0.1))
-
-    # ---------------------------------------------------------------- X
-    # X's strip, widened to the left between XNO's VSS strap and XPO's VDDH strap (M1.b from each), so
-    # that a Via1 with its Metal1 end caps (V1.c1) lands at x = 4.32 on the tracks y = 2.94, 3.36, 3.78.
-    x_strip = (round(x_x - 0.08, 3), xno.metal1[1][1], round(x_x + 0.08, 3), xpo.metal1[1][3])
-    x_wide_x = round(9 * t.SITE_WIDTH, 3)  # 4.32
-    x_wide = (round(x_wide_x - side, 3), round(xno.metal1[0][3] + t.RULES["M1_b"], 3), x_strip[2],
-              round(xpo.metal1[0][1] - t.RULES["M1_b"], 3))  # over the strip too: X's label lies on both shapes
-    cell.pin("X", "Metal1", [x_strip, x_wide], label_at=(x_x, t.grid_y(8)))
+    # ---------------------------------------------------------------- VDDL and VSS
+    cell.via1(pl.columns[0], t.VDDL_RAIL_Y)
+    strip(pl.columns[0], pl.metal1[0][1], t.VDDL_RAIL_Y)
+    # The left Activ's VSS column, over XPI's source: down to a jog above XPI's Via1 (M1.b), left to a strap.
+    jog = (0.50, 1.165, round(vss_l + half, 3), 1.325)
+    strip(vss_l, jog[1], n1.metal1[2][1] + 0.1)
+    cell.wire("Metal1", jog)
+    cell.wire("Metal1", (jog[0], 0.0, round(jog[0] + t.RULES["M1_a"], 3), jog[3]))
+    for column in (0, 2):  # the right Activ's VSS columns, straight down
+        strip(n2.columns[column], 0.0, n2.metal1[column][1] + 0.1)
 
     # ---------------------------------------------------------------- VDDH
-    for s, column in ((xp1, 1), (xp2, 0), (xpo, 0)):
-        strip(cell, s.columns[column], s.metal1[column][1], t.HEIGHT)
+    for column in (0, 2, 4):
+        strip(ph.columns[column], ph.metal1[column][1], t.HEIGHT)
 
-    # ---------------------------------------------------------------- VSS
-    # XNI's source by a bar to a strap up the left side (as in inv_2); the others straight down.
-    src = xni.metal1[0]
-    cell.wire("Metal1", (0.09, src[1], src[2], src[3]))
-    cell.wire("Metal1", (0.09, 0.0, 0.25, src[3]))
-    for s, column in ((xn1, 1), (xn2, 0), (xno, 0)):
-        strip(cell, s.columns[column], 0.0, s.metal1[column][3])
+    # ---------------------------------------------------------------- U
+    # XPU's gate runs down and left to a contact below its Activ (Cnt.e), so that XN's GatPoly bar can
+    # step up under XPU's gate; one Metal1 bar takes U there from XPUK's and XPUR's drain and from XNU1's.
+    xpu = ph.gate("XPU")
+    u_cont = cell.gate_contact(1.80, 3.59)
+    cell.rect("GatPoly", (round(u_cont[0] - 0.07, 3), 3.61, xpu[2], round(u_cont[3] + 0.07, 3)))
+    u_bar = (round(u_n - half, 3), u_cont[1], round(u_cont[2] + 0.05, 3), u_cont[3])
+    cell.wire("Metal1", u_bar)
+    strip(u_p, u_bar[1], ph.metal1[1][3])
+    strip(u_n, n1.metal1[0][1], u_bar[3])
+
+    # ---------------------------------------------------------------- XN
+    # The XN strip joins XNX's and XPX's drains; a bar under the VDDH strap to a contact on XPK's gate.
+    strip(xn_x, n2.metal1[3][1], ph.metal1[5][3])
+    xpk = ph.gate("XPK")
+    xn_cont = cell.gate_contact(3.025, 4.21)  # its pad's right side on XPK's
+    cell.wire("Metal1", (round(xn_cont[0] - 0.05, 3), xn_cont[1], round(xn_x + half, 3), xn_cont[3]))
+    # XPK's GatPoly down to the channel; a GatPoly bar there to XNU2's and XPUR's gates. It lies Gat.b above
+    # XND's and XNU1's end caps, and Gat.b below the contact on XPU's gate.
+    cell.rect("GatPoly", (round(xn_cont[0] - 0.07, 3), xn_cont[3], xpk[2], xpk[1] + 0.1))
+    cell.rect("GatPoly", (xn_cont[0], 3.17, xn_cont[2], xn_cont[1]))
+    cell.rect("GatPoly", (2.13, 3.17, xn_cont[2], 3.33))
+    cell.rect("GatPoly", (n1.gate("XNU2")[0], 3.10, 2.30, 3.26))
+    xnu2, xpur = n1.gate("XNU2"), ph.gate("XPUR")
+    cell.rect("GatPoly", (xpur[0], 3.17, xnu2[2], 3.33))
+    cell.rect("GatPoly", (xnu2[0], xnu2[3] - 0.1, xnu2[2], 3.33))
+    cell.rect("GatPoly", (xpur[0], 3.17, xpur[2], xpur[1] + 0.1))
+
+    # ---------------------------------------------------------------- X
+    # The pin: XPU's and XPK's drain, widened right over the Via1 points at x = 2.40.
+    x_pin_x = round(5 * t.SITE_WIDTH, 3)  # 2.40
+    x_pin = (round(x_p - half, 3), 3.40, round(x_pin_x + v_side, 3), ph.metal1[3][3])
+    cell.pin("X", "Metal1", [x_pin], label_at=(x_pin_x, t.grid_y(10)))
+    # XPUK's gate: down to a contact in the VDDH band, a bar right to the pin.
+    xpuk = ph.gate("XPUK")
+    xk_cont = cell.gate_contact(1.285, 3.98)
+    cell.rect("GatPoly", (round(xk_cont[0] - 0.07, 3), xk_cont[3], round(xk_cont[2] + 0.07, 3), xpuk[1] + 0.1))
+    cell.wire("Metal1", (round(xk_cont[0] - 0.05, 3), xk_cont[1], x_pin[0], xk_cont[3]))
+    # XND's drain up, a bar in the channel to the pin and on right to a contact on the XNX-XPX column.
+    x_cont = cell.gate_contact(3.535, 3.48)
+    cell.rect("GatPoly", (xnx[0], xnx[3] - 0.1, xnx[2], xpx[1] + 0.1))
+    cell.wire("Metal1", (x_pin[0], x_cont[1], x_cont[2], x_cont[3]))
+    cell.wire("Metal1", (x_cont[0], round(x_cont[1] - 0.05, 3), x_cont[2], round(x_cont[3] + 0.05, 3)))
+    strip(x_n, n2.metal1[1][1], x_cont[3])
     return cell
 
 

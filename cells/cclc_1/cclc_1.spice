@@ -1,21 +1,31 @@
 * cclc_1: X = A. A swings to VDDL, X to VDDH. Written apart from the layout.
-* A cross-coupled sg13_lv_pmos pair on VDDH, sg13_lv_nmos pull-downs driven by A and by the cell's own
-* VDDL inverter, and a VDDH output inverter ("Level conversion for dual-supply systems", Section III, Fig. 1(a)).
-* Swings: A and AB are VDDL-swing and drive nMOS gates and the VDDL pMOS only. The VDDH pMOS gates
-* (XT, XB) swing to VDDH in every static state (Library design, section 2, R3).
-* Sizes from studies/cclc/sizing.py; cells/cclc_1/sizing.md gives the runs and figures. One finger each.
+* No converter latch: each output edge follows a VDDL node rising into an nMOS gate or a falling VDDH node.
+* X falls through XND, on AB = !A (the cell's own VDDL inverter XNI, XPI): one VDDL inverter after A falls.
+* X rises through XPU, on U: A and XN = !X (XNU1, XNU2) discharge U while X is still low, against the weak
+* XPUK (gate X); once X has risen, XN falls, the discharge stops and XPUR (gate XN) raises U again.
+* The weak XPK (gate XN) keeps X high while A is high; XND holds X low while A is low.
+* Swings: A and AB are VDDL-swing and drive nMOS gates and the VDDL pMOS XPI only. The VDDH pMOS gates
+* (U, X, XN) swing to VDDH in every static state (Library design, section 2, R3).
+* Sizes from the circuit study (studies/cclc/fastedge.py, candidate direct_b); cells/cclc_1/sizing.md,
+* "Both output edges fast", gives the runs and figures. Widths in um are totals; ng is the finger count.
 *.PININFO A:I X:O VDDH:B VDDL:B VSS:B
 .subckt cclc_1 A X VDDH VDDL VSS
 * input inverter on VDDL: AB = !A
 XNI AB A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XPI AB A VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
-* pull-downs: A high pulls XB low, AB high pulls XT low
-XN1 XB A VSS VSS sg13_lv_nmos w=0.70u l=0.13u ng=1
-XN2 XT AB VSS VSS sg13_lv_nmos w=1.16u l=0.13u ng=1
-* cross-coupled pair on VDDH, narrow and long so that the VDDL-driven pull-downs win at the cross corner
-XP1 XB XT VDDH VDDH sg13_lv_pmos w=0.30u l=0.50u ng=1
-XP2 XT XB VDDH VDDH sg13_lv_pmos w=0.30u l=0.26u ng=1
-* output inverter on VDDH: X = !XB
-XNO X XB VSS VSS sg13_lv_nmos w=0.62u l=0.13u ng=1
-XPO X XB VDDH VDDH sg13_lv_pmos w=0.75u l=0.13u ng=1
+XPI AB A VDDL VDDL sg13_lv_pmos w=0.61u l=0.13u ng=1
+* X low: AB's nMOS, two fingers
+XND X AB VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=2
+* U low while A is high and X still low (XN high), in series
+XNU1 U A U1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XNU2 U1 XN VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+* U high: the weak keeper on X, and the restore on XN once X has risen
+XPUK U X VDDH VDDH sg13_lv_pmos w=0.30u l=0.60u ng=1
+XPUR U XN VDDH VDDH sg13_lv_pmos w=0.40u l=0.13u ng=1
+* X high: U's pMOS
+XPU X U VDDH VDDH sg13_lv_pmos w=1.17u l=0.13u ng=1
+* XN = !X on VDDH
+XNX XN X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPX XN X VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+* keeps X high while A is high, weak
+XPK X XN VDDH VDDH sg13_lv_pmos w=0.30u l=0.64u ng=1
 .ends cclc_1
