@@ -130,14 +130,15 @@ def build() -> CellLayout:
     strip(u_n, n1.metal1[0][1], u_bar[3])
 
     # ---------------------------------------------------------------- XN
-    # The XN strip joins XNX's and XPX's drains; a bar under the VDDH strap to a contact on XPK's gate.
+    # The XN strip joins XNX's and XPX's drains; a bar below XPX and the VDDH strap, M1.b above the contact
+    # on the XNX-XPX column, to a contact under XPK's gate, which a GatPoly neck joins to it.
     strip(xn_x, n2.metal1[3][1], ph.metal1[5][3])
     xpk = ph.gate("XPK")
-    xn_cont = cell.gate_contact(3.025, 4.21)  # its pad's right side on XPK's
+    xn_cont = cell.gate_contact(3.025, 3.87)  # its pad's right side on XPK's
     cell.wire("Metal1", (round(xn_cont[0] - 0.05, 3), xn_cont[1], round(xn_x + half, 3), xn_cont[3]))
-    # XPK's GatPoly down to the channel; a GatPoly bar there to XNU2's and XPUR's gates. It lies Gat.b above
-    # XND's and XNU1's end caps, and Gat.b below the contact on XPU's gate.
-    cell.rect("GatPoly", (round(xn_cont[0] - 0.07, 3), xn_cont[3], xpk[2], xpk[1] + 0.1))
+    cell.rect("GatPoly", (round(xn_cont[0] - 0.07, 3), xn_cont[3], xpk[2], xpk[1] + 0.1))  # the neck
+    # A GatPoly bar down from the contact to the channel, and on to XNU2's and XPUR's gates. It lies Gat.b
+    # above XND's and XNU1's end caps, and Gat.b below the contact on XPU's gate.
     cell.rect("GatPoly", (xn_cont[0], 3.17, xn_cont[2], xn_cont[1]))
     cell.rect("GatPoly", (2.13, 3.17, xn_cont[2], 3.33))
     cell.rect("GatPoly", (n1.gate("XNU2")[0], 3.10, 2.30, 3.26))

@@ -282,7 +282,7 @@ failed is a row of `signoff/pending`.
   held on against an nMOS draws its current in both runs; `leak_<cell>` bounds the absolute current for that.
 - Faults, each a patch in `tests/faults/` to the schematic and the layout script alike (so LVS still matches),
   each built by `make gds CELL=cclc_1`: `cclc_as_inverter` and `vddl_inverter_drives_vddh_pmos` fail
-  `static_cclc_1`; `cclc_contention_xp1_on_ab` fails `leak_cclc_1`. Planned: `mux_swap_i0_i1` (lcmux2_2, fails
+  `static_cclc_1`; `cclc_contention_xpk_on_x` fails `leak_cclc_1`. Planned: `mux_swap_i0_i1` (lcmux2_2, fails
   logic) and `driver_vddl_tie_removed` (an lcebufn whose VDDL NWell loses its tie, fails lvs or routed).
 - A second configuration, `signoff/kitref.toml` (kind `models`, kit `ihp-sg13g2`), judges the characteriser itself
   on the kit's own sg13g2_inv_2, sg13g2_mux2_1 and sg13g2_dfrbp_1 (descriptions in `kitref/cells/`; dfrbp_1's
