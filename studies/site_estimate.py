@@ -12,9 +12,11 @@ band's length is the Activ that mos_stack draws for each stack (Cont, Cnt.f and 
 diffusion, Gat.b at each uncontacted one, the gates' lengths), Act.b between stacks, and the template's
 0.105 um inside each cell side. The estimate is the longest band, in whole sites.
 
-This counts Activ only: gate contacts, Metal1 wiring and pins take room that it does not count. On the cells
-drawn so far it falls short: cclc_1, one stack a device as drawn, is estimated at 9 sites and drawn on 11;
-inv_2 (two fingers) at 4, drawn on 4 (`python studies/site_estimate.py`).
+This counts Activ only: gate contacts, Metal1 wiring, pins and the Activ steps between neighbours of unequal
+width (anysupply/gaterow.py) take room that it does not count. The former cross-coupled cclc_1, one stack a
+device as drawn, was estimated at 9 sites and drawn on 11. cclc_1 as drawn now (direct_b, its bands below) is
+estimated at 9 and drawn on 9, with 0.19 um to spare in its longest band (VDDH); inv_2 (two fingers) at 4,
+drawn on 4 (`python studies/site_estimate.py`).
 """
 from __future__ import annotations
 
@@ -112,9 +114,10 @@ def from_devices(devs) -> dict[str, tuple[float, int]]:
 
 # The drawn cells of main, for the comparison in the module's docstring: (bands, devices).
 DRAWN = {
-    "cclc_1": ({"pl": "XPI", "n": "XNI XN1 XN2 XNO", "ph": "XP1 XP2 XPO"},
-               {"XPI": (0.13, 1), "XNI": (0.13, 1), "XN1": (0.13, 1), "XN2": (0.13, 1), "XNO": (0.13, 1),
-                "XP1": (0.50, 1), "XP2": (0.26, 1), "XPO": (0.13, 1)}),
+    "cclc_1": ({"pl": "XPI", "n": "XNU1-XNU2|XNI XND|XNX", "ph": "XPUR|XPUK|XPU|XPK|XPX"},
+               {"XPI": (0.13, 1), "XNI": (0.13, 1), "XND": (0.13, 2), "XNU1": (0.13, 1), "XNU2": (0.13, 1),
+                "XNX": (0.13, 1), "XPUR": (0.13, 1), "XPUK": (0.60, 1), "XPU": (0.13, 1), "XPK": (0.64, 1),
+                "XPX": (0.13, 1)}),
     "inv_2": ({"pl": "XMP", "n": "XMN"}, {"XMP": (0.13, 2), "XMN": (0.13, 2)}),
 }
 

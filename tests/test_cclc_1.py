@@ -32,7 +32,7 @@ def test_no_vddh_pmos_gate_on_a_vddl_swing_net():
     _, devices = read_subckt(SCHEMATIC, "cclc_1")
     assert r3_faults(devices, LOW_INPUTS) == []
     swing = swings(devices, LOW_INPUTS)
-    assert swing["AB"] == "low" and swing["XB"] == "high" and swing["XT"] == "high"
+    assert swing["AB"] == "low" and swing["U"] == "high" and swing["XN"] == "high" and swing["X"] == "high"
 
 
 def test_r3_flags_a_vddh_pmos_on_a_vddl_net():
@@ -48,8 +48,8 @@ def test_r3_passes_a_vddl_pmos_on_a_vddl_net():
 @pytest.mark.parametrize("text, message", [
     ("", "no .subckt"),
     (".subckt cclc_1 A X VDDH VDDL VSS\n.ends cclc_1\n", "no device"),
-    (".subckt cclc_1 A X VDDH VDDL VSS\nXP1 XB XT VDDH\n.ends\n", "not a device line"),
-    (".subckt cclc_1 A X VDDH VDDL VSS\nXP1 XB XT VDDH VDDH nfet w=1u\n.ends\n", "unknown model"),
+    (".subckt cclc_1 A X VDDH VDDL VSS\nXPU X U VDDH\n.ends\n", "not a device line"),
+    (".subckt cclc_1 A X VDDH VDDL VSS\nXPU X U VDDH VDDH nfet w=1u\n.ends\n", "unknown model"),
 ])
 def test_garbled_schematic_fails(text, message):
     with pytest.raises(SchematicError, match=message):
@@ -68,7 +68,7 @@ def test_layout_script_builds():
     import runpy
 
     cell = runpy.run_path(str(LAYOUT))["build"]()
-    assert (cell.name, cell.sites, cell.width) == ("cclc_1", 11, 5.28)
+    assert (cell.name, cell.sites, cell.width) == ("cclc_1", 9, 4.32)
 
 
 def test_fingers_at_the_band_edge():

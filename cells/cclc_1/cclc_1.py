@@ -21,9 +21,10 @@ Nets (Metal1 and GatPoly, nothing above Metal1 but the VDDL rail):
   under the left VSS strap of the right nMOS Activ, to both fingers of XND.
 - U: XPUK's and XPUR's shared drain down into the channel, and XNU1's drain up, on one Metal1 bar to a
   contact on XPU's gate below its Activ.
-- XN: the XN strip; a Metal1 bar in the VDDH band below XPX and the VDDH strap to a contact on XPK's gate;
-  XPK's GatPoly runs down into the channel, and a GatPoly bar there, under X's Metal1 and below the
-  contact on XPU's gate, takes XN left to XNU2's gate and XPUR's gate, which runs down to meet it.
+- XN: the XN strip; a Metal1 bar in the VDDH band, below XPX and the VDDH strap, to a contact under XPK
+  that a GatPoly neck joins to XPK's gate. From that contact a GatPoly bar runs down into the channel and
+  left, under X's Metal1 and below the contact on XPU's gate, to XNU2's gate and to XPUR's gate, which
+  runs down to meet it.
 - X: the shared drain of XPU and XPK is the pin, widened to the right to x = 2.505, over the Via1 points
   (2.40, 3.78), (2.40, 4.20) and (2.40, 4.62). A Metal1 bar in the VDDH band, under the VDDH strap
   between XPUK and XPU (that column's lowest contact is left out for it), goes left to a contact on
