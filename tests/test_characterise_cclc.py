@@ -10,15 +10,21 @@ from pathlib import Path
 
 import pytest
 
-from anysupply import celldesc, cellnetlist, spice, template
+from anysupply import celldesc, cellnetlist, spice, subckt, template
 from anysupply import characterise as verb
 from anysupply import combinational as ch
-from test_characterise import hand_capacitance
+from test_characterise import hand_capacitance, kit_model_figures
 
 CASES = Path(__file__).parent / "cases" / "characterise"
 STANDIN = CASES / "cclc_1_standin.spice"
 EXTRACTED = Path(__file__).parent.parent / "build" / "extracted" / "cclc_1.spice"  # from `signoff extract`; not committed
 CCLC = celldesc.describe("cclc_1")
+# The stand-in is the cross-coupled circuit, which settles in the library's window. cclc_1's description asks
+# a longer one for the drawn cell's slow tail (cells/cclc_1/cclc_1.toml, [settle]); the characteriser's
+# largest step is a 400th of the window, and with that window this test's entry on the stand-in moved its
+# fall slew by 0.7% (112.6 ps against the .meas deck's 111.9 ps, 2026-12-20). The stand-in's rows take the
+# library's window.
+STANDIN_CELL = dataclasses.replace(CCLC, settle_least=celldesc.SETTLE_LEAST, settle_per_farad=celldesc.SETTLE_PER_FARAD)
 
 
 def tt():
@@ -115,8 +121,9 @@ def test_delay_against_a_separate_meas_deck(tmp_path, path):
         deck = deck.replace(key, f"{value:.6g}")
     result = spice.run(spice.Job("meas", deck), tmp_path / "meas")
     assert isinstance(result, spice.Values)
-    row = ch.Row(CCLC, tt(), ch.arcs_of(CCLC)[0], (), 2, loads=(30e-15,))
-    (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, CCLC), tmp_path / "char")
+    cell = STANDIN_CELL if path == STANDIN else CCLC
+    row = ch.Row(cell, tt(), ch.arcs_of(cell)[0], (), 2, loads=(30e-15,))
+    (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, cell), tmp_path / "char")
     pairs = [
         ("rise delay", found["delay"]["rise", 0], result["tplh"]),
         ("fall delay", found["delay"]["fall", 0], result["tphl"]),
@@ -127,15 +134,34 @@ def test_delay_against_a_separate_meas_deck(tmp_path, path):
         assert mine == pytest.approx(theirs, rel=0.005, abs=0.5e-12), f"{name}: characteriser {mine * 1e12:.3f} ps, .meas deck {theirs * 1e12:.3f} ps"
 
 
+def channel_capacitance(path, gate: str, channel_net: str, cell: str = "cclc_1") -> float:
+    """Cox x W x L (hand_capacitance's channel term) of the nMOS whose gate is `gate` and whose channel
+    reaches `channel_net`; exactly one such device."""
+    eps0 = 8.8541878128e-12
+    toxo = kit_model_figures()["nmos"]["toxo"]
+    found = [e for e in subckt.read(path, cell).elements
+             if e.is_mos and "nmos" in e.model and subckt.fold(e.nodes[1]) == subckt.fold(gate)
+             and subckt.fold(channel_net) in {subckt.fold(e.nodes[0]), subckt.fold(e.nodes[2])}]
+    assert len(found) == 1, f"{len(found)} nMOS on {gate} reach {channel_net} in {path}"
+    params = dict(w.split("=") for w in found[0].params)
+    return 3.9 * eps0 / toxo * float(params["w"].rstrip("u")) * 1e-6 * float(params["l"].rstrip("u")) * 1e-6
+
+
 @pytest.mark.parametrize("path", [STANDIN, EXTRACTED], ids=["standin", "extracted"])
 def test_input_capacitance_against_gate_area(tmp_path, path):
-    """A drives three gates: the input inverter's pair and the pull-down on the converter's first node.
-    Charge over the 0 to VDDL swing lies between 0.5 and 1.0 of their full-inversion gate capacitance plus
-    the wiring on A (test_characterise.hand_capacitance); a factor of 2 either way falls outside."""
+    """Charge over the 0 to VDDL swing lies between 0.5 and 1.0 of a hand figure: the gate capacitance of
+    A's devices plus the wiring on A (test_characterise.hand_capacitance); a factor of 2 either way falls
+    outside. On the stand-in (the cross-coupled circuit) A drives three gates in full inversion: the input
+    inverter's pair and the pull-down on the converter's first node. In the drawn cell A drives the input
+    inverter's pair and XNU1, the upper nMOS of U's discharge: once X has risen, XN is low, XNU2 is off, U is
+    back at VDDH and U1 has followed it up, so that XNU1's channel is nearly off at the end of the window;
+    its channel term is left out of the hand figure (its overlap stays in)."""
     path = need(path)
     hand = hand_capacitance(path, "A", "cclc_1")
     if path == STANDIN:
         assert hand == pytest.approx(6.94e-15, rel=0.02)  # 2.34 um of gate width at l = 0.13 um, channel and overlap
+    else:
+        hand -= channel_capacitance(path, "A", "U1")
     row = ch.Row(CCLC, tt(), ch.arcs_of(CCLC)[0], (), 1, loads=(1e-15,))
     (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, CCLC), tmp_path)
     for edge in ("rise", "fall"):

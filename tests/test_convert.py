@@ -215,4 +215,5 @@ def test_second_transient_gives_the_same_delays(cases, tmp_path, cell):
           f"second tplh {tplh * 1e12:.1f} ps tphl {tphl * 1e12:.1f} ps")
     assert f["t125_tplh_ps"] == pytest.approx(tplh * 1e12, rel=0.02)
     assert f["t125_tphl_ps"] == pytest.approx(tphl * 1e12, rel=0.02)
-    assert tplh != pytest.approx(tphl, rel=0.5)  # the two edges differ enough that a swap shows
+    # the two edges differ by more than the two 2% bounds above together, so that a swap fails them
+    assert abs(tplh - tphl) > 0.04 * max(tplh, tphl)

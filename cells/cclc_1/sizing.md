@@ -173,3 +173,52 @@ estimated against the committed cell's 7 (both with diffusion shared).
   lost with those nMOS at 60% of their width.
 - Not run: mismatch, the ff corner, input slews other than 50 ps (and inv_2's), loads other than 8 and 17 fF
   (10 fF at the cross corner), energy, the characterisation and the Liberty.
+
+## The drawn cell
+
+The cell's schematic (`cclc_1.spice`) is direct_b with the sizes of the table above; the layout (`cclc_1.py`)
+draws it on 9 sites (4.32 um, 23.59 um2 by its LEF), 2 fewer than the cross-coupled cell; the site estimate
+gave 9. It is the library's one cell of odd width. Its three rows of shared diffusion step the Activ between
+neighbours of unequal width (`anysupply/gaterow.py`): the VDDH band is one Activ (XPUR, XPUK, XPU, XPK, XPX;
+3.92 um, 0.19 um to spare), the nMOS band two (XNU1 in series with XNU2, then XNI; XND's two fingers and XNX),
+the VDDL band XPI alone under XNI on the A column. XPX stands over XNX on one GatPoly column. Pins: A has
+2 Via1 points on the routing grid, X 3 (`make lef`, pin-access).
+
+Checks (`signoff run signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`, 2026-12-20): all six
+pass on every cell.
+
+Figures, the schematic (the study's runs above) beside the extracted cell (`signoff extract`, Magic's
+netlist with wiring capacitance). Delays in ps, rise / fall, A slew 50 ps:
+
+| figure | schematic | extracted | the extracted figure's run |
+|---|---|---|---|
+| tt, 8 fF | 143.5 / 173.0 | 143.4 / 185.6 | tt Liberty (`make views`, characterisation of 2026-12-20 08:13 UTC) |
+| ss 125 C, 8 fF | 228.7 / 285.0 | 229.6 / 310.0 | ss Liberty, the same run |
+| A's capacitance, tt (fF) | 2.45 | 2.42 (2.36 at ss) | `cin_cclc_1` (`signoff run ... --only spec,arcs,rebuilt,logic,liberty`, 2026-12-20); the Liberty's mean of two edges: 2.39 |
+| cross corner -40 C, 10 fF | 404 / 370 | 402 / 395 | `convert_cclc_1`, the same signoff run: converts |
+| cross corner 125 C, 10 fF | 197 / 233 | 196 / 248 | the same |
+| static ratio tt / ss | 1.00 / 1.00 | 1.00 / 1.00 | `static_cclc_1`, the same signoff run |
+| worst static VDDH current tt / ss (nA) | 0.12 / 0.69 | 0.12 / 0.69 | `leak_cclc_1`, the same signoff run (0.116 and 0.686) |
+
+The aim of issue 11 for cclc_1, at most 250 ps for both edges at 8 fF at tt, is met on the extracted cell:
+143 / 186 ps, against 163 / 597 ps for the cross-coupled cell in the tt Liberty before it. The fall is 7%
+slower than on the schematic: AB runs to XND through a GatPoly bar under the nMOS band.
+
+The same signoff run passed `arcs` (147 items), `logic`, `liberty` and `rebuilt`. The faults
+`cclc_as_inverter`, `vddl_inverter_drives_vddh_pmos` and `cclc_contention_xpk_on_x`
+(`tests/faults/`) are written for this circuit; each patched layout passes DRC and LVS (`signoff run
+--only drc,lvs` on a patched copy, 2026-12-20).
+
+### Weaknesses of the drawn cell
+
+- X's last part of the rise is XPK's alone: XPU turns off once XN falls. At 150 fF X reaches 98% of VDDH
+  11.5 ns after A at tt and 16.9 ns at ss 125 C (ngspice on the extracted cell, A stepped up, 2026-12-20), and
+  the tt Liberty's rise transition at 50 ps and 150 fF is 1.84 ns against a fall transition of 0.83 ns. The
+  cell's description asks a longer settle window for it (`cclc_1.toml`, [settle]: 1.5 ns and 120 ps a fF),
+  so that the characteriser's largest step, a 400th of the window, is coarser for this cell than for the
+  others; `arcs` passed on all 147 items with it. A stronger or later hand-over (XN falling later) is not
+  studied.
+- XPU's source column keeps two of its three Cont rows: X's Metal1 bar to XPUK's gate passes under it.
+- U's contact on XNU1's drain is one Cont (the upper row); the A pin lies under it.
+- Not run on the drawn cell: mismatch, the ff corner, energy beyond the Liberty's tables, the sizing bench
+  of `studies/cclc/sizing.py` (A through inv_2, 17 fF).
