@@ -129,7 +129,7 @@ whose Liberty figures equal those of `make views` on 2026-12-19).
 |---|---|---|---|---|---|---|
 | tap | ntap1 in each NWell, ptap1 in the PWell | - | - | 2 sites, 5.24 um2 | - | built |
 | inv_2 | Y = !A, on VDDL | A: VDDL, tolerates VDDH, 5.87 fF | Y: VDDL | 4 sites, 10.48 um2 | sg13g2_inv_2 | built |
-| cclc_1 | X = A; cross-coupled pMOS converter with its own VDDL input inverter (Section III, Fig. 1(a)) | A: VDDL, tolerates VDDH, 2.85 fF | X: VDDH | 11 sites, 28.83 um2 | - | built |
+| cclc_1 | X = A; no converter latch: X falls through an nMOS on its own VDDL inverter's output, rises through a VDDH pMOS on a node that A discharges (circuit direct_b, `cells/cclc_1/sizing.md`) | A: VDDL, tolerates VDDH, 2.39 fF (its datasheet from the characterisation of 2026-12-20 08:13 UTC) | X: VDDH | 9 sites, 23.59 um2 | - | built |
 | dfflc_mscc_1 | Q = D at CLK's rising edge; master-slave LCFF, cross-coupled converter (MSCC, Fig. 6) | D 2.06 fF, CLK 15.26 fF: VDDL, tolerate VDDH | Q: VDDH | 38 sites, 99.59 um2 | sg13g2_dfrbp_1, alone and behind cclc_1 | built, first sizes |
 | dfflc_phl_1 | QN = !D at CLK's rising edge; pulsed half-latch LCFF (PHL, Fig. 9) | D 2.52 fF (tolerates VDDL only), CLK 7.75 fF: VDDL | QN: VDDH | 32 sites, 83.87 um2 | as above | built, first sizes |
 | dfflc_mshl_1 | master-slave half-latch LCFF (MSHL, Fig. 8), at the sweep's minimum-EDP sizes | D, CLK: VDDL | Q: VDDH | - | as above | not built |

@@ -201,13 +201,18 @@ netlist with wiring capacitance). Delays in ps, rise / fall, A slew 50 ps:
 | worst static VDDH current tt / ss (nA) | 0.12 / 0.69 | 0.12 / 0.69 | `leak_cclc_1`, the same signoff run (0.116 and 0.686) |
 
 The aim of issue 11 for cclc_1, at most 250 ps for both edges at 8 fF at tt, is met on the extracted cell:
-143 / 186 ps, against 163 / 597 ps for the cross-coupled cell in the tt Liberty before it. The fall is 7%
-slower than on the schematic: AB runs to XND through a GatPoly bar under the nMOS band.
+143 / 186 ps, against 163 / 597 ps for the cross-coupled cell in the tt Liberty before it. The extracted fall
+is 7% slower than the schematic's: the extracted netlist adds the wiring's capacitance (AB, for one, reaches
+XND through a GatPoly bar under the nMOS band); each net's share is not measured.
 
 The same signoff run passed `arcs` (147 items), `logic`, `liberty` and `rebuilt`. The faults
 `cclc_as_inverter`, `vddl_inverter_drives_vddh_pmos` and `cclc_contention_xpk_on_x`
 (`tests/faults/`) are written for this circuit; each patched layout passes DRC and LVS (`signoff run
---only drc,lvs` on a patched copy, 2026-12-20).
+--only drc,lvs` on a patched copy, 2026-12-20). `signoff run signoff/anysupply.toml --only faults`
+(2026-12-20) caught all three: XPU's gate on AB (`cclc_as_inverter`) by `static_cclc_1` at 6591 at tt (626
+at ss); XPK's gate on AB (`vddl_inverter_drives_vddh_pmos`) by `static_cclc_1` at 631 at tt (76 at ss);
+XPK's gate on X (`cclc_contention_xpk_on_x`) by `leak_cclc_1` at 15096 nA at tt (8264 nA at ss), while its
+static ratio stayed at 0.98 at tt and ss.
 
 ### Weaknesses of the drawn cell
 
