@@ -8,10 +8,11 @@ width. Eleven devices (cclc_1.spice), one finger each but XND (two), in three ro
   U |XNU1| U1 |XNU2| VSS |XNI| AB   and   VSS |XND| X |XND| VSS |XNX| XN;
 - VDDL pMOS band: XPI (VDDL | A | AB) under XNI on the A column, at the band's bottom.
 
-Floorplan, left to right: the U node's devices (XPUR and XPUK over XNU1 and XNU2), the input inverter
-(XPI under XNI on one GatPoly column) under XPU, the output (XPU and XPK over the two fingers of XND; X's
-columns 0.51 um apart, joined in the channel between the bands), and the VDDH inverter XN = !X (XPX over XNX
-on one GatPoly column, XN on one Metal1 strip at the right).
+Floorplan, left to right: the U node's devices (XPUR over XNU1, XPUK over XNU2), the input inverter (XPI
+under XNI on one GatPoly column, under XPUK's right end), the output (XPU over the break between the two
+nMOS Activs, XPK over XND's two fingers; X's drain columns 0.51 um apart, joined in the channel between the
+bands), and the VDDH inverter XN = !X (XPX over XNX on one GatPoly column, XN on one Metal1 strip at the
+right).
 
 Nets (Metal1 and GatPoly, nothing above Metal1 but the VDDL rail):
 - A: the A column runs from XPI to XNI; a GatPoly bar under the nMOS band takes it left to XNU1's gate.
