@@ -292,9 +292,11 @@ def _post(name: str):
     return sys.modules[name]
 
 
-def deck_bench(bench: str, netlist: Path, corner: template.Corner, tag: str, post: str) -> dict[str, float]:
+def deck_bench(bench: str, netlist: Path, corner: template.Corner, tag: str, post: str,
+               post_args: tuple = ()) -> dict[str, float]:
     """A deck bench of benches/ (static_<cell>.sp, cin_<cell>.sp) on the schematic at a corner, and its
-    post script's figures. The runner needs its finish mark: it is echoed before the deck's .endc."""
+    post script's figures (its report on the log, with post_args as signoff's post line gives them). The
+    runner needs its finish mark: it is echoed before the deck's .endc."""
     title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
     if body.count(".endc") != 1:
         raise spice.SpiceError(f"benches/{bench}.sp: one .endc expected")
@@ -303,7 +305,7 @@ def deck_bench(bench: str, netlist: Path, corner: template.Corner, tag: str, pos
     cell_name = bench.split("_", 1)[1]
     job = spice.Job(f"{tag}.{bench}.{corner.name}", deck)
     result = spice.run(job, RUNS / cell_name / job.name)
-    return figures(_post(post).report(result.log.read_text()))
+    return figures(_post(post).report(result.log.read_text(), *post_args))
 
 
 def static(cell_name: str, netlist: Path, corner_name: str, tag: str) -> dict[str, float]:
@@ -312,8 +314,9 @@ def static(cell_name: str, netlist: Path, corner_name: str, tag: str) -> dict[st
 
 
 def cin_d(cell_name: str, netlist: Path, tag: str) -> float:
-    """cin_<cell> and benches/cin_charge.py at tt: D's greatest charge over swing, fF."""
-    return deck_bench(f"cin_{cell_name}", netlist, tt(), tag, "cin_charge")["d_ff"]
+    """cin_<cell> and benches/cin_charge.py --pins d,clk (signoff's post line) at tt: D's greatest charge
+    over swing, fF."""
+    return deck_bench(f"cin_{cell_name}", netlist, tt(), tag, "cin_charge", (("d", "clk"),))["d_ff"]
 
 
 def run_parallel(tasks: list, workers: int = WORKERS) -> list:
