@@ -91,56 +91,72 @@ def tt() -> template.Corner:
 
 
 # ---------------------------------------------------------------- the characteriser's rows
+def comb_figures(found: dict, loads: tuple[float, ...]) -> dict:
+    """combinational.read_row's figures as the study's: per load, the output's rise and fall delays in ps and
+    the input's charge over its swing in fF, the greater of its two edges."""
+    return {load: {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
+                   "cin_ff": max(abs(found["charge"][e, j]) for e in ("rise", "fall")) * 1e15}
+            for j, load in enumerate(loads)}
+
+
+def greatest_pin_charge(found: dict, pin: str, j: int) -> float:
+    """flipflop.read_table_row's greatest charge over swing of `pin` at load j, over its edges, in C/V; a pin
+    with no edge at that load fails."""
+    values = [abs(v) for (p, _, k), v in found["pin_charge"].items() if p == pin and k == j]
+    if not values:
+        raise spice.SpiceError(f"no charge of {pin} at load {j} was read")
+    return max(values)
+
+
+def flop_figures(found: dict, loads: tuple[float, ...], clock: str, data: str) -> dict:
+    """flipflop.read_table_row's figures as the study's: per load, clock-to-output for the output rising and
+    falling in ps, and CLK's and D's greatest charge over swing of their edges in fF."""
+    out = {}
+    for j, load in enumerate(loads):
+        out[load] = {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
+                     "clk_ff": greatest_pin_charge(found, clock, j) * 1e15,
+                     "d_ff": greatest_pin_charge(found, data, j) * 1e15}
+    return out
+
+
+def _comb_row_job(netlist: Path, cell_name: str, loads: tuple[float, ...], name: str, slew_index: int, corner: str):
+    """One combinational row as one job, and the function that reads its result (comb_figures)."""
+    cell = describe(cell_name)
+    net = cellnetlist.read_netlist(netlist, cell)
+    (arc,) = combinational.arcs_of(cell)
+    row = combinational.Row(cell, template.corners()[corner], arc, arc.sides[0], slew_index, loads=loads, name=name)
+    deck, row.times = combinational.row_deck(row, net)
+    volts = combinational.volts_of(row.corner, cell)
+    return (spice.Job(row.name, deck, transients=len(loads)),
+            lambda result: comb_figures(combinational.read_row(row, result, volts), loads))
+
+
+def _flop_row_job(netlist: Path, cell_name: str, loads: tuple[float, ...], name: str, slew_index: int, corner: str):
+    """One flip-flop table row as one job, and the function that reads its result (flop_figures)."""
+    cell = describe(cell_name)
+    net = cellnetlist.read_netlist(netlist, cell)
+    row = flipflop.TableRow(cell, template.corners()[corner], slew_index, loads, name=name)
+    job = spice.Job(row.name, flipflop.table_deck(row, net), transients=len(loads))
+    return job, lambda result: flop_figures(flipflop.read_table_row(row, result), loads, cell.flop.clock, cell.flop.data)
+
+
 def comb_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1,
              corner: str = "tt") -> dict:
     """One combinational row at a corner (input slew SLEWS[slew_index]): per load, the output's rise and fall
     delays in ps and the input's charge over its swing on each edge in fF."""
-    cell = describe(cell_name)
-    net = cellnetlist.read_netlist(netlist, cell)
-    (arc,) = combinational.arcs_of(cell)
-    row = combinational.Row(cell, template.corners()[corner], arc, arc.sides[0], slew_index, loads=loads,
-                            name=f"{tag}.row.{corner}")
-    (found,) = combinational.measure_rows([row], net, RUNS / cell_name, workers=1)
-    out = {}
-    for j, load in enumerate(loads):
-        out[load] = {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
-                     "cin_ff": max(abs(found["charge"][e, j]) for e in ("rise", "fall")) * 1e15}
-    return out
+    job, read = _comb_row_job(netlist, cell_name, loads, f"{tag}.row.{corner}", slew_index, corner)
+    return read(spice.run(job, RUNS / cell_name / job.name))
 
 
 def comb_row_plan(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1):
-    """comb_row as one job and the function that reads its result."""
-    cell = describe(cell_name)
-    net = cellnetlist.read_netlist(netlist, cell)
-    (arc,) = combinational.arcs_of(cell)
-    row = combinational.Row(cell, tt(), arc, arc.sides[0], slew_index, loads=loads, name=f"{tag}.row")
-    deck, row.times = combinational.row_deck(row, net)
-    volts = combinational.volts_of(row.corner, cell)
-
-    def read(result) -> dict:
-        found = combinational.read_row(row, result, volts)
-        return {load: {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
-                       "cin_ff": max(abs(found["charge"][e, j]) for e in ("rise", "fall")) * 1e15}
-                for j, load in enumerate(loads)}
-    return [spice.Job(row.name, deck, transients=len(loads))], lambda results: read(results[0])
+    """comb_row at tt as one job and the function that reads its result."""
+    job, read = _comb_row_job(netlist, cell_name, loads, f"{tag}.row", slew_index, "tt")
+    return [job], lambda results: read(results[0])
 
 
 def flop_row_plan(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1):
-    """flop_row as one job and the function that reads its result."""
-    cell = describe(cell_name)
-    net = cellnetlist.read_netlist(netlist, cell)
-    row = flipflop.TableRow(cell, tt(), slew_index, loads, name=f"{tag}.row")
-    job = spice.Job(row.name, flipflop.table_deck(row, net), transients=len(loads))
-
-    def read(result) -> dict:
-        found = flipflop.read_table_row(row, result)
-        out = {}
-        for j, load in enumerate(loads):
-            charge = {pin: max(abs(v) for (p, _, k), v in found["pin_charge"].items() if p == pin and k == j) * 1e15
-                      for pin in (cell.flop.clock, cell.flop.data)}
-            out[load] = {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
-                         "clk_ff": charge[cell.flop.clock], "d_ff": charge[cell.flop.data]}
-        return out
+    """flop_row at tt as one job and the function that reads its result."""
+    job, read = _flop_row_job(netlist, cell_name, loads, f"{tag}.row", slew_index, "tt")
     return [job], lambda results: read(results[0])
 
 
@@ -211,19 +227,8 @@ def flop_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, 
     """One flip-flop table row at a corner (CLK slew SLEWS[slew_index], D slew 50 ps): per load, clock-to-output
     for the output rising and falling in ps, and CLK's and D's greatest charge over swing of their edges
     (with the output steady) in fF."""
-    cell = describe(cell_name)
-    net = cellnetlist.read_netlist(netlist, cell)
-    row = flipflop.TableRow(cell, template.corners()[corner], slew_index, loads, name=f"{tag}.row.{corner}")
-    result = spice.run(spice.Job(row.name, flipflop.table_deck(row, net), transients=len(loads)),
-                       RUNS / cell_name / row.name)
-    found = flipflop.read_table_row(row, result)
-    out = {}
-    for j, load in enumerate(loads):
-        charge = {pin: max(abs(v) for (p, _, k), v in found["pin_charge"].items() if p == pin and k == j) * 1e15
-                  for pin in (cell.flop.clock, cell.flop.data)}
-        out[load] = {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
-                     "clk_ff": charge[cell.flop.clock], "d_ff": charge[cell.flop.data]}
-    return out
+    job, read = _flop_row_job(netlist, cell_name, loads, f"{tag}.row.{corner}", slew_index, corner)
+    return read(spice.run(job, RUNS / cell_name / job.name))
 
 
 def flop_constraints(netlist: Path, cell_name: str, tag: str, point: tuple[int, int] = (0, 0)) -> dict:
@@ -255,17 +260,71 @@ def header_text(corner: template.Corner, netlist: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def figures(text: str) -> dict[str, float]:
-    """`name = value` lines; other lines are skipped."""
+def figures(text: str, source: str) -> dict[str, float]:
+    """The `name = value` lines of a bench's output (`source` names it in errors); blank lines and `*` comment
+    lines are passed over. Any other line, a value that is not a finite number, a name printed twice, or no
+    figure at all fails."""
     out = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
         parts = line.split(" = ")
-        if len(parts) == 2 and not line.startswith("*"):
+        value = None
+        if len(parts) == 2 and parts[0].strip() and " " not in parts[0].strip():
             try:
-                out[parts[0].strip()] = float(parts[1])
+                value = float(parts[1])
             except ValueError:
-                continue
+                pass
+        if value is None or not math.isfinite(value):
+            raise spice.SpiceError(f"{source}: line {number} is not a figure: {line.strip()}")
+        name = parts[0].strip()
+        if name in out:
+            raise spice.SpiceError(f"{source}: line {number}: {name} printed twice")
+        out[name] = value
+    if not out:
+        raise spice.SpiceError(f"{source}: no figure was printed")
     return out
+
+
+# The cross-corner bench's verdict and its worst delay, by cell: convert_cclc_1 prints converts and tpd_max_ps,
+# convert_lcff captures and tcq_max_ps (the worst delay only where the verdict is 1).
+CROSS = {"cclc_1": ("converts", "tpd_max_ps")}
+CROSS_LCFF = ("captures", "tcq_max_ps")
+
+
+def cross_names(cell_name: str) -> tuple[str, str]:
+    return CROSS.get(cell_name, CROSS_LCFF)
+
+
+def cross_verdict(cell_name: str, conv: dict[str, float], source: str) -> tuple[int, float | None]:
+    """The cross-corner verdict (1: every edge converted or every capture held, 0: not) and the worst delay in
+    ps, None where the verdict is 0. A verdict other than 0 or 1, a 1 without its worst delay, or a 0 with one,
+    fails."""
+    verdict, worst = cross_names(cell_name)
+    if verdict not in conv:
+        raise spice.SpiceError(f"{source}: no figure {verdict}")
+    if conv[verdict] not in (0, 1):
+        raise spice.SpiceError(f"{source}: {verdict} = {conv[verdict]:g}, not 0 or 1")
+    if conv[verdict] == 1 and worst not in conv:
+        raise spice.SpiceError(f"{source}: {verdict} = 1 but no {worst}")
+    if conv[verdict] == 0 and worst in conv:
+        raise spice.SpiceError(f"{source}: {verdict} = 0 but {worst} printed")
+    return int(conv[verdict]), conv.get(worst)
+
+
+def point_plan(cell_name: str, row_plan, load: float, name: str, path: Path, conv_path: Path | None = None):
+    """What a search reads of one point, as jobs for one pool: the tt row at `load` (row_plan: comb_row_plan or
+    flop_row_plan) on `path`, and the cross corner's -40 C run (fast CLK) on conv_path (default: path). Its
+    figures: the row's, the verdict (converts or captures) and cross_<worst delay> (inf where it misses)."""
+    row_jobs, read_row = row_plan(path, cell_name, (load,), name)
+    conv_jobs, read_conv = convert_plan(cell_name, conv_path or path, name, cold_fast_only=True)
+    verdict, worst = cross_names(cell_name)
+
+    def read(results) -> dict:
+        row = read_row(results[:len(row_jobs)])[load]
+        ok, worst_ps = cross_verdict(cell_name, read_conv(results[len(row_jobs):]), f"convert {name}")
+        return dict(row, **{verdict: ok, f"cross_{worst}": float("inf") if worst_ps is None else worst_ps})
+    return row_jobs + conv_jobs, read
 
 
 def convert(cell_name: str, netlist: Path, tag: str) -> dict[str, float]:
@@ -279,7 +338,7 @@ def convert(cell_name: str, netlist: Path, tag: str) -> dict[str, float]:
     proc = subprocess.run(argv, capture_output=True, text=True, cwd=ROOT, env=env)
     if proc.returncode != 0:
         raise spice.SpiceError(f"{script.name} on {netlist}: exit {proc.returncode}: {proc.stderr.strip()}")
-    return figures(proc.stdout)
+    return figures(proc.stdout, f"{script.name} on {netlist}")
 
 
 def _post(name: str):
@@ -305,7 +364,7 @@ def deck_bench(bench: str, netlist: Path, corner: template.Corner, tag: str, pos
     cell_name = bench.split("_", 1)[1]
     job = spice.Job(f"{tag}.{bench}.{corner.name}", deck)
     result = spice.run(job, RUNS / cell_name / job.name)
-    return figures(_post(post).report(result.log.read_text(), *post_args))
+    return figures(_post(post).report(result.log.read_text(), *post_args), f"benches/{post}.py on {result.log}")
 
 
 def static(cell_name: str, netlist: Path, corner_name: str, tag: str) -> dict[str, float]:

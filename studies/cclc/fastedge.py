@@ -6,9 +6,10 @@ figures, on schematics (cells/cclc_1/sizing.md, "Both output edges fast" gives t
     .venv/bin/python studies/cclc/fastedge.py --margin NAME         # the candidate with its fighting nMOS narrowed
     .venv/bin/python studies/cclc/fastedge.py --write NAME          # CANDIDATES[NAME] as studies/cclc/cclc_1_NAME.spice
 
-The search minimises the slower edge at tt (8 fF, A slew 50 ps), with a penalty of 1000 ps for a miss at the
-cross corner (-40 C; from the searches of direct_a_k on, the nMOS of MARGIN_KEYS at MARGIN = 75% of their width)
-and of 1000 ps a fF over A_SEARCH_FF. It is deterministic (no random draw); its count is bounded.
+The search (studies/fastedge_search.py) minimises the slower edge at tt (8 fF, A slew 50 ps), with a penalty of
+1000 ps for a miss at the cross corner (-40 C; from the searches of direct_a_k on, the nMOS of MARGIN_KEYS at
+MARGIN = 75% of their width) and of 1000 ps a fF over A_SEARCH_FF. It is deterministic (no random draw); its
+count is bounded.
 
 Topologies (each output edge follows a falling internal node, or a VDDL node rising into an nMOS gate):
 - cclc: the committed cell, cells/cclc_1/cclc_1.spice (the baseline).
@@ -28,7 +29,6 @@ build/studies/fastedge/cclc_1.
 """
 from __future__ import annotations
 
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -40,15 +40,13 @@ for path in (ROOT / "studies", ROOT / "tests"):
         sys.path.insert(0, str(path))
 
 import converter_benches as cb  # noqa: E402  (studies/converter_benches.py)
-import site_estimate  # noqa: E402  (studies/site_estimate.py)
+import fastedge_search as fs  # noqa: E402  (studies/fastedge_search.py: the search and the candidates' schematics)
 from schematic_tools import r3_faults, read_subckt  # noqa: E402  (tests/schematic_tools.py: the R3 reader)
-from anysupply import spice  # noqa: E402  (on the path from converter_benches)
 
 CELL = "cclc_1"
 PORTS = "A X VDDH VDDL VSS"
 LOADS = (8e-15, 17e-15)
 COMMITTED = ROOT / "cells" / CELL / f"{CELL}.spice"
-SCRATCH = cb.RUNS / CELL / "netlists"
 A_SEARCH_FF = 2.5  # the search's bound on A's charge over swing: 3 fF on the drawn cell, less the wiring on A
 D = cb.Device
 
@@ -96,11 +94,6 @@ SEARCHED = {
     "pullup": ("wni", "wpi", "wn1", "wn2", "lp1", "wp2", "wnu", "lpuk", "wpur", "wpr", "wno", "wpo"),
     "direct": ("wni", "wpi", "wnd", "wnu1", "wnu2", "lpuk", "wpur", "wpu", "wnx", "wpx", "lpk"),
 }
-LEAST_W, LEAST_L = 0.30, 0.13
-MOST_W, MOST_L = 2.36, 2.00
-STEPS = (0.25, 0.10)
-MAX_ROUNDS = 6
-
 CANDIDATES: dict[str, tuple[str, dict]] = {
     "pullup_start": ("pullup", START["pullup"]),
     "direct_start": ("direct", START["direct"]),
@@ -119,10 +112,6 @@ CANDIDATES: dict[str, tuple[str, dict]] = {
     "direct_a_k": ("direct", {"lpk": 0.51, "lpuk": 0.8, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
                               "wpi": 0.61, "wpk": 0.3, "wpu": 1.2, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
 }
-
-
-def build(topology: str, sz: dict):
-    return TOPOLOGIES[topology](sz)
 
 
 DESCRIPTION = {
@@ -152,11 +141,6 @@ def notes(name: str, topology: str) -> list[str]:
             "Widths in um are totals; ng is the finger count in the template's bands."]
 
 
-def netlist(name: str, topology: str, sz: dict, folder: Path = SCRATCH) -> Path:
-    devs, _ = build(topology, sz)
-    return cb.write(folder / f"{name}.spice", cb.subckt(CELL, PORTS, devs, notes(name, topology)))
-
-
 def r3(path: Path) -> list[str]:
     _, devices = read_subckt(path, CELL)
     return r3_faults(devices, ("A",))
@@ -164,48 +148,22 @@ def r3(path: Path) -> list[str]:
 
 # The nMOS that fight a pMOS in each topology: conversion at the cross corner is asked of the candidate with
 # these at MARGIN of their width (the search), so that the drawn cell keeps that much width in hand.
-MARGIN = 0.75
 MARGIN_KEYS = {"pullup": ("wn1", "wn2", "wnu"), "direct": ("wnu1", "wnu2", "wnd")}
 
 
-def margined(sz: dict, topology: str, share: float = MARGIN) -> dict:
-    return dict(sz, **{k: clamp(k, sz[k] * share) for k in MARGIN_KEYS[topology]})
-
-
 def plan(name: str, path: Path, conv_path: Path | None = None):
-    """What the search reads, as jobs for one pool: the tt row (LOADS[0]) and the cross corner's -40 C transient (fast CLK)."""
-    row_jobs, read_row = cb.comb_row_plan(path, CELL, (LOADS[0],), name)
-    conv_jobs, read_conv = cb.convert_plan(CELL, conv_path or path, name, cold_fast_only=True)
-
-    def read(results) -> dict:
-        row = read_row(results[:len(row_jobs)])[LOADS[0]]
-        conv = read_conv(results[len(row_jobs):])
-        return dict(row, converts=int(conv["converts"]), cross_tpd_max_ps=conv.get("tpd_max_ps", float("inf")))
-    return row_jobs + conv_jobs, read
+    """What the search reads, as jobs for one pool: the tt row (LOADS[0]) and the cross corner's -40 C transient."""
+    return cb.point_plan(CELL, cb.comb_row_plan, LOADS[0], name, path, conv_path)
 
 
-def evaluate(batch: list[tuple]) -> list[dict]:
-    """Each (name, schematic[, schematic for the cross-corner run]) of a batch, in one pool of ngspice runs; a
-    point that does not simulate to the end is a miss of the search, its first error line kept."""
-    found = cb.run_plans([plan(*item) for item in batch], cb.RUNS / CELL / "search", workers=2)
-    out = []
-    for f in found:
-        if isinstance(f, spice.SpiceError):
-            error = f
-            f = {"rise_ps": float("inf"), "fall_ps": float("inf"), "cin_ff": 0.0, "converts": 0,
-                "cross_tpd_max_ps": float("inf"), "error": str(error).splitlines()[0][:200]}
-        out.append(f)
-    return out
+# A point that does not simulate to the end: a miss of the search.
+MISS = {"rise_ps": float("inf"), "fall_ps": float("inf"), "cin_ff": 0.0, "converts": 0, "cross_tpd_max_ps": float("inf")}
 
 
 def objective(f: dict) -> float:
+    """The slower edge at tt, pushed up by each bound it misses."""
     worst = max(f["rise_ps"], f["fall_ps"])
     return worst + 1000.0 * (1 - f["converts"]) + 1000.0 * max(0.0, f["cin_ff"] - A_SEARCH_FF)
-
-
-def clamp(key: str, value: float) -> float:
-    low, high = (LEAST_L, MOST_L) if key.startswith("l") else (LEAST_W, MOST_W)
-    return round(min(high, max(low, value)), 2)
 
 
 def line(name: str, f: dict) -> str:
@@ -214,47 +172,11 @@ def line(name: str, f: dict) -> str:
             + (f" | {f['error']}" if "error" in f else ""))
 
 
-def point(name: str, topology: str, sz: dict) -> tuple[str, Path, Path]:
-    """A search point: its schematic, and the same with its discharge devices at MARGIN (the cross-corner run)."""
-    return (name, netlist(name, topology, sz), netlist(f"{name}_m{int(MARGIN * 100)}", topology, margined(sz, topology)))
-
-
-def search(topology: str, start: dict | None = None) -> dict:
-    """Coordinate search, as studies/mscc/fastedge.py's: deterministic, at most len(STEPS) x MAX_ROUNDS batches."""
-    best = dict(start or START[topology])
-    best_f = evaluate([point(f"{topology}_s0", topology, best)])[0]
-    batch = 1
-    print("start", line(topology, best_f), flush=True)
-    for step in STEPS:
-        for rnd in range(MAX_ROUNDS):
-            cands = []
-            for key in SEARCHED[topology]:
-                for sign in (1, -1):
-                    trial = dict(best)
-                    trial[key] = clamp(key, best[key] * (1 + sign * step))
-                    if trial[key] != best[key]:
-                        cands.append((f"{topology}_b{batch}_{key}{'+' if sign > 0 else '-'}", trial))
-            found = evaluate([point(n, topology, t) for n, t in cands])
-            batch += 1
-            k = min(range(len(cands)), key=lambda i: objective(found[i]))
-            print(f"step {step} round {rnd}: best of {len(cands)}: {line(cands[k][0], found[k])}", flush=True)
-            if objective(found[k]) < objective(best_f) - 0.5:
-                best, best_f = cands[k][1], found[k]
-            else:
-                break
-    print("chosen", line(topology, best_f))
-    print(json.dumps({k: best[k] for k in sorted(best)}))
-    return best
-
-
-def margin(name: str) -> None:
-    """The candidate with its discharge devices (MARGIN_KEYS) at 100%, 75%, 60% and 50% of their width: where
-    the cross-corner run (-40 C, fast edge) loses."""
-    topology, sz = CANDIDATES[name]
-    trials = [(f"{name}_x{int(x * 100)}", margined(sz, topology, x)) for x in (1.0, 0.75, 0.6, 0.5)]
-    found = evaluate([(n, netlist(n, topology, t)) for n, t in trials])
-    for (n, _), f in zip(trials, found):
-        print(line(n, f))
+STUDY = fs.Study(CELL, PORTS, HERE, TOPOLOGIES, START, SEARCHED, CANDIDATES, MARGIN_KEYS, notes,
+                 fs.pool_evaluator(CELL, plan, MISS, workers=2), objective, line)
+build, netlist, margined, point, search, margin, write_deck = (
+    STUDY.build, STUDY.netlist, STUDY.margined, STUDY.point, STUDY.search, STUDY.margin, STUDY.write_deck)
+evaluate = STUDY.evaluate
 
 
 # The committed schematic on the template's bands, diffusion shared where two neighbours share a net.
@@ -265,53 +187,29 @@ def table(names: list[str]) -> list[dict]:
     rows = []
     for name in names:
         if name == "cclc":
-            path = COMMITTED
-            est = site_estimate.sites(COMMITTED_BANDS, site_estimate.from_schematic(COMMITTED, CELL))
+            path, sites = COMMITTED, fs.committed_sites(COMMITTED, CELL, COMMITTED_BANDS)
         else:
-            topology, sz = CANDIDATES[name]
-            path = netlist(name, topology, sz)
-            devs, bands = build(topology, sz)
-            est = site_estimate.sites(bands, site_estimate.from_devices(devs))
+            path, sites = STUDY.candidate(name)
         tasks = [lambda: cb.comb_row(path, CELL, LOADS, name),
                  lambda: cb.comb_row(path, CELL, (LOADS[0],), name, corner="ss")[LOADS[0]],
                  lambda: cb.convert(CELL, path, name),
                  lambda: cb.static(CELL, path, "tt", name),
                  lambda: cb.static(CELL, path, "ss", name)]
         rowd, row_ss, conv, st_tt, st_ss = cb.run_parallel(tasks)
+        converts, worst = cb.cross_verdict(CELL, conv, f"convert {name}")
         out = {"name": name, "rise_ss_ps_8fF": row_ss["rise_ps"], "fall_ss_ps_8fF": row_ss["fall_ps"],
                **{f"{k}_{int(l * 1e15)}fF": v for l, f in rowd.items() for k, v in f.items()},
-               "converts": int(conv["converts"]), "cross_tpd_max_ps": conv.get("tpd_max_ps"),
+               "converts": converts, "cross_tpd_max_ps": worst,
                "cross_ps": {k: v for k, v in conv.items() if k.endswith("_ps") and k != "tpd_max_ps"},
                "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
                "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"],
-               "r3": r3(path), "sites": est[0] if est else None}
+               "r3": r3(path), "sites": sites}
         print(json.dumps(out), flush=True)
         rows.append(out)
     return rows
 
 
-def write_deck(name: str) -> Path:
-    """studies/<cell's study>/<cell>_<name>.spice: the candidate as a study deck, for the redraw."""
-    topology, sz = CANDIDATES[name]
-    devs, _ = build(topology, sz)
-    return cb.write(HERE / f"{CELL}_{name}.spice", cb.subckt(CELL, PORTS, devs, notes(name, topology)))
-
-
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--search", choices=sorted(TOPOLOGIES))
-    parser.add_argument("--start", help="with --search: start from this candidate's sizes, not START")
-    parser.add_argument("--table", nargs="*")
-    parser.add_argument("--write")
-    parser.add_argument("--margin")
-    args = parser.parse_args()
-    if args.search:
-        search(args.search, CANDIDATES[args.start][1] if args.start else None)
-    elif args.table is not None:
-        table(args.table or ["cclc", *CANDIDATES])
-    elif args.write:
-        print(write_deck(args.write))
-    elif args.margin:
-        margin(args.margin)
-    else:
+    parser = fs.parser(__doc__, STUDY)
+    if not fs.run(parser.parse_args(), STUDY, table, "cclc"):
         parser.print_help()

@@ -8,7 +8,7 @@ their figures, on schematics (cells/dfflc_mscc_1/sizing.md, "Both output edges f
     .venv/bin/python studies/mscc/fastedge.py --kit                 # the tt row on the kit's sg13g2_dfrbp_1
     .venv/bin/python studies/mscc/fastedge.py --write NAME          # CANDIDATES[NAME] as studies/mscc/dfflc_mscc_1_NAME.spice
 
-The search minimises the slower clock-to-Q edge at tt (17 fF, CLK slew 50 ps), with a penalty of 1000 ps for
+The search (studies/fastedge_search.py) minimises the slower clock-to-Q edge at tt (17 fF, CLK slew 50 ps), with a penalty of 1000 ps for
 a miss at the cross corner (-40 C, CLK slew 100 ps; the discharge devices of MARGIN_KEYS at MARGIN = 75% of
 their width) and of 1000 ps a fF over CLK_SEARCH_FF or D_SEARCH_FF. It is deterministic (no random draw);
 its count is bounded (STEPS x MAX_ROUNDS batches).
@@ -38,7 +38,6 @@ Runs go through anysupply.spice (one ngspice thread a run) under build/studies/f
 """
 from __future__ import annotations
 
-import argparse
 import json
 import os
 import sys
@@ -51,7 +50,8 @@ for path in (ROOT / "studies", ROOT / "tests"):
         sys.path.insert(0, str(path))
 
 import converter_benches as cb  # noqa: E402  (studies/converter_benches.py)
-import site_estimate  # noqa: E402  (studies/site_estimate.py)
+import fastedge_search as fs  # noqa: E402  (studies/fastedge_search.py: the search and the candidates' schematics)
+from fastedge_search import LEAST_W  # noqa: E402  (the least width: cond_nor's dropped devices)
 from schematic_tools import r3_faults, read_subckt  # noqa: E402  (tests/schematic_tools.py: the R3 reader)
 from anysupply import celldesc, cellnetlist, flipflop, spice  # noqa: E402  (on the path from converter_benches)
 
@@ -59,7 +59,6 @@ CELL = "dfflc_mscc_1"
 PORTS = "CLK D Q VDDH VDDL VSS"
 LOAD = 17e-15
 COMMITTED = ROOT / "cells" / CELL / f"{CELL}.spice"
-SCRATCH = cb.RUNS / CELL / "netlists"
 # The search's bounds on the schematic: CLK and D at most 3 fF on the drawn cell (the lock), less room
 # for the layout's wiring on each pin. On the cells drawn with short pins the extracted input capacitance
 # is within 0.02 fF of the schematic's (cclc_1's A: 2.841 against 2.828 fF, cells/cclc_1/sizing.md; inv_2's
@@ -217,23 +216,16 @@ MASTER_START = {"wnc1": 0.30, "wpc1": 0.30, "wnc2": 0.30, "wpc2": 0.45, "wnd": 0
 START = {
     "pullup": dict(MASTER_START, wf=1.0, wnw=1.5, wnu=0.9, wpuk=0.30, lpuk=0.50, wpur=0.40, wpr=0.80, wpl1=0.30,
                    lpl1=1.00, wnl1=0.30, lnl1=0.50, wpl2=0.30, wnl2=0.30, wno=0.74, wpo=1.12),
-    "cond_ckb": dict(MASTER_START, wnc1=1.2, wf=0.0, wn1=1.2, wc1=1.2, wn0=1.2, wc0=1.2, wpk1=0.30, lpk1=1.00,
-                     wpr1=0.40, wpk0=0.30, lpk0=1.00, wpr0=0.40, wnz=0.30, wpz=0.60, wpq=1.50, wnq=1.00, wnqb=0.30,
-                     wpqb=0.30, wkp=0.50, wkn=0.50),
     "cond_nor": dict(MASTER_START, wf=1.0, wna=0.30, wpa=0.60, wn1=1.2, wn0=1.2, wpk1=0.30, lpk1=1.50, wpr1=0.40,
                      wpk0=0.30, lpk0=1.50, wpr0=0.40, wnz=0.30, wpz=0.60, wpq=1.50, wnq=1.00, wnqb=0.30, wpqb=0.30,
                      wkp=0.50, wkn=0.50),
-    "cond_mb": dict(MASTER_START, mb2=0, wf=1.0, wn1=1.2, wc1=1.2, wn0=1.2, wc0=1.2, wpk1=0.30, lpk1=1.50, wpr1=0.40,
-                    wpk0=0.30, lpk0=1.50, wpr0=0.40, wnz=0.30, wpz=0.60, wpq=1.50, wnq=1.00, wnqb=0.30, wpqb=0.30,
-                    wkp=0.50, wkn=0.50),
-    "cond_top": {"lpk0": 1.5, "lpk1": 1.5, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.6, "wkn": 0.5, "wkp": 0.38, "wn0": 1.2,
-                 "wn1": 1.5, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45, "wnf": 0.3, "wnm": 0.6, "wnq": 1.0,
-                 "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3, "wpc2": 0.45, "wpd": 0.6, "wpf": 0.3, "wpk0": 0.3,
-                 "wpk1": 0.3, "wpm": 0.8, "wpq": 1.5, "wpqb": 0.3, "wpr0": 0.4, "wpr1": 0.4, "wpz": 0.6},
     "cond": dict(MASTER_START, wf=1.2, wn1=1.2, wc1=1.2, wn0=1.2, wc0=1.2, wpk1=0.30, lpk1=1.00, wpr1=0.40,
                  wpk0=0.30, lpk0=1.00, wpr0=0.40, wnz=0.30, wpz=0.60, wpq=1.50, wnq=1.00, wnqb=0.30, wpqb=0.30,
                  wkp=0.50, wkn=0.50),
 }
+START["cond_ckb"] = dict(START["cond"], wnc1=1.2, wf=0.0)
+START["cond_mb"] = dict(START["cond"], mb2=0, wf=1.0, lpk1=1.50, lpk0=1.50)
+START["cond_top"] = dict(START["cond_mb"], wf=0.6, wn1=1.5, wkp=0.38)
 # The search varies these; the rest stay at START (the master's widths are set apart, for setup).
 SEARCHED = {
     "pullup": ("wf", "wnw", "wnu", "lpuk", "wpur", "wpr", "lpl1", "lnl1", "wpl2", "wnl2", "wno", "wpo", "wnm", "wpm"),
@@ -248,12 +240,8 @@ SEARCHED = {
     "cond": ("wf", "wn1", "wc1", "wn0", "wc0", "lpk1", "lpk0", "wpr1", "wpr0", "wnz", "wpz", "wpq", "wnq", "wnqb",
              "wpqb", "wkp", "wkn", "wnm", "wpm", "wnb", "wpb"),
 }
-LEAST_W, LEAST_L = 0.30, 0.13  # um: the least width with a Cont in the Activ (no dog-bone), Gat.a
-MOST_W, MOST_L = 2.36, 2.00  # um: two fingers of the nMOS band; the longest gate tried
-STEPS = (0.25, 0.10)  # relative steps of the coordinate search
-MAX_ROUNDS = 6  # rounds at each step
-
-# Candidates with their sizes (um). Filled from the searches' results (cells/dfflc_mscc_1/sizing.md).
+# Candidates with their sizes (um), each from the candidate or start it was found from and the sizes that
+# changed. Filled from the searches' results (cells/dfflc_mscc_1/sizing.md).
 CANDIDATES: dict[str, tuple[str, dict]] = {
     "pullup_start": ("pullup", START["pullup"]),
     "cond_start": ("cond", START["cond"]),
@@ -263,55 +251,24 @@ CANDIDATES: dict[str, tuple[str, dict]] = {
     "cond_buf_start": ("cond_buf", dict(START["cond_mb"], lpk1=0.84, wf=0.94, wn1=1.5, wkp=0.38, wny=0.3, wpy=0.3,
                                         wng=0.6, wpg=0.3)),
     # --search cond_mb (2026-12-20): 7 batches
-    "cond_mb_a": ("cond_mb", {"lpk0": 1.5, "lpk1": 0.84, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.94, "wkn": 0.5,
-                              "wkp": 0.38, "wn0": 1.2, "wn1": 1.5, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45,
-                              "wnf": 0.3, "wnm": 0.6, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
-                              "wpc2": 0.45, "wpd": 0.6, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 0.8, "wpq": 1.5,
-                              "wpqb": 0.3, "wpr0": 0.4, "wpr1": 0.4, "wpz": 0.6}),
+    "cond_mb_a": ("cond_mb", dict(START["cond_mb"], lpk1=0.84, wf=0.94, wn1=1.5, wkp=0.38)),
     "cond_top_start": ("cond_top", START["cond_top"]),
     # --search cond_top (2026-12-20): 7 batches
-    "cond_top_a": ("cond_top", {"lpk0": 1.5, "lpk1": 0.84, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.6, "wkn": 0.38,
-                                "wkp": 0.38, "wn0": 1.2, "wn1": 2.35, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45,
-                                "wnf": 0.3, "wnm": 0.6, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
-                                "wpc2": 0.45, "wpd": 0.6, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 0.8, "wpq": 1.5,
-                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.4, "wpz": 0.6}),
-    # cond_top_a with the master's widths set for setup (a sweep of the master's widths with the setup search,
-    # cells/dfflc_mscc_1/sizing.md)
-    "cond_top_b": ("cond_top", {"lpk0": 1.5, "lpk1": 0.84, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.6, "wkn": 0.38,
-                                "wkp": 0.38, "wn0": 1.2, "wn1": 2.35, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.58,
-                                "wnf": 0.3, "wnm": 0.45, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
-                                "wpc2": 0.45, "wpd": 0.82, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.3, "wpq": 1.5,
-                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.4, "wpz": 0.6}),
-    # cond_top_b with keepers long enough for capture at the cross corner with the discharge devices at 75%
-    "cond_top_k": ("cond_top", {"lpk0": 2.0, "lpk1": 1.5, "mb2": 0, "wc0": 1.2, "wc1": 1.2, "wf": 0.6, "wkn": 0.38,
-                                "wkp": 0.38, "wn0": 1.2, "wn1": 2.35, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.58,
-                                "wnf": 0.3, "wnm": 0.45, "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
-                                "wpc2": 0.45, "wpd": 0.82, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.3, "wpq": 1.5,
-                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.4, "wpz": 0.6}),
-    # --search cond_top --start cond_top_k (2026-12-20): 9 batches, cross corner asked at 75% (MARGIN)
-    "cond_top_c": ("cond_top", {"lpk0": 1.8, "lpk1": 1.01, "mb2": 0, "wc0": 1.2, "wc1": 1.5, "wf": 0.6, "wkn": 0.3,
-                                "wkp": 0.38, "wn0": 1.5, "wn1": 2.35, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.58,
-                                "wnf": 0.3, "wnm": 0.45, "wnq": 1.25, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
-                                "wpc2": 0.45, "wpd": 0.82, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.3, "wpq": 1.5,
-                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.3, "wpz": 0.6}),
-    # cond_top_c with the master's widths and XNW1 set for setup (a sweep with the setup search,
-    # cells/dfflc_mscc_1/sizing.md): the chosen circuit
-    "cond_top_d": ("cond_top", {"lpk0": 1.8, "lpk1": 1.01, "mb2": 0, "wc0": 1.2, "wc1": 1.5, "wf": 0.6, "wkn": 0.3,
-                                "wkp": 0.38, "wn0": 1.5, "wn1": 2.0, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.6,
-                                "wnf": 0.3, "wnm": 0.45, "wnq": 1.25, "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3,
-                                "wpc2": 0.45, "wpd": 0.84, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 1.4, "wpq": 1.5,
-                                "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.3, "wpz": 0.6}),
-    # --search cond_nor (2026-12-20): 11 batches
-    "cond_nor_a": ("cond_nor", {"lpk0": 1.5, "lpk1": 1.12, "wf": 0.99, "wkn": 0.3, "wkp": 0.5, "wn0": 0.9, "wn1": 1.2,
-                                "wna": 0.3, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.45, "wnf": 0.3, "wnm": 0.6,
-                                "wnq": 1.0, "wnqb": 0.3, "wnz": 0.3, "wpa": 1.13, "wpb": 0.6, "wpc1": 0.3, "wpc2": 0.45,
-                                "wpd": 0.6, "wpf": 0.3, "wpk0": 0.3, "wpk1": 0.3, "wpm": 0.8, "wpq": 1.5, "wpqb": 0.3,
-                                "wpr0": 0.4, "wpr1": 0.4, "wpz": 0.6}),
+    "cond_top_a": ("cond_top", dict(START["cond_top"], lpk1=0.84, wn1=2.35, wkn=0.38, wpr0=0.3)),
 }
-
-
-def build(topology: str, sz: dict) -> tuple[list[D], dict[str, str]]:
-    return TOPOLOGIES[topology](sz)
+# cond_top_a with the master's widths set for setup (a sweep of the master's widths with the setup search,
+# cells/dfflc_mscc_1/sizing.md)
+CANDIDATES["cond_top_b"] = ("cond_top", dict(CANDIDATES["cond_top_a"][1], wnd=0.58, wpd=0.82, wnm=0.45, wpm=1.3))
+# cond_top_b with keepers long enough for capture at the cross corner with the discharge devices at 75%
+CANDIDATES["cond_top_k"] = ("cond_top", dict(CANDIDATES["cond_top_b"][1], lpk0=2.0, lpk1=1.5))
+# --search cond_top --start cond_top_k (2026-12-20): 9 batches, cross corner asked at 75% (MARGIN)
+CANDIDATES["cond_top_c"] = ("cond_top", dict(CANDIDATES["cond_top_k"][1], lpk0=1.8, lpk1=1.01, wc1=1.5, wn0=1.5,
+                                             wnq=1.25, wkn=0.3, wpr1=0.3))
+# cond_top_c with the master's widths and XNW1 set for setup (a sweep with the setup search,
+# cells/dfflc_mscc_1/sizing.md): the chosen circuit
+CANDIDATES["cond_top_d"] = ("cond_top", dict(CANDIDATES["cond_top_c"][1], wnd=0.6, wpd=0.84, wpm=1.4, wn1=2.0))
+# --search cond_nor (2026-12-20): 11 batches
+CANDIDATES["cond_nor_a"] = ("cond_nor", dict(START["cond_nor"], lpk1=1.12, wf=0.99, wn0=0.9, wpa=1.13, wkn=0.3))
 
 
 MASTER_NOTE = [
@@ -354,11 +311,6 @@ def notes(name: str, topology: str) -> list[str]:
             "Widths in um are totals; ng is the finger count in the template's bands."]
 
 
-def netlist(name: str, topology: str, sz: dict, folder: Path = SCRATCH) -> Path:
-    devs, _ = build(topology, sz)
-    return cb.write(folder / f"{name}.spice", cb.subckt(CELL, PORTS, devs, notes(name, topology)))
-
-
 def r3(path: Path) -> list[str]:
     _, devices = read_subckt(path, CELL)
     return r3_faults(devices, ("CLK", "D"))
@@ -372,48 +324,22 @@ def objective(f: dict) -> float:
     return worst + penalty
 
 
-def clamp(key: str, value: float) -> float:
-    low, high = (LEAST_L, MOST_L) if key.startswith("l") else (LEAST_W, MOST_W)
-    return round(min(high, max(low, value)), 2)
-
-
 # The discharge devices of each topology: capture at the cross corner is asked of the candidate with these at
 # MARGIN of their width (the search), so that the drawn cell keeps that much width in hand.
-MARGIN = 0.75
 MARGIN_KEYS = {"pullup": ("wf", "wnw", "wnu"), "cond": ("wf", "wn1", "wc1", "wn0", "wc0"),
                "cond_mb": ("wf", "wn1", "wc1", "wn0", "wc0"), "cond_top": ("wf", "wn1", "wc1", "wn0", "wc0"),
                "cond_nor": ("wf", "wn1", "wn0"), "cond_ckb": ("wnc1", "wn1", "wc1", "wn0", "wc0"),
                "cond_cki": ("wf", "wn1", "wc1", "wn0", "wc0"), "cond_buf": ("wf", "wn1", "wc1", "wn0", "wc0")}
 
 
-def margined(sz: dict, topology: str, share: float = MARGIN) -> dict:
-    return dict(sz, **{k: clamp(k, sz[k] * share) for k in MARGIN_KEYS[topology]})
-
-
 def plan(name: str, path: Path, conv_path: Path | None = None):
     """What the search reads, as jobs for one pool: the tt row (LOAD) and the cross corner's -40 C transient (fast CLK)."""
-    row_jobs, read_row = cb.flop_row_plan(path, CELL, (LOAD,), name)
-    conv_jobs, read_conv = cb.convert_plan(CELL, conv_path or path, name, cold_fast_only=True)
-
-    def read(results) -> dict:
-        row = read_row(results[:len(row_jobs)])[LOAD]
-        conv = read_conv(results[len(row_jobs):])
-        return dict(row, captures=int(conv["captures"]), cross_tcq_max_ps=conv.get("tcq_max_ps", float("inf")))
-    return row_jobs + conv_jobs, read
+    return cb.point_plan(CELL, cb.flop_row_plan, LOAD, name, path, conv_path)
 
 
-def evaluate(batch: list[tuple]) -> list[dict]:
-    """Each (name, schematic[, schematic for the cross-corner run]) of a batch, in one pool of ngspice runs; a
-    point that does not simulate to the end is a miss of the search, its first error line kept."""
-    found = cb.run_plans([plan(*item) for item in batch], cb.RUNS / CELL / "search", workers=WORKERS)
-    out = []
-    for f in found:
-        if isinstance(f, spice.SpiceError):
-            error = f
-            f = {"rise_ps": float("inf"), "fall_ps": float("inf"), "clk_ff": 0.0, "d_ff": 0.0, "captures": 0,
-                "cross_tcq_max_ps": float("inf"), "error": str(error).splitlines()[0][:200]}
-        out.append(f)
-    return out
+# A point that does not simulate to the end: a miss of the search.
+MISS = {"rise_ps": float("inf"), "fall_ps": float("inf"), "clk_ff": 0.0, "d_ff": 0.0, "captures": 0,
+        "cross_tcq_max_ps": float("inf")}
 
 
 def line(name: str, f: dict) -> str:
@@ -422,48 +348,11 @@ def line(name: str, f: dict) -> str:
             + (f" | {f['error']}" if "error" in f else ""))
 
 
-def point(name: str, topology: str, sz: dict) -> tuple[str, Path, Path]:
-    """A search point: its schematic, and the same with its discharge devices at MARGIN (the cross-corner run)."""
-    return (name, netlist(name, topology, sz), netlist(f"{name}_m{int(MARGIN * 100)}", topology, margined(sz, topology)))
-
-
-def search(topology: str, start: dict | None = None) -> dict:
-    """Coordinate search: at each step, every searched size up and down in one batch; the best move is kept;
-    a step ends when no move gains 0.5 ps. Deterministic; at most len(STEPS) x MAX_ROUNDS batches."""
-    best = dict(start or START[topology])
-    best_f = evaluate([point(f"{topology}_s0", topology, best)])[0]
-    batch = 1
-    print("start", line(topology, best_f), flush=True)
-    for step in STEPS:
-        for rnd in range(MAX_ROUNDS):
-            cands = []
-            for key in SEARCHED[topology]:
-                for sign in (1, -1):
-                    trial = dict(best)
-                    trial[key] = clamp(key, best[key] * (1 + sign * step))
-                    if trial[key] != best[key]:
-                        cands.append((f"{topology}_b{batch}_{key}{'+' if sign > 0 else '-'}", trial))
-            found = evaluate([point(n, topology, t) for n, t in cands])
-            batch += 1
-            k = min(range(len(cands)), key=lambda i: objective(found[i]))
-            print(f"step {step} round {rnd}: best of {len(cands)}: {line(cands[k][0], found[k])}", flush=True)
-            if objective(found[k]) < objective(best_f) - 0.5:
-                best, best_f = cands[k][1], found[k]
-            else:
-                break
-    print("chosen", line(topology, best_f))
-    print(json.dumps({k: best[k] for k in sorted(best)}))
-    return best
-
-
-def margin(name: str) -> None:
-    """The candidate with its discharge devices (MARGIN_KEYS) at 100%, 75%, 60% and 50% of their width: where
-    the cross-corner run (-40 C, fast edge) loses."""
-    topology, sz = CANDIDATES[name]
-    trials = [(f"{name}_x{int(x * 100)}", margined(sz, topology, x)) for x in (1.0, 0.75, 0.6, 0.5)]
-    found = evaluate([(n, netlist(n, topology, t)) for n, t in trials])
-    for (n, _), f in zip(trials, found):
-        print(line(n, f))
+STUDY = fs.Study(CELL, PORTS, HERE, TOPOLOGIES, START, SEARCHED, CANDIDATES, MARGIN_KEYS, notes,
+                 fs.pool_evaluator(CELL, plan, MISS, workers=WORKERS), objective, line)
+build, netlist, margined, point, search, margin, write_deck = (
+    STUDY.build, STUDY.netlist, STUDY.margined, STUDY.point, STUDY.search, STUDY.margin, STUDY.write_deck)
+evaluate = STUDY.evaluate
 
 
 # The committed schematic on the template's bands, diffusion shared where two neighbours share a net (the
@@ -480,13 +369,9 @@ def table(names: list[str]) -> list[dict]:
     rows = []
     for name in names:
         if name == "mscc":
-            path = COMMITTED
-            est = site_estimate.sites(COMMITTED_BANDS, site_estimate.from_schematic(COMMITTED, CELL))
+            path, sites = COMMITTED, fs.committed_sites(COMMITTED, CELL, COMMITTED_BANDS)
         else:
-            topology, sz = CANDIDATES[name]
-            path = netlist(name, topology, sz)
-            devs, bands = build(topology, sz)
-            est = site_estimate.sites(bands, site_estimate.from_devices(devs))
+            path, sites = STUDY.candidate(name)
         tasks = [lambda: cb.flop_row(path, CELL, (LOAD,), name)[LOAD],
                  lambda: cb.flop_row(path, CELL, (LOAD,), name, corner="ss")[LOAD],
                  lambda: cb.flop_constraints(path, CELL, name),
@@ -495,12 +380,13 @@ def table(names: list[str]) -> list[dict]:
                  lambda: cb.static(CELL, path, "ss", name),
                  lambda: cb.cin_d(CELL, path, name)]
         row, row_ss, cons, conv, st_tt, st_ss, d_ff = cb.run_parallel(tasks)
+        captures, worst = cb.cross_verdict(CELL, conv, f"convert {name}")
         out = {"name": name, **row, "rise_ss_ps": row_ss["rise_ps"], "fall_ss_ps": row_ss["fall_ps"], **{k: v for k, v in cons.items() if k != "reference_ps"},
-               "captures": int(conv["captures"]), "cross_tcq_max_ps": conv.get("tcq_max_ps"),
+               "captures": captures, "cross_tcq_max_ps": worst,
                "cross_ps": {k: v for k, v in conv.items() if k.endswith("_ps") and k != "tcq_max_ps"},
                "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
                "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"], "cin_d_ff": d_ff,
-               "r3": r3(path), "sites": est[0] if est else None}
+               "r3": r3(path), "sites": sites}
         print(json.dumps(out), flush=True)
         rows.append(out)
     return rows
@@ -558,36 +444,18 @@ def kit_reference() -> None:
     row = flipflop.TableRow(kit_cell, cb.tt(), 1, (LOAD,), name="sg13g2_dfrbp_1.row", output="Q")
     result = spice.run(spice.Job(row.name, flipflop.table_deck(row, net)), cb.RUNS / "sg13g2_dfrbp_1" / row.name)
     found = flipflop.read_table_row(row, result)
-    clk = max(abs(v) for (p, _, _), v in found["pin_charge"].items() if p == "CLK")
+    clk = cb.greatest_pin_charge(found, "CLK", 0)
     print(f"sg13g2_dfrbp_1 (schematic, tt, CLK slew 50 ps, 17 fF): Q rise {found['delay']['rise', 0] * 1e12:.1f} ps, "
           f"fall {found['delay']['fall', 0] * 1e12:.1f} ps; CLK {clk * 1e15:.2f} fF (charge over a 1.2 V swing)")
 
 
-def write_deck(name: str) -> Path:
-    """studies/<cell's study>/<cell>_<name>.spice: the candidate as a study deck, for the redraw."""
-    topology, sz = CANDIDATES[name]
-    devs, _ = build(topology, sz)
-    return cb.write(HERE / f"{CELL}_{name}.spice", cb.subckt(CELL, PORTS, devs, notes(name, topology)))
-
-
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--search", choices=sorted(TOPOLOGIES))
-    parser.add_argument("--start", help="with --search: start from this candidate's sizes, not START")
-    parser.add_argument("--table", nargs="*")
-    parser.add_argument("--write")
-    parser.add_argument("--margin")
+    parser = fs.parser(__doc__, STUDY)
     parser.add_argument("--sweep", choices=sorted(SWEEPS))
     parser.add_argument("--kit", action="store_true", help="the tt row on the kit's sg13g2_dfrbp_1")
     args = parser.parse_args()
-    if args.search:
-        search(args.search, CANDIDATES[args.start][1] if args.start else None)
-    elif args.table is not None:
-        table(args.table or ["mscc", *CANDIDATES])
-    elif args.write:
-        print(write_deck(args.write))
-    elif args.margin:
-        margin(args.margin)
+    if fs.run(args, STUDY, table, "mscc"):
+        pass
     elif args.sweep:
         sweep(args.sweep)
     elif args.kit:
