@@ -3,15 +3,20 @@
 - `Device`, `subckt`: a candidate's schematic from its device list, one card a device, fingers from the
   template's band widths (docs/template.md: nMOS 1.18, VDDL pMOS 1.12, VDDH pMOS 1.17 um).
 - `comb_row`, `flop_row`: the characteriser's own table rows (anysupply.combinational, anysupply.flipflop)
-  at tt, with the loads given: delays of both output edges, and each input's charge over its swing.
+  at a corner, with the loads given: delays of both output edges, and each input's charge over its swing, the
+  greatest of its edges (`comb_figures`, `flop_figures`: one reading for a row run alone and for its plan).
 - `flop_constraints`: the characteriser's setup and hold searches (anysupply.flipflop.Runner) at tt.
 - `convert`, `static`, `cin_d`: signoff's benches run on the schematic as their tests run them
   (tests/benchtools.py): the command bench with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set; a deck
   bench with a header in the form signoff writes (models, temperature, vdd and vddl, the netlist) and its
   post script's report on the log.
-- `comb_row_plan`, `flop_row_plan`, `convert_plan`, `run_plans`: the same rows and the cross-corner bench's own
-  decks (written by its functions) as jobs with their readers, so that a search runs many candidates' jobs in
-  one pool of a fixed size; a candidate whose run fails is a miss of the search, not a stop.
+- `comb_row_plan`, `flop_row_plan`, `convert_plan`, `point_plan`, `run_plans`: the same rows and the
+  cross-corner bench's own decks (written by its functions) as jobs with their readers, so that a search runs
+  many candidates' jobs in one pool of a fixed size; a candidate whose run fails is a miss of the search, not
+  a stop.
+- `figures`, `cross_verdict`: a bench's printed figures and the cross-corner verdict, read strictly: a line
+  that is no figure, a value that is not finite, a verdict other than 0 or 1, or a worst delay where the
+  verdict does not call for one fails.
 
 Every run goes through the project's runner (anysupply.spice): one ngspice thread a run, one folder a run,
 under build/studies/fastedge.
@@ -242,7 +247,7 @@ def flop_constraints(netlist: Path, cell_name: str, tag: str, point: tuple[int, 
     clk_index = flipflop.CONSTRAINT_SLEW_INDEX[point[1]]
     runner.references[clk_index] = runner.reference(clk_index)
     ref = runner.references[clk_index]
-    out = {"reference_ps": {v: ref[o][v] * 1e12 for o in ref for v in ref[o]}}
+    out = {"reference_ps": {o: {v: ref[o][v] * 1e12 for v in ref[o]} for o in ref}}  # output -> captured value -> ps
     for kind in ("setup", "hold"):
         for edge in ("rise", "fall"):
             tight, loose, tol = flipflop.bracket_of(point, None, None, flipflop.slowest_reference(ref), kind)

@@ -355,7 +355,17 @@ def test_constraints_bracket_on_the_slower_reference_in_both_orders(monkeypatch,
         assert (tight, loose) == (pytest.approx(span[0] * 300e-12), pytest.approx(span[1] * 300e-12))
         assert (d_slew, clk_slew) == (10e-12, 10e-12)
         assert out[f"{name}_ps"] == pytest.approx(((tight + loose) / 2 + n * 1e-12) * 1e12)
-    assert sorted(out["reference_ps"].values()) == pytest.approx([200.0, 300.0])
+    assert out["reference_ps"] == {"Q": {v: pytest.approx(d * 1e12) for v, d in delays.items()}}
+
+
+def test_constraints_keep_each_outputs_reference_apart(monkeypatch):
+    monkeypatch.setattr(cb.flipflop, "Runner", FakeRunner)
+    monkeypatch.setattr(FakeRunner, "reference_delays", {"Q": {1: 300e-12, 0: 200e-12}, "QN": {1: 250e-12, 0: 350e-12}})
+    monkeypatch.setattr(FakeRunner, "calls", [])
+    monkeypatch.setattr(FakeRunner, "fail_hold_fall", False, raising=False)
+    out = cb.flop_constraints(MSCC_DECK, "dfflc_mscc_1", "case")
+    assert out["reference_ps"]["QN"] == {1: pytest.approx(250.0), 0: pytest.approx(350.0)}
+    assert FakeRunner.calls[0][3] == pytest.approx(flipflop.FIRST_SPAN["setup"][0] * 350e-12)  # the slowest of both
 
 
 def test_constraints_with_a_failed_search_fail(monkeypatch):
