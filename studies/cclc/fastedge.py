@@ -12,8 +12,9 @@ MARGIN = 75% of their width) and of 1000 ps a fF over A_SEARCH_FF. It is determi
 count is bounded.
 
 Topologies (each output edge follows a falling internal node, or a VDDL node rising into an nMOS gate):
-- cclc: the committed cell, cells/cclc_1/cclc_1.spice (the baseline).
-- pullup: the committed converter (A and AB pull XB and XT low against a weak cross-coupled pMOS pair, X = !XB)
+- cclc: the cross-coupled cell as committed before the redraw, studies/cclc/cclc_1_crosscoupled.spice (the
+  baseline; the cell's schematic is direct_b since).
+- pullup: the cross-coupled converter (A and AB pull XB and XT low against a weak cross-coupled pMOS pair, X = !XB)
   with a conditional pull-up of XB: while A is low and X still high, AB and X discharge U, and U's strong
   VDDH pMOS raises XB. The discharge stops when X falls; a pMOS gated by X raises U again.
 - direct: no converter latch. X's nMOS is on AB (VDDL), so X falls one VDDL inverter after A; X's pMOS is on U,
@@ -46,7 +47,7 @@ from schematic_tools import r3_faults, read_subckt  # noqa: E402  (tests/schemat
 CELL = "cclc_1"
 PORTS = "A X VDDH VDDL VSS"
 LOADS = (8e-15, 17e-15)
-COMMITTED = ROOT / "cells" / CELL / f"{CELL}.spice"
+COMMITTED = HERE / "cclc_1_crosscoupled.spice"  # the cross-coupled cell, committed before the redraw
 A_SEARCH_FF = 2.5  # the search's bound on A's charge over swing: 3 fF on the drawn cell, less the wiring on A
 D = cb.Device
 
@@ -179,7 +180,7 @@ build, netlist, margined, point, search, margin, write_deck = (
 evaluate = STUDY.evaluate
 
 
-# The committed schematic on the template's bands, diffusion shared where two neighbours share a net.
+# The cross-coupled schematic on the template's bands, diffusion shared where two neighbours share a net.
 COMMITTED_BANDS = {"pl": "XPI", "n": "XNI|XN1 XN2|XNO", "ph": "XP1|XP2 XPO"}
 
 
