@@ -53,7 +53,7 @@ all: views block-checks
 	@echo "layouts:    build/gds/"
 	@echo "extracted:  build/extracted/"
 	@echo "views:      cells/<cell>/ (LEF, Verilog, datasheet), lib/ (Liberty), lef/ (site)"
-	@echo "block:      build/block/ (6_final.odb, 6_final.gds, 6_final.v)"
+	@echo "block:      build/block/ and build/block_second/ (6_final.odb, 6_final.gds, 6_final.v), one a row order"
 
 venv: $(VENV)/installed
 $(VENV)/installed: pyproject.toml
@@ -98,8 +98,13 @@ publish:
 unit: venv
 	$(PY) -m pytest -q
 
+# The library's whole run judges the first order's block ([routed] on [vars] block); a second run of the routed
+# check alone judges the second order's, with its report in its own folder, so that it does not empty the first.
+SECOND_SIGNOFF := build/signoff/anysupply-block_second
 signoff: views block-checks
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); whole=$$?; \
+	  signoff run $(CONFIG) --only routed -D block=$(BLOCK_SECOND) --out $(SECOND_SIGNOFF); second=$$?; \
+	  [ $$whole -eq 0 ] && [ $$second -eq 0 ]
 
 # The kit's own cells: netlists from the kit's layout (build/extracted/<cell>.spice), records, Liberty.
 kitref: venv
@@ -135,17 +140,27 @@ test: venv
 # check, then block/Makefile's OpenROAD flow (grid, routing) and GDS merge, then the checks on the routed block.
 include block/Makefile
 
+# The block is placed in two fixed row orders, each in its own folder (anysupply/block/placement.py states them):
+# order chain in $(BLOCK_FIRST), order kinds in $(BLOCK_SECOND). Both are routed, both checked, and
+# block-report prints each one's wire, violations and off-grid Via1 (it fails on a violation).
 block-inputs: venv
-	$(PY) -m anysupply block-netlist
-	$(PY) -m anysupply block-place
-	$(PY) -m anysupply gapless-check build/block/placement.json
-	$(PY) -m anysupply domain-check
+	$(PY) -m anysupply block-netlist --out $(BLOCK_FIRST)
+	$(PY) -m anysupply block-place --order chain --out $(BLOCK_FIRST)
+	$(PY) -m anysupply gapless-check $(BLOCK_FIRST)/placement.json
+	$(PY) -m anysupply domain-check $(BLOCK_FIRST)/anysupply_block.v --ports $(BLOCK_FIRST)/anysupply_block.ports
+	$(PY) -m anysupply block-netlist --out $(BLOCK_SECOND)
+	$(PY) -m anysupply block-place --order kinds --out $(BLOCK_SECOND)
+	$(PY) -m anysupply gapless-check $(BLOCK_SECOND)/placement.json
+	$(PY) -m anysupply domain-check $(BLOCK_SECOND)/anysupply_block.v --ports $(BLOCK_SECOND)/anysupply_block.ports
 
 block: block-inputs gds lef
 
 block-checks: block
-	$(PY) -m anysupply gapless-check build/block/6_final.def
-	$(PY) -m anysupply domain-check build/block/6_final.v
+	$(PY) -m anysupply gapless-check $(BLOCK_FIRST)/6_final.def
+	$(PY) -m anysupply domain-check $(BLOCK_FIRST)/6_final.v --ports $(BLOCK_FIRST)/anysupply_block.ports
+	$(PY) -m anysupply gapless-check $(BLOCK_SECOND)/6_final.def
+	$(PY) -m anysupply domain-check $(BLOCK_SECOND)/6_final.v --ports $(BLOCK_SECOND)/anysupply_block.ports
+	$(PY) -m anysupply block-report $(BLOCK_FIRST) $(BLOCK_SECOND)
 
 vddl: venv
 	$(PY) -m anysupply vddl

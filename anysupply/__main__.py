@@ -18,10 +18,11 @@ VERBS = {
     "datasheet": ("anysupply.datasheet", "main", "CELL...: write cells/CELL/datasheet.md"),
     "vddl": ("anysupply.studies.vddl", "main", "the VDDL sweep (studies/vddl)"),
     "block-netlist": ("anysupply.block.netlist", "main", "write build/block/anysupply_block.v and its port table"),
-    "block-place": ("anysupply.block.placement", "main", "write build/block/placement.tcl and placement.json"),
+    "block-place": ("anysupply.block.placement", "main", "[--order chain|kinds] [--out DIR]: write DIR/placement.tcl and placement.json"),
     "gapless-check": ("anysupply.block.gapless", "main", "PLACEMENT.json|DEF: fail on a row with a gap or an overlap"),
     "domain-check": ("anysupply.block.domain", "main", "R1 and R2 of the domain rules on the block's netlist"),
     "via1-grid": ("anysupply.block.via1grid", "main", "DEF: count the routed block's signal Via1 and those off the routing grid"),
+    "block-report": ("anysupply.block.report", "main", "DIR...: each routed block's order, wire, violations, off-grid Via1; fail on a violation"),
     "corners": ("anysupply.templatedoc", "corners_main", "print the corner table built from VDDL_NOM"),
 }
 

@@ -3,7 +3,9 @@
 # Inputs  (BLOCK_IN,  default build/block): anysupply_block.v, placement.tcl, placement.json; the cells
 #   (ANYSUPPLY_CELLS, which block/Makefile sets from the cells' descriptions) and their LEF
 # Outputs (BLOCK_OUT, default build/block): 6_final.odb, 6_final.def, 6_final.v, drt.rpt, grid_NET.rpt,
-#   times.txt. A missing input, a gap in a row, an unreached supply shape or a routing violation exits 1.
+#   times.txt (each step's wall time and the violations), wire.rpt (the routed signal wire by layer, OpenROAD's
+#   report_wire_length -summary). A missing input, a gap in a row, an unreached supply shape or a routing violation
+#   exits 1.
 # The placement is fixed and gapless (FIRM). No step adds, resizes or moves a cell: no repair_design, no CTS,
 # no fill. place_pins runs without -random and detailed_route with a fixed -or_seed.
 
@@ -199,7 +201,10 @@ set reported [regexp -all -line {^\s*violation type:} [read $fh]]
 close $fh
 set violations [expr {max($markers, $reported)}]
 puts "flow: detailed routing violations: $violations"
-report_wire_length -summary -detailed_route
+# The routed signal wire by layer, printed and kept in wire.rpt for python -m anysupply block-report.
+file delete -force $out_dir/wire.rpt
+tee -file $out_dir/wire.rpt { report_wire_length -summary -detailed_route }
+need_file $out_dir/wire.rpt
 
 # ---------------------------------------------------------------- write
 timed write {

@@ -1,5 +1,6 @@
-"""The block's placement: gapless rows of one width on the site grid, flipped alternately, taps in bounds
-and checkered, every instance once; the Tcl has one place_inst an instance."""
+"""The block's placement, in both fixed row orders: gapless rows of one width on the site grid, flipped
+alternately, taps in bounds and checkered, every instance once; the Tcl has one place_inst an instance. The
+second order moves every flip-flop beside other units than the first, for the cells' widths and for others."""
 import json
 from pathlib import Path
 
@@ -10,10 +11,11 @@ from anysupply.block import gapless, netlist, placement
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def plan(tmp_path_factory):
-    out = tmp_path_factory.mktemp("block")
-    js, tc, plan = placement.write(out, root=ROOT)
+@pytest.fixture(scope="module", params=list(placement.ORDERS))
+def plan(tmp_path_factory, request):
+    out = tmp_path_factory.mktemp(f"block_{request.param}")
+    js, tc, plan = placement.write(out, root=ROOT, order=request.param)
+    assert plan["order"] == request.param
     return {"json": js, "tcl": tc, "plan": plan}
 
 
@@ -87,3 +89,88 @@ def test_missing_lef_is_an_error(tmp_path):
 def test_lef_without_size_is_an_error_naming_the_line():
     with pytest.raises(placement.PlacementError, match=r"no_size\.lef:4: MACRO inv_2 has no SIZE"):
         placement.lef_width(ROOT / "tests" / "cases" / "block" / "no_size.lef", "inv_2")
+
+
+# ---------------------------------------------------------------- the two row orders
+
+WIDTHS = {"tap": 960, "inv_2": 1920, "cclc_1": 11 * 480, "dfflc_mscc_1": 38 * 480, "dfflc_phl_1": 32 * 480}
+
+
+def test_two_orders_first_chain_second_kinds():
+    assert (placement.FIRST, placement.SECOND) == ("chain", "kinds")
+    assert set(placement.ORDERS) == {"chain", "kinds"}
+
+
+def test_kinds_deals_the_units_by_their_last_cell_in_netlist_order():
+    groups = placement.ordered(placement.units(netlist.shift_register()), "kinds")
+    assert [g[-1][0] for g in groups] == ["sout_ls", "sinh_ls", "stage0_ff", "stage2_ff", "stage4_ff", "stage6_ff",
+                                          "stage1_ff", "stage3_ff", "stage5_ff", "stage7_ff"]
+    chain = placement.ordered(placement.units(netlist.shift_register()), "chain")
+    assert [g[-1][0] for g in chain] == [f"stage{k}_ff" for k in range(8)] + ["sout_ls", "sinh_ls"]
+
+
+def test_an_unknown_order_is_an_error():
+    with pytest.raises(placement.PlacementError, match="unknown order 'reversed': the orders are chain, kinds"):
+        placement.place(netlist.shift_register(), WIDTHS, order="reversed")
+
+
+def test_the_command_line_refuses_an_unknown_order(capsys):
+    with pytest.raises(SystemExit) as exit_:
+        placement.main(["--order", "reversed", "--out", "unused"])
+    assert exit_.value.code == 2
+    assert "invalid choice: 'reversed'" in capsys.readouterr().err
+
+
+def test_each_order_is_the_same_on_every_run():
+    block = netlist.shift_register()
+    for order in placement.ORDERS:
+        assert placement.place(block, WIDTHS, order=order) == placement.place(block, WIDTHS, order=order)
+
+
+# The cells' LEF widths, then widths of the cells being redrawn (dfflc_mscc_1 at about 28 sites, cclc_1 at 9 or
+# 10) and of dfflc_phl_1 resized: in each, no flip-flop keeps a neighbour that it has in order chain.
+OTHER_WIDTHS = [(28, 9, 32), (28, 10, 32), (26, 10, 32), (30, 9, 30), (38, 11, 30), (24, 11, 34)]
+
+
+@pytest.mark.parametrize("sites", [None] + OTHER_WIDTHS, ids=["lef"] + [f"mscc{m}_cclc{c}_phl{p}" for m, c, p in OTHER_WIDTHS])
+def test_kinds_moves_every_flip_flop_beside_other_units(sites):
+    block = netlist.shift_register()
+    if sites is None:
+        widths = placement.cell_widths([i.cell for i in block.instances] + [placement.TAP], ROOT)
+    else:
+        mscc, cclc, phl = sites
+        widths = {**WIDTHS, "dfflc_mscc_1": mscc * 480, "cclc_1": cclc * 480, "dfflc_phl_1": phl * 480}
+    first = placement.place(block, widths, order="chain")
+    second = placement.place(block, widths, order="kinds")
+    assert set(placement.neighbours(second)) == {f"stage{k}_ff" for k in range(8)}
+    assert placement.kept_neighbours(first, second) == {}
+    assert placement.kept_neighbours(first, first) != {}  # a placement keeps its own neighbours
+
+
+def plan_of(rows: list[list[str]]) -> dict:
+    """A plan with one unit a name: stageK_ff is a flip-flop (with its inv_2), anything else one cell; taps as tap."""
+    instances = []
+    for r, names in enumerate(rows):
+        x = 0
+        for name in names:
+            cells = [(name.replace("_ff", "_inv"), "inv_2"), (name, "dfflc_mscc_1")] if name.endswith("_ff") else \
+                    [(name, "tap" if name.startswith("tap") else "cclc_1")]
+            for inst, cell in cells:
+                instances.append({"name": inst, "cell": cell, "x": x, "row": r, "unit": name})
+                x += 1
+    return {"instances": instances}
+
+
+def test_neighbours_are_the_units_beside_a_flip_flop_taps_skipped():
+    plan = plan_of([["stage0_ff", "tap_a", "stage1_ff", "sout_ls"], ["stage2_ff"]])
+    assert placement.neighbours(plan) == {"stage0_ff": {"stage1_ff"}, "stage1_ff": {"stage0_ff", "sout_ls"}, "stage2_ff": set()}
+
+
+def test_kept_neighbours_names_a_flip_flop_that_keeps_one_or_has_none():
+    first = plan_of([["stage0_ff", "stage1_ff", "stage2_ff"]])
+    moved = plan_of([["stage1_ff", "stage0_ff"], ["stage2_ff", "sout_ls"]])
+    assert placement.kept_neighbours(first, moved) == {"stage0_ff": {"stage1_ff"}, "stage1_ff": {"stage0_ff"}}
+    alone = plan_of([["stage0_ff", "stage2_ff"], ["stage1_ff"]])
+    assert placement.kept_neighbours(first, alone) == {"stage1_ff": set()}
+    clean = plan_of([["stage0_ff", "stage2_ff", "sout_ls", "stage1_ff"]])
+    assert placement.kept_neighbours(first, clean) == {}
