@@ -59,8 +59,19 @@ def test_tap_bounds_just_past_each_limit():
 
 def test_taps_checkered_between_neighbouring_rows(plan):
     rows = plan["plan"]["rows"]
+    tap = plan["plan"]["cells"]["tap"]
     for lower, upper in zip(rows, rows[1:]):
-        assert not set(lower["tap_centres"]) & set(upper["tap_centres"]), (lower["index"], upper["index"])
+        assert all(abs(a - b) >= tap for a in lower["tap_centres"] for b in upper["tap_centres"]), (lower["index"], upper["index"])
+
+
+def test_a_tap_shares_a_column_when_it_overlaps_one_below_by_any_amount():
+    tap = 960
+    assert not placement.shares_column([5000], [5000 + tap], tap)  # side by side: no overlap
+    assert not placement.shares_column([5000 + tap], [5000], tap)
+    assert placement.shares_column([5000], [5000 + tap - 480], tap)  # one site over
+    assert placement.shares_column([5000 + tap - 480], [5000], tap)
+    assert placement.shares_column([5000], [5000], tap)
+    assert not placement.shares_column([5000], [], tap)
 
 
 def test_tcl_one_place_inst_an_instance(plan):
@@ -174,3 +185,28 @@ def test_kept_neighbours_names_a_flip_flop_that_keeps_one_or_has_none():
     assert placement.kept_neighbours(first, alone) == {"stage1_ff": set()}
     clean = plan_of([["stage0_ff", "stage2_ff", "sout_ls", "stage1_ff"]])
     assert placement.kept_neighbours(first, clean) == {}
+
+
+def test_rows_take_their_taps_together_where_the_best_of_the_lower_row_blocks_the_upper():
+    widths = {"tap": 960, "a": 1920, "b": 3840, "c": 1920}
+    runs = [[("x0", "a"), ("y0", "b")], [("x1", "c")]]  # 7.68 um rows: 2 taps below, 6 above
+    items, centres = placement.arrange_row(runs[0], 2, 0, widths, [])  # the lower row's best alone
+    with pytest.raises(placement.PlacementError, match="row 1: no arrangement of 6 taps"):
+        placement.arrange_row(runs[1], 6, 1, widths, centres)
+    arranged = placement.arrange_rows(runs, 7680, widths)
+    assert [c for _, c in arranged] == [[2400, 3360], [480, 1440, 4320, 5280, 6240, 7200]]
+    assert not placement.shares_column(arranged[1][1], arranged[0][1], 960)
+
+
+def test_rows_whose_taps_cannot_clear_each_other_are_an_error():
+    widths = {"tap": 960, "a": 16320}
+    runs = [[("x0", "a"), ("y0", "a")], [("x1", "a"), ("y1", "a")]]  # one tap a row, in the middle in both
+    assert [a.centres for a in placement.row_arrangements(runs[0], 1, 0, widths)] == [[16800]]
+    with pytest.raises(placement.PlacementError, match="no arrangement keeps every row's taps out of the columns"):
+        placement.arrange_rows(runs, 33600, widths)
+    # place() then takes the next choice of rows: one tap wider, whose taps clear each other.
+    block = netlist.Block("two_rows", instances=[netlist.Instance(n, "a", ()) for n in ("x0", "y0", "x1", "y1")])
+    plan = placement.place(block, widths, rows=2)
+    assert [r["width"] for r in plan["rows"]] == [33600 + 960] * 2
+    lower, upper = (r["tap_centres"] for r in plan["rows"])
+    assert not placement.shares_column(upper, lower, 960)

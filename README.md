@@ -44,13 +44,14 @@ characteriser's mean of two edges. Their rows are in `signoff/pending`.
 ## Commands
 
     make          # the main job: every GDS, extraction, characterisation, LEF, Liberty, Verilog and datasheets, then the routed block
-    make test     # the build, the block, the unit tests, `signoff run signoff/anysupply.toml`, then prints signoff/pending
+    make test     # the build, the block, the unit tests, `signoff run signoff/anysupply.toml` (and its routed check on the
+                  # block's second row order), then prints signoff/pending
 
 `make kitref` characterises the kit's own sg13g2_inv_2, sg13g2_mux2_1 and sg13g2_dfrbp_1 (descriptions in `kitref/cells/`) as the
 library's cells are, and `signoff run signoff/kitref.toml` (kind `models`) judges those tables against ngspice and the kit's own
 Liberty; `make test` runs both after the library's sign-off.
 
-Narrow targets: `make gds CELL=inv_2`, `make views CELL=inv_2`, `make block` (the routed block), `make block-gds` (re-merge only),
+Narrow targets: `make gds CELL=inv_2`, `make views CELL=inv_2`, `make block` (the routed block, in both row orders: `build/block/` and `build/block_second/`), `make block-gds` (re-merge only),
 `make block-checks` (the block and its checks). `make views` writes the views under `build/views/`; `signoff run` compares them with
 the committed ones, and `make publish` copies them in. `make results` runs the studies at full size (`make vddl`: the VDDL sweep).
 `.ci/run` installs what the project uses (apt and pip) and runs `make test` with an empty HOME.

@@ -2,14 +2,17 @@
 
 An 8-bit shift register of the library's level-converting flip-flops, placed by the project's own generator
 in gapless rows (Library design, sections 1, 2 and 11; design review, findings O2 and O3). The code is the
-package `anysupply/block/`; everything it writes goes to `build/block/`.
+package `anysupply/block/`. The same netlist is placed in two fixed row orders and routed twice: order `chain`
+in `build/block/`, order `kinds` in `build/block_second/` (section Two row orders).
 
 | verb (module:function) | writes or judges |
 |---|---|
 | `block-netlist` (`anysupply.block.netlist:main`) | `anysupply_block.v` (structural Verilog) and `anysupply_block.ports` (the supply of each port) |
-| `block-place` (`anysupply.block.placement:main`) | `placement.tcl` (one `place_inst` an instance) and `placement.json` (die, core, rows, instances, in nm) |
+| `block-place` (`anysupply.block.placement:main`) | `placement.tcl` (one `place_inst` an instance) and `placement.json` (order, die, core, rows, instances, in nm); `--order chain` or `kinds`, `--out DIR` |
 | `gapless-check` (`anysupply.block.gapless:main`) | a placement (`placement.json` or a DEF): no gap, no overlap, every row full and of one width |
 | `domain-check` (`anysupply.block.domain:main`) | rules R1 and R2 on a netlist with the typical Liberty (its name follows VDDL_NOM) and the port table; supply ports of a routed netlist are no signals |
+| `via1-grid` (`anysupply.block.via1grid:main`) | counts a routed DEF's signal Via1 and those off the 0.48 x 0.42 um grid |
+| `block-report` (`anysupply.block.report:main`) | for each routed folder: its order, signal wire by layer (`wire.rpt`), detailed-routing violations and detailed_route time (`times.txt`), signal Via1 off the grid (`6_final.def`); fails on one violation, errors on a missing file or a garbled line |
 
 Each module also runs as `python -m anysupply.block.<module>`.
 
@@ -43,11 +46,42 @@ The lower core edge must be a multiple of the row height: `initialize_floorplan`
 from y = 10.92 um. The generator therefore puts the core at 10.92 um, and the flow's floorplan (step 2 below)
 makes the same 3 rows.
 
+## Two row orders
+
+`python -m anysupply block-place --order NAME --out DIR` deals the block's units (an inv_2 with the flip-flop or
+cclc_1 it drives, or sinh's cclc_1 alone) to the rows in a fixed, stated order; nothing is drawn at random or
+chosen by a count. The rows, their width, the taps and the rules above are the same code for both orders.
+
+- `chain` (`build/block/`): the netlist's order, stages 0 to 7, then sout's inv_2 and cclc_1, then sinh's cclc_1.
+  The rows hold runs of the shift chain.
+- `kinds` (`build/block_second/`): the units grouped by the cell that ends them, in the order of the cells' names:
+  sout, sinh (cclc_1), stages 0, 2, 4, 6 (dfflc_mscc_1), then 1, 3, 5, 7 (dfflc_phl_1).
+
+Why `kinds`: it moves every flip-flop beside other units. With the cells' LEF of 2026-12-20 the rows are, left to right:
+
+| row | chain | kinds |
+|---|---|---|
+| 0 (R0) | stage 0, stage 4, sout, sinh | sout, sinh, stage 0, stage 2 |
+| 1 (MX) | stage 3, stage 2, stage 1 | stage 7, stage 5, stage 4 |
+| 2 (R0) | stage 5, stage 6, stage 7 | stage 6, stage 1, stage 3 |
+
+No flip-flop has in `kinds` a neighbour (the unit beside its own in its row, taps skipped) that it has in `chain`, and
+every flip-flop has at least one; six of the eight (all but stages 0 and 6) also change between R0 and MX rows.
+`tests/test_block_placement.py` checks this for the cells' LEF widths and for six other sets of widths (dfflc_mscc_1
+24 to 38 sites, cclc_1 9 to 11, dfflc_phl_1 30 to 34), since dfflc_mscc_1 and cclc_1 are being redrawn. The units in
+reverse order would not serve: a reversed run holds the same pairs of neighbours, and the row cut chooses the same rows.
+
+The placement of each row's taps changed with this: no tap may overlap in x a tap of the row below (the rule
+`test_taps_checkered_between_neighbouring_rows` already held `chain` to), and the rows' tap arrangements are chosen
+together so that every row has one. `chain`'s placement is unchanged by it; `kinds` needed it at 57.60 um.
+
 ## Grid, routing and GDS
 
 `make block` (the top Makefile includes `block/Makefile`; `make -f block/Makefile block` runs it alone) runs
-`openroad -exit block/flow.tcl` on `build/block/`, then `block/merge_gds.py`; `make block-gds` re-merges only.
-`make block-checks` runs the generator and its checks first, then the flow, then the checks on the routed block.
+`openroad -exit block/flow.tcl`, then `block/merge_gds.py`, on `build/block/` and then on `build/block_second/`
+(`make -f block/Makefile block-one BLOCK_DIR=DIR` routes one folder); `make block-gds` re-merges only.
+`make block-checks` runs the generator and its checks first on both folders, then the flow, then the checks on both
+routed blocks and `block-report` on both.
 `block/flow.tcl` takes its cells from `ANYSUPPLY_CELLS`, which `block/Makefile` sets from the cells' descriptions
 (`python -m anysupply cells`), and the template's site, row height, track pitches and rail widths and positions from
 `block/template.tcl`, which `python -m anysupply template` writes from `anysupply/template.py` as it writes the site LEF;
@@ -69,7 +103,8 @@ an empty cell list or a missing input fails the flow. In this order, it:
    0.72 um vertical Metal2 patch at the VDDH rail came 0.09 um from dfflc_mscc_1's Metal2 CLK pin (M2.b);
 6. `global_route`, `detailed_route -or_seed 42`, Metal2 to Metal5; fails when the router leaves a marker or
    a line in `drt.rpt`; no repair_design, no CTS, no fill;
-7. writes `6_final.odb`, `6_final.def`, `6_final.v` and `times.txt` (wall time of each step).
+7. writes `6_final.odb`, `6_final.def`, `6_final.v`, `times.txt` (wall time of each step, and the violations) and
+   `wire.rpt` (OpenROAD's `report_wire_length -summary -detailed_route`: the signal wire by layer).
 
 `block/merge_gds.py` (klayout.db) reads the DEF with the same LEF files (the cells' from their descriptions) and
 a layer map that it writes beside the GDS (routing and vias on drawing, block pins on pin purpose x/2 with their
@@ -94,4 +129,29 @@ A first run failed DRC on one Via1 (V1.a and M2.c1 at (53.27, 25.69) um): the ro
 dfflc_phl_1's CLK pin over the cell's own Via1, which the cells' LEF did not state. The LEF writer now writes every
 via cut as OBS on its layer (`anysupply/abstract.py`), and the router keeps clear of them. After routing, `make
 block-checks` runs the gapless check on `6_final.def` and the domain check on `6_final.v` (both passed, 2026-12-19).
+## Both orders, 2026-12-20
+
+`make block-checks` on 2026-12-20 08:39 UTC (OpenROAD 26Q2, 8 cores shared with other runs), the cells' LEF of main
+at commit 3746512; the last lines are `block-report`'s:
+
+| figure | chain (`build/block`) | kinds (`build/block_second`) |
+|---|---|---|
+| rows | 3 of 57.60 um (120 sites), 11 taps | 3 of 57.60 um (120 sites), 11 taps |
+| detailed-routing violations | 0 | 0 |
+| signal wire | 534.7 um (Metal2 52.9, Metal3 398.4, Metal4 83.4) | 488.2 um (Metal2 36.1, Metal3 370.3, Metal4 81.8) |
+| signal Via1, of them off the 0.48 x 0.42 um grid | 46, 0 | 46, 0 |
+| detailed_route (`times.txt`) | 12.18 s | 8.47 s |
+| openroad, whole flow (wall, `block/Makefile`) | 12.88 s | 8.96 s |
+
+The whole target took 32.3 s wall (`time make block-checks`, the cells' GDS and LEF already built). The gapless check
+passed on both placements and both routed DEFs, and the domain check on both generated and both routed netlists (21
+nets, 37 loads). `kinds` has less wire: sin's two loads (stage 0's inv_2 and sinh's cclc_1) sit side by side in it.
+
+`signoff run signoff/anysupply.toml --only routed` (15.2 s wall) and `signoff run signoff/anysupply.toml --only routed
+-D block=build/block_second --out build/signoff/anysupply-block_second` (15.3 s wall), 2026-12-20 08:39 UTC: `routed`
+passed on both, 7 of 7 items each (every row cell as now drawn, KLayout's DRC no violation, LVS 230 devices match).
+`[routed]` in `signoff/anysupply.toml` reads `$block/6_final.odb` and `.gds`, with `[vars] block = "build/block"`;
+`make signoff` runs the whole sign-off on the first order and then the routed check alone on the second, whose report
+goes to `build/signoff/anysupply-block_second/` so that it does not empty `build/signoff/anysupply/`.
+
 Not run: timing, antennas, density, and the block's energy benches.

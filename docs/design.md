@@ -210,7 +210,7 @@ Its modules:
 | flipflop | the flip-flop characteriser: clock-to-output tables for each output (Q and Q_N), setup and hold (3 x 3) and pulse widths by bisection judged on every output, leakage by state; tied pins held at their level |
 | liberty, verilog, datasheet | the writers; each reads the records through charrecord (Verilog and datasheet the tt record) |
 | studies | the VDDL sweep (vddl) and the CVS path model (cvs); planned: the energy-delay sweep, the CVS path simulator |
-| block | the block's netlist generator, gapless placement, the gapless and domain checks; the structural Verilog reader (verilog_in) and the Liberty reader (liberty_in), the package's only one; via1grid counts the routed block's signal Via1 on and off the routing tracks |
+| block | the block's netlist generator, gapless placement, the gapless and domain checks; the structural Verilog reader (verilog_in) and the Liberty reader (liberty_in), the package's only one; via1grid counts the routed block's signal Via1 on and off the routing tracks; report prints each routed block's order, wire, violations and off-grid Via1 |
 
 - Imports go downward: no module of `anysupply/` imports a module that imports it back, and an import inside a
   function carries a comment that says why (`tests/test_imports.py` checks both; the one such import today is
@@ -240,7 +240,7 @@ Its modules:
 | the cell lists | `make` reads them from the cells' descriptions (`python -m anysupply cells`; `--class logic` for the cells that are characterised and have Liberty and Verilog), in the order of the folders' names |
 | `make gds CELL=<cell>`, `make views CELL=<cell>` | one cell's layout, or its views (narrow targets; each fault's build names the narrowest) |
 | `make publish` | copies `build/views/` over the committed views |
-| `make block`, `make block-gds`, `make block-checks` | the block (section 11): generator and OpenROAD flow; GDS re-merge only; the checks on the routed block |
+| `make block`, `make block-gds`, `make block-checks` | the block (section 11) in both row orders: generator and OpenROAD flow; GDS re-merge only; the checks on the routed blocks and `block-report` |
 | `make results`, `make vddl` | the studies at full size, not on every landing; today the VDDL sweep |
 | `.ci/run` | installs what the project uses (apt and pip into `.venv`), checks that each tool is on PATH and the kit is present, then `make test`, with an empty HOME |
 
@@ -342,8 +342,13 @@ by an inv_2, with 2 cclc_1 and 11 taps: 30 instances in 3 gapless rows of 57.60 
   Metal4 straps with Via2 and Via3 stacks down to VDDL), global and detailed routing. No step adds, resizes
   or moves a cell. `block/merge_gds.py` (klayout.db) reads the routed DEF with the LEF of every described cell
   and puts each placed cell's own GDS in its place.
+- Two fixed row orders of the same netlist (`block-place --order`): `chain`, the netlist's order, in `build/block/`,
+  and `kinds`, the units grouped by the cell that ends them, in `build/block_second/`; in `kinds` no flip-flop keeps
+  a neighbour that it has in `chain`. Both are routed and checked; `block-report` prints each one's wire,
+  violations and signal Via1 off the grid, and fails on a violation.
 - Checks: the gapless check on the placement and on the routed DEF; the domain check (R1, R2) on the generated
-  and the routed netlist; `signoff`'s routed check on `build/block/6_final.odb` and `6_final.gds`.
+  and the routed netlist; `signoff`'s routed check on each order's `6_final.odb` and `6_final.gds` (`[vars] block`,
+  set by `-D` for the second).
 - From `make block-checks` on 2026-12-20: 0 violations from the detailed router; signal wire 513 um (Metal2
   45 um, Metal3 369 um, Metal4 98 um), 102 vias; both checks passed.
 - Planned: the full block (buf_4 clock tree, lcmux2_2 and lcebufn drivers on a shared three-state bus, fill

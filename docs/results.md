@@ -131,6 +131,22 @@ searched by bisection, at most 8 steps a search; the resolution is about 27 to 3
   vias (102) and 0 violations; `check_power_grid` reached every shape of the three nets; detailed_route 10.35 s;
   both checks passed on the placement and on the routed block; 67 s wall for the whole target, pip install included.
 
+### Two row orders (issue 11, item 4)
+
+The generator places the same netlist in a second fixed order, `kinds` (the units grouped by the cell that ends them:
+sout, sinh, stages 0, 2, 4, 6, then 1, 3, 5, 7), beside the first, `chain`, so that every flip-flop sits beside other
+units ("The block", section Two row orders). `make block-checks` on 2026-12-20 08:39 UTC (OpenROAD 26Q2, 8 shared
+cores), the cells' LEF of main at commit 3746512, `python -m anysupply block-report build/block build/block_second`:
+
+| order | rows | violations | signal wire | signal Via1 off the grid | detailed_route |
+|---|---|---|---|---|---|
+| chain (`build/block`) | 3 of 57.60 um, 11 taps | 0 | 534.7 um (Metal2 52.9, Metal3 398.4, Metal4 83.4) | 0 of 46 | 12.18 s |
+| kinds (`build/block_second`) | 3 of 57.60 um, 11 taps | 0 | 488.2 um (Metal2 36.1, Metal3 370.3, Metal4 81.8) | 0 of 46 | 8.47 s |
+
+The gapless and domain checks passed on both. `signoff run signoff/anysupply.toml --only routed`, and the same with
+`-D block=build/block_second --out build/signoff/anysupply-block_second`, 2026-12-20 08:39 UTC: `routed` 7 of 7 on each
+(DRC no violation, LVS 230 devices). These are the cells before the redraw of dfflc_mscc_1 and cclc_1.
+
 ## The kit's own cells through the characteriser (issue 10)
 
 `make kitref` on 2026-12-20 02:00 UTC (8 cores, shared with other runs; load average 18 to 23 during it):
