@@ -210,3 +210,38 @@ def test_rows_whose_taps_cannot_clear_each_other_are_an_error():
     assert [r["width"] for r in plan["rows"]] == [33600 + 960] * 2
     lower, upper = (r["tap_centres"] for r in plan["rows"])
     assert not placement.shares_column(upper, lower, 960)
+
+
+def test_a_row_of_many_arrangements_offers_only_the_kept_count_with_the_smallest_widest_gap(monkeypatch):
+    widths = {"tap": 960, "a": 1920, "b": 3840, "c": 1920}
+    runs = [[("x0", "a"), ("y0", "b")], [("x1", "c")]]  # 6 arrangements below, 7 above (2 and 6 taps)
+    every = [placement.row_arrangements(runs[0], 2, 0, widths), placement.row_arrangements(list(reversed(runs[1])), 6, 1, widths)]
+    assert [len(e) for e in every] == [6, 7]
+    best = placement.arrange_rows(runs, 7680, widths)
+    monkeypatch.setattr(placement, "ARRANGEMENTS_KEPT", 3)  # no pair of the best three clears: the rows fail, and say so
+    with pytest.raises(placement.PlacementError, match="no arrangement keeps every row's taps out of the columns"):
+        placement.arrange_rows(runs, 7680, widths)
+    monkeypatch.setattr(placement, "ARRANGEMENTS_KEPT", 4)  # a pair of the best four clears
+    arranged = placement.arrange_rows(runs, 7680, widths)
+    for (_, centres), options in zip(arranged, every):
+        assert centres in [a.centres for a in sorted(options, key=lambda a: (a.widest_gap, a.choice))[:4]]
+    assert not placement.shares_column(arranged[1][1], arranged[0][1], 960)
+    monkeypatch.setattr(placement, "ARRANGEMENTS_KEPT", 7)  # every arrangement weighed: the best of all
+    assert placement.arrange_rows(runs, 7680, widths) == best
+
+
+def test_row_fits_agrees_with_the_arrangements_just_past_each_tap_bound():
+    half, pitch, tap = placement.TAP_PITCH // 2, placement.TAP_PITCH, 960
+    # one cell, then one tap: its centre at the cell's width + 0.48 um, which must be within half a pitch of the start
+    for cell, fits in ((half - tap // 2, True), (half - tap // 2 + 480, False)):
+        widths = {"tap": tap, "a": cell}
+        run = [("x", "a")]
+        assert placement.row_fits(run, cell + tap, widths) is fits
+        assert (next(placement.arrangements(run, 1, 0, widths), None) is not None) is fits
+    # two cells with a tap between: the row ends within half a pitch of it
+    widths = {"tap": tap, "a": 16320, "b": half - tap // 2}
+    assert placement.row_fits([("x", "a"), ("y", "b")], 16320 + tap + half - tap // 2, widths)
+    widths["b"] += 480
+    assert not placement.row_fits([("x", "a"), ("y", "b")], 16320 + tap + half - tap // 2 + 480, widths)
+    assert not placement.row_fits([("x", "a")], 16320 + 480, {"tap": tap, "a": 16320})  # not a whole number of taps
+    assert not placement.row_fits([("x", "a")], 16320, {"tap": tap, "a": 16320})  # no tap at all

@@ -41,6 +41,7 @@ and link_design) and placement.json (die, core, rows, instances). All lengths in
 from __future__ import annotations
 
 import argparse
+import heapq
 import itertools
 import json
 import sys
@@ -67,6 +68,9 @@ ORDERS = {
     "kinds": "the units grouped by the cell that ends them (cclc_1, dfflc_mscc_1, dfflc_phl_1), netlist order within a group",
 }
 FIRST, SECOND = "chain", "kinds"
+# The most tap arrangements of one row that the rows' joint choice weighs (arrange_rows): a bound by count, so
+# that a row of many extra taps, with millions of arrangements, is not weighed pair by pair.
+ARRANGEMENTS_KEPT = 1000
 
 
 class PlacementError(RuntimeError):
@@ -187,11 +191,31 @@ def arrange_row(cells: list[tuple[str, str]], taps: int, row: int, widths: dict[
 
 
 def row_fits(run: list[tuple[str, str]], width: int, widths: dict[str, int]) -> bool:
-    """Some arrangement of taps fills the run to `width` and keeps the tap bounds."""
+    """Some arrangement of taps fills the run to `width` and keeps the tap bounds. Found slot by slot, without
+    listing the arrangements: for each count of taps placed so far, the latest possible last tap centre (the cells
+    after it lie where the count puts them, so a later last tap never hurts)."""
+    tap = widths[TAP]
     logic = sum(widths[c] for _, c in run)
-    if width < logic or (width - logic) % widths[TAP]:
+    if width < logic or (width - logic) % tap:
         return False
-    return next(arrangements(run, (width - logic) // widths[TAP], 0, widths), None) is not None
+    taps = (width - logic) // tap
+    before = [0]  # the cells' width before each slot
+    for _, cell in run:
+        before.append(before[-1] + widths[cell])
+    latest: dict[int, int | None] = {0: None}  # taps placed -> the latest last centre (None: no tap yet)
+    for x in before:
+        grown = dict(latest)  # no tap in this slot
+        for k, last in latest.items():
+            first = x + k * tap + tap // 2
+            if first > TAP_PITCH // 2 if last is None else first - last > TAP_PITCH:
+                continue
+            for more in range(1, taps - k + 1):  # `more` taps side by side in this slot
+                centre = first + (more - 1) * tap
+                if grown.get(k + more) is None or centre > grown[k + more]:
+                    grown[k + more] = centre
+        latest = grown
+    last = latest.get(taps)
+    return last is not None and width - last <= TAP_PITCH // 2
 
 
 def units(block: netlist.Block) -> list[list[tuple[str, str]]]:
@@ -259,12 +283,15 @@ def arrange_rows(runs: list[list[tuple[str, str]]], row_width: int, widths: dict
     """Each row's items and tap centres, from the bottom: the chain snakes (odd rows reversed), and each row's
     taps keep out of the columns of the row below's. From the top down, an arrangement is kept only where the row
     above has a kept one that clears it; then, from the bottom up, each row takes the best-ranked kept arrangement
-    that clears the row below."""
+    that clears the row below. A row with more than ARRANGEMENTS_KEPT arrangements (a row of many extra taps)
+    offers only that many, those with the smallest widest gap; if none of them serves, the next choice of rows
+    is taken."""
     options = []
     for r, run in enumerate(runs):
         run = run if r % 2 == 0 else list(reversed(run))  # snake: the chain turns at the row ends
         taps = (row_width - sum(widths[c] for _, c in run)) // widths[TAP]
-        options.append(row_arrangements(run, taps, r, widths))
+        options.append(heapq.nsmallest(ARRANGEMENTS_KEPT, arrangements(run, taps, r, widths),
+                                       key=lambda a: (a.widest_gap, a.choice)))
 
     kept = [options[-1]]
     for r in range(len(options) - 2, -1, -1):
