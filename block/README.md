@@ -49,8 +49,7 @@ makes the same 3 rows.
 ## Two row orders
 
 `python -m anysupply block-place --order NAME --out DIR` deals the block's units (an inv_2 with the flip-flop or
-cclc_1 it drives, or sinh's cclc_1 alone) to the rows in a fixed, stated order; nothing is drawn at random or
-chosen by a count. The rows, their width, the taps and the rules above are the same code for both orders.
+cclc_1 it drives, or sinh's cclc_1 alone) to the rows in a fixed, stated order; nothing is drawn at random. The rows, their width, the taps and the rules above are the same code for both orders.
 
 - `chain` (`build/block/`): the netlist's order, stages 0 to 7, then sout's inv_2 and cclc_1, then sinh's cclc_1.
   The rows hold runs of the shift chain.
@@ -71,9 +70,12 @@ every flip-flop has at least one; six of the eight (all but stages 0 and 6) also
 24 to 38 sites, cclc_1 9 to 11, dfflc_phl_1 30 to 34), since dfflc_mscc_1 and cclc_1 are being redrawn. The units in
 reverse order would not serve: a reversed run holds the same pairs of neighbours, and the row cut chooses the same rows.
 
-The placement of each row's taps changed with this: no tap may overlap in x a tap of the row below (the rule
-`test_taps_checkered_between_neighbouring_rows` already held `chain` to), and the rows' tap arrangements are chosen
-together so that every row has one. `chain`'s placement is unchanged by it; `kinds` needed it at 57.60 um.
+The taps' placement changed with this. No tap may overlap in x a tap of the row below (section Placement: "none in the
+same column"; `test_taps_checkered_between_neighbouring_rows` held them only to different centres, and `kinds` first put
+two taps on one centre). The rows' tap arrangements are now chosen together, so that each row has one that clears
+the row below: `kinds` fits at 57.60 um only so. A row offers at most 1,000 arrangements to that choice
+(`ARRANGEMENTS_KEPT`, those with the smallest widest gap), and whether a row can hold its taps at all is found slot by
+slot. `chain`'s placement is the same as before, file for file.
 
 ## Grid, routing and GDS
 

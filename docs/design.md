@@ -309,7 +309,7 @@ Bounds by count, checked by the code that spends them. Times are for a 2-core ma
 | a constraint search | at most 8 bisection steps, brackets seeded from the neighbouring point | resolution about 27 to 37 ps |
 | use case 1 | every design, both benches, at tt, on every landing; a count printed as done of planned | planned |
 | energy-delay sweep on a landing | 12 evaluations, compared with the committed log | planned |
-| the block | two OpenROAD runs and two energy runs, at most 4 minutes each | 11 s for `make block-checks` (2026-12-20, 8 cores) |
+| the block | two OpenROAD runs and two energy runs, at most 4 minutes each | 11 s for `make block-checks` (2026-12-20, 8 cores); 29 s with both row orders (2026-12-20 08:55 UTC, 8 shared cores: openroad 10.7 s and 8.8 s wall), and 15 s more for the second order's routed check |
 | faults | all together at most 5 minutes (narrow builds) | 27 s for three (Results, section Sign-off) |
 | abutment | N row cells make N(2N+1) junctions: at most 15 row cells keep under 500 | 5 row cells |
 | ngspice | one thread a run; runs in parallel up to the core count | |
