@@ -12,11 +12,11 @@ section 11; design review, finding O3). The rules it keeps:
            after them.
     kinds  the units grouped by the cell that ends them, in the order of the cells' names (cclc_1,
            dfflc_mscc_1, dfflc_phl_1), the netlist's order within a group: sout, sinh, stages 0, 2,
-           4, 6, then 1, 3, 5, 7. The rows hold runs of this sequence, whose neighbours are not
-           neighbours in the chain. No flip-flop keeps a neighbour that it has in chain
-           (neighbours(): the units beside its own in its row, taps skipped), and the shift chain's
-           nets run between other places than in chain. tests/test_block_placement.py shows it for
-           the cells' LEF widths and for other widths of dfflc_mscc_1, dfflc_phl_1 and cclc_1.
+           4, 6, then 1, 3, 5, 7. The rows hold runs of this sequence, in which no flip-flop's unit
+           sits beside a unit that it sits beside in chain's. In the placed rows no flip-flop keeps
+           a neighbour that it has in chain (neighbours(): the units beside its own in its row,
+           taps skipped); tests/test_block_placement.py shows it for the cells' LEF widths and for
+           other widths of dfflc_mscc_1, dfflc_phl_1 and cclc_1.
            Reversing chain would keep every neighbour: a reversed run holds the same pairs, and the
            row cut chooses the same rows.
 - Every row is filled edge to edge by cells and taps and every row has one width: a short row is
@@ -28,8 +28,9 @@ section 11; design review, finding O3). The rules it keeps:
   row below; among the arrangements that keep those bounds, the one chosen makes the taps of a row
   and of the row below interleave most evenly (the largest x distance between neighbouring tap
   centres of the two rows together is the smallest), which checkers them between rows. Where a row
-  could have no such arrangement, the rows below take others (arrange_rows); where no arrangement of
-  the rows clears them all, the next choice of rows is taken (row_choices, best first).
+  could have no such arrangement, the rows below take others (arrange_rows, which weighs at most
+  ARRANGEMENTS_KEPT arrangements a row); where no arrangement of the rows clears them all, the next
+  choice of rows is taken (row_choices, best first).
 - Core origin (CORE_X, CORE_Y) = (10.08, 10.92) um in the die, and the same margins above and to the
   right: room for the block's pins and the Metal4 straps' vias. 10.08 is 21 sites; 10.92 is two
   rows, because initialize_floorplan snaps the core's lower edge to a multiple of the row height
