@@ -1,5 +1,6 @@
-"""The block's placement: gapless rows of one width on the site grid, flipped alternately, taps in bounds
-and checkered, every instance once; the Tcl has one place_inst an instance."""
+"""The block's placement, in both fixed row orders: gapless rows of one width on the site grid, flipped
+alternately, taps in bounds and checkered, every instance once; the Tcl has one place_inst an instance. The
+second order moves every flip-flop beside other units than the first, for the cells' widths and for others."""
 import json
 from pathlib import Path
 
@@ -10,10 +11,11 @@ from anysupply.block import gapless, netlist, placement
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.fixture(scope="module")
-def plan(tmp_path_factory):
-    out = tmp_path_factory.mktemp("block")
-    js, tc, plan = placement.write(out, root=ROOT)
+@pytest.fixture(scope="module", params=list(placement.ORDERS))
+def plan(tmp_path_factory, request):
+    out = tmp_path_factory.mktemp(f"block_{request.param}")
+    js, tc, plan = placement.write(out, root=ROOT, order=request.param)
+    assert plan["order"] == request.param
     return {"json": js, "tcl": tc, "plan": plan}
 
 
@@ -57,8 +59,19 @@ def test_tap_bounds_just_past_each_limit():
 
 def test_taps_checkered_between_neighbouring_rows(plan):
     rows = plan["plan"]["rows"]
+    tap = plan["plan"]["cells"]["tap"]
     for lower, upper in zip(rows, rows[1:]):
-        assert not set(lower["tap_centres"]) & set(upper["tap_centres"]), (lower["index"], upper["index"])
+        assert all(abs(a - b) >= tap for a in lower["tap_centres"] for b in upper["tap_centres"]), (lower["index"], upper["index"])
+
+
+def test_a_tap_shares_a_column_when_it_overlaps_one_below_by_any_amount():
+    tap = 960
+    assert not placement.shares_column([5000], [5000 + tap], tap)  # side by side: no overlap
+    assert not placement.shares_column([5000 + tap], [5000], tap)
+    assert placement.shares_column([5000], [5000 + tap - 480], tap)  # one site over
+    assert placement.shares_column([5000 + tap - 480], [5000], tap)
+    assert placement.shares_column([5000], [5000], tap)
+    assert not placement.shares_column([5000], [], tap)
 
 
 def test_tcl_one_place_inst_an_instance(plan):
@@ -87,3 +100,148 @@ def test_missing_lef_is_an_error(tmp_path):
 def test_lef_without_size_is_an_error_naming_the_line():
     with pytest.raises(placement.PlacementError, match=r"no_size\.lef:4: MACRO inv_2 has no SIZE"):
         placement.lef_width(ROOT / "tests" / "cases" / "block" / "no_size.lef", "inv_2")
+
+
+# ---------------------------------------------------------------- the two row orders
+
+WIDTHS = {"tap": 960, "inv_2": 1920, "cclc_1": 11 * 480, "dfflc_mscc_1": 38 * 480, "dfflc_phl_1": 32 * 480}
+
+
+def test_two_orders_first_chain_second_kinds():
+    assert (placement.FIRST, placement.SECOND) == ("chain", "kinds")
+    assert set(placement.ORDERS) == {"chain", "kinds"}
+
+
+def test_kinds_deals_the_units_by_their_last_cell_in_netlist_order():
+    groups = placement.ordered(placement.units(netlist.shift_register()), "kinds")
+    assert [g[-1][0] for g in groups] == ["sout_ls", "sinh_ls", "stage0_ff", "stage2_ff", "stage4_ff", "stage6_ff",
+                                          "stage1_ff", "stage3_ff", "stage5_ff", "stage7_ff"]
+    chain = placement.ordered(placement.units(netlist.shift_register()), "chain")
+    assert [g[-1][0] for g in chain] == [f"stage{k}_ff" for k in range(8)] + ["sout_ls", "sinh_ls"]
+
+
+def test_an_unknown_order_is_an_error():
+    with pytest.raises(placement.PlacementError, match="unknown order 'reversed': the orders are chain, kinds"):
+        placement.place(netlist.shift_register(), WIDTHS, order="reversed")
+
+
+def test_the_command_line_refuses_an_unknown_order(capsys):
+    with pytest.raises(SystemExit) as exit_:
+        placement.main(["--order", "reversed", "--out", "unused"])
+    assert exit_.value.code == 2
+    assert "invalid choice: 'reversed'" in capsys.readouterr().err
+
+
+def test_each_order_is_the_same_on_every_run():
+    block = netlist.shift_register()
+    for order in placement.ORDERS:
+        assert placement.place(block, WIDTHS, order=order) == placement.place(block, WIDTHS, order=order)
+
+
+# The cells' LEF widths, then widths of the cells being redrawn (dfflc_mscc_1 at about 28 sites, cclc_1 at 9 or
+# 10) and of dfflc_phl_1 resized: in each, no flip-flop keeps a neighbour that it has in order chain.
+OTHER_WIDTHS = [(28, 9, 32), (28, 10, 32), (26, 10, 32), (30, 9, 30), (38, 11, 30), (24, 11, 34)]
+
+
+@pytest.mark.parametrize("sites", [None] + OTHER_WIDTHS, ids=["lef"] + [f"mscc{m}_cclc{c}_phl{p}" for m, c, p in OTHER_WIDTHS])
+def test_kinds_moves_every_flip_flop_beside_other_units(sites):
+    block = netlist.shift_register()
+    if sites is None:
+        widths = placement.cell_widths([i.cell for i in block.instances] + [placement.TAP], ROOT)
+    else:
+        mscc, cclc, phl = sites
+        widths = {**WIDTHS, "dfflc_mscc_1": mscc * 480, "cclc_1": cclc * 480, "dfflc_phl_1": phl * 480}
+    first = placement.place(block, widths, order="chain")
+    second = placement.place(block, widths, order="kinds")
+    assert set(placement.neighbours(second)) == {f"stage{k}_ff" for k in range(8)}
+    assert placement.kept_neighbours(first, second) == {}
+    assert placement.kept_neighbours(first, first) != {}  # a placement keeps its own neighbours
+
+
+def plan_of(rows: list[list[str]]) -> dict:
+    """A plan with one unit a name: stageK_ff is a flip-flop (with its inv_2), anything else one cell; taps as tap."""
+    instances = []
+    for r, names in enumerate(rows):
+        x = 0
+        for name in names:
+            cells = [(name.replace("_ff", "_inv"), "inv_2"), (name, "dfflc_mscc_1")] if name.endswith("_ff") else \
+                    [(name, "tap" if name.startswith("tap") else "cclc_1")]
+            for inst, cell in cells:
+                instances.append({"name": inst, "cell": cell, "x": x, "row": r, "unit": name})
+                x += 1
+    return {"instances": instances}
+
+
+def test_neighbours_are_the_units_beside_a_flip_flop_taps_skipped():
+    plan = plan_of([["stage0_ff", "tap_a", "stage1_ff", "sout_ls"], ["stage2_ff"]])
+    assert placement.neighbours(plan) == {"stage0_ff": {"stage1_ff"}, "stage1_ff": {"stage0_ff", "sout_ls"}, "stage2_ff": set()}
+
+
+def test_kept_neighbours_names_a_flip_flop_that_keeps_one_or_has_none():
+    first = plan_of([["stage0_ff", "stage1_ff", "stage2_ff"]])
+    moved = plan_of([["stage1_ff", "stage0_ff"], ["stage2_ff", "sout_ls"]])
+    assert placement.kept_neighbours(first, moved) == {"stage0_ff": {"stage1_ff"}, "stage1_ff": {"stage0_ff"}}
+    alone = plan_of([["stage0_ff", "stage2_ff"], ["stage1_ff"]])
+    assert placement.kept_neighbours(first, alone) == {"stage1_ff": set()}
+    clean = plan_of([["stage0_ff", "stage2_ff", "sout_ls", "stage1_ff"]])
+    assert placement.kept_neighbours(first, clean) == {}
+
+
+def test_rows_take_their_taps_together_where_the_best_of_the_lower_row_blocks_the_upper():
+    widths = {"tap": 960, "a": 1920, "b": 3840, "c": 1920}
+    runs = [[("x0", "a"), ("y0", "b")], [("x1", "c")]]  # 7.68 um rows: 2 taps below, 6 above
+    items, centres = placement.arrange_row(runs[0], 2, 0, widths, [])  # the lower row's best alone
+    with pytest.raises(placement.PlacementError, match="row 1: no arrangement of 6 taps"):
+        placement.arrange_row(runs[1], 6, 1, widths, centres)
+    arranged = placement.arrange_rows(runs, 7680, widths)
+    assert [c for _, c in arranged] == [[2400, 3360], [480, 1440, 4320, 5280, 6240, 7200]]
+    assert not placement.shares_column(arranged[1][1], arranged[0][1], 960)
+
+
+def test_rows_whose_taps_cannot_clear_each_other_are_an_error():
+    widths = {"tap": 960, "a": 16320}
+    runs = [[("x0", "a"), ("y0", "a")], [("x1", "a"), ("y1", "a")]]  # one tap a row, in the middle in both
+    assert [a.centres for a in placement.row_arrangements(runs[0], 1, 0, widths)] == [[16800]]
+    with pytest.raises(placement.PlacementError, match="no arrangement keeps every row's taps out of the columns"):
+        placement.arrange_rows(runs, 33600, widths)
+    # place() then takes the next choice of rows: one tap wider, whose taps clear each other.
+    block = netlist.Block("two_rows", instances=[netlist.Instance(n, "a", ()) for n in ("x0", "y0", "x1", "y1")])
+    plan = placement.place(block, widths, rows=2)
+    assert [r["width"] for r in plan["rows"]] == [33600 + 960] * 2
+    lower, upper = (r["tap_centres"] for r in plan["rows"])
+    assert not placement.shares_column(upper, lower, 960)
+
+
+def test_a_row_of_many_arrangements_offers_only_the_kept_count_with_the_smallest_widest_gap(monkeypatch):
+    widths = {"tap": 960, "a": 1920, "b": 3840, "c": 1920}
+    runs = [[("x0", "a"), ("y0", "b")], [("x1", "c")]]  # 6 arrangements below, 7 above (2 and 6 taps)
+    every = [placement.row_arrangements(runs[0], 2, 0, widths), placement.row_arrangements(list(reversed(runs[1])), 6, 1, widths)]
+    assert [len(e) for e in every] == [6, 7]
+    best = placement.arrange_rows(runs, 7680, widths)
+    monkeypatch.setattr(placement, "ARRANGEMENTS_KEPT", 3)  # no pair of the best three clears: the rows fail, and say so
+    with pytest.raises(placement.PlacementError, match="no arrangement keeps every row's taps out of the columns"):
+        placement.arrange_rows(runs, 7680, widths)
+    monkeypatch.setattr(placement, "ARRANGEMENTS_KEPT", 4)  # a pair of the best four clears
+    arranged = placement.arrange_rows(runs, 7680, widths)
+    for (_, centres), options in zip(arranged, every):
+        assert centres in [a.centres for a in sorted(options, key=lambda a: (a.widest_gap, a.choice))[:4]]
+    assert not placement.shares_column(arranged[1][1], arranged[0][1], 960)
+    monkeypatch.setattr(placement, "ARRANGEMENTS_KEPT", 7)  # every arrangement weighed: the best of all
+    assert placement.arrange_rows(runs, 7680, widths) == best
+
+
+def test_row_fits_agrees_with_the_arrangements_just_past_each_tap_bound():
+    half, pitch, tap = placement.TAP_PITCH // 2, placement.TAP_PITCH, 960
+    # one cell, then one tap: its centre at the cell's width + 0.48 um, which must be within half a pitch of the start
+    for cell, fits in ((half - tap // 2, True), (half - tap // 2 + 480, False)):
+        widths = {"tap": tap, "a": cell}
+        run = [("x", "a")]
+        assert placement.row_fits(run, cell + tap, widths) is fits
+        assert (next(placement.arrangements(run, 1, 0, widths), None) is not None) is fits
+    # two cells with a tap between: the row ends within half a pitch of it
+    widths = {"tap": tap, "a": 16320, "b": half - tap // 2}
+    assert placement.row_fits([("x", "a"), ("y", "b")], 16320 + tap + half - tap // 2, widths)
+    widths["b"] += 480
+    assert not placement.row_fits([("x", "a"), ("y", "b")], 16320 + tap + half - tap // 2 + 480, widths)
+    assert not placement.row_fits([("x", "a")], 16320 + 480, {"tap": tap, "a": 16320})  # not a whole number of taps
+    assert not placement.row_fits([("x", "a")], 16320, {"tap": tap, "a": 16320})  # no tap at all
