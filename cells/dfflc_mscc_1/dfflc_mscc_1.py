@@ -1,319 +1,261 @@
-"""dfflc_mscc_1: Q = D at the rising edge of CLK; D and CLK at VDDL swing, Q at VDDH swing. 38 sites (18.24 um).
-
-Five regions, left to right (the schematic, dfflc_mscc_1.spice, is written apart; LVS compares the two):
-
-- P: the master's VDDL sg13_lv_pmos in the VDDL band, nothing above them: XPB [VDDL | M | MB2],
-  XPC1 [VDDL | CLK | CKB], XPM [VDDL | MB | M] and the clocked pull-ups
-  [VDDL | M | - | CKB | MB | CLK | - | D | VDDL] (XPF1, XPF2, XPD2, XPD1).
-- N: the master's sg13_lv_nmos in the nMOS band, nothing below them: [VSS | D | - | CKB | MB | CLK | - | M | VSS]
-  (XND1, XND2, XNF2, XNF1), XNM [VSS | MB | M], XNC1 [VSS | CLK | CKB], XNB [VSS | M | MB2].
-- W1: the write chains of S, [S | MB2 | - | CLK | VSS | CLK | - | MB2 | S] (XNW3A, XNW4A, XNW4B, XNW3B).
-- L: the VDDH latch, each an sg13_lv_pmos in the VDDH band over an sg13_lv_nmos on one GatPoly line:
-  XPL2 over XNL2 (gate SB, drain S), XPL1 over XNL1 (gate S, drain SB).
-- W2: the write chains of SB, [SB | M | - | CLK | VSS | CLK | - | M | SB] (XNW1A, XNW2A, XNW2B, XNW1B);
-  then the output inverter, XPO over XNO (gate SB, drain Q).
-
-Wiring. Every gate has a GatPoly contact (a pad) beside its line, over a source column whose Metal1
-runs the other way; drain columns and pads rise on Metal1 stubs to Via1 on a Metal2 track of their
-net. Tracks over P and N: M 3.27, CKB 3.68, MB 4.09, MB2 4.50, CLK 4.91 (M is kept off MB and MB2,
-which switch the other way). D stays on Metal1: XPD1's pad rises to a bar that runs to XND1's pad,
-the two D gates being side by side at the P-N boundary. M and MB2 drop on Metal2 at the end of N to
-tracks below the nMOS band (M 1.30, MB2 1.71), where the write chains' data gates have their pads; the
-chains' CLK gates meet on a GatPoly bar over their VSS column and rise on Metal2 to the CLK track. S
-and SB join their chains and the latch on Metal1 bars at 3.83 to 3.99; SB reaches XPL2's gate on
-Metal2 at 3.00 and the output inverter on Metal1 at 3.22 to 3.38. The P region's sources reach the
-VDDL rail by Via1; every other source has its own Metal1 strap to its rail.
-No VDDL-swing net (CLK, CKB, D, M, MB, MB2) reaches a VDDH pMOS gate: those gates are S and SB only.
-
-Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48,
-y of 0.42 from the cell's origin) whose Metal1 enclosure lies inside it, clear of the Metal2 tracks.
-The cell is to be redrawn; these are the least changes that give each pin two or more points. CLK's
-strip (XPC1's pad) is widened over x = 1.44 on the tracks y = 1.68 to 2.52, under the M track. D's
-stub (XPD1's pad) is widened to the left over x = 4.80 on the tracks y = 1.68 and 2.10; for that,
-XPF2's CLK pad stands at y = 2.60 (CLK_CLEAR_PAD) rather than at P_HIGH, so that its stub starts M1.b
-above D. Q's strip is widened to 0.21 um, centred on x = 17.76, on the tracks y = 2.52 to 4.62.
-"""
+"""dfflc_mscc_1: placeholder docstring, written at the end."""
 from anysupply import template as t
 from anysupply.layout import CellLayout
-from anysupply.pcells import StackSpec
+from anysupply.rows import Gate, Row, draw_row, hline, m1, m2_drop, pad, r, via, vline
 
 NAME = "dfflc_mscc_1"
-SITES = 38
+SITES = 32
 L = 0.13
-XPL1_L, XPL2_L = 0.40, 0.60
-X0 = 0.18  # the first pMOS Activ: pSD.c (0.18) inside the cell, as a tap beside it has no lower pSD
 
-# Metal2 tracks (centres) over P and N, and below the nMOS band in W1 and W2.
-TRACK = {"M": 3.27, "CKB": 3.68, "MB": 4.09, "MB2": 4.50, "CLK": 4.91}
-LOW_TRACK = {"M": 1.30, "MB2": 1.71}
-SB_TRACK = 3.00  # Metal2 from XPL1's drain column to XPL2's gate pad
-BAR = (3.83, 3.99)  # Metal1 bars of S and SB above the write chains
-OUT_BAR = (3.22, 3.38)  # Metal1 from SB to the output inverter's gate pad
+# ---------------------------------------------------------------- columns (um from the cell's left side)
+# Master: contact columns C*, gates G*. C1 and C3 are wide supply diffusions: the nMOS's VSS Cont and
+# its strap to the VSS rail at one side (C1N, C3N), the VDDL pMOS's Cont at the other (C1P, C3P).
+C0, G1, C1N, C1P, G2, G3, C2, G4, G5, C3P, C3N, G6, C4, G7, C5, G8, C6 = (
+    0.33, 0.585, 0.84, 1.18, 1.435, 1.745, 2.0, 2.255, 2.565, 2.82, 3.16, 3.415, 3.67, 3.925, 4.18, 4.435, 4.69)
+# S0 (U0's path): [A0 | U0b | - | W0b | VSS | W0a | - | U0a | A0 | T0 | U0]
+S0 = dict(A0L=5.2, U0B=5.455, W0B=5.885, VSS=6.14, W0A=6.395, U0A=6.825, A0R=7.08, T0=7.335, U0=7.59)
+# S1 (U1's path): [A1 | U1b | - | W1b | VSS | W1a | - | U1a | A1 | T1 | U1]
+S1 = dict(A1L=8.1, U1B=8.355, W1B=8.785, VSS=9.04, W1A=9.295, U1A=9.725, A1R=9.98, T1=10.235, U1=10.49)
+# QB = !Q (XNQB, XPQB): [QB | Q | VSS/VDDH]
+QI = dict(QB=11.0, G=11.255, S=11.51)
+# The output: [Z | U0 | S | g1 | X1 | g2 | X2 | g3 | S3 | g4 | Q4] (see the docstring)
+OT = dict(Z=12.02, GU0=12.275, S=12.53, G1=12.785, X1=13.04, G2=13.295, X2=13.55, G3=13.805, S3=14.06,
+          G4=14.315, Q4=14.57)
+# VDDH keepers over S0 and S1, each on the GatPoly line of an XNU gate of its own net:
+# [U1 | XPK1 (on U0b) | VDDH | XPR0 (on U0a) | U0 | XPK0 (on U1b) | VDDH | XPR1 (on U1a) | U1]
+KP = dict(U1L=4.76, K1=5.455, V1=6.505, R0=6.825, U0=7.08, K0=8.17, V2=9.26, R1=9.725, U1R=9.98)
 
-# Gate pad heights (Cont centres) and their jog from the gate line's centre.
-P_LOW, P_HIGH = 1.70, 2.20  # over the VDDL pMOS (Activ top 1.39)
-CLK_CLEAR_PAD = 2.60  # XPF2's CLK pad: its stub starts M1.b above D's access metal (to y = 2.245)
-CLK_BAR = 3.50  # the write chains' CLK pad, over the VSS column
-JOG = 0.20  # a low pad's centre from its line, over the source column beside it
-HIGH_JOG = 0.125  # a high pad's centre from its line, away from the drain column
-
-
-def r(v: float) -> float:
-    return round(v + 0.0, 3)
-
-
-class Wiring:
-    """Metal1 stubs, Via1 and Metal2 tracks, gathered per net and drawn at the end."""
-
-    def __init__(self, cell: CellLayout):
-        self.cell = cell
-        self.vias: dict[str, list[tuple[float, float]]] = {}
-
-    def stub(self, x: float, bottom: float, top: float) -> tuple:
-        return self.cell.wire("Metal1", (r(x - 0.08), r(bottom), r(x + 0.08), r(top)))
-
-    def to_track(self, net: str, x: float, bottom: float, y: float) -> None:
-        """A Metal1 stub at x from bottom up to a Via1 on net's track at y."""
-        self.stub(x, bottom, max(y + 0.145, bottom + 0.57))  # M1.d: 0.09 um2 at least
-        self.cell.via1(x, y)
-        self.vias.setdefault(f"{net}@{y}", []).append((x, y))
-
-    def tracks(self) -> None:
-        for key, points in self.vias.items():
-            y = points[0][1]
-            xs = [p[0] for p in points]
-            if len(xs) > 1:
-                self.cell.wire("Metal2", (r(min(xs) - 0.145), r(y - 0.10), r(max(xs) + 0.145), r(y + 0.10)))
-
-
-def pad(cell: CellLayout, gate: tuple, x: float, y: float) -> tuple:
-    """A GatPoly contact centred at (x, y), joined to the gate line `gate` (its GatPoly box): the line is
-    run on to the pad's far edge and one GatPoly rectangle covers the pad and the line across."""
-    cont = cell.gate_contact(x, y)
-    lo, hi = r(y - 0.15), r(y + 0.15)
-    if hi > gate[3]:
-        cell.rect("GatPoly", (gate[0], r(gate[3] - 0.01), gate[2], hi))
-    if lo < gate[1]:
-        cell.rect("GatPoly", (gate[0], lo, gate[2], r(gate[1] + 0.01)))
-    cell.rect("GatPoly", (r(min(x - 0.15, gate[0])), lo, r(max(x + 0.15, gate[2])), hi))
-    return cont
-
-
-def gx(gate: tuple) -> float:
-    return r((gate[0] + gate[2]) / 2)
+P_BOTTOM = 0.38  # VDDL pMOS Activ bottom: its lowest Cont keeps its Metal1 M1.b from the VSS rail
+N_TOP = t.NMOS_BAND[1]  # 3.19
+H_TOP = t.PMOS_HIGH_BAND[1]  # 4.98
+# Metal2 tracks (centres).
+Y_M, Y_MB, Y_A, Y_U0, Y_Q, Y_QB, Y_U1, Y_Z = 1.45, 2.40, 2.85, 3.50, 3.95, 4.40, 4.83, 1.45
+Y_QBL = 2.30  # QB below the nMOS, from QB's drain to g2
 
 
 def build() -> CellLayout:
     cell = CellLayout(NAME, SITES)
     cell.template()
-    w = Wiring(cell)
-    plow, phigh = t.PMOS_LOW_BAND
-    nlow, nhigh = t.NMOS_BAND
-    hlow, hhigh = t.PMOS_HIGH_BAND
-    vss_top = 0.0
 
-    def vddl(x: float, contact_top: float) -> None:
-        cell.via1(x, t.VDDL_RAIL_Y)
-        w.stub(x, t.VDDL_RAIL_Y - 0.145, contact_top)
+    # ============================================================ devices
+    pl = draw_row(cell, Row("p", [
+        Gate("XPC2", G1, 0.45), Gate("XPF1", G2, 0.30), Gate("XPF2", G3, 0.30), Gate("XPD2", G4, 0.84),
+        Gate("XPD1", G5, 0.84), Gate("XPM_a", G6, 0.70), Gate("XPM_b", G7, 0.70), Gate("XPC1", G8, 0.30)],
+        [C0, C1P, None, C2, None, C3P, C4, C5, C6], P_BOTTOM, "bottom"))
+    nm = draw_row(cell, Row("n", [
+        Gate("XNC2", G1, 0.30), Gate("XND1", G2, 0.60), Gate("XND2", G3, 0.60), Gate("XNF2", G4, 0.30),
+        Gate("XNF1", G5, 0.30), Gate("XNM", G6, 0.45)],
+        [C0, C1N, None, C2, None, C3N, C4], N_TOP, "top"))
+    kn = draw_row(cell, Row("n", [Gate("XNC1", G8, 0.30)], [C5, C6], N_TOP, "top"))
+    s0 = draw_row(cell, Row("n", [
+        Gate("XNU0B", S0["U0B"], 0.60), Gate("XNW0B", S0["W0B"], 0.75), Gate("XNW0A", S0["W0A"], 0.75),
+        Gate("XNU0A", S0["U0A"], 0.60), Gate("XNT0", S0["T0"], 0.60)],
+        [S0["A0L"], None, S0["VSS"], None, S0["A0R"], S0["U0"]], N_TOP, "top"))
+    s1 = draw_row(cell, Row("n", [
+        Gate("XNU1B", S1["U1B"], 0.75), Gate("XNW1B", S1["W1B"], 1.00), Gate("XNW1A", S1["W1A"], 1.00),
+        Gate("XNU1A", S1["U1A"], 0.75), Gate("XNT1", S1["T1"], 0.60)],
+        [S1["A1L"], None, S1["VSS"], None, S1["A1R"], S1["U1"]], N_TOP, "top"))
+    qn = draw_row(cell, Row("n", [Gate("XNQB", QI["G"], 0.30)], [QI["QB"], QI["S"]], N_TOP, "top"))
+    qp = draw_row(cell, Row("p", [Gate("XPQB", QI["G"], 0.30)], [QI["QB"], QI["S"]], H_TOP, "top"))
+    on = draw_row(cell, Row("n", [
+        Gate("XNZ", OT["GU0"], 0.30), Gate("XNQ_a", OT["G1"], 0.625), Gate("XNK", OT["G2"], 0.30),
+        Gate("XNK2", OT["G3"], 0.30), Gate("XNQ_b", OT["G4"], 0.625)],
+        [OT["Z"], OT["S"], OT["X1"], None, OT["S3"], OT["Q4"]], N_TOP, "top"))
+    op = draw_row(cell, Row("p", [
+        Gate("XPZ", OT["GU0"], 0.60), Gate("XPK2", OT["G1"], 0.38), Gate("XPK", OT["G2"], 0.38),
+        Gate("XPQ_a", OT["G3"], 0.75), Gate("XPQ_b", OT["G4"], 0.75)],
+        [OT["Z"], OT["S"], None, OT["X2"], OT["S3"], OT["Q4"]], H_TOP, "top"))
+    hk = draw_row(cell, Row("p", [
+        Gate("XPK1", KP["K1"], 0.30, 1.01), Gate("XPR0", KP["R0"], 0.30), Gate("XPK0", KP["K0"], 0.30, 1.80),
+        Gate("XPR1", KP["R1"], 0.30)], [KP["U1L"], KP["V1"], KP["U0"], KP["V2"], KP["U1R"]], H_TOP, "top"))
 
-    def vss(x: float, contact_top: float) -> None:
-        w.stub(x, vss_top, contact_top)
-
-    def vddh(x: float, contact_bottom: float) -> None:
-        w.stub(x, contact_bottom, t.HEIGHT)
-
-    # ================================================================ P: VDDL pMOS
-    # Each stack's Activ keeps Act.b (0.21) from the last; 1.02 after a one-gate stack.
-    pb = cell.stack(StackSpec("p", 1.00, L, "CC"), X0, r(phigh - 1.00))  # XPB [VDDL | M | MB2]
-    pc1 = cell.stack(StackSpec("p", 0.45, L, "CC"), r(X0 + 1.02), r(phigh - 0.45))  # XPC1 [VDDL | CLK | CKB]
-    pmi = cell.stack(StackSpec("p", 1.00, L, "CC"), r(X0 + 2.04), r(phigh - 1.00))  # XPM [VDDL | MB | M]
-    # XPF1, XPF2, XPD2, XPD1: [VDDL | M | - | CKB | MB | CLK | - | D | VDDL]
-    pm = cell.stack(StackSpec("p", 0.60, L, "C-C-C"), r(X0 + 3.06), r(phigh - 0.60))
-    for s in (pb, pmi, pc1, pm):
-        if not (plow <= s.activ[1] and s.activ[3] <= phigh):
-            raise ValueError(f"VDDL pMOS Activ {s.activ} leaves the band {t.PMOS_LOW_BAND}")
-    for s, c in ((pb, 0), (pmi, 0), (pc1, 0), (pm, 0), (pm, 4)):
-        vddl(s.columns[c], s.metal1[c][3])
-    low_bottom = r(P_LOW - 0.13)  # the pad's Metal1: Cont bottom less the 0.05 end cap
-    high_bottom = r(P_HIGH - 0.13)
-    for s, gate_net, drain_net in ((pb, "M", "MB2"), (pmi, "MB", "M"), (pc1, "CLK", "CKB")):
-        x = r(gx(s.gates[0]) - JOG)  # the pad over the VDDL column
-        pad(cell, s.gates[0], x, P_LOW)
-        w.to_track(gate_net, x, low_bottom, TRACK[gate_net])
-        w.to_track(drain_net, s.columns[1], s.metal1[1][1], TRACK[drain_net])
-        if s is pc1:
-            clk_pin_x = x
-    x = r(gx(pm.gates[0]) - JOG)
-    pad(cell, pm.gates[0], x, P_LOW)
-    w.to_track("M", x, low_bottom, TRACK["M"])
-    x = r(gx(pm.gates[1]) - HIGH_JOG)
-    pad(cell, pm.gates[1], x, P_HIGH)
-    w.to_track("CKB", x, high_bottom, TRACK["CKB"])
-    w.to_track("MB", pm.columns[2], pm.metal1[2][1], TRACK["MB"])
-    x = r(gx(pm.gates[2]) + HIGH_JOG)
-    pad(cell, pm.gates[2], x, CLK_CLEAR_PAD)
-    w.to_track("CLK", x, r(CLK_CLEAR_PAD - 0.13), TRACK["CLK"])
-    d_pin_x = r(gx(pm.gates[3]) + JOG)
-    pad(cell, pm.gates[3], d_pin_x, P_LOW)
-
-    # ================================================================ N: master nMOS
-    # XND1, XND2, XNF2, XNF1: [VSS | D | - | CKB | MB | CLK | - | M | VSS], its D pad next to XPD1's.
-    nm = cell.stack(StackSpec("n", 0.45, L, "C-C-C"), r(X0 + 5.09), nlow)
-    nmi = cell.stack(StackSpec("n", 0.90, L, "CC"), r(X0 + 7.24), nlow)  # XNM [VSS | MB | M]
-    nc1 = cell.stack(StackSpec("n", 0.30, L, "CC"), r(X0 + 8.26), nlow)  # XNC1 [VSS | CLK | CKB]
-    nb = cell.stack(StackSpec("n", 0.90, L, "CC"), r(X0 + 9.28), nlow)  # XNB [VSS | M | MB2]
-    for s, c in ((nm, 0), (nm, 4), (nc1, 0), (nmi, 0), (nb, 0)):
-        vss(s.columns[c], s.metal1[c][3])
-
-    def n_low(s) -> float:
-        """A low pad's Cont centre over an nMOS stack: Cnt.e (0.14) from its Activ, M1.b (0.18) from
-        its source column's Metal1."""
-        return r(max(s.activ[3] + 0.14 + 0.08, s.metal1[0][3] + 0.18 + 0.13) + 0.02)
-
-    y = n_low(nm)
-    x = r(gx(nm.gates[0]) - JOG)
-    pad(cell, nm.gates[0], x, y)
-    # D: XPD1's pad rises to a Metal1 bar that runs right to XND1's pad.
-    d_bar = (r(y - 0.08), r(y + 0.08))
-    if x - d_pin_x < 0.39:
-        raise ValueError("D's pads are too near each other")
-    cell.wire("Metal1", (r(d_pin_x - 0.08), d_bar[0], r(x + 0.13), d_bar[1]))
-    d_stub = w.stub(d_pin_x, low_bottom, d_bar[1])
-    high = r(y + 0.48)  # a high pad: GatPoly 0.18 above the low pads' lines
-    x = r(gx(nm.gates[1]) - HIGH_JOG)
-    pad(cell, nm.gates[1], x, high)
-    w.to_track("CKB", x, r(high - 0.13), TRACK["CKB"])
-    w.to_track("MB", nm.columns[2], nm.metal1[2][1], TRACK["MB"])
-    x = r(gx(nm.gates[2]) + HIGH_JOG)
-    pad(cell, nm.gates[2], x, high)
-    w.to_track("CLK", x, r(high - 0.13), TRACK["CLK"])
-    x = r(gx(nm.gates[3]) + JOG)
-    pad(cell, nm.gates[3], x, y)
-    w.to_track("M", x, r(y - 0.13), TRACK["M"])
-    for s, gate_net, drain_net in ((nc1, "CLK", "CKB"), (nmi, "MB", "M"), (nb, "M", "MB2")):
-        y = n_low(s)
-        x = r(gx(s.gates[0]) - JOG)  # the pad over the VSS column
-        pad(cell, s.gates[0], x, y)
-        w.to_track(gate_net, x, r(y - 0.13), TRACK[gate_net])
-        w.to_track(drain_net, s.columns[1], s.metal1[1][1], TRACK[drain_net])
-        if s is nb:
-            m_drop = x
-
-    # ================================================================ W1 and W2: write chains
-    def chains(x0: float, data: str) -> dict:
-        s = cell.stack(StackSpec("n", 1.18, L, "C-C-C"), x0, nlow)
-        if s.activ[3] > nhigh + 1e-9:
-            raise ValueError(f"write chains {s.activ} leave the band {t.NMOS_BAND}")
-        vss(s.columns[2], s.metal1[2][3])
-        # CLK: the two inner lines meet on a GatPoly bar over the VSS column; its pad rises on Metal2.
-        g1, g2 = s.gates[1], s.gates[2]
-        cell.rect("GatPoly", (g1[0], r(g1[3] - 0.01), g1[2], r(CLK_BAR + 0.15)))
-        cell.rect("GatPoly", (g2[0], r(g2[3] - 0.01), g2[2], r(CLK_BAR + 0.15)))
-        cell.gate_contact(s.columns[2], CLK_BAR)
-        cell.rect("GatPoly", (g1[0], r(CLK_BAR - 0.15), g2[2], r(CLK_BAR + 0.15)))
-        cell.rect("Metal1", (r(s.columns[2] - 0.17), r(CLK_BAR - 0.14), r(s.columns[2] + 0.17), r(CLK_BAR + 0.14)))  # M1.d
-        cell.via1(s.columns[2], CLK_BAR)
-        cell.wire("Metal2", (r(s.columns[2] - 0.10), r(CLK_BAR - 0.10), r(s.columns[2] + 0.10), r(TRACK["CLK"] + 0.10)))
-        w.vias.setdefault(f"CLK@{TRACK['CLK']}", []).append((s.columns[2], TRACK["CLK"]))
-        # data: the outer lines, pads below the Activ over the output columns, on the low track.
-        y = LOW_TRACK[data]
-        xs = []
-        for gate, sign in ((s.gates[0], -1), (s.gates[3], +1)):
-            x = r(gx(gate) + sign * JOG)
-            pad(cell, gate, x, y)
-            cell.rect("Metal1", (r(x - 0.22), r(y - 0.105), r(x + 0.22), r(y + 0.105)))  # M1.d, clear of the column above
-            cell.via1(x, y, m1=(0.05, 0.01))
-            xs.append(x)
-        # the output columns rise to the bar
-        for c in (0, 4):
-            w.stub(s.columns[c], s.metal1[c][1], BAR[1])
-        return {"stack": s, "data_x": xs}
-
-    w1 = chains(r(X0 + 10.30), "MB2")  # pulls S low
-    # MB2 drops from its track at W1's left pad; M drops at XNB's gate pad.
-    mb_drop = w1["data_x"][0]
-    cell.wire("Metal2", (r(mb_drop - 0.10), r(LOW_TRACK["MB2"] - 0.10), r(mb_drop + 0.10), r(TRACK["MB2"] + 0.10)))
-    w.vias.setdefault(f"MB2@{TRACK['MB2']}", []).append((mb_drop, TRACK["MB2"]))
-    cell.wire("Metal2", (r(mb_drop - 0.145), r(LOW_TRACK["MB2"] - 0.10), r(w1["data_x"][1] + 0.145), r(LOW_TRACK["MB2"] + 0.10)))
-    cell.wire("Metal2", (r(m_drop - 0.10), r(LOW_TRACK["M"] - 0.10), r(m_drop + 0.10), r(TRACK["M"] + 0.10)))
-    cell.wire("Metal2", (r(m_drop - 0.10), r(LOW_TRACK["M"] - 0.10), r(m_drop + 0.10), r(TRACK["M"] + 0.10)))
-
-    # ================================================================ L: the VDDH latch
-    def inverter(nx: float, wn: float, wp: float, lp: float, p_top: bool) -> tuple:
-        """An sg13_lv_nmos [VSS | g | out] at the band's foot and an sg13_lv_pmos [VDDH | g | out]
-        whose drain column lines up with the nMOS's; one GatPoly line joins their gates."""
-        n = cell.stack(StackSpec("n", wn, L, "CC"), nx, nlow)
-        px = r(nx - (lp - L))
-        py = r(hhigh - wp) if p_top else hlow
-        p = cell.stack(StackSpec("p", wp, lp, "CC"), px, py)
-        if abs(p.columns[1] - n.columns[1]) > 1e-6:
-            raise ValueError("the drain columns of an inverter do not line up")
-        if not (hlow <= p.activ[1] and p.activ[3] <= hhigh):
-            raise ValueError(f"VDDH pMOS Activ {p.activ} leaves the band {t.PMOS_HIGH_BAND}")
-        ng = n.gates[0]
-        cell.rect("GatPoly", (ng[0], r(ng[3] - 0.01), ng[2], r(p.gates[0][1] + 0.01)))
-        vss(n.columns[0], n.metal1[0][3])
-        vddh(p.columns[0], p.metal1[0][1])
-        w.stub(n.columns[1], n.metal1[1][1], p.metal1[1][3])
-        return n, p
-
-    inv2 = inverter(r(X0 + 12.45), 0.30, 0.30, XPL2_L, True)  # XNL2, XPL2: gate SB, drain S
-    inv1 = inverter(r(X0 + 13.74), 0.30, 0.30, XPL1_L, True)  # XNL1, XPL1: gate S, drain SB
-    # S: W1's output columns and XPL2/XNL2's drain on one bar; XPL1/XNL1's gate pad by a Metal1 run.
-    s_strip = inv2[0].columns[1]
-    cell.wire("Metal1", (r(w1["stack"].columns[0] - 0.08), BAR[0], r(s_strip + 0.08), BAR[1]))
-    x = r(gx(inv1[0].gates[0]) - JOG)
-    pad(cell, inv1[0].gates[0], x, SB_TRACK)
-    cell.wire("Metal1", (r(s_strip - 0.08), r(SB_TRACK - 0.08), r(x + 0.13), r(SB_TRACK + 0.08)))
-    # SB to XPL2/XNL2's gate: a pad over their VSS column, Metal2 from XPL1/XNL1's drain column.
-    x = r(gx(inv2[0].gates[0]) - JOG)
-    pad(cell, inv2[0].gates[0], x, SB_TRACK)
-    cell.rect("Metal1", (r(x - 0.17), r(SB_TRACK - 0.145), r(x + 0.17), r(SB_TRACK + 0.145)))  # M1.d
-    cell.via1(x, SB_TRACK)
-    sb_strip = inv1[0].columns[1]
-    cell.via1(sb_strip, SB_TRACK)
-    cell.wire("Metal2", (r(x - 0.145), r(SB_TRACK - 0.10), r(sb_strip + 0.145), r(SB_TRACK + 0.10)))
-
-    w2 = chains(r(X0 + 14.76), "M")  # pulls SB low
-    cell.wire("Metal2", (r(m_drop - 0.145), r(LOW_TRACK["M"] - 0.10), r(w2["data_x"][1] + 0.145), r(LOW_TRACK["M"] + 0.10)))
-    # SB: XPL1/XNL1's drain and W2's output columns on one bar.
-    cell.wire("Metal1", (r(sb_strip - 0.08), BAR[0], r(w2["stack"].columns[4] + 0.08), BAR[1]))
-
-    # ================================================================ output inverter
-    out = inverter(r(X0 + 16.91), 0.74, 1.12, L, True)  # XNO, XPO: gate SB, drain Q
-    x = r(gx(out[0].gates[0]) - JOG)
-    ymid = r((OUT_BAR[0] + OUT_BAR[1]) / 2)
-    pad(cell, out[0].gates[0], x, ymid)
-    cell.wire("Metal1", (r(w2["stack"].columns[4] - 0.08), OUT_BAR[0], r(x + 0.13), OUT_BAR[1]))
-    q_x = out[0].columns[1]
-    if q_x + 0.08 > cell.width - 0.09:
-        raise ValueError("Q's strip is too near the cell's side")
-
-    w.tracks()
-
-    # ================================================================ pins
-    # Each pin's access metal: a Via1 (V1.a) with V1.c of Metal1 at its sides and V1.c1 at its ends
-    # around each point of the routing grid that it offers.
-    half = r(t.RULES["V1_a"] / 2 + t.RULES["V1_c1"])  # 0.145
-    side = r(t.RULES["V1_a"] / 2 + t.RULES["V1_c"])  # 0.105
-
-    def access(x: float, low: int, high: int) -> tuple:
-        """Metal1 around Via1 points at x on the tracks low to high (t.grid_y), end caps above and below."""
-        return (r(x - side), r(t.grid_y(low) - half), r(x + side), r(t.grid_y(high) + half))
-
-    clk_strip = (r(clk_pin_x - 0.08), r(P_LOW - 0.13), r(clk_pin_x + 0.08), 4.70)
-    clk_access = access(r(3 * t.SITE_WIDTH), 4, 6)  # x = 1.44; y = 1.68 to 2.52
-    clk_access = (min(clk_access[0], clk_strip[0]), *clk_access[1:])  # no step at the strip's left edge
-    d_access = access(r(10 * t.SITE_WIDTH), 4, 5)  # x = 4.80; y = 1.68, 2.10
-    d_access = (*d_access[:2], max(d_access[2], d_stub[2]), d_access[3])  # over the stub's width: no step
-    q_strip = (r(q_x - 0.08), out[0].metal1[1][1], r(q_x + 0.08), out[1].metal1[1][3])
-    q_x_grid = r(37 * t.SITE_WIDTH)  # 17.76
-    q_access = (r(q_x_grid - side), q_strip[1], r(q_x_grid + side), q_strip[3])
-    cell.pin("CLK", "Metal1", [clk_strip, clk_access],
-             label_at=(clk_pin_x, t.grid_y(6)))
-    cell.pin("D", "Metal1", [d_stub, d_access], label_at=(d_pin_x, t.grid_y(5)))
-    cell.pin("Q", "Metal1", [q_strip, q_access], label_at=(q_x, t.grid_y(8)))
+    route_master(cell, pl, nm, kn)
+    route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk)
     return cell
+
+
+def join_poly(cell, low: tuple, high: tuple) -> None:
+    """One GatPoly line from a gate in a lower band to the gate over it (the same column)."""
+    cell.rect("GatPoly", (low[0], r(low[3] - 0.02), low[2], r(high[1] + 0.02)))
+
+
+def route_master(cell, pl: Row, nm: Row, kn: Row) -> None:
+    """The master, the CKI inverter and the clock inverter: see the module's docstring."""
+    # Shared gate lines across the gap: CKB (g1), CKB (g3), CKI (g4), MB (g6), CLK (g8).
+    for p_name, n_row, n_name in (("XPC2", nm, "XNC2"), ("XPF2", nm, "XND2"), ("XPD2", nm, "XNF2"),
+                                  ("XPM_a", nm, "XNM"), ("XPC1", kn, "XNC1")):
+        join_poly(cell, pl.poly[p_name], n_row.poly[n_name])
+    # MB on g7 (XPM's second finger): a GatPoly bar to g6 over the M column, Gat.d above its Activ.
+    cell.rect("GatPoly", (r(G6 - L / 2), 1.15, r(G7 + L / 2), 1.30))
+    cell.rect("GatPoly", (r(G7 - L / 2), r(pl.poly["XPM_b"][3] - 0.02), r(G7 + L / 2), 1.30))
+
+    # VDDL: the pMOS sources by Via1 to the rail.
+    for x, col, dx in ((C1P, 1, 0.025), (C3P, 5, -0.025), (C5, 7, 0.0)):
+        box = pl.metal[col]
+        vline(cell, x, box[1], max(box[3], r(t.VDDL_RAIL_Y + 0.145)))
+        via(cell, r(x + dx), t.VDDL_RAIL_Y)
+    # VSS: the nMOS sources at C1 and C3 by straps over the wide diffusions' uncontacted parts; C6
+    # (the clock inverter's source, under its pMOS drain) by a jog right, past the pMOS, to a strap.
+    vline(cell, C1N, 0.0, nm.metal[1][3])
+    vline(cell, C3N, 0.0, nm.metal[5][3])
+    vline(cell, C6, 1.51, kn.metal[1][3])
+    m1(cell, r(C6 - 0.08), 1.51, r(C6 + 0.42), 1.67)
+    vline(cell, r(C6 + 0.34), 0.0, 1.67)
+
+    # CKI: C0's drains, up to a bar at y = 4.20 that runs to g4's pad.
+    vline(cell, C0, pl.metal[0][1], 4.28)
+    g4 = pad(cell, nm.poly["XNF2"], 2.17, 4.20)
+    m1(cell, r(C0 - 0.08), 4.12, g4[2], 4.28)
+    # CKB: the clock inverter's pMOS drain (C6) by a jog to its nMOS drain (C5), up to a bar at y = 4.62
+    # that runs to g3's and g1's pads.
+    vline(cell, C6, pl.metal[8][1], 1.33)
+    m1(cell, r(C5 - 0.08), 1.17, r(C6 + 0.08), 1.33)
+    vline(cell, C5, 1.17, 4.70)
+    g1 = pad(cell, nm.poly["XNC2"], G1, 4.62)
+    pad(cell, nm.poly["XND2"], 1.66, 4.62)
+    m1(cell, g1[0], 4.54, r(C5 + 0.08), 4.70)
+
+    # M, g2's pMOS part (XPF1): a pad under D's, Via1 on it, Metal2 to C4 and on to S1.
+    pad(cell, pl.poly["XPF1"], 1.35, Y_M, caps="v")
+    via(cell, 1.35, Y_M, island=True)
+    # D, g2's nMOS part (XND1): a pad, a strap over N1 up to D's bar at y = 3.78.
+    d2 = pad(cell, nm.poly["XND1"], 1.35, 1.93)
+    na = r((G2 + G3) / 2)
+    m1(cell, d2[0], d2[1], r(na + 0.08), d2[3])
+    vline(cell, na, d2[1], 3.885)
+    # D, g5's pMOS part (XPD1): a pad beside C3's VDDL Cont, a strap over N2 up to the bar.
+    d5 = pad(cell, pl.poly["XPD1"], 2.65, 1.46)
+    nb = r((G4 + G5) / 2)
+    m1(cell, r(nb - 0.08), d5[1], d5[2], d5[3])
+    vline(cell, nb, d5[1], 3.885)
+    cell.pin("D", "Metal1", [(1.37, 3.675, 2.62, 3.885)], label_at=(1.92, 3.78))
+    # M, g5's nMOS part (XNF1): a pad on M's bar at y = 4.20, which runs to C4.
+    m5 = pad(cell, nm.poly["XNF1"], 2.65, 4.20)
+    m1(cell, m5[0], 4.12, r(C4 + 0.08), 4.28)
+    vline(cell, C4, pl.metal[6][1], 4.28)
+    via(cell, C4, Y_M)
+    # MB: C2's drains; Via1 to MB's Metal2, which rises at g6 to its pad and runs on to S0.
+    vline(cell, C2, pl.metal[3][1], nm.metal[3][3])
+    via(cell, C2, Y_MB)
+    pad(cell, nm.poly["XNM"], 3.33, 3.50, caps="v")
+    via(cell, 3.30, 3.50, island="up")
+    m2_drop(cell, 3.30, Y_MB, 3.50)
+    # CLK: g8's pad above the nMOS, shifted off C5's CKB line; the pin, a strip over two points of the
+    # routing grid, (4.80, 3.78) and (4.80, 4.20); and a GatPoly line from g8 under S0 and S1 to T0, T1.
+    ck = pad(cell, kn.poly["XNC1"], 4.52, 3.53, caps="v")
+    cell.pin("CLK", "Metal1", [(4.695, 3.635, 4.905, 4.345), (ck[0], ck[1], 4.905, ck[3])], label_at=(4.80, 3.78))
+    cell.rect("GatPoly", (r(G8 - L / 2), 0.95, r(S1["T1"] + L / 2), 1.08))
+
+
+def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
+    """S0, S1, the keepers, QB's inverter and the output: see the module's docstring."""
+    top = r(t.HEIGHT)
+    # Supplies: every slave nMOS source by a strap down to VSS, every VDDH pMOS source up to VDDH.
+    for row, col in ((s0, 2), (s1, 2), (qn, 1), (on, 1), (on, 4)):
+        box = row.metal[col]
+        vline(cell, r((box[0] + box[2]) / 2), 0.0, box[3])
+    for row, col in ((hk, 1), (hk, 3), (qp, 1), (op, 1), (op, 4)):
+        box = row.metal[col]
+        vline(cell, r((box[0] + box[2]) / 2), box[1], top)
+    # Gate lines shared by an nMOS and the VDDH pMOS over it.
+    for low, high in ((s0.poly["XNU0B"], hk.poly["XPK1"]), (s0.poly["XNU0A"], hk.poly["XPR0"]),
+                      (s1.poly["XNU1B"], hk.poly["XPK0"]), (s1.poly["XNU1A"], hk.poly["XPR1"]),
+                      (qn.poly["XNQB"], qp.poly["XPQB"]), (on.poly["XNZ"], op.poly["XPZ"]),
+                      (on.poly["XNQ_a"], op.poly["XPK2"]), (on.poly["XNK"], op.poly["XPK"]),
+                      (on.poly["XNK2"], op.poly["XPQ_a"])):
+        join_poly(cell, low, high)
+
+    # A0 and A1: each stack's two A columns joined on Metal2 over the nMOS.
+    for a, b in ((S0["A0L"], S0["A0R"]), (S1["A1L"], S1["A1R"])):
+        via(cell, a, Y_A, island=True)
+        via(cell, b, Y_A, island=True)
+        hline(cell, Y_A, a, b, "Metal2")
+
+    # M: S1's data gates (W1b, W1a) on a GatPoly bar under the nMOS, a pad on W1b on M's Metal2.
+    # MB: S0's data gates (W0b, W0a) likewise, a pad on W0b, Metal2 up to MB's track.
+    for row, left, right, net_y, pad_y in ((s1, "XNW1B", "XNW1A", Y_M, Y_M), (s0, "XNW0B", "XNW0A", Y_MB, 2.05)):
+        gl, gr = row.poly[left], row.poly[right]
+        x = r((gl[0] + gl[2]) / 2 - 0.085)
+        pad(cell, gl, x, pad_y, caps="v")
+        cell.rect("GatPoly", (gl[0], r(pad_y - 0.065), gr[2], r(pad_y + 0.065)))
+        cell.rect("GatPoly", (gr[0], r(pad_y - 0.065), gr[2], r(gr[1] + 0.02)))
+        via(cell, r(x - 0.03), pad_y, island=True)
+        if pad_y != net_y:
+            m2_drop(cell, r(x - 0.03), pad_y, net_y)
+    hline(cell, Y_M, 1.35, r(S1["W1B"] - 0.115), "Metal2")
+    hline(cell, Y_MB, C2, r(S0["W0B"] - 0.115), "Metal2")
+
+    # CLK: T0's and T1's gates down to the GatPoly line from g8.
+    for g in (s0.poly["XNT0"], s1.poly["XNT1"]):
+        cell.rect("GatPoly", (g[0], 1.0, g[2], r(g[1] + 0.02)))
+
+    # Q on S0: XNU0b (with XPK1) and XNU0a (with XPR0) on a GatPoly bar over the nMOS; a pad on Q's Metal2.
+    # QB on S1: XNU1b (with XPK0) and XNU1a (with XPR1) likewise; a pad on QB's Metal2; the bar reaches
+    # up to XPK0's GatPoly, QB too, so that no notch is left between them.
+    for row, left, right, net_y, bar_top in ((s0, "XNU0B", "XNU0A", Y_Q, r(Y_Q + 0.065)),
+                                             (s1, "XNU1B", "XNU1A", Y_QB, hk.poly["XPK0"][1] + 0.02)):
+        gl, gr = row.poly[left], row.poly[right]
+        x = r((gl[0] + gl[2]) / 2)
+        pad(cell, gl, x, net_y)
+        cell.rect("GatPoly", (gl[0], r(net_y - 0.065), gr[2], r(bar_top)))
+        via(cell, x, net_y, island=True)
+    hline(cell, Y_Q, S0["U0B"], OT["X1"], "Metal2")
+    hline(cell, Y_QB, S1["U1B"], QI["QB"], "Metal2")
+
+    # U0: the keeper's drain down to S0's nMOS drain; Metal2 to the output's U0 gate (XNZ, XPZ).
+    u0k = hk.metal[2]
+    vline(cell, KP["U0"], 4.12, u0k[3])
+    m1(cell, r(KP["U0"] - 0.08), 4.12, r(S0["U0"] + 0.08), 4.28)
+    vline(cell, S0["U0"], s0.metal[5][1], 4.28)
+    via(cell, S0["U0"], Y_U0)
+    pad(cell, on.poly["XNZ"], r(OT["GU0"] + 0.085), Y_U0, caps="v")
+    via(cell, r(OT["GU0"] + 0.115), Y_U0, island="up")
+    hline(cell, Y_U0, S0["U0"], r(OT["GU0"] + 0.115), "Metal2")
+
+    # U1: both keeper drains and S1's nMOS drain on U1's Metal2 along the top, down to g3's pad.
+    via(cell, KP["U1L"], Y_U1, island=True)
+    via(cell, KP["U1R"], Y_U1, island=True)
+    vline(cell, S1["U1"], s1.metal[5][1], r(Y_U1 + 0.145))
+    via(cell, S1["U1"], Y_U1)
+    x3 = r(OT["G3"] + 0.085)
+    pad(cell, on.poly["XNK2"], x3, Y_U0, caps="v")
+    via(cell, r(x3 + 0.03), Y_U0, caps="h", island=True)
+    hline(cell, Y_U1, KP["U1L"], r(x3 + 0.03), "Metal2")
+    m2_drop(cell, r(x3 + 0.03), Y_U0, Y_U1)
+    # g4's pMOS part (XPQ_b) joins g3's (XPQ_a) on a GatPoly bar under the pMOS.
+    g3p, g4p = op.poly["XPQ_a"], op.poly["XPQ_b"]
+    cell.rect("GatPoly", (g3p[0], 4.03, g4p[2], 4.16))
+    cell.rect("GatPoly", (g4p[0], 4.03, g4p[2], r(g4p[1] + 0.02)))
+
+    # QB: the inverter's drains on one line; Metal2 on top to S1's pad, Metal2 below to g2's pad.
+    vline(cell, QI["QB"], r(Y_QBL - 0.145), qp.metal[0][3])
+    via(cell, QI["QB"], Y_QB)
+    via(cell, QI["QB"], Y_QBL)
+    pad(cell, on.poly["XNK"], OT["G2"], Y_QBL, caps="v")
+    via(cell, OT["G2"], Y_QBL, island=True)
+    hline(cell, Y_QBL, QI["QB"], OT["G2"], "Metal2")
+
+    # Z: the drains on one line; Metal2 below to the pads of g1 (XNQ_a, XPK2) and g4's nMOS part (XNQ_b).
+    vline(cell, OT["Z"], r(Y_Z - 0.145), op.metal[0][3])
+    via(cell, OT["Z"], Y_Z)
+    for gate, dx in (("XNQ_a", 0.085), ("XNQ_b", 0.085)):
+        g = on.poly[gate]
+        x = r((g[0] + g[2]) / 2 + dx)
+        pad(cell, g, x, Y_Z, caps="v")
+        via(cell, r(x + 0.03), Y_Z, island=True)
+    hline(cell, Y_Z, OT["Z"], r(OT["G4"] + 0.115), "Metal2")
+
+    # Q: QB's inverter's gate (pad on Q's Metal2); X1 (nMOS) up to Q's Metal2 and a bar under the pMOS
+    # through X2 (pMOS) to Q4, whose drains and a widened strip are the pin.
+    xq = r(QI["G"] + 0.085)
+    pad(cell, qn.poly["XNQB"], xq, Y_Q, caps="v")
+    via(cell, r(xq + 0.03), Y_Q, island=True)
+    vline(cell, OT["X1"], on.metal[2][1], 4.03)
+    via(cell, OT["X1"], Y_Q)
+    vline(cell, OT["X2"], 3.87, op.metal[3][3])
+    q4n, q4p = on.metal[5], op.metal[5]
+    cell.pin("Q", "Metal1", [(r(OT["X1"] - 0.08), 3.87, q4n[2], 4.03), (q4n[0], q4n[1], q4n[2], q4p[3]),
+                             (q4n[0], 3.215, 14.985, 4.345)], label_at=(14.88, 3.78))
 
 
 if __name__ == "__main__":

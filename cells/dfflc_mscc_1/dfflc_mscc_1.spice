@@ -1,56 +1,71 @@
 * dfflc_mscc_1: Q = D at the rising edge of CLK. D and CLK swing to VDDL, Q to VDDH. Written apart from the layout.
-* Master-slave level-converting flip-flop with a cross-coupled converter (MSCC), after "Level conversion for
-* dual-supply systems", Section IV-C, Fig. 6. The figure's drawing could not be read from the text available
-* to the project; this topology follows the text:
-* - one clock inverter on VDDL, CKB = !CLK;
-* - the master on VDDL: a clocked inverter from D to MB, on while CLK is low; M = !MB; a clocked inverter
-*   from M back to MB, on while CLK is high; MB2 = !M, so that MB carries no large gate. D reaches
-*   sg13_lv_nmos and VDDL sg13_lv_pmos gates only;
-* - the converter, which is also the slave: sg13_lv_nmos write stacks, M over CLK to pull SB low and MB2
-*   over CLK to pull S low, two chains a side, pull one side of a cross-coupled latch on VDDH (XPL1, XPL2,
-*   XNL1, XNL2) low while CLK is high; while CLK is low the latch holds;
-* - Q = !SB, an output inverter on VDDH.
-* Swings: CLK, CKB, D, MB, M, MB2 and the internal nodes N1, N2, P1, P2, W1A, W1B, W2A and W2B are VDDL-swing and drive nMOS gates
-* and VDDL pMOS gates only. The VDDH pMOS gates (S, SB) swing to VDDH in every static state
-* (Library design, section 2, R3).
-* First sizes from studies/mscc/sizing.py; cells/dfflc_mscc_1/sizing.md gives the runs and figures.
+* Master-slave level-converting flip-flop (MSCC), the circuit cond_top_d of the study "Both output edges fast"
+* (cells/dfflc_mscc_1/sizing.md; studies/mscc/dfflc_mscc_1_cond_top_d.spice is the study's deck):
+* - clock on VDDL: CKB = !CLK (XNC1, XPC1), CKI = !CKB (XNC2, XPC2);
+* - the master on VDDL, transparent while CLK is low: a clocked inverter from D to MB (XND1, XND2 on CKB;
+*   XPD1, XPD2 on CKI); M = !MB (XNM, XPM); a clocked inverter from M back to MB (XNF1, XNF2 on CKI;
+*   XPF1, XPF2 on CKB). D reaches gates only;
+* - the slave: two conditionally discharged VDDH nodes and no converter latch. For a 1, U1 is discharged
+*   through XNT1 (CLK, at the top), XNU1 (QB: only while Q is low) and XNW1 (M, at the bottom), against the
+*   weak XPK1 (gate Q); U1 drives Q's pMOS XPQ. For a 0, U0 is discharged through XNT0 (CLK), XNU0 (Q: only
+*   while Q is high) and XNW0 (MB), against the weak XPK0 (gate QB); Z = !U0 (XNZ, XPZ) drives Q's nMOS XNQ.
+*   Once Q has moved, QB (XNQB, XPQB) or Q stops the discharge and XPR1 (gate QB) or XPR0 (gate Q) raises
+*   the node again. Q is kept between edges by XPK, XPK2 (gates QB, Z) and XNK, XNK2 (gates QB, U1);
+* - XNU1 and XNW1 are drawn as two chains, XNU1A over XNW1A and XNU1B over XNW1B (A1 shared, B1A and B1B
+*   apart), and XNU0, XNW0 likewise: the study's two-finger devices, each chain one finger of each. The two
+*   chains of a node see the same gates and the same nodes at both ends, so B1A and B1B (B0A and B0B) move
+*   together and the circuit is the study's.
+* Swings: CLK, CKB, CKI, D, MB and M are VDDL-swing and drive nMOS gates and VDDL pMOS gates only. The
+* VDDH pMOS gates (U1, U0, Z, Q, QB) swing to VDDH in every static state (Library design, section 2, R3).
+* Sizes from studies/mscc/fastedge.py (cond_top_d); cells/dfflc_mscc_1/sizing.md gives the runs and figures.
 * Widths in um are totals; ng is the finger count.
 *.PININFO CLK:I D:I Q:O VDDH:B VDDL:B VSS:B
 .subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS
-* clock inverter on VDDL: CKB = !CLK
+* clock on VDDL: CKB = !CLK, CKI = !CKB
 XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1
+XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNC2 CKI CKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPC2 CKI CKB VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1
 * master input: MB = !D while CLK is low
-XND1 N1 D VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XND2 MB CKB N1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XPD1 P1 D VDDL VDDL sg13_lv_pmos w=0.60u l=0.13u ng=1
-XPD2 MB CLK P1 VDDL sg13_lv_pmos w=0.60u l=0.13u ng=1
+XND1 N1 D VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XND2 MB CKB N1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XPD1 P1 D VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
+XPD2 MB CKI P1 VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
 * master: M = !MB; MB = !M while CLK is high
-XNM M MB VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
-XPM M MB VDDL VDDL sg13_lv_pmos w=1.00u l=0.13u ng=1
-XNF1 N2 M VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XNF2 MB CLK N2 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
-XPF1 P2 M VDDL VDDL sg13_lv_pmos w=0.60u l=0.13u ng=1
-XPF2 MB CKB P2 VDDL sg13_lv_pmos w=0.60u l=0.13u ng=1
-* MB2 = !M on VDDL, for the S side's write chains
-XNB MB2 M VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
-XPB MB2 M VDDL VDDL sg13_lv_pmos w=1.00u l=0.13u ng=1
-* converter write stacks, on while CLK is high: M high pulls SB low, MB2 high pulls S low; two chains a side
-XNW1A SB M W1A VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
-XNW2A W1A CLK VSS VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
-XNW1B SB M W1B VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
-XNW2B W1B CLK VSS VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
-XNW3A S MB2 W2A VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
-XNW4A W2A CLK VSS VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
-XNW3B S MB2 W2B VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
-XNW4B W2B CLK VSS VSS sg13_lv_nmos w=1.18u l=0.13u ng=1
-* cross-coupled latch on VDDH: narrow, long pMOS so that the VDDL-driven stacks win at the cross corner;
-* XPL1 raises SB, which drives the output inverter, and is the shorter of the two
-XPL1 SB S VDDH VDDH sg13_lv_pmos w=0.30u l=0.40u ng=1
-XPL2 S SB VDDH VDDH sg13_lv_pmos w=0.30u l=0.60u ng=1
-XNL1 SB S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XNL2 S SB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-* output inverter on VDDH: Q = !SB
-XNO Q SB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XPO Q SB VDDH VDDH sg13_lv_pmos w=1.12u l=0.13u ng=1
+XNM M MB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XPM M MB VDDL VDDL sg13_lv_pmos w=1.40u l=0.13u ng=2
+XNF1 N2 M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNF2 MB CKI N2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPF1 P2 M VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPF2 MB CKB P2 VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+* U1: kept and raised on VDDH; discharged by CLK (top), QB, M (bottom), in two chains
+XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.30u l=1.01u ng=1
+XPR1 U1 QB VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNU1A A1 QB B1A VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XNW1A B1A M VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XNU1B A1 QB B1B VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XNW1B B1B M VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+* U0: kept and raised on VDDH; discharged by CLK (top), Q, MB (bottom), in two chains
+XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.30u l=1.80u ng=1
+XPR0 U0 Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNU0A A0 Q B0A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNW0A B0A MB VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+XNU0B A0 Q B0B VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNW0B B0B MB VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
+* Z = !U0 on VDDH
+XNZ Z U0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPZ Z U0 VDDH VDDH sg13_lv_pmos w=0.60u l=0.13u ng=1
+* Q's drivers: U1 low raises Q, Z high lowers it
+XPQ Q U1 VDDH VDDH sg13_lv_pmos w=1.50u l=0.13u ng=2
+XNQ Q Z VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=2
+* QB = !Q on VDDH
+XNQB QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPQB QB Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+* Q's keeper: a pMOS chain (QB, Z) and an nMOS chain (QB, U1)
+XPK Q QB KP VDDH sg13_lv_pmos w=0.38u l=0.13u ng=1
+XPK2 KP Z VDDH VDDH sg13_lv_pmos w=0.38u l=0.13u ng=1
+XNK Q QB KN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNK2 KN U1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 .ends dfflc_mscc_1
