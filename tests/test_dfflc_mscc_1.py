@@ -42,12 +42,12 @@ def test_no_vddh_pmos_gate_on_a_vddl_swing_net():
     _, devices = read_subckt(SCHEMATIC, CELL)
     assert r3_faults(devices, LOW_INPUTS) == []
     swing = swings(devices, LOW_INPUTS)
-    for net in ("CKB", "MB", "M", "MB2", "P1", "P2"):
+    for net in ("CKB", "CKI", "MB", "M", "P1", "P2"):
         assert swing[net] == "low", net
-    for net in ("S", "SB", "Q"):
+    for net in ("U1", "U0", "Z", "Q", "QB", "KP"):
         assert swing[net] == "high", net
     vddh_gates = {gate for _, kind, _, gate, _, body in devices if kind == "p" and body == "VDDH"}
-    assert vddh_gates == {"S", "SB"}
+    assert vddh_gates == {"U1", "U0", "Z", "Q", "QB"}
 
 
 def test_d_reaches_gates_only_so_it_tolerates_vddh():
@@ -103,7 +103,7 @@ def test_layout_script_builds_with_pins_above_the_vddl_rail():
     import klayout.db as db
 
     cell = runpy.run_path(str(LAYOUT))["build"]()
-    assert (cell.name, cell.sites, cell.width) == (CELL, 38, 18.24)
+    assert (cell.name, cell.sites, cell.width) == (CELL, 32, 15.36)
     layout, top = cell.layout, cell.cell
     pins = layout.layer(8, 2)
     labels = {}

@@ -5,8 +5,8 @@ Written logs in tests/cases/benches/lcff_static_*.log hold a ratio just past the
 under it, unequal states in both orders, a state not held, a state moved 1.5% (and 0.9%) over the last
 half of its hold, and missing, garbled, not-a-number, stray and truncated lines. The ngspice tests run each
 deck with a header written here in place of signoff's (models, temperature, vdd and vddl of
-template.corners()) on the cells' schematics and on stand-ins: the study's provisional schematics, a fault
-of each with its output inverter driven through an internal VDDL buffer (second review of the plan, case 1),
+template.corners()) on the cells' schematics and on stand-ins: the studies' schematics, a fault
+of each with a VDDH pMOS of its output stage driven through an internal VDDL buffer (second review of the plan, case 1),
 and a PHL without its keeper. A second operating-point deck, written apart
 (tests/cases/benches/lcff_static_second_op.sp), gives the same state's currents.
 """
@@ -122,7 +122,7 @@ def test_cell_passes_in_every_state(cases, tmp_path, corner, cell, netlist):
 @pytest.mark.parametrize(
     "cell, netlist, faulty",
     [
-        ("dfflc_mscc_1", "dfflc_mscc_1_vddl_buffer.spice", "q0"),  # SB high: SBL at VDDL on XPO's gate
+        ("dfflc_mscc_1", "dfflc_mscc_1_vddl_buffer.spice", "q0"),  # Q low: U1L at VDDL on XPQ's gate
         ("dfflc_phl_1", "dfflc_phl_1_vddl_buffer.spice", "q1"),  # X high: XL at VDDL on XPO's gate
     ],
 )
@@ -147,8 +147,8 @@ def second_current(cases, cell, netlist, corner, vddl, state, folder) -> float:
     stored, clk, d = (int(part[-1]) for part in state.split("_"))
     out_high = bool(stored) != (cell == "dfflc_phl_1")
     vh = corner.vddh
-    if cell == "dfflc_mscc_1":  # Q = !SB; S = !SB
-        nodes = {"s": vh * stored, "sb": vh * (1 - stored)}
+    if cell == "dfflc_mscc_1":  # QB = !Q; U1 and U0 stand high between edges, so Z = !U0 is low
+        nodes = {"qb": vh * (1 - stored), "u1": vh, "u0": vh, "z": 0.0}
     else:  # QN = !X; X holds D; XB = !X
         nodes = {"x": vh * stored, "xb": vh * (1 - stored)}
     text = (cases / "benches" / "lcff_static_second_op.sp").read_text()

@@ -1,4 +1,38 @@
-"""dfflc_mscc_1: placeholder docstring, written at the end."""
+"""dfflc_mscc_1: Q = D at the rising edge of CLK; D and CLK at VDDL swing, Q at VDDH swing. 32 sites (15.36 um).
+
+The schematic (dfflc_mscc_1.spice, the circuit cond_top_d) is written apart; LVS compares the two. Left to
+right, in columns that the bands share (a VDDL gate's pMOS under its nMOS, a VDDH gate's pMOS over it):
+
+- Master and clocks, VDDL pMOS under nMOS: [CKI | CKB | VDDL/VSS | g2 | - | CKB | MB | CKI | - | g5 | VDDL/VSS |
+  MB | M | MB | VDDL (nMOS: CKB) | CLK | CKB (nMOS: VSS)]: XPC2 over XNC2, then the two clocked inverters with
+  their MB shared, each clock gate (CKB, CKI) on one GatPoly line through both bands: g2 is XPF1 (M) under
+  XND1 (D), g5 XPD1 (D) under XNF1 (M), each cut between the bands with a pad on each part. Then XPM (two
+  fingers) over XNM and the slot under XPM's second finger, then XPC1 under XNC1 (CLK), whose nMOS is drawn
+  the other way round so that its VSS source lies beside the pMOS and not over it.
+- Slave, nMOS only with the VDDH keepers over them: S0 [A0 | U0b | - | W0b | VSS | W0a | - | U0a | A0 | T0 | U0]
+  (XNU0 and XNW0 as two chains, XNT0 at U0), S1 likewise for U1; over them one VDDH row
+  [U1 | XPK1 | VDDH | XPR0 | U0 | XPK0 | VDDH | XPR1 | U1], each keeper on the GatPoly line of an XNU of its
+  own gate net (XPK1 and XPR0 on U0b, U0a: Q; XPK0 and XPR1 on U1b, U1a: QB).
+- QB's inverter [QB | Q | VSS/VDDH], then the output [Z | U0 | S | Z | Q (nMOS), KP | QB | KN, Q (pMOS) | U1 |
+  S | g4 | Q]: XNZ under XPZ; XNQ's first finger under XPK2 (Z); XNK under XPK (QB); XNK2 under XPQ's first
+  finger (U1); g4, XNQ's second finger (Z) under XPQ's second (U1), cut between the bands.
+
+Wiring. The wide supply diffusions C1 and C3 carry the nMOS's VSS Cont and strap at one side and the VDDL
+pMOS's Cont at the other, so that the strap crosses the VDDL band over uncontacted diffusion. The master's
+nets are on Metal1: D runs over N1 and N2 to a bar above the nMOS (the pin), CKI and M on bars at y = 4.20,
+CKB at 4.62; M leaves the master on Metal2 at y = 1.45 from g2's pMOS pad and C4 to S1's data gates, MB at
+y = 2.40 from C2 (and g6's pad) to S0's. CLK's pin is g8's pad above the nMOS; g8 reaches T0 and T1 by a
+GatPoly line under the VDDL band of the slave (y = 0.95 to 1.08), which holds no device there. Over the slave,
+Metal2: A0 and A1 at 2.85 over the nMOS, U0 at 3.50, Q at 3.95, QB at 4.40, U1 at 4.83 (on the keepers'
+drains); below the nMOS, QB at 2.30 to XNK and Z at 1.45 to the output's nMOS gates. Q's drains are one
+Metal1 piece under the output's pMOS and, at the right side, the pin. Every nMOS source in the slave has
+its own strap to VSS, every VDDH source its own to VDDH.
+
+Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48, y of
+0.42 from the cell's origin) whose Metal1 enclosure lies inside it, clear of the cell's Metal2: D at
+(1.92, 3.78) and (2.40, 3.78); CLK at (4.80, 3.78) and (4.80, 4.20); Q at x = 14.88, y = 3.36, 3.78, 4.20.
+No VDDL-swing net (CLK, CKB, CKI, D, MB, M) reaches a VDDH pMOS gate: those gates are U1, U0, Z, Q and QB.
+"""
 from anysupply import template as t
 from anysupply.layout import CellLayout
 from anysupply.rows import Gate, Row, draw_row, hline, m1, m2_drop, pad, r, via, vline
@@ -29,8 +63,9 @@ P_BOTTOM = 0.38  # VDDL pMOS Activ bottom: its lowest Cont keeps its Metal1 M1.b
 N_TOP = t.NMOS_BAND[1]  # 3.19
 H_TOP = t.PMOS_HIGH_BAND[1]  # 4.98
 # Metal2 tracks (centres).
-Y_M, Y_MB, Y_A, Y_U0, Y_Q, Y_QB, Y_U1, Y_Z = 1.45, 2.40, 2.85, 3.50, 3.95, 4.40, 4.83, 1.45
+Y_M, Y_MB, Y_A, Y_U0, Y_Q, Y_QB, Y_U1, Y_Z = 1.70, 2.40, 2.85, 3.50, 3.95, 4.40, 4.83, 1.45
 Y_QBL = 2.30  # QB below the nMOS, from QB's drain to g2
+Y_CKI, Y_CKB = 4.56, 4.94  # the master's CKI and CKB bars (Metal1), above D's pin bar
 
 
 def build() -> CellLayout:
@@ -102,29 +137,29 @@ def route_master(cell, pl: Row, nm: Row, kn: Row) -> None:
     m1(cell, r(C6 - 0.08), 1.51, r(C6 + 0.42), 1.67)
     vline(cell, r(C6 + 0.34), 0.0, 1.67)
 
-    # CKI: C0's drains, up to a bar at y = 4.20 that runs to g4's pad.
-    vline(cell, C0, pl.metal[0][1], 4.28)
-    g4 = pad(cell, nm.poly["XNF2"], 2.17, 4.20)
-    m1(cell, r(C0 - 0.08), 4.12, g4[2], 4.28)
-    # CKB: the clock inverter's pMOS drain (C6) by a jog to its nMOS drain (C5), up to a bar at y = 4.62
+    # CKI: C0's drains, up to a bar at y = 4.56 that runs to g4's pad (well above D's bar).
+    vline(cell, C0, pl.metal[0][1], r(Y_CKI + 0.08))
+    g4 = pad(cell, nm.poly["XNF2"], 2.17, Y_CKI)
+    m1(cell, r(C0 - 0.08), r(Y_CKI - 0.08), g4[2], r(Y_CKI + 0.08))
+    # CKB: the clock inverter's pMOS drain (C6) by a jog to its nMOS drain (C5), up to a bar at y = 4.94
     # that runs to g3's and g1's pads.
     vline(cell, C6, pl.metal[8][1], 1.33)
     m1(cell, r(C5 - 0.08), 1.17, r(C6 + 0.08), 1.33)
-    vline(cell, C5, 1.17, 4.70)
-    g1 = pad(cell, nm.poly["XNC2"], G1, 4.62)
-    pad(cell, nm.poly["XND2"], 1.66, 4.62)
-    m1(cell, g1[0], 4.54, r(C5 + 0.08), 4.70)
+    vline(cell, C5, 1.17, r(Y_CKB + 0.08))
+    g1 = pad(cell, nm.poly["XNC2"], G1, Y_CKB)
+    pad(cell, nm.poly["XND2"], 1.66, Y_CKB)
+    m1(cell, g1[0], r(Y_CKB - 0.08), r(C5 + 0.08), r(Y_CKB + 0.08))
 
     # M, g2's pMOS part (XPF1): a pad under D's, Via1 on it, Metal2 to C4 and on to S1.
     pad(cell, pl.poly["XPF1"], 1.35, Y_M, caps="v")
     via(cell, 1.35, Y_M, island=True)
     # D, g2's nMOS part (XND1): a pad, a strap over N1 up to D's bar at y = 3.78.
-    d2 = pad(cell, nm.poly["XND1"], 1.35, 1.93)
+    d2 = pad(cell, nm.poly["XND1"], 1.35, 2.37)
     na = r((G2 + G3) / 2)
     m1(cell, d2[0], d2[1], r(na + 0.08), d2[3])
     vline(cell, na, d2[1], 3.885)
     # D, g5's pMOS part (XPD1): a pad beside C3's VDDL Cont, a strap over N2 up to the bar.
-    d5 = pad(cell, pl.poly["XPD1"], 2.65, 1.46)
+    d5 = pad(cell, pl.poly["XPD1"], 2.65, 2.35)
     nb = r((G4 + G5) / 2)
     m1(cell, r(nb - 0.08), d5[1], d5[2], d5[3])
     vline(cell, nb, d5[1], 3.885)
@@ -134,9 +169,13 @@ def route_master(cell, pl: Row, nm: Row, kn: Row) -> None:
     m1(cell, m5[0], 4.12, r(C4 + 0.08), 4.28)
     vline(cell, C4, pl.metal[6][1], 4.28)
     via(cell, C4, Y_M)
-    # MB: C2's drains; Via1 to MB's Metal2, which rises at g6 to its pad and runs on to S0.
-    vline(cell, C2, pl.metal[3][1], nm.metal[3][3])
+    # MB: C2's pMOS drain up to a Via1 on MB's Metal2, which rises at C2 to the nMOS drain (kept off D's
+    # straps on Metal1), at g6 to its pad, and runs on to S0.
+    vline(cell, C2, pl.metal[3][1], r(Y_MB + 0.145))
     via(cell, C2, Y_MB)
+    mb_n = r((nm.metal[3][1] + nm.metal[3][3]) / 2)
+    via(cell, C2, mb_n, island=True)
+    m2_drop(cell, C2, Y_MB, mb_n)
     pad(cell, nm.poly["XNM"], 3.33, 3.50, caps="v")
     via(cell, 3.30, 3.50, island="up")
     m2_drop(cell, 3.30, Y_MB, 3.50)
@@ -173,7 +212,7 @@ def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
 
     # M: S1's data gates (W1b, W1a) on a GatPoly bar under the nMOS, a pad on W1b on M's Metal2.
     # MB: S0's data gates (W0b, W0a) likewise, a pad on W0b, Metal2 up to MB's track.
-    for row, left, right, net_y, pad_y in ((s1, "XNW1B", "XNW1A", Y_M, Y_M), (s0, "XNW0B", "XNW0A", Y_MB, 2.05)):
+    for row, left, right, net_y, pad_y in ((s1, "XNW1B", "XNW1A", Y_M, Y_M), (s0, "XNW0B", "XNW0A", Y_MB, 2.12)):
         gl, gr = row.poly[left], row.poly[right]
         x = r((gl[0] + gl[2]) / 2 - 0.085)
         pad(cell, gl, x, pad_y, caps="v")

@@ -506,6 +506,43 @@ def table(names: list[str]) -> list[dict]:
     return rows
 
 
+def cin(path: Path, name: str) -> dict[str, float]:
+    """benches/cin_dfflc_mscc_1.sp and benches/cin_charge.py --pins d,clk at tt, as signoff runs the locked rows
+    cin_dfflc_mscc_1 and cin_clk_dfflc_mscc_1: D's and CLK's greatest charge over swing, fF (cb.deck_bench's
+    deck, with the post script's pins)."""
+    title, body = (cb.BENCHES / f"cin_{CELL}.sp").read_text().split("\n", 1)
+    body = body.replace(".endc", f"echo {spice.DONE_MARK}\n.endc")
+    job = spice.Job(f"{name}.cin_{CELL}.tt", f"{title}\n{cb.header_text(cb.tt(), path)}{body}")
+    result = spice.run(job, cb.RUNS / CELL / job.name)
+    return cb.figures(cb._post("cin_charge").report(result.log.read_text(), ("d", "clk")))
+
+
+def drawn(paths: list[tuple[str, Path]]) -> list[dict]:
+    """The table's figures of the drawn cell: each (name, netlist), the committed schematic and the netlist that
+    `signoff extract` writes from the layout. The cross-corner bench runs alone (it starts four ngspice runs of
+    its own); the other benches two at a time. CLK and D also from the cin bench (the locked rows' deck)."""
+    rows = []
+    for name, path in paths:
+        tasks = [lambda: cb.flop_row(path, CELL, (LOAD,), name)[LOAD],
+                 lambda: cb.flop_row(path, CELL, (LOAD,), name, corner="ss")[LOAD],
+                 lambda: cb.flop_constraints(path, CELL, name),
+                 lambda: cb.static(CELL, path, "tt", name),
+                 lambda: cb.static(CELL, path, "ss", name),
+                 lambda: cin(path, name)]
+        row, row_ss, cons, st_tt, st_ss, cin_f = cb.run_parallel(tasks, workers=2)
+        conv = cb.convert(CELL, path, name)
+        out = {"name": name, "netlist": str(path.relative_to(ROOT)), **row, "rise_ss_ps": row_ss["rise_ps"],
+               "fall_ss_ps": row_ss["fall_ps"], **{k: v for k, v in cons.items() if k != "reference_ps"},
+               "captures": int(conv["captures"]), "cross_tcq_max_ps": conv.get("tcq_max_ps"),
+               "cross_ps": {k: v for k, v in conv.items() if k.endswith("_ps") and k != "tcq_max_ps"},
+               "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
+               "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"],
+               "cin_d_ff": cin_f["d_ff"], "cin_clk_ff": cin_f["clk_ff"]}
+        print(json.dumps(out), flush=True)
+        rows.append(out)
+    return rows
+
+
 # The master's widths (and XNW1's) against setup: each variant is the named candidate with these changes.
 SWEEPS = {
     "cond_top_a": {
@@ -579,6 +616,8 @@ if __name__ == "__main__":
     parser.add_argument("--margin")
     parser.add_argument("--sweep", choices=sorted(SWEEPS))
     parser.add_argument("--kit", action="store_true", help="the tt row on the kit's sg13g2_dfrbp_1")
+    parser.add_argument("--drawn", nargs="+", metavar="NETLIST",
+                        help="the table's figures of these netlists of the cell (the schematic, the extracted netlist)")
     args = parser.parse_args()
     if args.search:
         search(args.search, CANDIDATES[args.start][1] if args.start else None)
@@ -592,5 +631,7 @@ if __name__ == "__main__":
         sweep(args.sweep)
     elif args.kit:
         kit_reference()
+    elif args.drawn:
+        drawn([(Path(p).stem + ("_extracted" if "extracted" in p else "_schematic"), Path(p).resolve()) for p in args.drawn])
     else:
         parser.print_help()

@@ -1,26 +1,39 @@
-* Fault stand-in for the cross-corner bench: dfflc_mscc_1's stand-in with cross-coupled VDDH pMOS of
-* 3.0/0.13 um (the stand-in's are 0.15/0.26 um), which the VDDL-driven write stacks cannot overpower.
-.subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS wst=2.0u wlp=3.0u llp=0.13u wln=0.30u
-XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XNC2 CKI CKB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPC2 CKI CKB VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XNT1 D CKB M VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPT1 D CKI M VDDL sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XNM1 MB M VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPM1 MB M VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XNM2 MF MB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPM2 MF MB VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XNT2 MF CKI M VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPT2 MF CKB M VDDL sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XNW1 SB M W1 VSS sg13_lv_nmos w={wst} l=0.13u ad={wst*0.34u} as={wst*0.34u} pd={2*wst+0.68u} ps={2*wst+0.68u}
-XNW2 W1 CKI VSS VSS sg13_lv_nmos w={wst} l=0.13u ad={wst*0.34u} as={wst*0.34u} pd={2*wst+0.68u} ps={2*wst+0.68u}
-XNW3 S MB W2 VSS sg13_lv_nmos w={wst} l=0.13u ad={wst*0.34u} as={wst*0.34u} pd={2*wst+0.68u} ps={2*wst+0.68u}
-XNW4 W2 CKI VSS VSS sg13_lv_nmos w={wst} l=0.13u ad={wst*0.34u} as={wst*0.34u} pd={2*wst+0.68u} ps={2*wst+0.68u}
-XPL1 SB S VDDH VDDH sg13_lv_pmos w={wlp} l={llp} ad={wlp*0.34u} as={wlp*0.34u} pd={2*wlp+0.68u} ps={2*wlp+0.68u}
-XNL1 SB S VSS VSS sg13_lv_nmos w={wln} l=0.13u ad={wln*0.34u} as={wln*0.34u} pd={2*wln+0.68u} ps={2*wln+0.68u}
-XPL2 S SB VDDH VDDH sg13_lv_pmos w={wlp} l={llp} ad={wlp*0.34u} as={wlp*0.34u} pd={2*wlp+0.68u} ps={2*wlp+0.68u}
-XNL2 S SB VSS VSS sg13_lv_nmos w={wln} l=0.13u ad={wln*0.34u} as={wln*0.34u} pd={2*wln+0.68u} ps={2*wln+0.68u}
-XNO Q SB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
-XPO Q SB VDDH VDDH sg13_lv_pmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+* Fault stand-in for the cross-corner bench: dfflc_mscc_1's stand-in with the keepers of U1 and U0 (XPK1,
+* XPK0) at 3.0/0.13 um (the stand-in's are 0.30/1.01 and 0.30/1.80 um), which the VDDL-gated discharge
+* paths cannot overpower.
+.subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS
+XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNC2 CKI CKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPC2 CKI CKB VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1
+XND1 N1 D VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XND2 MB CKB N1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XPD1 P1 D VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
+XPD2 MB CKI P1 VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
+XNM M MB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XPM M MB VDDL VDDL sg13_lv_pmos w=1.40u l=0.13u ng=2
+XNF1 N2 M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNF2 MB CKI N2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPF1 P2 M VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPF2 MB CKB P2 VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=3.00u l=0.13u ng=3
+XPR1 U1 QB VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=3.00u l=0.13u ng=3
+XPR0 U0 Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNZ Z U0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPZ Z U0 VDDH VDDH sg13_lv_pmos w=0.60u l=0.13u ng=1
+XPQ Q U1 VDDH VDDH sg13_lv_pmos w=1.50u l=0.13u ng=2
+XNQ Q Z VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=2
+XNQB QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPQB QB Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPK Q QB KP VDDH sg13_lv_pmos w=0.38u l=0.13u ng=1
+XPK2 KP Z VDDH VDDH sg13_lv_pmos w=0.38u l=0.13u ng=1
+XNK Q QB KN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNK2 KN U1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNU1 A1 QB B1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=2
+XNW1 B1 M VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNU0 A0 Q B0 VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XNW0 B0 MB VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=2
 .ends dfflc_mscc_1

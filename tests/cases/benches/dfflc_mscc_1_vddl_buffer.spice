@@ -1,32 +1,45 @@
-* Fault stand-in for the static bench: dfflc_mscc_1's stand-in with its output inverter driven through a
-* two-inverter VDDL buffer of SB (SBL). Q = D at the rising edge of CLK still holds, but SBL is a
-* VDDL-swing node on the gate of the VDDH pMOS XPO (Library design, section 2, R3; second review of the plan,
-* case 1): with SBL high at VDDL, XPO leaks against XNO. Raising D and CLK alone would leave SBL at VDDL.
-.subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS wst=2.0u wlp=0.15u llp=0.26u wln=0.30u
-XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XNC2 CKI CKB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPC2 CKI CKB VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XNT1 D CKB M VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPT1 D CKI M VDDL sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XNM1 MB M VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPM1 MB M VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XNM2 MF MB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPM2 MF MB VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u
-XNT2 MF CKI M VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XPT2 MF CKB M VDDL sg13_lv_pmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XNW1 SB M W1 VSS sg13_lv_nmos w={wst} l=0.13u ad={wst*0.34u} as={wst*0.34u} pd={2*wst+0.68u} ps={2*wst+0.68u}
-XNW2 W1 CKI VSS VSS sg13_lv_nmos w={wst} l=0.13u ad={wst*0.34u} as={wst*0.34u} pd={2*wst+0.68u} ps={2*wst+0.68u}
-XNW3 S MB W2 VSS sg13_lv_nmos w={wst} l=0.13u ad={wst*0.34u} as={wst*0.34u} pd={2*wst+0.68u} ps={2*wst+0.68u}
-XNW4 W2 CKI VSS VSS sg13_lv_nmos w={wst} l=0.13u ad={wst*0.34u} as={wst*0.34u} pd={2*wst+0.68u} ps={2*wst+0.68u}
-XPL1 SB S VDDH VDDH sg13_lv_pmos w={wlp} l={llp} ad={wlp*0.34u} as={wlp*0.34u} pd={2*wlp+0.68u} ps={2*wlp+0.68u}
-XNL1 SB S VSS VSS sg13_lv_nmos w={wln} l=0.13u ad={wln*0.34u} as={wln*0.34u} pd={2*wln+0.68u} ps={2*wln+0.68u}
-XPL2 S SB VDDH VDDH sg13_lv_pmos w={wlp} l={llp} ad={wlp*0.34u} as={wlp*0.34u} pd={2*wlp+0.68u} ps={2*wlp+0.68u}
-XNL2 S SB VSS VSS sg13_lv_nmos w={wln} l=0.13u ad={wln*0.34u} as={wln*0.34u} pd={2*wln+0.68u} ps={2*wln+0.68u}
-XNB1 SBN SB VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XPB1 SBN SB VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u
-XNB2 SBL SBN VSS VSS sg13_lv_nmos w=0.42u l=0.13u
-XPB2 SBL SBN VDDL VDDL sg13_lv_pmos w=0.64u l=0.13u
-XNO Q SBL VSS VSS sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u
-XPO Q SBL VDDH VDDH sg13_lv_pmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u
+* Fault stand-in for the static bench: dfflc_mscc_1's stand-in with Q's pMOS XPQ driven through a
+* two-inverter VDDL buffer of U1 (U1N, U1L). Q = D at the rising edge of CLK still holds, but U1L is a
+* VDDL-swing node on the gate of the VDDH pMOS XPQ (Library design, section 2, R3; second review of the plan,
+* case 1): U1 stands high between edges, so U1L sits at VDDL and XPQ leaks against XNQ while Q is low.
+* Raising D and CLK alone would leave U1L at VDDL.
+.subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS
+XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNC2 CKI CKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPC2 CKI CKB VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1
+XND1 N1 D VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XND2 MB CKB N1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XPD1 P1 D VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
+XPD2 MB CKI P1 VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
+XNM M MB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
+XPM M MB VDDL VDDL sg13_lv_pmos w=1.40u l=0.13u ng=2
+XNF1 N2 M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNF2 MB CKI N2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPF1 P2 M VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPF2 MB CKB P2 VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.30u l=1.01u ng=1
+XPR1 U1 QB VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.30u l=1.80u ng=1
+XPR0 U0 Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNZ Z U0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPZ Z U0 VDDH VDDH sg13_lv_pmos w=0.60u l=0.13u ng=1
+XPQ Q U1L VDDH VDDH sg13_lv_pmos w=1.50u l=0.13u ng=2
+XNB1 U1N U1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPB1 U1N U1 VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1
+XNB2 U1L U1N VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPB2 U1L U1N VDDL VDDL sg13_lv_pmos w=0.90u l=0.13u ng=1
+XNQ Q Z VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=2
+XNQB QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPQB QB Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPK Q QB KP VDDH sg13_lv_pmos w=0.38u l=0.13u ng=1
+XPK2 KP Z VDDH VDDH sg13_lv_pmos w=0.38u l=0.13u ng=1
+XNK Q QB KN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNK2 KN U1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNU1 A1 QB B1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=2
+XNW1 B1 M VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2
+XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNU0 A0 Q B0 VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XNW0 B0 MB VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=2
 .ends dfflc_mscc_1
