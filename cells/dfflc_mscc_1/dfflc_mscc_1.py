@@ -63,8 +63,8 @@ P_BOTTOM = 0.38  # VDDL pMOS Activ bottom: its lowest Cont keeps its Metal1 M1.b
 N_TOP = t.NMOS_BAND[1]  # 3.19
 H_TOP = t.PMOS_HIGH_BAND[1]  # 4.98
 # Metal2 tracks (centres).
-Y_M, Y_MB, Y_A, Y_U0, Y_Q, Y_QB, Y_U1, Y_Z = 1.70, 2.40, 2.85, 3.50, 3.95, 4.40, 4.83, 1.45
-Y_QBL = 2.30  # QB below the nMOS, from QB's drain to g2
+Y_M, Y_MB, Y_A, Y_U0, Y_Q, Y_U1, Y_Z = 1.70, 2.40, 2.85, 3.50, 3.95, 4.83, 1.70
+Y_QB = 2.15  # QB below the nMOS: S1's XNU1a, QB's drain, g2 (XNK)
 Y_CKI, Y_CKB = 4.56, 4.94  # the master's CKI and CKB bars (Metal1), above D's pin bar
 
 
@@ -229,17 +229,20 @@ def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
         cell.rect("GatPoly", (g[0], 1.0, g[2], r(g[1] + 0.02)))
 
     # Q on S0: XNU0b (with XPK1) and XNU0a (with XPR0) on a GatPoly bar over the nMOS; a pad on Q's Metal2.
-    # QB on S1: XNU1b (with XPK0) and XNU1a (with XPR1) likewise; a pad on QB's Metal2; the bar reaches
-    # up to XPK0's GatPoly, QB too, so that no notch is left between them.
-    for row, left, right, net_y, bar_top in ((s0, "XNU0B", "XNU0A", Y_Q, r(Y_Q + 0.065)),
-                                             (s1, "XNU1B", "XNU1A", Y_QB, hk.poly["XPK0"][1] + 0.02)):
-        gl, gr = row.poly[left], row.poly[right]
-        x = r((gl[0] + gl[2]) / 2)
-        pad(cell, gl, x, net_y)
-        cell.rect("GatPoly", (gl[0], r(net_y - 0.065), gr[2], r(bar_top)))
-        via(cell, x, net_y, island=True)
+    gl, gr = s0.poly["XNU0B"], s0.poly["XNU0A"]
+    x = r((gl[0] + gl[2]) / 2)
+    pad(cell, gl, x, Y_Q)
+    cell.rect("GatPoly", (gl[0], r(Y_Q - 0.065), gr[2], r(Y_Q + 0.065)))
+    via(cell, x, Y_Q, island=True)
     hline(cell, Y_Q, S0["U0B"], OT["X1"], "Metal2")
-    hline(cell, Y_QB, S1["U1B"], QI["QB"], "Metal2")
+    # QB on S1: XNU1b (with XPK0) and XNU1a (with XPR1) on a GatPoly bar over the nMOS that reaches up to
+    # XPK0's GatPoly (QB too), so that no notch is left between them; a pad on XNU1a under the nMOS, on
+    # QB's Metal2 there (kept off U1's Metal2 along the top).
+    gl, gr = s1.poly["XNU1B"], s1.poly["XNU1A"]
+    cell.rect("GatPoly", (gl[0], r(4.40 - 0.065), gr[2], r(hk.poly["XPK0"][1] + 0.02)))
+    x = r((gr[0] + gr[2]) / 2 + 0.085)
+    pad(cell, gr, x, Y_QB, caps="v")
+    via(cell, x, Y_QB, island=True)
 
     # U0: the keeper's drain down to S0's nMOS drain; Metal2 to the output's U0 gate (XNZ, XPZ).
     u0k = hk.metal[2]
@@ -266,13 +269,13 @@ def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
     cell.rect("GatPoly", (g3p[0], 4.03, g4p[2], 4.16))
     cell.rect("GatPoly", (g4p[0], 4.03, g4p[2], r(g4p[1] + 0.02)))
 
-    # QB: the inverter's drains on one line; Metal2 on top to S1's pad, Metal2 below to g2's pad.
-    vline(cell, QI["QB"], r(Y_QBL - 0.145), qp.metal[0][3])
+    # QB: the inverter's drains on one line, down to QB's Metal2 under the nMOS, which runs from S1's
+    # XNU1a to g2's pad (XNK, XPK).
+    vline(cell, QI["QB"], r(Y_QB - 0.145), qp.metal[0][3])
     via(cell, QI["QB"], Y_QB)
-    via(cell, QI["QB"], Y_QBL)
-    pad(cell, on.poly["XNK"], OT["G2"], Y_QBL, caps="v")
-    via(cell, OT["G2"], Y_QBL, island=True)
-    hline(cell, Y_QBL, QI["QB"], OT["G2"], "Metal2")
+    pad(cell, on.poly["XNK"], OT["G2"], Y_QB, caps="v")
+    via(cell, OT["G2"], Y_QB, island=True)
+    hline(cell, Y_QB, r((s1.poly["XNU1A"][0] + s1.poly["XNU1A"][2]) / 2 + 0.085), OT["G2"], "Metal2")
 
     # Z: the drains on one line; Metal2 below to the pads of g1 (XNQ_a, XPK2) and g4's nMOS part (XNQ_b).
     vline(cell, OT["Z"], r(Y_Z - 0.145), op.metal[0][3])
