@@ -4,29 +4,31 @@ The schematic (dfflc_mscc_1.spice, the circuit cond_top_d) is written apart; LVS
 right, in columns that the bands share (a VDDL gate's pMOS under its nMOS, a VDDH gate's pMOS over it):
 
 - Master and clocks, VDDL pMOS under nMOS: [CKI | CKB | VDDL/VSS | g2 | - | CKB | MB | CKI | - | g5 | VDDL/VSS |
-  MB | M | MB | VDDL (nMOS: CKB) | CLK | CKB (nMOS: VSS)]: XPC2 over XNC2, then the two clocked inverters with
+  MB | M | MB | VDDL (nMOS: CKB) | CLK | CKB (nMOS: VSS)]: XPC2 under XNC2, then the two clocked inverters with
   their MB shared, each clock gate (CKB, CKI) on one GatPoly line through both bands: g2 is XPF1 (M) under
   XND1 (D), g5 XPD1 (D) under XNF1 (M), each cut between the bands with a pad on each part. Then XPM (two
-  fingers) over XNM and the slot under XPM's second finger, then XPC1 under XNC1 (CLK), whose nMOS is drawn
+  fingers) under XNM, no nMOS over XPM's second finger, then XPC1 under XNC1 (CLK), whose nMOS is drawn
   the other way round so that its VSS source lies beside the pMOS and not over it.
 - Slave, nMOS only with the VDDH keepers over them: S0 [A0 | U0b | - | W0b | VSS | W0a | - | U0a | A0 | T0 | U0]
   (XNU0 and XNW0 as two chains, XNT0 at U0), S1 likewise for U1; over them one VDDH row
   [U1 | XPK1 | VDDH | XPR0 | U0 | XPK0 | VDDH | XPR1 | U1], each keeper on the GatPoly line of an XNU of its
   own gate net (XPK1 and XPR0 on U0b, U0a: Q; XPK0 and XPR1 on U1b, U1a: QB).
-- QB's inverter [QB | Q | VSS/VDDH], then the output [Z | U0 | S | Z | Q (nMOS), KP | QB | KN, Q (pMOS) | U1 |
-  S | g4 | Q]: XNZ under XPZ; XNQ's first finger under XPK2 (Z); XNK under XPK (QB); XNK2 under XPQ's first
-  finger (U1); g4, XNQ's second finger (Z) under XPQ's second (U1), cut between the bands.
+- QB's inverter [QB | Q | VSS/VDDH] (XNQB under XPQB); then the output, nMOS [Z | U0 | VSS | Z | Q | QB | - |
+  U1 | VSS | Z | Q] under VDDH pMOS [Z | U0 | VDDH | Z | - | QB | Q | U1 | VDDH | U1 | Q]: XNZ under XPZ (U0),
+  XNQ's first finger under XPK2 (Z), XNK under XPK (QB), XNK2 under XPQ's first finger (U1); the last gate,
+  XNQ's second finger (Z) under XPQ's second (U1), is cut between the bands.
 
 Wiring. The wide supply diffusions C1 and C3 carry the nMOS's VSS Cont and strap at one side and the VDDL
 pMOS's Cont at the other, so that the strap crosses the VDDL band over uncontacted diffusion. The master's
-nets are on Metal1: D runs over N1 and N2 to a bar above the nMOS (the pin), CKI and M on bars at y = 4.20,
-CKB at 4.62; M leaves the master on Metal2 at y = 1.45 from g2's pMOS pad and C4 to S1's data gates, MB at
-y = 2.40 from C2 (and g6's pad) to S0's. CLK's pin is g8's pad above the nMOS; g8 reaches T0 and T1 by a
-GatPoly line under the VDDL band of the slave (y = 0.95 to 1.08), which holds no device there. Over the slave,
-Metal2: A0 and A1 at 2.85 over the nMOS, U0 at 3.50, Q at 3.95, QB at 4.40, U1 at 4.83 (on the keepers'
-drains); below the nMOS, QB at 2.30 to XNK and Z at 1.45 to the output's nMOS gates. Q's drains are one
-Metal1 piece under the output's pMOS and, at the right side, the pin. Every nMOS source in the slave has
-its own strap to VSS, every VDDH source its own to VDDH.
+nets are on Metal1: D's two gate parts reach a bar above the nMOS (the pin) by straps over N1 and N2; CKI
+and M run on bars at y = 4.56 and 4.20, CKB at 4.94. M leaves the master on Metal2 at y = 1.70 (from g2's
+pMOS pad and C4) to S1's data gates; MB on Metal2 at 2.40 (from C2, whose nMOS drain it reaches on Metal2,
+off D's straps, and from g6's pad) to S0's. CLK's pin is g8's pad above the nMOS; g8 reaches T0 and T1 by a
+GatPoly line under the VDDL band of the slave (y = 0.95 to 1.08), which holds no device there. Over the
+slave, Metal2: A0 and A1 at 2.85 over the nMOS, U0 at 3.50, Q at 3.95, U1 at 4.83 (on the keepers'
+drains); under the nMOS, QB at 2.15 (S1's XNU1a, QB's drains, XNK) and Z at 1.70 (the output's nMOS gates).
+Q's drains are one Metal1 piece under the output's pMOS and, at the right side, the pin. Every nMOS source
+in the slave has its own strap to VSS, every VDDH source its own to VDDH.
 
 Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48, y of
 0.42 from the cell's origin) whose Metal1 enclosure lies inside it, clear of the cell's Metal2: D at
