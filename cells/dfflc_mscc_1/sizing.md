@@ -1,7 +1,9 @@
-# dfflc_mscc_1: how the first sizes were chosen
+# dfflc_mscc_1: how the sizes were chosen, and the drawn cell
 
-These are first sizes: capture at every corner with margin, then the least clock-to-Q at tt. Minimum-EDP
-sizing comes later (the energy-delay sweep, Library design, section 12, use case 2).
+The cell's circuit is now the study's cond_top_d (section "Both output edges fast"), drawn on 32 sites (section
+"The drawn cell"). The sections before them record the first circuit, the cross-coupled converter, and its
+first sizes: capture at every corner with margin, then the least clock-to-Q at tt. Minimum-EDP sizing comes
+later (the energy-delay sweep, Library design, section 12, use case 2).
 
 ## Circuit
 
@@ -320,3 +322,78 @@ Figures (schematic), 2026-12-20:
   (U0 dipped to 0.79 V, Z stayed under 0.02 V, in a transient written apart at tt; not committed).
 - Not run: the ff corner, mismatch, energy, setup and hold at slews other than 10 ps, loads other than 17 fF,
   the characterisation and the Liberty.
+
+## The drawn cell (issue 11, item 1)
+
+The schematic `dfflc_mscc_1.spice` is the study's deck cond_top_d with XNU1 and XNW1 (and XNU0, XNW0) written
+as the two chains that the layout draws: XNU1A over XNW1A and XNU1B over XNW1B, A1 shared and B1A, B1B apart
+(38 devices). The layout `dfflc_mscc_1.py` (its docstring gives the floorplan and the wiring) draws the master
+and both clock inverters with each VDDL gate's pMOS under its nMOS, and the slave's nMOS with the VDDH keepers
+on the GatPoly lines of the XNU gates of their own nets; the rows are drawn by `anysupply/rows.py`, which lets
+neighbouring gates differ in width (the Activ steps Act.c from the wider gate).
+
+### Area and the drawn checks
+
+32 sites, 15.36 x 5.46 um, 83.87 um2 (the cell before: 38 sites, 99.59 um2; sg13g2_dfrbp_1: 29 sites of
+3.78 um, 52.62 um2). `signoff run signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`,
+2026-12-20 08:42 UTC: every item of the six checks passed; pex gives 23.9 fF of wiring (the cell before:
+28.05 fF). `make lef CELL=dfflc_mscc_1` (pin-access): CLK 2 points, D 2, Q 3.
+
+The aim of at most 28 sites is not met. The nMOS band sets the width: 24 gates, Act.c steps where series
+gates differ in width (XNU0 0.60 over XNW0 0.75, XNU1 0.75 over XNW1 1.00: 0.30 um of diffusion in place of
+0.18, four times), the master's two wide supply diffusions that carry a VSS strap beside the VDDL pMOS's Cont
+(0.34 um each), and one gate cut between the bands in the output (XNQ's second finger under XPQ's second).
+The site estimate (28) counted Activ only.
+
+### Figures, schematic beside extracted
+
+`python studies/mscc/fastedge.py --drawn NETLIST` (2026-12-20, 08:40 and 08:41 UTC): the characteriser's table
+row (17 fF, CLK slew 50 ps, D slew 50 ps) at tt and ss, its setup and hold searches at tt (10 ps slews, steps
+of about 8 ps), the cross-corner bench benches/convert_lcff.py, the static bench at tt and ss, and the cin
+bench (benches/cin_dfflc_mscc_1.sp with benches/cin_charge.py --pins d,clk) at tt. The extracted netlist is
+`signoff extract signoff/anysupply.toml dfflc_mscc_1` of the committed layout.
+
+| figure | schematic | extracted | aim or bound |
+|---|---|---|---|
+| clock-to-Q, Q rising / falling, tt | 222.5 / 217.1 ps | 281.2 / 277.2 ps | 250 ps (aim) |
+| the same at ss | 373.3 / 359.2 ps | 487.9 / 472.4 ps | - |
+| setup, D rising / falling, tt | 361.4 / 353.5 ps | 394.6 / 343.8 ps | 350 ps (aim) |
+| hold, D rising / falling, tt | -41.0 / -135.7 ps | -22.4 / -52.9 ps | - |
+| CLK, the cin bench's greatest edge, tt | 2.56 fF | 3.86 fF | 3 fF (locked row cin_clk_dfflc_mscc_1) |
+| D, the same | 2.57 fF | 3.28 fF | 3 fF (locked row cin_dfflc_mscc_1) |
+| cross corner (sf, -40 C and 125 C, CLK 100 ps and 1.5 ns) | captures, slowest 1768 ps | captures, slowest 1956 ps | captures |
+| static VDDH current ratio, tt / ss | 1.00 / 1.00 | 1.00 / 1.00 | 10 (locked) |
+| worst static VDDH current, tt / ss | 0.22 / 1.36 nA | 0.22 / 1.36 nA | 10 nA |
+
+The study's deck itself gives setup 337 / 337 ps on the same search; the cell's schematic, with its chains
+split, 361 / 354 ps; the split deck merged again into two-finger devices, 345 / 337 ps (a run written apart,
+not committed). Two single-finger devices take larger default junctions than one two-finger device, and the
+search moves in steps of about 8 ps.
+
+The extracted netlist with its wiring capacitors removed (a run written apart, not committed) gives 193.0 /
+185.3 ps, CLK 1.95 fF and D 1.83 fF: the difference from the schematic is the wiring. Per net (the extracted
+netlist's capacitors, summed): CLK 1.72 fF, of which 0.62 fF to VDDL and 0.57 fF to VSS, most of it the GatPoly
+line from g8 under the slave to T0 and T1; D 1.17 fF, of which 0.35 fF to MB, whose swing opposes D's while the
+master is transparent, along D's straps over N1 and N2 beside MB's drain; U1 2.46 fF, of which 0.77 fF to Q
+(U1's Metal2 over the output) and 0.68 fF to VDDH (U1's Metal2 along the top, 9 um from the keeper XPK1 at
+the left of the slave); U0 2.21 fF, of which 1.06 fF to Q (U0's and Q's Metal2 side by side); Z 2.11 fF; M
+3.51 fF; MB 2.50 fF.
+
+Three changes of the layout were measured on the way (the quick rows of `fastedge.py`'s table row and cin
+bench, 2026-12-20): D's pads moved up beside the nMOS and MB's nMOS drain put on Metal2, off D's straps, and
+the CKI and CKB bars raised away from D's bar: D 3.83 to 3.28 fF; Z's lower Metal2 lifted off the VDDL rail
+and QB taken off the Metal2 beside U1's: Q rising 291.5 to 281.2 ps.
+
+### Not met, not run, weaknesses
+
+- Not met on the extracted cell at tt: clock-to-Q 281 / 277 ps (aim 250), setup 395 ps for D rising (aim
+  350), CLK 3.86 fF and D 3.28 fF (locked bound 3 fF each). D was 2.13 fF on the cell before: the new circuit's
+  D devices are wider (XND1 0.60, XPD1 0.84 against 0.45, 0.60) and D's wiring is 1.2 fF; the locked row
+  cin_dfflc_mscc_1 now fails, and is listed in signoff/pending.
+- The wiring, not the devices, carries the misses (the run without wiring capacitors above). The long
+  runs are U1's Metal2 to the keeper XPK1 at the slave's left end, CLK's GatPoly line under the slave, and M's
+  and MB's Metal2 from the master to the data gates; a slave with the clocked nMOS beside the clock inverter
+  and the keepers beside their own node would shorten the first two.
+- Not run: the ff corner, mismatch, energy, setup and hold at slews other than 10 ps, loads other than 17 fF,
+  the capture at the cross corner with the discharge nMOS at 75% of their width on the drawn cell (run on the
+  study's schematic only), the block's routing with the redrawn cell.
