@@ -16,11 +16,11 @@ module dfflc_mscc_1 (
   always @(posedge CLK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.177, 0.518);  // rising_edge
-    // Checks: the larger of rise_constraint and fall_constraint at index_1[1] = 0.2 ns (D slew) and index_2[1] = 0.2 ns (CLK slew): setup fall_constraint, hold rise_constraint.
-    $setuphold(posedge CLK, D, 0.749, -0.312);
-    $width(posedge CLK, 0.228);
-    $width(negedge CLK, 1.044);
+    (posedge CLK => (Q +: D)) = (0.259, 0.263);  // rising_edge
+    // Checks: the larger of rise_constraint and fall_constraint at index_1[1] = 0.2 ns (D slew) and index_2[1] = 0.2 ns (CLK slew): setup rise_constraint, hold rise_constraint.
+    $setuphold(posedge CLK, D, 0.378, -0.030);
+    $width(posedge CLK, 0.261);
+    $width(negedge CLK, 0.745);
   endspecify
 endmodule
 `endcelldefine
