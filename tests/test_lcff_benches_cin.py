@@ -169,7 +169,8 @@ SCHEMATICS = [("dfflc_mscc_1", "cells/dfflc_mscc_1/dfflc_mscc_1.spice"), ("dfflc
 
 @pytest.mark.parametrize("cell", ["dfflc_mscc_1", "dfflc_phl_1"])
 def test_standin_gives_eight_held_edges_a_pin(cases, tmp_path, cell):
-    """The study's provisional sizes (write stacks and MN2-MN3 of 2 to 3 um) load D with some 6 to 7 fF."""
+    """The stand-ins load D over the bound: MSCC's input clocked inverter at twice the cell's width, PHL's
+    provisional sizes."""
     edges = cc.read_edges(run_deck(cases, cell, f"{cell}_standin.spice", CORNERS[0], tmp_path), PINS)
     assert len(edges["d"]) == 8 and cc.greatest(edges["d"])[1] > LIMIT
     assert sorted(edges["clk"]) == sorted(f"q{q}_d{d}_{e}" for q in (0, 1) for d in (0, 1) for e in ("rise", "fall"))

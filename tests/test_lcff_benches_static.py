@@ -147,8 +147,10 @@ def second_current(cases, cell, netlist, corner, vddl, state, folder) -> float:
     stored, clk, d = (int(part[-1]) for part in state.split("_"))
     out_high = bool(stored) != (cell == "dfflc_phl_1")
     vh = corner.vddh
-    if cell == "dfflc_mscc_1":  # QB = !Q; U1 and U0 stand high between edges, so Z = !U0 is low
+    outer = {}
+    if cell == "dfflc_mscc_1":  # Q, a port, and QB = !Q; U1 and U0 stand high between edges, so Z = !U0 is low
         nodes = {"qb": vh * (1 - stored), "u1": vh, "u0": vh, "z": 0.0}
+        outer = {"pin_o": vh * stored}
     else:  # QN = !X; X holds D; XB = !X
         nodes = {"x": vh * stored, "xb": vh * (1 - stored)}
     text = (cases / "benches" / "lcff_static_second_op.sp").read_text()
@@ -161,7 +163,7 @@ def second_current(cases, cell, netlist, corner, vddl, state, folder) -> float:
         "@CLK@": f"{vddl * clk}",
         "@D@": f"{vddl * d}",
         "@CELLNAME@": cell,
-        "@NODESET@": " ".join(f"v(xcell.{n})={v}" for n, v in nodes.items()),
+        "@NODESET@": " ".join([f"v(xcell.{n})={v}" for n, v in nodes.items()] + [f"v({n})={v}" for n, v in outer.items()]),
     }.items():
         text = text.replace(key, value)
     log = ngspice(text, folder)

@@ -3,16 +3,18 @@
 * studies/mscc/dfflc_mscc_1_cond_top_d.spice (its two-finger devices as such) under the cell's name and
 * ports: VDDL clock inverters and master (clocked inverters), two conditionally discharged VDDH nodes U1
 * and U0 with weak keepers, Z = !U0, Q's drivers XPQ (gate U1) and XNQ (gate Z), QB = !Q and Q's keeper
-* chains. Every VDDH pMOS gate (U1, U0, Z, Q, QB) is VDDH-swing in each static state.
+* chains. Every VDDH pMOS gate (U1, U0, Z, Q, QB) is VDDH-swing in each static state. Its input clocked
+* inverter (XND1, XND2, XPD1, XPD2) is twice the study's width, so that D loads the cin bench over its 3 fF
+* bound (a case past the limit); the bench tests take the cell's own schematic beside it.
 .subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS
 XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNC2 CKI CKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPC2 CKI CKB VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1
-XND1 N1 D VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XND2 MB CKB N1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XPD1 P1 D VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
-XPD2 MB CKI P1 VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
+XND1 N1 D VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XND2 MB CKB N1 VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XPD1 P1 D VDDL VDDL sg13_lv_pmos w=1.68u l=0.13u ng=2
+XPD2 MB CKI P1 VDDL sg13_lv_pmos w=1.68u l=0.13u ng=2
 XNM M MB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 XPM M MB VDDL VDDL sg13_lv_pmos w=1.40u l=0.13u ng=2
 XNF1 N2 M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1

@@ -8,10 +8,10 @@ XNC1 CKB CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPC1 CKB CLK VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNC2 CKI CKB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPC2 CKI CKB VDDL VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1
-XND1 N1 D VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XND2 MB CKB N1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XPD1 P1 D VDDL VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
-XPD2 MB CKI P1 VDDL sg13_lv_pmos w=0.84u l=0.13u ng=1
+XND1 N1 D VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XND2 MB CKB N1 VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
+XPD1 P1 D VDDL VDDL sg13_lv_pmos w=1.68u l=0.13u ng=2
+XPD2 MB CKI P1 VDDL sg13_lv_pmos w=1.68u l=0.13u ng=2
 XNM M MB VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1
 XPM M MB VDDL VDDL sg13_lv_pmos w=1.40u l=0.13u ng=2
 XNF1 N2 M VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
