@@ -7,6 +7,7 @@ their figures, on schematics (cells/dfflc_mscc_1/sizing.md, "Both output edges f
     .venv/bin/python studies/mscc/fastedge.py --sweep NAME          # SWEEPS[NAME]: the master's widths against setup
     .venv/bin/python studies/mscc/fastedge.py --kit                 # the tt row on the kit's sg13g2_dfrbp_1
     .venv/bin/python studies/mscc/fastedge.py --write NAME          # CANDIDATES[NAME] as studies/mscc/dfflc_mscc_1_NAME.spice
+    .venv/bin/python studies/mscc/fastedge.py --drawn NETLIST ...   # the table's figures of the drawn cell's netlists
 
 The search minimises the slower clock-to-Q edge at tt (17 fF, CLK slew 50 ps), with a penalty of 1000 ps for
 a miss at the cross corner (-40 C, CLK slew 100 ps; the discharge devices of MARGIN_KEYS at MARGIN = 75% of
@@ -14,7 +15,8 @@ their width) and of 1000 ps a fF over CLK_SEARCH_FF or D_SEARCH_FF. It is determ
 its count is bounded (STEPS x MAX_ROUNDS batches).
 
 Topologies (each output edge follows a falling internal node):
-- mscc: the committed cell, cells/dfflc_mscc_1/dfflc_mscc_1.spice (the baseline).
+- mscc: the first circuit, the cell before issue 11's redraw, kept as studies/mscc/dfflc_mscc_1_first.spice
+  (the baseline).
 - pullup: the committed slave, written from one side, with a conditional pull-up: M and CLK pull SB low as today;
   for a 0, MB2, S and CLK discharge U, and U's strong VDDH pMOS raises SB. U's discharge stops when S falls.
   Q = !SB. Q rises after SB falls, falls after U falls.
@@ -58,7 +60,8 @@ from anysupply import celldesc, cellnetlist, flipflop, spice  # noqa: E402  (on 
 CELL = "dfflc_mscc_1"
 PORTS = "CLK D Q VDDH VDDL VSS"
 LOAD = 17e-15
-COMMITTED = ROOT / "cells" / CELL / f"{CELL}.spice"
+# The first circuit (the table's row "mscc"): the cell's schematic before issue 11's redraw, kept as a study deck.
+COMMITTED = HERE / f"{CELL}_first.spice"
 SCRATCH = cb.RUNS / CELL / "netlists"
 # The search's bounds on the schematic: CLK and D at most 3 fF on the drawn cell (the lock), less room
 # for the layout's wiring on each pin. On the cells drawn with short pins the extracted input capacitance
@@ -466,7 +469,7 @@ def margin(name: str) -> None:
         print(line(n, f))
 
 
-# The committed schematic on the template's bands, diffusion shared where two neighbours share a net (the
+# The first circuit (COMMITTED) on the template's bands, diffusion shared where two neighbours share a net (the
 # redraw of issue 11, item 1): the estimate that the candidates' is compared with.
 COMMITTED_BANDS = {
     "pl": "XPC1 XPD2-XPD1|XPF1-XPF2 XPM|XPB",
@@ -476,7 +479,7 @@ COMMITTED_BANDS = {
 
 
 def table(names: list[str]) -> list[dict]:
-    """Every figure of each named candidate ('mscc' is the committed cell)."""
+    """Every figure of each named candidate ('mscc' is the first circuit, the cell before issue 11's redraw)."""
     rows = []
     for name in names:
         if name == "mscc":
