@@ -389,7 +389,11 @@ and QB taken off the Metal2 beside U1's: Q rising 291.5 to 281.2 ps.
 - Not met on the extracted cell at tt: clock-to-Q 281 / 277 ps (aim 250), setup 395 ps for D rising (aim
   350), CLK 3.86 fF and D 3.28 fF (locked bound 3 fF each). D was 2.13 fF on the cell before: the new circuit's
   D devices are wider (XND1 0.60, XPD1 0.84 against 0.45, 0.60) and D's wiring is 1.2 fF; the locked row
-  cin_dfflc_mscc_1 now fails, and is listed in signoff/pending.
+  cin_dfflc_mscc_1 now fails, and is listed in signoff/pending. `signoff run signoff/anysupply.toml --only
+  spec,arcs,rebuilt,logic,liberty` (2026-12-20 09:08 UTC) gives D 3.28 fF at tt and 3.18 fF at ss, CLK 3.86 and
+  3.80 fF; the static, leak and convert rows pass; arcs, rebuilt, logic and liberty pass. On the extracted
+  netlist with the input clocked inverter (XND1, XND2, XPD1, XPD2) at 80% of its width (a run written apart,
+  not committed), D is 2.91 fF and setup 446 / 425 ps: the bound can be met at the cost of setup.
 - The wiring, not the devices, carries the misses (the run without wiring capacitors above). The long
   runs are U1's Metal2 to the keeper XPK1 at the slave's left end, CLK's GatPoly line under the slave, and M's
   and MB's Metal2 from the master to the data gates; a slave with the clocked nMOS beside the clock inverter
