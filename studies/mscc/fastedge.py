@@ -7,6 +7,7 @@ their figures, on schematics (cells/dfflc_mscc_1/sizing.md, "Both output edges f
     .venv/bin/python studies/mscc/fastedge.py --sweep NAME          # SWEEPS[NAME]: the master's widths against setup
     .venv/bin/python studies/mscc/fastedge.py --kit                 # the tt row on the kit's sg13g2_dfrbp_1
     .venv/bin/python studies/mscc/fastedge.py --write NAME          # CANDIDATES[NAME] as studies/mscc/dfflc_mscc_1_NAME.spice
+    .venv/bin/python studies/mscc/fastedge.py --drawn NETLIST ...   # the table's figures of the drawn cell's netlists
 
 The search (studies/fastedge_search.py) minimises the slower clock-to-Q edge at tt (17 fF, CLK slew 50 ps), with a penalty of 1000 ps for
 a miss at the cross corner (-40 C, CLK slew 100 ps; the discharge devices of MARGIN_KEYS at MARGIN = 75% of
@@ -14,7 +15,8 @@ their width) and of 1000 ps a fF over CLK_SEARCH_FF or D_SEARCH_FF. It is determ
 its count is bounded (STEPS x MAX_ROUNDS batches).
 
 Topologies (each output edge follows a falling internal node):
-- mscc: the committed cell, cells/dfflc_mscc_1/dfflc_mscc_1.spice (the baseline).
+- mscc: the first circuit, the cell before issue 11's redraw, kept as studies/mscc/dfflc_mscc_1_first.spice
+  (the baseline).
 - pullup: the committed slave, written from one side, with a conditional pull-up: M and CLK pull SB low as today;
   for a 0, MB2, S and CLK discharge U, and U's strong VDDH pMOS raises SB. U's discharge stops when S falls.
   Q = !SB. Q rises after SB falls, falls after U falls.
@@ -58,7 +60,8 @@ from anysupply import celldesc, cellnetlist, flipflop, spice  # noqa: E402  (on 
 CELL = "dfflc_mscc_1"
 PORTS = "CLK D Q VDDH VDDL VSS"
 LOAD = 17e-15
-COMMITTED = ROOT / "cells" / CELL / f"{CELL}.spice"
+# The first circuit (the table's row "mscc"): the cell's schematic before issue 11's redraw, kept as a study deck.
+COMMITTED = HERE / f"{CELL}_first.spice"
 # The search's bounds on the schematic: CLK and D at most 3 fF on the drawn cell (the lock), less room
 # for the layout's wiring on each pin. On the cells drawn with short pins the extracted input capacitance
 # is within 0.02 fF of the schematic's (cclc_1's A: 2.841 against 2.828 fF, cells/cclc_1/sizing.md; inv_2's
@@ -355,7 +358,7 @@ build, netlist, margined, point, search, margin, write_deck = (
 evaluate = STUDY.evaluate
 
 
-# The committed schematic on the template's bands, diffusion shared where two neighbours share a net (the
+# The first circuit (COMMITTED) on the template's bands, diffusion shared where two neighbours share a net (the
 # redraw of issue 11, item 1): the estimate that the candidates' is compared with.
 COMMITTED_BANDS = {
     "pl": "XPC1 XPD2-XPD1|XPF1-XPF2 XPM|XPB",
@@ -365,7 +368,7 @@ COMMITTED_BANDS = {
 
 
 def table(names: list[str]) -> list[dict]:
-    """Every figure of each named candidate ('mscc' is the committed cell)."""
+    """Every figure of each named candidate ('mscc' is the first circuit, the cell before issue 11's redraw)."""
     rows = []
     for name in names:
         if name == "mscc":
@@ -387,6 +390,38 @@ def table(names: list[str]) -> list[dict]:
                "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
                "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"], "cin_d_ff": d_ff,
                "r3": r3(path), "sites": sites}
+        print(json.dumps(out), flush=True)
+        rows.append(out)
+    return rows
+
+
+def cin(path: Path, name: str) -> dict[str, float]:
+    """benches/cin_dfflc_mscc_1.sp and benches/cin_charge.py --pins d,clk at tt, as signoff runs the locked rows
+    cin_dfflc_mscc_1 and cin_clk_dfflc_mscc_1: D's and CLK's greatest charge over swing, fF."""
+    return cb.deck_bench(f"cin_{CELL}", path, cb.tt(), name, "cin_charge", (("d", "clk"),))
+
+
+def drawn(paths: list[tuple[str, Path]]) -> list[dict]:
+    """The table's figures of the drawn cell: each (name, netlist), the committed schematic and the netlist that
+    `signoff extract` writes from the layout. The cross-corner bench runs alone (it starts four ngspice runs of
+    its own); the other benches two at a time. CLK and D also from the cin bench (the locked rows' deck)."""
+    rows = []
+    for name, path in paths:
+        tasks = [lambda: cb.flop_row(path, CELL, (LOAD,), name)[LOAD],
+                 lambda: cb.flop_row(path, CELL, (LOAD,), name, corner="ss")[LOAD],
+                 lambda: cb.flop_constraints(path, CELL, name),
+                 lambda: cb.static(CELL, path, "tt", name),
+                 lambda: cb.static(CELL, path, "ss", name),
+                 lambda: cin(path, name)]
+        row, row_ss, cons, st_tt, st_ss, cin_f = cb.run_parallel(tasks, workers=2)
+        conv = cb.convert(CELL, path, name)
+        out = {"name": name, "netlist": str(path.relative_to(ROOT)), **row, "rise_ss_ps": row_ss["rise_ps"],
+               "fall_ss_ps": row_ss["fall_ps"], **{k: v for k, v in cons.items() if k != "reference_ps"},
+               "captures": int(conv["captures"]), "cross_tcq_max_ps": conv.get("tcq_max_ps"),
+               "cross_ps": {k: v for k, v in conv.items() if k.endswith("_ps") and k != "tcq_max_ps"},
+               "ratio_tt": st_tt["ivddh_ratio"], "ratio_ss": st_ss["ivddh_ratio"],
+               "leak_tt_na": st_tt["ivddh_max_na"], "leak_ss_na": st_ss["ivddh_max_na"],
+               "cin_d_ff": cin_f["d_ff"], "cin_clk_ff": cin_f["clk_ff"]}
         print(json.dumps(out), flush=True)
         rows.append(out)
     return rows
@@ -453,6 +488,8 @@ if __name__ == "__main__":
     parser = fs.parser(__doc__, STUDY)
     parser.add_argument("--sweep", choices=sorted(SWEEPS))
     parser.add_argument("--kit", action="store_true", help="the tt row on the kit's sg13g2_dfrbp_1")
+    parser.add_argument("--drawn", nargs="+", metavar="NETLIST",
+                        help="the table's figures of these netlists of the cell (the schematic, the extracted netlist)")
     args = parser.parse_args()
     if fs.run(args, STUDY, table, "mscc"):
         pass
@@ -460,5 +497,7 @@ if __name__ == "__main__":
         sweep(args.sweep)
     elif args.kit:
         kit_reference()
+    elif args.drawn:
+        drawn([(Path(p).stem + ("_extracted" if "extracted" in p else "_schematic"), Path(p).resolve()) for p in args.drawn])
     else:
         parser.print_help()
