@@ -42,6 +42,7 @@ from anysupply.rows import Gate, Row, draw_row, hline, m1, m2_drop, pad, r, via,
 NAME = "dfflc_mscc_1"
 SITES = 32
 L = 0.13
+W_T = 0.36  # XNT0 and XNT1, the clocked nMOS on CLK
 
 # ---------------------------------------------------------------- columns (um from the cell's left side)
 # Master: contact columns C*, gates G*. C1 and C3 are wide supply diffusions: the nMOS's VSS Cont and
@@ -50,8 +51,8 @@ C0, G1, C1N, C1P, G2, G3, C2, G4, G5, C3P, C3N, G6, C4, G7, C5, G8, C6 = (
     0.33, 0.585, 0.84, 1.18, 1.435, 1.745, 2.0, 2.255, 2.565, 2.82, 3.16, 3.415, 3.67, 3.925, 4.18, 4.435, 4.69)
 # S0 (U0's path): [A0 | U0b | - | W0b | VSS | W0a | - | U0a | A0 | T0 | U0]
 S0 = dict(A0L=5.2, U0B=5.455, W0B=5.885, VSS=6.14, W0A=6.395, U0A=6.825, A0R=7.08, T0=7.335, U0=7.59)
-# S1 (U1's path): [A1 | U1b | - | W1b | VSS | W1a | - | U1a | A1 | T1 | U1]
-S1 = dict(A1L=8.1, U1B=8.355, W1B=8.785, VSS=9.04, W1A=9.295, U1A=9.725, A1R=9.98, T1=10.235, U1=10.49)
+# S1 (U1's path): [U1 | T1 | A1 | U1b | - | W1b | VSS | W1a | - | U1a | A1], T1 at the left, beside T0
+S1 = dict(U1=8.1, T1=8.355, A1L=8.61, U1B=8.865, W1B=9.295, VSS=9.55, W1A=9.805, U1A=10.235, A1R=10.49)
 # QB = !Q (XNQB, XPQB): [QB | Q | VSS/VDDH]
 QI = dict(QB=11.0, G=11.255, S=11.51)
 # The output: [Z | U0 | S | g1 | X1 | g2 | X2 | g3 | S3 | g4 | Q4] (see the docstring)
@@ -59,14 +60,18 @@ OT = dict(Z=12.02, GU0=12.275, S=12.53, G1=12.785, X1=13.04, G2=13.295, X2=13.55
           G4=14.315, Q4=14.57)
 # VDDH keepers over S0 and S1, each on the GatPoly line of an XNU gate of its own net:
 # [U1 | XPK1 (on U0b) | VDDH | XPR0 (on U0a) | U0 | XPK0 (on U1b) | VDDH | XPR1 (on U1a) | U1]
-KP = dict(U1L=4.76, K1=5.455, V1=6.505, R0=6.825, U0=7.08, K0=8.17, V2=9.26, R1=9.725, U1R=9.98)
+KP = dict(U1L=4.76, K1=5.455, V1=6.505, R0=6.825, U0=7.08, K0=8.17, V2=9.62, R1=10.235, U1R=10.49)
 
 P_BOTTOM = 0.38  # VDDL pMOS Activ bottom: its lowest Cont keeps its Metal1 M1.b from the VSS rail
 N_TOP = t.NMOS_BAND[1]  # 3.19
 H_TOP = t.PMOS_HIGH_BAND[1]  # 4.98
 # Metal2 tracks (centres).
 Y_M, Y_MB, Y_A, Y_U0, Y_Q, Y_U1, Y_Z = 1.70, 2.40, 2.85, 3.50, 3.95, 4.83, 1.70
-Y_QB = 2.15  # QB below the nMOS: S1's XNU1a, QB's drain, g2 (XNK)
+Y_CLK = 1.52  # CLK's GatPoly line from g8 to T0, clear of the VDDL rail
+X_CKB = 4.01  # CKB's line above the nMOS, M1.b from C4 (M)
+Y_QB = 2.15
+X_D2 = 1.35  # D's pad on g2 above the nMOS, Gat.b from g3's line
+X_D5 = 2.60  # D's strap from g5's pMOS part over XNF1's gate (M, which moves with D), off MB's drain at C2  # QB below the nMOS: S1's XNU1a, QB's drain, g2 (XNK)
 Y_CKI, Y_CKB = 4.56, 4.94  # the master's CKI and CKB bars (Metal1), above D's pin bar
 
 
@@ -86,12 +91,12 @@ def build() -> CellLayout:
     kn = draw_row(cell, Row("n", [Gate("XNC1", G8, 0.30)], [C5, C6], N_TOP, "top"))
     s0 = draw_row(cell, Row("n", [
         Gate("XNU0B", S0["U0B"], 0.60), Gate("XNW0B", S0["W0B"], 0.75), Gate("XNW0A", S0["W0A"], 0.75),
-        Gate("XNU0A", S0["U0A"], 0.60), Gate("XNT0", S0["T0"], 0.60)],
+        Gate("XNU0A", S0["U0A"], 0.60), Gate("XNT0", S0["T0"], W_T)],
         [S0["A0L"], None, S0["VSS"], None, S0["A0R"], S0["U0"]], N_TOP, "top"))
     s1 = draw_row(cell, Row("n", [
-        Gate("XNU1B", S1["U1B"], 0.75), Gate("XNW1B", S1["W1B"], 1.00), Gate("XNW1A", S1["W1A"], 1.00),
-        Gate("XNU1A", S1["U1A"], 0.75), Gate("XNT1", S1["T1"], 0.60)],
-        [S1["A1L"], None, S1["VSS"], None, S1["A1R"], S1["U1"]], N_TOP, "top"))
+        Gate("XNT1", S1["T1"], W_T), Gate("XNU1B", S1["U1B"], 0.75), Gate("XNW1B", S1["W1B"], 1.00),
+        Gate("XNW1A", S1["W1A"], 1.00), Gate("XNU1A", S1["U1A"], 0.75)],
+        [S1["U1"], S1["A1L"], None, S1["VSS"], None, S1["A1R"]], N_TOP, "top"))
     qn = draw_row(cell, Row("n", [Gate("XNQB", QI["G"], 0.30)], [QI["QB"], QI["S"]], N_TOP, "top"))
     qp = draw_row(cell, Row("p", [Gate("XPQB", QI["G"], 0.30)], [QI["QB"], QI["S"]], H_TOP, "top"))
     on = draw_row(cell, Row("n", [
@@ -147,25 +152,24 @@ def route_master(cell, pl: Row, nm: Row, kn: Row) -> None:
     # that runs to g3's and g1's pads.
     vline(cell, C6, pl.metal[8][1], 1.33)
     m1(cell, r(C5 - 0.08), 1.17, r(C6 + 0.08), 1.33)
-    vline(cell, C5, 1.17, r(Y_CKB + 0.08))
+    # Above the nMOS the line jogs left to X_CKB, off g8's pad (CLK).
+    vline(cell, C5, 1.17, kn.metal[0][3])
+    m1(cell, r(X_CKB - 0.08), r(kn.metal[0][3] - 0.16), r(C5 + 0.08), kn.metal[0][3])
+    vline(cell, X_CKB, r(kn.metal[0][3] - 0.16), r(Y_CKB + 0.08))
     g1 = pad(cell, nm.poly["XNC2"], G1, Y_CKB)
     pad(cell, nm.poly["XND2"], 1.66, Y_CKB)
-    m1(cell, g1[0], r(Y_CKB - 0.08), r(C5 + 0.08), r(Y_CKB + 0.08))
+    m1(cell, g1[0], r(Y_CKB - 0.08), r(X_CKB + 0.08), r(Y_CKB + 0.08))
 
     # M, g2's pMOS part (XPF1): a pad under D's, Via1 on it, Metal2 to C4 and on to S1.
     pad(cell, pl.poly["XPF1"], 1.35, Y_M, caps="v")
     via(cell, 1.35, Y_M, island=True)
-    # D, g2's nMOS part (XND1): a pad, a strap over N1 up to D's bar at y = 3.78.
-    d2 = pad(cell, nm.poly["XND1"], 1.35, 2.37)
-    na = r((G2 + G3) / 2)
-    m1(cell, d2[0], d2[1], r(na + 0.08), d2[3])
-    vline(cell, na, d2[1], 3.885)
-    # D, g5's pMOS part (XPD1): a pad beside C3's VDDL Cont, a strap over N2 up to the bar.
+    # D, g2's nMOS part (XND1): a pad above the nMOS, under D's bar at y = 3.78.
+    pad(cell, nm.poly["XND1"], X_D2, 3.78)
+    # D, g5's pMOS part (XPD1): a pad beside C3's VDDL Cont, a strap over XNF1's gate (M, which moves
+    # with D while the master is transparent) up to the bar.
     d5 = pad(cell, pl.poly["XPD1"], 2.65, 2.35)
-    nb = r((G4 + G5) / 2)
-    m1(cell, r(nb - 0.08), d5[1], d5[2], d5[3])
-    vline(cell, nb, d5[1], 3.885)
-    cell.pin("D", "Metal1", [(1.37, 3.675, 2.62, 3.885)], label_at=(1.92, 3.78))
+    vline(cell, X_D5, d5[1], 3.885)
+    cell.pin("D", "Metal1", [(r(X_D2 - 0.13), 3.675, r(X_D5 + 0.08), 3.885)], label_at=(1.92, 3.78))
     # M, g5's nMOS part (XNF1): a pad on M's bar at y = 4.20, which runs to C4.
     m5 = pad(cell, nm.poly["XNF1"], 2.65, 4.20)
     m1(cell, m5[0], 4.12, r(C4 + 0.08), 4.28)
@@ -185,14 +189,14 @@ def route_master(cell, pl: Row, nm: Row, kn: Row) -> None:
     # routing grid, (4.80, 3.78) and (4.80, 4.20); and a GatPoly line from g8 under S0 and S1 to T0, T1.
     ck = pad(cell, kn.poly["XNC1"], 4.52, 3.53, caps="v")
     cell.pin("CLK", "Metal1", [(4.695, 3.635, 4.905, 4.345), (ck[0], ck[1], 4.905, ck[3])], label_at=(4.80, 3.78))
-    cell.rect("GatPoly", (r(G8 - L / 2), 0.95, r(S1["T1"] + L / 2), 1.08))
+    cell.rect("GatPoly", (r(G8 - L / 2), r(Y_CLK - 0.065), r(S0["T0"] + L / 2), r(Y_CLK + 0.065)))
 
 
 def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
     """S0, S1, the keepers, QB's inverter and the output: see the module's docstring."""
     top = r(t.HEIGHT)
     # Supplies: every slave nMOS source by a strap down to VSS, every VDDH pMOS source up to VDDH.
-    for row, col in ((s0, 2), (s1, 2), (qn, 1), (on, 1), (on, 4)):
+    for row, col in ((s0, 2), (s1, 3), (qn, 1), (on, 1), (on, 4)):
         box = row.metal[col]
         vline(cell, r((box[0] + box[2]) / 2), 0.0, box[3])
     for row, col in ((hk, 1), (hk, 3), (qp, 1), (op, 1), (op, 4)):
@@ -227,8 +231,9 @@ def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
     hline(cell, Y_MB, C2, r(S0["W0B"] - 0.115), "Metal2")
 
     # CLK: T0's and T1's gates down to the GatPoly line from g8.
-    for g in (s0.poly["XNT0"], s1.poly["XNT1"]):
-        cell.rect("GatPoly", (g[0], 1.0, g[2], r(g[1] + 0.02)))
+    t0, t1 = s0.poly["XNT0"], s1.poly["XNT1"]
+    cell.rect("GatPoly", (t0[0], Y_CLK, t0[2], r(t0[1] + 0.02)))
+    cell.rect("GatPoly", (t0[0], r(t0[1] - 0.13), t1[2], r(t0[1] + 0.02)))
 
     # Q on S0: XNU0b (with XPK1) and XNU0a (with XPR0) on a GatPoly bar over the nMOS; a pad on Q's Metal2.
     gl, gr = s0.poly["XNU0B"], s0.poly["XNU0A"]
@@ -242,9 +247,12 @@ def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
     # QB's Metal2 there (kept off U1's Metal2 along the top).
     gl, gr = s1.poly["XNU1B"], s1.poly["XNU1A"]
     cell.rect("GatPoly", (gl[0], r(4.40 - 0.065), gr[2], r(hk.poly["XPK0"][1] + 0.02)))
-    x = r((gr[0] + gr[2]) / 2 + 0.085)
-    pad(cell, gr, x, Y_QB, caps="v")
-    via(cell, x, Y_QB, island=True)
+    # The pad sits 0.05 under QB's track, so that its Via1's Metal1 keeps M1.b from A1's column at the row's
+    # end; the Metal1 grows downward to M1.d's area.
+    x, y = r((gr[0] + gr[2]) / 2 + 0.085), r(Y_QB - 0.05)
+    pad(cell, gr, x, y, caps="v")
+    via(cell, x, y)
+    m1(cell, r(x - 0.105), 1.81, r(x + 0.105), r(y + 0.145))
 
     # U0: the keeper's drain down to S0's nMOS drain; Metal2 to the output's U0 gate (XNZ, XPZ).
     u0k = hk.metal[2]
@@ -259,7 +267,7 @@ def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
     # U1: both keeper drains and S1's nMOS drain on U1's Metal2 along the top, down to g3's pad.
     via(cell, KP["U1L"], Y_U1, island=True)
     via(cell, KP["U1R"], Y_U1, island=True)
-    vline(cell, S1["U1"], s1.metal[5][1], r(Y_U1 + 0.145))
+    vline(cell, S1["U1"], s1.metal[0][1], r(Y_U1 + 0.145))
     via(cell, S1["U1"], Y_U1)
     x3 = r(OT["G3"] + 0.085)
     pad(cell, on.poly["XNK2"], x3, Y_U0, caps="v")

@@ -41,7 +41,7 @@ XPF2 MB CKB P2 VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 * U1: kept and raised on VDDH; discharged by CLK (top), QB, M (bottom), in two chains
 XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.30u l=1.01u ng=1
 XPR1 U1 QB VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XNU1A A1 QB B1A VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XNW1A B1A M VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 XNU1B A1 QB B1B VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
@@ -49,7 +49,7 @@ XNW1B B1B M VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * U0: kept and raised on VDDH; discharged by CLK (top), Q, MB (bottom), in two chains
 XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.30u l=1.80u ng=1
 XPR0 U0 Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XNU0A A0 Q B0A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XNW0A B0A MB VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XNU0B A0 Q B0B VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
