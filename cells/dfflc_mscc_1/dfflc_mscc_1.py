@@ -43,6 +43,7 @@ NAME = "dfflc_mscc_1"
 SITES = 32
 L = 0.13
 W_T = 0.36  # XNT0 and XNT1, the clocked nMOS on CLK
+L_K1, L_K0 = 1.60, 2.20  # the keepers XPK1 (U1) and XPK0 (U0), long enough for the narrower XNT at the cross corner
 
 # ---------------------------------------------------------------- columns (um from the cell's left side)
 # Master: contact columns C*, gates G*. C1 and C3 are wide supply diffusions: the nMOS's VSS Cont and
@@ -60,7 +61,7 @@ OT = dict(Z=12.02, GU0=12.275, S=12.53, G1=12.785, X1=13.04, G2=13.295, X2=13.55
           G4=14.315, Q4=14.57)
 # VDDH keepers over S0 and S1, each on the GatPoly line of an XNU gate of its own net:
 # [U1 | XPK1 (on U0b) | VDDH | XPR0 (on U0a) | U0 | XPK0 (on U1b) | VDDH | XPR1 (on U1a) | U1]
-KP = dict(U1L=4.76, K1=5.455, V1=6.505, R0=6.825, U0=7.08, K0=8.17, V2=9.62, R1=10.235, U1R=10.49)
+KP = dict(U1L=4.59, K1=5.58, V1=6.57, R0=6.825, U0=7.08, K0=8.37, V2=9.82, R1=10.235, U1R=10.49)
 
 P_BOTTOM = 0.38  # VDDL pMOS Activ bottom: its lowest Cont keeps its Metal1 M1.b from the VSS rail
 N_TOP = t.NMOS_BAND[1]  # 3.19
@@ -108,7 +109,7 @@ def build() -> CellLayout:
         Gate("XPQ_a", OT["G3"], 0.75), Gate("XPQ_b", OT["G4"], 0.75)],
         [OT["Z"], OT["S"], None, OT["X2"], OT["S3"], OT["Q4"]], H_TOP, "top"))
     hk = draw_row(cell, Row("p", [
-        Gate("XPK1", KP["K1"], 0.30, 1.01), Gate("XPR0", KP["R0"], 0.30), Gate("XPK0", KP["K0"], 0.30, 1.80),
+        Gate("XPK1", KP["K1"], 0.30, L_K1), Gate("XPR0", KP["R0"], 0.30), Gate("XPK0", KP["K0"], 0.30, L_K0),
         Gate("XPR1", KP["R1"], 0.30)], [KP["U1L"], KP["V1"], KP["U0"], KP["V2"], KP["U1R"]], H_TOP, "top"))
 
     route_master(cell, pl, nm, kn)

@@ -39,7 +39,7 @@ XNF2 MB CKI N2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPF1 P2 M VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 XPF2 MB CKB P2 VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 * U1: kept and raised on VDDH; discharged by CLK (top), QB, M (bottom), in two chains
-XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.30u l=1.01u ng=1
+XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.30u l=1.60u ng=1
 XPR1 U1 QB VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XNU1A A1 QB B1A VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
@@ -47,7 +47,7 @@ XNW1A B1A M VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 XNU1B A1 QB B1B VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XNW1B B1B M VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * U0: kept and raised on VDDH; discharged by CLK (top), Q, MB (bottom), in two chains
-XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.30u l=1.80u ng=1
+XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.30u l=2.20u ng=1
 XPR0 U0 Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
 XNU0A A0 Q B0A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
