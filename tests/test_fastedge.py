@@ -126,6 +126,7 @@ def test_every_candidate_builds(study):
 @pytest.mark.parametrize("study, name, deck", [
     (cclc, "direct_b", "studies/cclc/cclc_1_direct_b.spice"),
     (mscc, "cond_top_d", "studies/mscc/dfflc_mscc_1_cond_top_d.spice"),
+    (mscc, "cond_top_e", "studies/mscc/dfflc_mscc_1_cond_top_e.spice"),
 ])
 def test_the_committed_study_decks_are_what_the_candidates_write(study, name, deck):
     topology, sz = study.CANDIDATES[name]
@@ -139,6 +140,15 @@ def test_mscc_chosen_sizes():
         "wn1": 2.0, "wnb": 0.45, "wnc1": 0.3, "wnc2": 0.3, "wnd": 0.6, "wnf": 0.3, "wnm": 0.45, "wnq": 1.25,
         "wnqb": 0.3, "wnz": 0.3, "wpb": 0.6, "wpc1": 0.3, "wpc2": 0.45, "wpd": 0.84, "wpf": 0.3, "wpk0": 0.3,
         "wpk1": 0.3, "wpm": 1.4, "wpq": 1.5, "wpqb": 0.3, "wpr0": 0.3, "wpr1": 0.3, "wpz": 0.6})
+
+
+def test_mscc_round_2_sizes():
+    """cond_top_e, the cell's sizes after round 2: cond_top_d with XNT1 and XNT0 narrowed and both keepers
+    lengthened, and nothing else."""
+    topology, sz = mscc.CANDIDATES["cond_top_e"]
+    base = mscc.CANDIDATES["cond_top_d"][1]
+    assert topology == "cond_top"
+    assert {k: v for k, v in sz.items() if base[k] != v} == {"wf": 0.36, "lpk1": 1.6, "lpk0": 2.2}
 
 
 def test_a_candidate_missing_a_size_fails():

@@ -1,5 +1,8 @@
 """dfflc_mscc_1: Q = D at the rising edge of CLK; D and CLK at VDDL swing, Q at VDDH swing. 32 sites (15.36 um).
 
+XNT0 and XNT1 are 0.36 um wide and the keepers XPK1 and XPK0 1.60 and 2.20 um long (cells/dfflc_mscc_1/sizing.md,
+section "Round 2": the CLK bound on the drawn cell).
+
 The schematic (dfflc_mscc_1.spice, the circuit cond_top_d) is written apart; LVS compares the two. Left to
 right, in columns that the bands share (a VDDL gate's pMOS under its nMOS, a VDDH gate's pMOS over it):
 
@@ -10,9 +13,10 @@ right, in columns that the bands share (a VDDL gate's pMOS under its nMOS, a VDD
   fingers) under XNM, no nMOS over XPM's second finger, then XPC1 under XNC1 (CLK), whose nMOS is drawn
   the other way round so that its VSS source lies beside the pMOS and not over it.
 - Slave, nMOS only with the VDDH keepers over them: S0 [A0 | U0b | - | W0b | VSS | W0a | - | U0a | A0 | T0 | U0]
-  (XNU0 and XNW0 as two chains, XNT0 at U0), S1 likewise for U1; over them one VDDH row
-  [U1 | XPK1 | VDDH | XPR0 | U0 | XPK0 | VDDH | XPR1 | U1], each keeper on the GatPoly line of an XNU of its
-  own gate net (XPK1 and XPR0 on U0b, U0a: Q; XPK0 and XPR1 on U1b, U1a: QB).
+  (XNU0 and XNW0 as two chains, XNT0 at U0 at the right end), then S1 mirrored at its clocked end,
+  [U1 | T1 | A1 | U1b | - | W1b | VSS | W1a | - | U1a | A1], so that T0 and T1 stand 1.02 um apart; over them one
+  VDDH row [U1 | XPK1 | VDDH | XPR0 | U0 | XPK0 | VDDH | XPR1 | U1], each keeper on the GatPoly line of an XNU of
+  its own gate net (XPK1 and XPR0 on U0b, U0a: Q; XPK0 and XPR1 on U1b, U1a: QB).
 - QB's inverter [QB | Q | VSS/VDDH] (XNQB under XPQB); then the output, nMOS [Z | U0 | VSS | Z | Q | QB | - |
   U1 | VSS | Z | Q] under VDDH pMOS [Z | U0 | VDDH | Z | - | QB | Q | U1 | VDDH | U1 | Q]: XNZ under XPZ (U0),
   XNQ's first finger under XPK2 (Z), XNK under XPK (QB), XNK2 under XPQ's first finger (U1); the last gate,
@@ -20,13 +24,16 @@ right, in columns that the bands share (a VDDL gate's pMOS under its nMOS, a VDD
 
 Wiring. The wide supply diffusions C1 and C3 carry the nMOS's VSS Cont and strap at one side and the VDDL
 pMOS's Cont at the other, so that the strap crosses the VDDL band over uncontacted diffusion. The master's
-nets are on Metal1: D's two gate parts reach a bar above the nMOS (the pin) by straps over N1 and N2; CKI
-and M run on bars at y = 4.56 and 4.20, CKB at 4.94. M leaves the master on Metal2 at y = 1.70 (from g2's
-pMOS pad and C4) to S1's data gates; MB on Metal2 at 2.40 (from C2, whose nMOS drain it reaches on Metal2,
-off D's straps, and from g6's pad) to S0's. CLK's pin is g8's pad above the nMOS; g8 reaches T0 and T1 by a
-GatPoly line under the VDDL band of the slave (y = 0.95 to 1.08), which holds no device there. Over the
-slave, Metal2: A0 and A1 at 2.85 over the nMOS, U0 at 3.50, Q at 3.95, U1 at 4.83 (on the keepers'
-drains); under the nMOS, QB at 2.15 (S1's XNU1a, QB's drains, XNK) and Z at 1.70 (the output's nMOS gates).
+nets are on Metal1: D's bar above the nMOS is the pin; g2's D part (XND1) has its pad under the bar, and g5's
+D part (XPD1) a pad under the nMOS and a strap over XNF1's gate (M) up to the bar, 0.44 um from MB's drain at
+C2. CKI and M run on bars at y = 4.56 and 4.20, CKB at 4.94; CKB's line jogs left above the nMOS to
+x = 4.01, off CLK's pad. M leaves the master on Metal2 at y = 1.70 (from g2's pMOS pad and C4) to S1's data
+gates; MB on Metal2 at 2.40 (from C2, whose nMOS drain it reaches on Metal2, and from g6's pad) to S0's.
+CLK's pin is g8's pad above the nMOS; g8 reaches T0 by a GatPoly line at y = 1.52 under S0 (clear of the
+VDDL rail), and T0 reaches T1 by a GatPoly link under U0's and U1's diffusions, 4.2 um of line in all. Over
+the slave, Metal2: A0 and A1 at 2.85 over the nMOS, U0 at 3.50, Q at 3.95, U1 at 4.83 (on the keepers'
+drains); under the nMOS, QB at 2.15 (S1's XNU1a, whose pad sits 0.05 lower, QB's drains, XNK) and Z at 1.70
+(the output's nMOS gates).
 Q's drains are one Metal1 piece under the output's pMOS and, at the right side, the pin. Every nMOS source
 in the slave has its own strap to VSS, every VDDH source its own to VDDH.
 

@@ -1,6 +1,7 @@
 * dfflc_mscc_1: Q = D at the rising edge of CLK. D and CLK swing to VDDL, Q to VDDH. Written apart from the layout.
 * Master-slave level-converting flip-flop (MSCC), the circuit cond_top_d of the study "Both output edges fast"
-* (cells/dfflc_mscc_1/sizing.md; studies/mscc/dfflc_mscc_1_cond_top_d.spice is the study's deck):
+* at the sizes cond_top_e of round 2 (cells/dfflc_mscc_1/sizing.md; studies/mscc/dfflc_mscc_1_cond_top_e.spice
+* is the study's deck):
 * - clock on VDDL: CKB = !CLK (XNC1, XPC1), CKI = !CKB (XNC2, XPC2);
 * - the master on VDDL, transparent while CLK is low: a clocked inverter from D to MB (XND1, XND2 on CKB;
 *   XPD1, XPD2 on CKI); M = !MB (XNM, XPM); a clocked inverter from M back to MB (XNF1, XNF2 on CKI;
@@ -17,7 +18,8 @@
 *   together and the circuit is the study's.
 * Swings: CLK, CKB, CKI, D, MB and M are VDDL-swing and drive nMOS gates and VDDL pMOS gates only. The
 * VDDH pMOS gates (U1, U0, Z, Q, QB) swing to VDDH in every static state (Library design, section 2, R3).
-* Sizes from studies/mscc/fastedge.py (cond_top_d); cells/dfflc_mscc_1/sizing.md gives the runs and figures.
+* Sizes from studies/mscc/fastedge.py (cond_top_e: cond_top_d with XNT1 and XNT0 at 0.36 um and XPK1, XPK0
+* 1.60 and 2.20 um long); cells/dfflc_mscc_1/sizing.md gives the runs and figures.
 * Widths in um are totals; ng is the finger count.
 *.PININFO CLK:I D:I Q:O VDDH:B VDDL:B VSS:B
 .subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS

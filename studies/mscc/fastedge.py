@@ -270,6 +270,10 @@ CANDIDATES["cond_top_c"] = ("cond_top", dict(CANDIDATES["cond_top_k"][1], lpk0=1
 # cond_top_c with the master's widths and XNW1 set for setup (a sweep with the setup search,
 # cells/dfflc_mscc_1/sizing.md): the chosen circuit
 CANDIDATES["cond_top_d"] = ("cond_top", dict(CANDIDATES["cond_top_c"][1], wnd=0.6, wpd=0.84, wpm=1.4, wn1=2.0))
+# cond_top_d with XNT1 and XNT0 (wf) narrowed to 0.36 um for the CLK bound on the drawn cell, and the keepers
+# XPK1 and XPK0 lengthened so that the cross corner still captures with the discharge devices at 75%: the cell's
+# sizes after round 2 (cells/dfflc_mscc_1/sizing.md, section "Round 2")
+CANDIDATES["cond_top_e"] = ("cond_top", dict(CANDIDATES["cond_top_d"][1], wf=0.36, lpk1=1.6, lpk0=2.2))
 # --search cond_nor (2026-12-20): 11 batches
 CANDIDATES["cond_nor_a"] = ("cond_nor", dict(START["cond_nor"], lpk1=1.12, wf=0.99, wn0=0.9, wpa=1.13, wkn=0.3))
 
