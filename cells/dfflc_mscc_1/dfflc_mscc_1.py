@@ -30,16 +30,16 @@ C2. CKI and M run on bars at y = 4.56 and 4.20, CKB at 4.94; CKB's line jogs lef
 x = 4.01, off CLK's pad. M leaves the master on Metal2 at y = 1.70 (from g2's pMOS pad and C4) to S1's data
 gates; MB on Metal2 at 2.40 (from C2, whose nMOS drain it reaches on Metal2, and from g6's pad) to S0's.
 CLK's pin is g8's pad above the nMOS; g8 reaches T0 by a GatPoly line at y = 1.52 under S0 (clear of the
-VDDL rail), and T0 reaches T1 by a GatPoly link under U0's and U1's diffusions, 4.2 um of line in all. Over
-the slave, Metal2: A0 and A1 at 2.85 over the nMOS, U0 at 3.50, Q at 3.95, U1 at 4.83 (on the keepers'
-drains); under the nMOS, QB at 2.15 (S1's XNU1a, whose pad sits 0.05 lower, QB's drains, XNK) and Z at 1.70
-(the output's nMOS gates).
-Q's drains are one Metal1 piece under the output's pMOS and, at the right side, the pin. Every nMOS source
-in the slave has its own strap to VSS, every VDDH source its own to VDDH.
+VDDL rail), and T0 reaches T1 by a GatPoly link under U0's and U1's diffusions: 5.3 um of GatPoly from g8 to
+the gates. Over the slave, Metal2: A0 and A1 at 2.85 over the nMOS, U0 at 3.50, Q at 3.95, U1 at 4.83 (on
+the keepers' drains); under the nMOS, QB at 2.15 (S1's XNU1a, whose pad sits 0.05 lower, QB's drains, XNK)
+and Z at 1.70 (the output's nMOS gates). Q's drains are one Metal1 piece under the output's pMOS and, at
+the right side, the pin. Every nMOS source in the slave has its own strap to VSS, every VDDH source its own
+to VDDH.
 
 Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48, y of
 0.42 from the cell's origin) whose Metal1 enclosure lies inside it, clear of the cell's Metal2: D at
-(1.92, 3.78) and (2.40, 3.78); CLK at (4.80, 3.78) and (4.80, 4.20); Q at x = 14.88, y = 3.36, 3.78, 4.20.
+(1.44, 3.78), (1.92, 3.78) and (2.40, 3.78); CLK at (4.80, 3.78) and (4.80, 4.20); Q at x = 14.88, y = 3.36, 3.78, 4.20.
 No VDDL-swing net (CLK, CKB, CKI, D, MB, M) reaches a VDDH pMOS gate: those gates are U1, U0, Z, Q and QB.
 """
 from anysupply import template as t
@@ -77,9 +77,9 @@ H_TOP = t.PMOS_HIGH_BAND[1]  # 4.98
 Y_M, Y_MB, Y_A, Y_U0, Y_Q, Y_U1, Y_Z = 1.70, 2.40, 2.85, 3.50, 3.95, 4.83, 1.70
 Y_CLK = 1.52  # CLK's GatPoly line from g8 to T0, clear of the VDDL rail
 X_CKB = 4.01  # CKB's line above the nMOS, M1.b from C4 (M)
-Y_QB = 2.15
+Y_QB = 2.15  # QB below the nMOS: S1's XNU1a, QB's drain, g2 (XNK)
 X_D2 = 1.35  # D's pad on g2 above the nMOS, Gat.b from g3's line
-X_D5 = 2.60  # D's strap from g5's pMOS part over XNF1's gate (M, which moves with D), off MB's drain at C2  # QB below the nMOS: S1's XNU1a, QB's drain, g2 (XNK)
+X_D5 = 2.60  # D's strap from g5's pMOS part over XNF1's gate (M, which moves with D), off MB's drain at C2
 Y_CKI, Y_CKB = 4.56, 4.94  # the master's CKI and CKB bars (Metal1), above D's pin bar
 
 

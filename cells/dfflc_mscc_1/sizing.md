@@ -1,7 +1,8 @@
 # dfflc_mscc_1: how the sizes were chosen, and the drawn cell
 
 The cell's circuit is now the study's cond_top_d (section "Both output edges fast"), drawn on 32 sites (section
-"The drawn cell"). The sections before them record the first circuit, the cross-coupled converter, and its
+"The drawn cell"), at the sizes cond_top_e and with the wiring of round 2 (section "Round 2", the last; its
+figures replace those of "The drawn cell"). The sections before them record the first circuit, the cross-coupled converter, and its
 first sizes: capture at every corner with margin, then the least clock-to-Q at tt. Minimum-EDP sizing comes
 later (the energy-delay sweep, Library design, section 12, use case 2).
 
@@ -401,3 +402,100 @@ and QB taken off the Metal2 beside U1's: Q rising 291.5 to 281.2 ps.
 - Not run: the ff corner, mismatch, energy, setup and hold at slews other than 10 ps, loads other than 17 fF,
   the capture at the cross corner with the discharge nMOS at 75% of their width on the drawn cell (run on the
   study's schematic only), the block's routing with the redrawn cell.
+
+## Round 2: D and CLK under 3 fF on the drawn cell
+
+The locked rows cin_dfflc_mscc_1 and cin_clk_dfflc_mscc_1 bound D and CLK at 3 fF on the extracted cell; the
+redrawn cell had D 3.28 fF and CLK 3.86 fF at tt. This round keeps the 32-site floorplan and changes the wiring
+of D and CLK; CLK then needed narrower clocked nMOS, and those longer keepers. Every run below is of 2026-12-20
+(UTC), ngspice with the kit's PSP models, one thread a run, at most two runs at once.
+
+### Benches
+
+- CLK and D: the bench cin_dfflc_mscc_1 (benches/cin_dfflc_mscc_1.sp with benches/cin_charge.py --pins d,clk),
+  run by `converter_benches.deck_bench` at tt and ss, the greatest edge of each pin, as `fastedge.py --drawn`
+  runs it at tt. Runs marked "quick" used that call from a script written apart (not committed) on
+  `signoff extract signoff/anysupply.toml dfflc_mscc_1` of the layout at that step.
+- Wiring: the extracted netlist's capacitors on the net, summed (a script written apart).
+- Every other figure: `python studies/mscc/fastedge.py --drawn NETLIST` (section "The drawn cell", Figures).
+- The cross corner on the study deck with sizes changed: `converter_benches.convert` (benches/convert_lcff.py,
+  process sf, VDDH 1.32 V, VDDL 0.742 V, -40 C and 125 C, CLK slews 100 ps and 1.5 ns) on
+  `STUDY.margined(sizes, "cond_top", share)`, the netlists that `fastedge.py --margin` writes, at 100% and 75%
+  (a script written apart; `--margin cond_top_e` runs the same with three workers).
+
+### The steps
+
+1. The committed cell, again (09:29, quick): D 3.283 / 3.180 fF, CLK 3.859 / 3.801 fF (tt / ss). Wiring: CLK
+   1.738 fF (0.616 to VDDL, 0.566 to VSS, 0.158 to CKB), D 1.170 fF (0.351 to MB). Its CLK capacitors removed
+   from the netlist: CLK 1.966 fF at tt.
+2. CLK's route. The GatPoly line lifted off the VDDL rail (y 1.24 to 1.37): CLK's wiring 1.692 fF. A Metal2
+   track at y 1.30 between the VDDL rail and M's Metal2, in place of the line: 3.555 fF (Metal2 0.21 um from
+   the rail and from M along 5 um), not kept. S1 drawn with T1 and U1 at its left end, beside T0 and U0 at
+   S0's right end; g8's GatPoly line runs under S0 to T0 only, and a GatPoly link under U0's and U1's
+   diffusions joins T0 to T1 (5.3 um of GatPoly from g8 to the gates in place of 8.8 um): CLK's wiring 1.328 fF.
+3. D's straps. Straps over XND1's gate and over XNF1's gate (M), 0.44 um from MB's drain at C2, in place of the
+   straps over N1 and N2 at 0.25 um: D's wiring 1.087 fF (0.233 to MB); quick, tt / ss: D 3.076 / 2.973 fF,
+   CLK 3.449 / 3.392 fF. Then g2's D pad above the nMOS, under the pin bar, in place of its pad and strap
+   under the nMOS: D's wiring 0.939 fF (0.172 to MB); D 2.888 fF at tt (quick). Moving g5's pad under M's
+   track (y 2.00) raised D's coupling to MB (0.253 fF) and was not kept.
+4. CKB's line jogs left above the nMOS (x 4.01), off CLK's pad: CLK to CKB 0.156 to 0.107 fF; CLK's line at
+   y 1.52 (in place of 1.30): CLK's wiring 1.260 fF. Quick at tt: CLK 3.332 fF, D 2.888 fF; clock-to-Q 282.4 /
+   279.3 ps (the table row at tt, 17 fF).
+5. What the wiring leaves. CLK's wiring is now g8's own line between the bands (about 2.9 um of GatPoly), its
+   pad and the pin, CKB's coupling and 5.3 um of GatPoly to T0 and T1: with XNT0 and XNT1 at 0.60 um CLK stays
+   over 3 fF. XNT0 and XNT1 narrowed in the extracted netlist of step 4 (quick, tt): 0.45 um 3.066 fF, 0.40 um
+   2.975 fF (clock-to-Q 366.8 / 336.5 ps), 0.35 um 2.885 fF. Drawn at 0.36 um: CLK 2.905 / 2.853 fF, D 2.888 /
+   2.785 fF (quick, tt / ss), clock-to-Q 390.6 / 350.7 ps; but the cross-corner bench (`--drawn`) captured at
+   125 C only: at -40 C Q stayed low for D = 1. The study deck with wf = 0.36 and cond_top_d's keepers misses
+   at -40 C with the full widths too: the narrow clocked nMOS cannot pull U1 down against XPK1 at VDDL
+   0.742 V.
+6. The keepers. On the study deck with wf = 0.36: XPK1 2.0 um and XPK0 2.5 um long capture at every setting at
+   100%; at 75% they capture at -40 C (1469 / 1063 ps at 100 ps) but lose the stored 1 at 125 C (Q ends at 0 V
+   with D = 1 at both slews), not kept. XPK1 1.6 um and XPK0 2.2 um capture at every setting at 100% (slowest
+   2137 ps) and at 75% (slowest 3070 ps): the sizes cond_top_e (`CANDIDATES` in fastedge.py; study deck
+   studies/mscc/dfflc_mscc_1_cond_top_e.spice). The keepers are drawn longer over S0 and S1 (XPK1 4.78 to
+   6.38 um, XPK0 7.27 to 9.47 um); the row's VDDH Cont and XPK1's drain move to stay Cnt.f from them.
+
+### Sizes changed (W/L in um)
+
+| device | cond_top_d (the redrawn cell) | round 2 (cond_top_e) |
+|---|---|---|
+| XNT1, XNT0 (CLK) | 0.60 / 0.13 | 0.36 / 0.13 |
+| XPK1 (keeps U1 high, gate Q) | 0.30 / 1.01 | 0.30 / 1.60 |
+| XPK0 (keeps U0 high, gate QB) | 0.30 / 1.80 | 0.30 / 2.20 |
+
+### Figures before and after
+
+`python studies/mscc/fastedge.py --drawn cells/dfflc_mscc_1/dfflc_mscc_1.spice build/extracted/dfflc_mscc_1.spice`
+(09:54 to 09:57 UTC), the same benches as section "The drawn cell"; "before" is that section's extracted column.
+
+| figure | schematic | extracted | before (extracted) | aim or bound |
+|---|---|---|---|---|
+| clock-to-Q, Q rising / falling, tt | 304.3 / 270.8 ps | 387.9 / 355.0 ps | 281.2 / 277.2 ps | 250 ps (aim) |
+| the same at ss | 536.2 / 467.2 ps | 705.8 / 632.6 ps | 487.9 / 472.4 ps | - |
+| setup, D rising / falling, tt | 340.5 / 340.5 ps | 369.2 / 311.9 ps | 394.6 / 343.8 ps | 350 ps (aim) |
+| hold, D rising / falling, tt | -46.4 / -145.9 ps | -17.2 / -45.8 ps | -22.4 / -52.9 ps | - |
+| CLK, the cin bench, tt | 2.03 fF | 2.90 fF | 3.86 fF | 3 fF (locked) |
+| D, the cin bench, tt | 2.57 fF | 2.89 fF | 3.28 fF | 3 fF (locked) |
+| cross corner (sf, -40 C and 125 C, CLK 100 ps and 1.5 ns) | captures, slowest 2138 ps | captures, slowest 2424 ps | captures, slowest 1956 ps | captures |
+| static VDDH current ratio, tt / ss | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 | 10 (locked) |
+| worst static VDDH current, tt / ss | 0.23 / 1.36 nA | 0.23 / 1.36 nA | 0.22 / 1.36 nA | 10 nA |
+| wiring on CLK / D (capacitors summed) | - | 1.255 / 0.939 fF | 1.738 / 1.170 fF | - |
+
+The setup search takes the least offset at which clock-to-Q stays within 10% of the netlist's own reference; a
+slower reference widens that window, so part of setup's fall comes from the slower clock-to-Q. Area: 32 sites,
+15.36 x 5.46 um, 83.87 um2, as before.
+
+### Not met, not run, weaknesses
+
+- CLK meets its bound only through narrower clocked nMOS: clock-to-Q at tt rose from 281 / 277 ps to 388 /
+  355 ps (aim 250 ps), at ss from 488 / 472 to 706 / 633 ps. The wiring alone took CLK from 3.86 to 3.33 fF.
+- The keepers are weaker: the cross corner keeps its 75% margin at 3070 ps (was 5594 ps on cond_top_d's
+  study deck), and a step further (XPK0 2.5 um) loses a stored 1 at 125 C with the discharge nMOS at 75%.
+  The charge-sharing dip of U1 and U0 at a clock edge that does not change Q was not measured with the weaker
+  keepers; mismatch and the ff corner were not run.
+- Margins on the locks: CLK 2.90 fF and D 2.89 fF at tt, 0.10 and 0.11 fF under the bound.
+- Not met: 32 sites (aim 28), clock-to-Q (aim 250 ps), setup for a rising D (369 ps, aim 350 ps).
+- A floorplan with the clocked nMOS beside the clock inverter would take most of the 5.3 um of CLK's GatPoly and
+  let XNT0 and XNT1 widen again; it needs CLK's pin and CKB's return to the master on other tracks (the other
+  round's re-plan for 28 sites).
