@@ -28,8 +28,8 @@ Rising-edge flip-flop: Q = D at the rising edge of CLK (Liberty: ff (IQ, IQN) { 
 
 | pin | direction | swing | related supply | highest level it tolerates | capacitance at tt |
 |---|---|---|---|---|---|
-| CLK | input | VSS to VDDL | VDDL | VDDH | 3.85 fF |
-| D | input | VSS to VDDL | VDDL | VDDH | 3.25 fF |
+| CLK | input | VSS to VDDL | VDDL | VDDH | 2.89 fF |
+| D | input | VSS to VDDL | VDDL | VDDH | 2.85 fF |
 | Q | output | VSS to VDDH | VDDH | - | - |
 
 Capacitance is charge over swing: the charge that the pin's source delivers over the whole switching window of an edge (the input ramp, the output's transition and its settling, less the standing current), over the pin's swing, at 1 fF on the output and the input slew nearest 50 ps; the table gives the mean of the rising and the falling edge. It counts the gate's overlap and Miller charge while the output moves, so it is an upper bound of the pin's load; a Liberty that counts only part of the window, as the kit's does, gives less for the same gate. A combinational input takes the least over its side states (one that holds the output still spares the Miller charge), then the greatest over the arcs it drives.
@@ -43,7 +43,7 @@ Via1 points on the routing grid (x a multiple of 0.48 um, y of 0.42 um, from the
 | pin | points | where (um) |
 |---|---|---|
 | CLK | 2 | (4.8, 3.78), (4.8, 4.2) |
-| D | 2 | (1.92, 3.78), (2.4, 3.78) |
+| D | 3 | (1.44, 3.78), (1.92, 3.78), (2.4, 3.78) |
 | Q | 3 | (14.88, 3.36), (14.88, 3.78), (14.88, 4.2) |
 
 ## Area
@@ -56,64 +56,64 @@ Delays at 50% of each pin's own swing, slews 20% to 80%, a straight input ramp. 
 
 | arc | input slew | load | delay, output rise | delay, output fall | slew, rise | slew, fall |
 |---|---|---|---|---|---|---|
-| CLK to Q | 50 ps | 1 fF | 237.3 ps | 251.1 ps | 77.8 ps | 35.1 ps |
-| CLK to Q | 50 ps | 8 fF | 258.6 ps | 263.2 ps | 93.6 ps | 46.1 ps |
-| CLK to Q | 200 ps | 30 fF | 391.8 ps | 374.3 ps | 147.3 ps | 82.5 ps |
-| CLK to Q | 600 ps | 150 fF | 880.4 ps | 753.2 ps | 493.4 ps | 294.0 ps |
+| CLK to Q | 50 ps | 1 fF | 338.6 ps | 328.5 ps | 117.5 ps | 39.5 ps |
+| CLK to Q | 50 ps | 8 fF | 362.6 ps | 340.8 ps | 133.4 ps | 50.3 ps |
+| CLK to Q | 200 ps | 30 fF | 501.5 ps | 454.6 ps | 181.5 ps | 86.5 ps |
+| CLK to Q | 600 ps | 150 fF | 988.2 ps | 841.0 ps | 511.6 ps | 297.4 ps |
 
 Setup and hold of D (ps), rows: D slew, columns: CLK slew; setup: least D-to-CLK offset (50% to 50%, D first) at which the cell captures D with clock-to-output at most 10% over the reference (D settled); hold: least CLK-to-D offset (D moving away from the captured value) with the same test; pulse widths: least CLK high or low time (50% to 50%) at which both values are captured with the same test. Reference and trials at 17 fF. A search reports the passing end of its final bracket.
 
 | setup, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 394.6 | 281.6 | -162.1 |
-| D 200 ps | 483.4 | 378.5 | -65.3 |
-| D 1500 ps | 1075.1 | 970.1 | 489.4 |
+| D 10 ps | 369.2 | 256.2 | -187.6 |
+| D 200 ps | 466.1 | 353.0 | -90.7 |
+| D 1500 ps | 1057.7 | 944.7 | 464.0 |
 
 | setup, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 343.8 | 238.8 | -278.9 |
-| D 200 ps | 432.6 | 327.6 | -206.2 |
-| D 1500 ps | 987.3 | 882.3 | 348.5 |
+| D 10 ps | 311.9 | 207.0 | -421.6 |
+| D 200 ps | 400.7 | 295.8 | -357.1 |
+| D 1500 ps | 955.4 | 850.5 | 197.6 |
 
 | hold, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -22.4 | 66.4 | 436.2 |
-| D 200 ps | -111.2 | -30.4 | 347.4 |
-| D 1500 ps | -444.0 | -400.2 | -59.4 |
+| D 10 ps | -17.2 | 71.6 | 441.4 |
+| D 200 ps | -114.0 | -25.2 | 320.3 |
+| D 1500 ps | -483.8 | -395.0 | -123.4 |
 
 | hold, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -52.9 | 44.0 | 672.6 |
-| D 200 ps | -141.7 | -36.7 | 559.6 |
-| D 1500 ps | -659.4 | -554.5 | 78.9 |
+| D 10 ps | -45.8 | 51.1 | 679.7 |
+| D 200 ps | -134.6 | -29.6 | 566.7 |
+| D 1500 ps | -652.3 | -547.4 | 86.0 |
 
-Least CLK pulse width (CLK slew 50 ps): high 261.2 ps, low 744.7 ps.
+Least CLK pulse width (CLK slew 50 ps): high 360.9 ps, low 726.2 ps.
 
-Internal energy of CLK toggling with the output steady (CLK slew 50 ps, D low), less leakage: VDDH 0.02 fJ rising and -0.01 fJ falling, VDDL 2.06 fJ rising and 4.87 fJ falling.
-Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), less leakage: VDDH 1.73 fJ rising and 1.27 fJ falling, VDDL 6.15 fJ rising and 7.73 fJ falling.
+Internal energy of CLK toggling with the output steady (CLK slew 50 ps, D low), less leakage: VDDH 0.28 fJ rising and -0.28 fJ falling, VDDL 2.28 fJ rising and 4.69 fJ falling.
+Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), less leakage: VDDH 1.77 fJ rising and 1.33 fJ falling, VDDL 6.16 fJ rising and 7.68 fJ falling.
 
 | leakage state | VDDH | VDDL |
 |---|---|---|
-| !CLK & !D & !Q | 219.1 pW | 69.9 pW |
-| CLK & !D & !Q | 252.3 pW | 60.8 pW |
-| CLK & D & !Q | 252.3 pW | 64.0 pW |
-| !CLK & D & !Q | 262.7 pW | 52.8 pW |
-| CLK & D & Q | 215.7 pW | 40.4 pW |
-| CLK & !D & Q | 215.7 pW | 56.8 pW |
-| !CLK & !D & Q | 219.4 pW | 69.9 pW |
-| !CLK & D & Q | 183.2 pW | 52.8 pW |
+| !CLK & !D & !Q | 233.0 pW | 69.9 pW |
+| CLK & !D & !Q | 266.6 pW | 60.8 pW |
+| CLK & D & !Q | 266.6 pW | 64.0 pW |
+| !CLK & D & !Q | 270.4 pW | 52.8 pW |
+| CLK & D & Q | 225.2 pW | 40.4 pW |
+| CLK & !D & Q | 225.2 pW | 56.8 pW |
+| !CLK & !D & Q | 221.9 pW | 69.9 pW |
+| !CLK & D & Q | 191.8 pW | 52.8 pW |
 
-Internal energy of an output rise and fall together (CLK to Q, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 67.82 fJ.
+Internal energy of an output rise and fall together (CLK to Q, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 71.59 fJ.
 
 ## Specification rows that bind the cell
 
 | row | figure | bound | about | state |
 |---|---|---|---|---|
 | static_dfflc_mscc_1 | static_dfflc_mscc_1.ivddh_ratio | max 10 | dfflc_mscc_1: worst static state, VDDH current with VDDL-swing inputs at VDDL over the same state with them at VDDH | judged by `signoff run` |
-| cin_dfflc_mscc_1 | cin_dfflc_mscc_1.d_ff | max 3 fF | dfflc_mscc_1: D input capacitance, charge over swing at VDDL | pending: D is 3.28 fF at tt on the redrawn cell (the cin bench on the extracted netlist, `python studies/mscc/fastedge.py --drawn build/extracted/dfflc_mscc_1.spice`, 2026-12-20), over the 3 fF bound; 2.13 fF before the redraw: the circuit cond_top_d has wider D devices (2.57 fF on its schematic) and D's two gate parts reach the pin by straps beside MB's drain (1.2 fF of wiring, 0.35 fF of it to MB; cells/dfflc_mscc_1/sizing.md, section The drawn cell) |
+| cin_dfflc_mscc_1 | cin_dfflc_mscc_1.d_ff | max 3 fF | dfflc_mscc_1: D input capacitance, charge over swing at VDDL | judged by `signoff run` |
 | uc1_dq_dfflc_mscc_1 | uc1.dq_ratio_dfflc_mscc_1 | max 1 | dfflc_mscc_1: D-to-Q delay over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
 | uc1_energy_dfflc_mscc_1 | uc1.energy_ratio_dfflc_mscc_1 | max 1 | dfflc_mscc_1: energy per cycle at 10% data activity over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
-| cin_clk_dfflc_mscc_1 | cin_dfflc_mscc_1.clk_ff | max 3 fF | dfflc_mscc_1: CLK input capacitance, charge over swing at VDDL | pending: CLK is 3.86 fF at tt on the redrawn cell (the cin bench on the extracted netlist, `python studies/mscc/fastedge.py --drawn build/extracted/dfflc_mscc_1.spice`, 2026-12-20; 19.48 fF before the redraw), over the 3 fF bound: 2.56 fF on the schematic, 1.95 fF on the extracted netlist without its wiring; CLK's GatPoly line from g8 under the slave to T0 and T1 adds 1.2 fF (cells/dfflc_mscc_1/sizing.md, section The drawn cell) |
+| cin_clk_dfflc_mscc_1 | cin_dfflc_mscc_1.clk_ff | max 3 fF | dfflc_mscc_1: CLK input capacitance, charge over swing at VDDL | judged by `signoff run` |
 | convert_dfflc_mscc_1 | convert_dfflc_mscc_1.captures | min 1 | dfflc_mscc_1 at the cross corner (process sf, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM, -40 C and 125 C, CLK slews 100 ps and 1.5 ns, 17 fF on Q): Q crosses 50% of VDDH after each capturing edge and is within 10% of its rail before the next; clock-to-Q printed, not bounded | judged by `signoff run` |
 | leak_dfflc_mscc_1 | static_dfflc_mscc_1.ivddh_max_na | max 10 nA | dfflc_mscc_1: worst static state, VDDH current with D and CLK at VDDL swing | judged by `signoff run` |
 
@@ -121,5 +121,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise --workers 2 cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 08:43 UTC, on build/extracted/dfflc_mscc_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 2.373 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise --workers 2 cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 09:57 UTC, on build/extracted/dfflc_mscc_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 2.104 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet dfflc_mscc_1`, from that run's figures.

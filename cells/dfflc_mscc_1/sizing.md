@@ -494,7 +494,12 @@ slower reference widens that window, so part of setup's fall comes from the slow
   study deck), and a step further (XPK0 2.5 um) loses a stored 1 at 125 C with the discharge nMOS at 75%.
   The charge-sharing dip of U1 and U0 at a clock edge that does not change Q was not measured with the weaker
   keepers; mismatch and the ff corner were not run.
-- Margins on the locks: CLK 2.90 fF and D 2.89 fF at tt, 0.10 and 0.11 fF under the bound.
+- Margins on the locks: `signoff run signoff/anysupply.toml --only spec,arcs,rebuilt,logic,liberty` (10:20
+  UTC, after `make publish` of the views characterised at 09:57 UTC) passes cin_dfflc_mscc_1 with D 2.888 fF at
+  tt and 2.785 fF at ss, and cin_clk_dfflc_mscc_1 with CLK 2.895 fF at tt and 2.845 fF at ss: 0.10 fF under the
+  bound at tt. The static, leak and convert rows pass (worst VDDH current 1.36 nA at ss); arcs, rebuilt, logic
+  and liberty pass. The tt Liberty gives CLK 2.89 fF and D 2.85 fF, clock-to-Q 362.6 / 340.8 ps at 8 fF
+  (cells/dfflc_mscc_1/datasheet.md).
 - Not met: 32 sites (aim 28), clock-to-Q (aim 250 ps), setup for a rising D (369 ps, aim 350 ps).
 - A floorplan with the clocked nMOS beside the clock inverter would take most of the 5.3 um of CLK's GatPoly and
   let XNT0 and XNT1 widen again; it needs CLK's pin and CKB's return to the master on other tracks (the other
