@@ -447,12 +447,13 @@ of D and CLK; CLK then needed narrower clocked nMOS, and those longer keepers. E
    2.975 fF (clock-to-Q 366.8 / 336.5 ps), 0.35 um 2.885 fF. Drawn at 0.36 um: CLK 2.905 / 2.853 fF, D 2.888 /
    2.785 fF (quick, tt / ss), clock-to-Q 390.6 / 350.7 ps; but the cross-corner bench (`--drawn`) captured at
    125 C only: at -40 C Q stayed low for D = 1. The study deck with wf = 0.36 and cond_top_d's keepers misses
-   at -40 C with the full widths too: the narrow clocked nMOS cannot pull U1 down against XPK1 at VDDL
-   0.742 V.
+   at -40 C with the full widths too: Q stays at 0 V for D = 1 at both slews (U1 was not probed; XPK1, gate
+   Q, is the device that U1's discharge fights).
 6. The keepers. On the study deck with wf = 0.36: XPK1 2.0 um and XPK0 2.5 um long capture at every setting at
-   100%; at 75% they capture at -40 C (1469 / 1063 ps at 100 ps) but lose the stored 1 at 125 C (Q ends at 0 V
-   with D = 1 at both slews), not kept. XPK1 1.6 um and XPK0 2.2 um capture at every setting at 100% (slowest
-   2137 ps) and at 75% (slowest 3070 ps): the sizes cond_top_e (`CANDIDATES` in fastedge.py; study deck
+   100%; at 75% they capture at -40 C (1469 / 1063 ps at 100 ps) but miss at 125 C: with D = 1 Q crosses half
+   VDDH 605 ps after CLK (100 ps slew) and ends the run at 0 V, at both slews; not kept. XPK1 1.6 um and
+   XPK0 2.2 um capture at every setting at 100% (slowest 2137 ps) and at 75% (slowest 3070 ps): the sizes
+   cond_top_e (`CANDIDATES` in fastedge.py; study deck
    studies/mscc/dfflc_mscc_1_cond_top_e.spice). The keepers are drawn longer over S0 and S1 (XPK1 4.78 to
    6.38 um, XPK0 7.27 to 9.47 um); the row's VDDH Cont and XPK1's drain move to stay Cnt.f from them.
 
@@ -491,7 +492,8 @@ slower reference widens that window, so part of setup's fall comes from the slow
 - CLK meets its bound only through narrower clocked nMOS: clock-to-Q at tt rose from 281 / 277 ps to 388 /
   355 ps (aim 250 ps), at ss from 488 / 472 to 706 / 633 ps. The wiring alone took CLK from 3.86 to 3.33 fF.
 - The keepers are weaker: the cross corner keeps its 75% margin at 3070 ps (was 5594 ps on cond_top_d's
-  study deck), and a step further (XPK0 2.5 um) loses a stored 1 at 125 C with the discharge nMOS at 75%.
+  study deck), and a step further (XPK1 2.0 um, XPK0 2.5 um) misses at 125 C with the discharge nMOS at 75%
+  (Q rises, then ends at 0 V).
   The charge-sharing dip of U1 and U0 at a clock edge that does not change Q was not measured with the weaker
   keepers; mismatch and the ff corner were not run.
 - Margins on the locks: `signoff run signoff/anysupply.toml --only spec,arcs,rebuilt,logic,liberty` (10:20
