@@ -36,7 +36,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from anysupply import celldesc, cellnetlist, combinational, deckheader, flipflop, spice, template  # noqa: E402
+from anysupply import celldesc, cellnetlist, chardeck, combinational, deckheader, flipflop, spice, template  # noqa: E402
 
 RUNS = ROOT / "build" / "studies" / "fastedge"
 BENCHES = ROOT / "benches"
@@ -97,9 +97,11 @@ def tt() -> template.Corner:
 
 # ---------------------------------------------------------------- the characteriser's rows
 def comb_figures(found: dict, loads: tuple[float, ...]) -> dict:
-    """combinational.read_row's figures as the study's: per load, the output's rise and fall delays in ps and
-    the input's charge over its swing in fF, the greater of its two edges."""
+    """combinational.read_row's figures as the study's: per load, the output's rise and fall delays in ps, its
+    rise and fall transitions in ps (20% to 80% of its swing, the characteriser's), and the input's charge over
+    its swing in fF, the greater of its two edges."""
     return {load: {"rise_ps": found["delay"]["rise", j] * 1e12, "fall_ps": found["delay"]["fall", j] * 1e12,
+                   "rise_slew_ps": found["slew"]["rise", j] * 1e12, "fall_slew_ps": found["slew"]["fall", j] * 1e12,
                    "cin_ff": max(abs(found["charge"][e, j]) for e in ("rise", "fall")) * 1e15}
             for j, load in enumerate(loads)}
 
@@ -157,6 +159,70 @@ def comb_row_plan(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: 
     """comb_row at tt as one job and the function that reads its result."""
     job, read = _comb_row_job(netlist, cell_name, loads, f"{tag}.row", slew_index, "tt")
     return [job], lambda results: read(results[0])
+
+
+# ---------------------------------------------------------------- the output's whole swing at a heavy load
+REACH_SHARES = (0.9, 0.98)  # the shares of the output's swing whose times `reach` gives
+
+
+def reach_job(netlist: Path, cell_name: str, load: float, window: float, tag: str, corner: str = "tt",
+              slew_index: int = 1):
+    """A combinational cell's one arc (positive unate, one input) on the characteriser's deck head, the input a
+    straight ramp of the characteriser's slew SLEWS[slew_index], up and `window` s later down, `load` F on the
+    output: the time from the input's 50% to the output's reaching each share of REACH_SHARES of its swing
+    (rising) and of its fall (falling), as one job and the function that reads its result. A share that the
+    output does not reach in its window fails the run."""
+    cell = describe(cell_name)
+    net = cellnetlist.read_netlist(netlist, cell)
+    (arc,) = combinational.arcs_of(cell)
+    if arc.sense != "positive_unate" or arc.sides != ((),):
+        raise ValueError(f"{cell_name}: reach_job measures a one-input positive-unate cell, not {arc.sense}")
+    k = template.corners()[corner]
+    volts = combinational.volts_of(k, cell)
+    swing_in, swing_out = volts[cell.pin(arc.related).power], volts[cell.pin(arc.output).power]
+    ramp = combinational.slews_of(cell)[slew_index] * combinational.RAMP_PER_SLEW
+    t0 = combinational.LEAD
+    t1 = t0 + ramp + window
+    end = t1 + ramp + window
+    a, x = chardeck.node(arc.related), chardeck.node(arc.output)
+    lines = chardeck.header(cell, k, net, f"{cell_name} {corner} reach at {load * 1e15:g} fF")
+    lines.append(f"{chardeck.source(arc.related)} {a} 0 pwl(0 0 {t0:.12g} 0 {t0 + ramp:.12g} {swing_in:.6g} "
+                 f"{t1:.12g} {swing_in:.6g} {t1 + ramp:.12g} 0)")
+    lines.append(f"c{x} {x} 0 {load:.6g}")
+    body = [f"tran {ramp / 20:.4g} {end + combinational.TAIL:.12g} 0 {max(window / 2000, 1e-12):.4g}"]
+    for share in REACH_SHARES:
+        pc = round(share * 100)
+        body.append(f"meas tran rise{pc} trig at={t0 + ramp / 2:.9g} targ v({x}) val={share * swing_out:.6g} rise=1 td={t0:.9g}")
+        body.append(f"meas tran fall{pc} trig at={t1 + ramp / 2:.9g} targ v({x}) val={(1 - share) * swing_out:.6g} fall=1 td={t1:.9g}")
+    deck = "\n".join(lines) + "\n" + spice.control_block("\n".join(body)) + ".end\n"
+    return spice.Job(f"{tag}.reach.{corner}", deck), lambda result: reach_figures(result, window)
+
+
+def reach_figures(result, window: float) -> dict[str, float]:
+    """reach_job's figures in ps: rise_<pc>_ps and fall_<pc>_ps for each share of REACH_SHARES. A functional
+    miss, a figure missing, not finite, negative, past the window, or a greater share reached before a lesser,
+    fails."""
+    if not isinstance(result, spice.Values):
+        raise spice.SpiceError(f"reach: {result}")
+    out = {}
+    for edge in ("rise", "fall"):
+        last = 0.0
+        for share in REACH_SHARES:
+            pc = round(share * 100)
+            value = result[f"{edge}{pc}"]
+            if not math.isfinite(value) or not 0.0 < value <= window:
+                raise spice.SpiceError(f"{result.log}: {edge}{pc} = {value:g} s, not within the window of {window:g} s")
+            if value < last:
+                raise spice.SpiceError(f"{result.log}: {edge}{pc} = {value:g} s comes before a lesser share's {last:g} s")
+            last = value
+            out[f"{edge}_{pc}_ps"] = value * 1e12
+    return out
+
+
+def reach(netlist: Path, cell_name: str, load: float, window: float, tag: str, corner: str = "tt") -> dict[str, float]:
+    """reach_job run alone: the times of the output's whole swing in ps."""
+    job, read = reach_job(netlist, cell_name, load, window, tag, corner)
+    return read(spice.run(job, RUNS / cell_name / job.name))
 
 
 def flop_row_plan(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1):

@@ -2,9 +2,13 @@
 (no ngspice run).
 
 - The study's figures from the characteriser's rows, read from the figure lines of two of the study's own runs
-  (tests/cases/fastedge/*_row_tt.log): both output edges' delays and the charge over swing of each input edge,
-  against a hand calculation (-q + i x T over VDDL, the greater edge); the greater edge in both orders; a
-  missing, garbled or unsettled figure and a miss fail.
+  (tests/cases/fastedge/*_row_tt.log): both output edges' delays and transitions and the charge over swing of
+  each input edge, against a hand calculation (-q + i x T over VDDL, the greater edge); the greater edge in both
+  orders; a missing, garbled or unsettled figure and a miss fail.
+- The whole swing at a heavy load (`reach_job`, `reach_figures`): the deck's thresholds and times; the figures
+  in ps from a run's log (tests/cases/fastedge/cclc_1_reach_tt.log); a time at the window passes and one just
+  past it fails; a greater share reached before a lesser fails, in both edges; a missing, non-finite or
+  negative figure, a miss, and a cell that is not one positive-unate input fail.
 - A bench's printed figures (`figures`): comment and blank lines pass; a garbled, non-finite or repeated
   figure, or none at all, fails.
 - The cross-corner verdict: 0 or 1, the worst delay present exactly where it is 1.
@@ -121,6 +125,92 @@ def test_comb_row_of_a_miss_fails():
     _, read = cb.comb_row_plan(CCLC_DECK, "cclc_1", LOADS, "case")
     with pytest.raises(spice.SpiceError, match="unexpected functional miss"):
         read([spice.Miss("x = 0", {}, CASES / "cclc_1_row_tt.log")])
+
+
+def test_comb_row_transitions_are_the_slew_figures_in_ps():
+    text = (CASES / "cclc_1_row_tt.log").read_text()
+    found = comb_read()
+    # window 0: A rises, X rises; window 1: X falls. s<window>_<load> is 20% to 80% of VDDH, in s.
+    assert found[8e-15]["rise_slew_ps"] == pytest.approx(float(figure_of(text, "s0_0")) * 1e12, rel=1e-9)
+    assert found[8e-15]["fall_slew_ps"] == pytest.approx(float(figure_of(text, "s1_0")) * 1e12, rel=1e-9)
+    assert found[17e-15]["rise_slew_ps"] == pytest.approx(float(figure_of(text, "s0_1")) * 1e12, rel=1e-9)
+    assert found[8e-15]["rise_slew_ps"] == pytest.approx(59.57011, abs=1e-4)
+
+
+# ---------------------------------------------------------------- the whole swing at a heavy load (cclc_1)
+REACH_LOG = "cclc_1_reach_tt.log"
+REACH_WINDOW = 40e-9
+
+
+def reach_read(text: str | None = None, window: float = REACH_WINDOW) -> dict:
+    return cb.reach_figures(values(REACH_LOG, text), window)
+
+
+def test_reach_deck_thresholds_and_times():
+    job, _ = cb.reach_job(CCLC_DECK, "cclc_1", 150e-15, REACH_WINDOW, "case")
+    deck = job.deck
+    ramp = 50e-12 / 0.6  # the characteriser's ramp for a 50 ps slew (20% to 80%)
+    t0 = 0.2e-9
+    t1 = t0 + ramp + REACH_WINDOW
+    assert "cn_x n_x 0 1.5e-13" in deck
+    # X's 90% and 98% of VDDH (1.2 V at tt) rising after A's rise, and 10% and 2% falling after A's fall
+    assert re.search(rf"meas tran rise90 trig at={t0 + ramp / 2:.9g} targ v\(n_x\) val=1.08 rise=1 td={t0:.9g}", deck)
+    assert re.search(r"meas tran rise98 .* val=1.176 rise=1", deck)
+    assert re.search(rf"meas tran fall90 trig at={t1 + ramp / 2:.9g} targ v\(n_x\) val=0.12 fall=1 td={t1:.9g}", deck)
+    assert re.search(r"meas tran fall98 .* val=0.024 fall=1", deck)
+    # A: a ramp to VDDL (0.825 V at tt) at t0, down at t1
+    assert re.search(rf"va n_a 0 pwl\(0 0 {t0:.12g} 0 {t0 + ramp:.12g} 0.825 {t1:.12g} 0.825 {t1 + ramp:.12g} 0\)", deck)
+
+
+def test_reach_figures_by_hand():
+    found = reach_read()
+    assert found == pytest.approx({"rise_90_ps": 2324.752, "rise_98_ps": 4997.532,
+                                   "fall_90_ps": 1433.081, "fall_98_ps": 1730.195}, abs=1e-3)
+
+
+def test_reach_at_the_window_passes_and_just_past_it_fails():
+    text = set_figure((CASES / REACH_LOG).read_text(), "rise98", "4.000000e-08")
+    assert reach_read(text)["rise_98_ps"] == pytest.approx(40000.0)
+    text = set_figure((CASES / REACH_LOG).read_text(), "rise98", "4.000100e-08")
+    with pytest.raises(spice.SpiceError, match="not within the window"):
+        reach_read(text)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_reach_shares_out_of_order_fail_in_both_edges(edge):
+    text = swap_figures((CASES / REACH_LOG).read_text(), f"{edge}90", f"{edge}98")
+    with pytest.raises(spice.SpiceError, match=f"{edge}98 .* comes before"):
+        reach_read(text)
+
+
+def test_reach_with_equal_shares_passes():
+    text = (CASES / REACH_LOG).read_text()
+    text = set_figure(text, "fall98", figure_of(text, "fall90"))
+    found = reach_read(text)
+    assert found["fall_98_ps"] == found["fall_90_ps"]
+
+
+@pytest.mark.parametrize("value, message", [("-1.0e-12", "not within the window"), ("nan", "unparsed figure line")])
+def test_reach_with_a_garbled_figure_fails(value, message):
+    text = set_figure((CASES / REACH_LOG).read_text(), "fall90", value)
+    with pytest.raises(spice.SpiceError, match=message):
+        reach_read(text)
+
+
+def test_reach_with_a_figure_missing_fails():
+    text = re.sub(r"^rise98 .*\n", "", (CASES / REACH_LOG).read_text(), flags=re.M)
+    with pytest.raises(spice.SpiceError, match="rise98"):
+        reach_read(text)
+
+
+def test_reach_of_a_miss_fails():
+    with pytest.raises(spice.SpiceError, match="reach"):
+        cb.reach_figures(spice.Miss("x = 0", {}, CASES / REACH_LOG), REACH_WINDOW)
+
+
+def test_reach_of_an_inverting_cell_fails():
+    with pytest.raises(ValueError, match="positive-unate"):
+        cb.reach_job(ROOT / "cells" / "inv_2" / "inv_2.spice", "inv_2", 150e-15, REACH_WINDOW, "case")
 
 
 # ---------------------------------------------------------------- the flip-flop row (dfflc_mscc_1)

@@ -7,7 +7,10 @@ inputs (no ngspice run).
   tt row and the cross corner's -40 C run give the figures, the objective and the printed line; a run that
   misses at the cross corner costs its 1000 ps.
 - The candidates: every one builds; the chosen circuits' study decks, committed in studies/, are what the
-  candidates' sizes write (dfflc_mscc_1's candidates are written as their parent and the sizes that changed).
+  candidates' sizes write (dfflc_mscc_1's candidates are written as their parent and the sizes that changed);
+  cclc_1's schematic holds direct_c's devices.
+- cclc_1's heavy-load figures (`--heavy`): a candidate by name or a netlist by path; an unknown name or a
+  missing file fails; a corner's figures are the row's transitions and delays at 150 fF and the reach times.
 """
 import importlib.util
 import re
@@ -151,3 +154,35 @@ def test_r3_reads_the_study_deck():
     assert cclc.r3(ROOT / "studies" / "cclc" / "cclc_1_direct_b.spice") == []
     assert mscc.r3(ROOT / "studies" / "mscc" / "dfflc_mscc_1_cond_top_d.spice") == []
     assert re.search(r"^\.subckt cclc_1 A X VDDH VDDL VSS$", (ROOT / "studies" / "cclc" / "cclc_1_direct_b.spice").read_text(), re.M)
+
+
+def test_the_cells_schematic_is_direct_c():
+    """cells/cclc_1/cclc_1.spice holds the devices that direct_c's sizes write, card for card."""
+    topology, sz = cclc.CANDIDATES["direct_c"]
+    cards = lambda text: sorted(l for l in text.splitlines() if l and not l.startswith(("*", ".")))
+    assert cards(cclc.STUDY.schematic("direct_c", topology, sz)) == cards((ROOT / "cells" / "cclc_1" / "cclc_1.spice").read_text())
+
+
+def test_heavy_takes_a_candidate_or_a_netlist_file():
+    assert cclc.heavy_netlist("direct_c").name == "direct_c.spice"
+    path = ROOT / "cells" / "cclc_1" / "cclc_1.spice"
+    assert cclc.heavy_netlist(str(path)) == path
+
+
+@pytest.mark.parametrize("item", ["direct_z", str(ROOT / "build" / "nokit" / "cclc_1.spice")])
+def test_heavy_with_an_unknown_candidate_or_a_missing_file_fails(item):
+    with pytest.raises(FileNotFoundError, match="neither a candidate nor a netlist file"):
+        cclc.heavy_netlist(item)
+
+
+def test_heavy_figures_of_one_corner():
+    row = {cclc.HEAVY_LOAD: {"rise_ps": 540.0, "fall_ps": 790.0, "rise_slew_ps": 805.0, "fall_slew_ps": 903.0,
+                             "cin_ff": 2.4}}
+    reach = {"rise_90_ps": 2325.0, "rise_98_ps": 4998.0, "fall_90_ps": 1433.0, "fall_98_ps": 1730.0}
+    assert cclc.heavy_figures(row, reach) == {"rise_tr_ps": 805.0, "fall_tr_ps": 903.0, "rise_ps": 540.0,
+                                              "fall_ps": 790.0, **reach}
+
+
+def test_heavy_figures_without_the_heavy_load_fail():
+    with pytest.raises(KeyError):
+        cclc.heavy_figures({8e-15: {"rise_ps": 1.0, "fall_ps": 1.0, "rise_slew_ps": 1.0, "fall_slew_ps": 1.0}}, {})

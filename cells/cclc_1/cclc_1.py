@@ -23,9 +23,9 @@ Nets (Metal1 and GatPoly, nothing above Metal1 but the VDDL rail):
 - U: XPUK's and XPUR's shared drain down into the channel, and XNU1's drain up, on one Metal1 bar to a
   contact on XPU's gate below its Activ.
 - XN: the XN strip; a Metal1 bar in the VDDH band, below XPX and the VDDH strap, to a contact under XPK
-  that a GatPoly neck joins to XPK's gate. From that contact a GatPoly bar runs down into the channel and
-  left, under X's Metal1 and below the contact on XPU's gate, to XNU2's gate and to XPUR's gate, which
-  runs down to meet it.
+  whose pad meets the foot of XPK's gate (XPK is 0.80 um wide), with a GatPoly neck over it. From that
+  contact a GatPoly bar runs down into the channel and left, under X's Metal1 and below the contact on
+  XPU's gate, to XNU2's gate and to XPUR's gate, which runs down to meet it.
 - X: the shared drain of XPU and XPK is the pin, widened to the right to x = 2.505, over the Via1 points
   (2.40, 3.78), (2.40, 4.20) and (2.40, 4.62). A Metal1 bar in the VDDH band, under the VDDH strap
   between XPUK and XPU (that column's lowest contact is left out for it), goes left to a contact on
@@ -54,8 +54,8 @@ def build() -> CellLayout:
 
     # ---------------------------------------------------------------- devices
     # VDDH: column 2 (VDDH between XPUK and XPU) keeps its two upper Cont rows: X's bar passes under it.
-    ph = gate_row([Gate("XPUR", 0.40), Gate("XPUK", 0.30, LONG_PUK), Gate("XPU", 1.17), Gate("XPK", 0.30, LONG_PK),
-                   Gate("XPX", 0.30)], "CCCCCC", side, phigh, "top", keep={2: (4.20, phigh)})
+    ph = gate_row([Gate("XPUR", 0.30), Gate("XPUK", 0.30, LONG_PUK), Gate("XPU", 1.17), Gate("XPK", 0.80, LONG_PK),
+                   Gate("XPX", 0.60)], "CCCCCC", side, phigh, "top", keep={2: (4.20, phigh)})
     # nMOS, left: XNU1's drain (U) keeps its upper Cont only: the A pin lies below it.
     n1 = gate_row([Gate("XNU1", 0.80), Gate("XNU2", 1.00), Gate("XNI", 0.30)], "C-CC", side, nlow, "bottom",
                   keep={0: (2.50, nhigh)})
@@ -136,7 +136,7 @@ def build() -> CellLayout:
     # on the XNX-XPX column, to a contact under XPK's gate, which a GatPoly neck joins to it.
     strip(xn_x, n2.metal1[3][1], ph.metal1[5][3])
     xpk = ph.gate("XPK")
-    xn_cont = cell.gate_contact(3.025, 3.87)  # its pad's right side on XPK's
+    xn_cont = cell.gate_contact(2.995, 3.87)  # its pad's right side on XPK's
     cell.wire("Metal1", (round(xn_cont[0] - 0.05, 3), xn_cont[1], round(xn_x + half, 3), xn_cont[3]))
     cell.rect("GatPoly", (round(xn_cont[0] - 0.07, 3), xn_cont[3], xpk[2], xpk[1] + 0.1))  # the neck
     # A GatPoly bar down from the contact to the channel, and on to XNU2's and XPUR's gates. It lies Gat.b

@@ -3,11 +3,13 @@
 * X falls through XND, on AB = !A (the cell's own VDDL inverter XNI, XPI): one VDDL inverter after A falls.
 * X rises through XPU, on U: A and XN = !X (XNU1, XNU2) discharge U while X is still low, against the weak
 * XPUK (gate X); once X has risen, XN falls, the discharge stops and XPUR (gate XN) raises U again.
-* The weak XPK (gate XN) keeps X high while A is high; XND holds X low while A is low.
+* XPK (gate XN) keeps X high while A is high, and takes X's rise from where XPU lets go to VDDH; XND
+* holds X low while A is low.
 * Swings: A and AB are VDDL-swing and drive nMOS gates and the VDDL pMOS XPI only. The VDDH pMOS gates
 * (U, X, XN) swing to VDDH in every static state (Library design, section 2, R3).
-* Sizes from the circuit study (studies/cclc/fastedge.py, candidate direct_b); cells/cclc_1/sizing.md,
-* "Both output edges fast", gives the runs and figures. Widths in um are totals; ng is the finger count.
+* Sizes from the circuit study (studies/cclc/fastedge.py, candidate direct_c: direct_b with XPK, XPX and
+* XPUR resized); cells/cclc_1/sizing.md, "Both output edges fast" and "X's rise at heavy loads", gives the
+* runs and figures. Widths in um are totals; ng is the finger count.
 *.PININFO A:I X:O VDDH:B VDDL:B VSS:B
 .subckt cclc_1 A X VDDH VDDL VSS
 * input inverter on VDDL: AB = !A
@@ -20,12 +22,12 @@ XNU1 U A U1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XNU2 U1 XN VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * U high: the weak keeper on X, and the restore on XN once X has risen
 XPUK U X VDDH VDDH sg13_lv_pmos w=0.30u l=0.60u ng=1
-XPUR U XN VDDH VDDH sg13_lv_pmos w=0.40u l=0.13u ng=1
+XPUR U XN VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
 * X high: U's pMOS
 XPU X U VDDH VDDH sg13_lv_pmos w=1.17u l=0.13u ng=1
 * XN = !X on VDDH
 XNX XN X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XPX XN X VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
-* keeps X high while A is high, weak
-XPK X XN VDDH VDDH sg13_lv_pmos w=0.30u l=0.64u ng=1
+XPX XN X VDDH VDDH sg13_lv_pmos w=0.60u l=0.13u ng=1
+* keeps X high while A is high, and ends X's rise
+XPK X XN VDDH VDDH sg13_lv_pmos w=0.80u l=0.64u ng=1
 .ends cclc_1

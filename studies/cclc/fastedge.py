@@ -5,6 +5,7 @@ figures, on schematics (cells/cclc_1/sizing.md, "Both output edges fast" gives t
     .venv/bin/python studies/cclc/fastedge.py --table [NAME ...]    # every figure of the named candidates
     .venv/bin/python studies/cclc/fastedge.py --margin NAME         # the candidate with its fighting nMOS narrowed
     .venv/bin/python studies/cclc/fastedge.py --write NAME          # CANDIDATES[NAME] as studies/cclc/cclc_1_NAME.spice
+    .venv/bin/python studies/cclc/fastedge.py --heavy NAME|PATH ...  # the whole swing at 150 fF, tt and ss
 
 The search (studies/fastedge_search.py) minimises the slower edge at tt (8 fF, A slew 50 ps), with a penalty of
 1000 ps for a miss at the cross corner (-40 C; from the searches of direct_a_k on, the nMOS of MARGIN_KEYS at
@@ -21,6 +22,11 @@ Topologies (each output edge follows a falling internal node, or a VDDL node ris
   which A and XN = !X discharge while X is still low, so X rises one discharge after A. U's discharge stops when
   X has risen (XN low), and a pMOS gated by XN raises U again; a weak pMOS gated by XN keeps X high while A is
   high, and AB's nMOS holds X low while A is low.
+
+`--heavy` takes candidates by name, or netlists by path (the cell's schematic, the extracted cell): at HEAVY_LOAD
+(150 fF, the index's greatest load) and A slew 50 ps, at tt and ss, the characteriser's rise and fall transitions
+(20% to 80% of VDDH) and the time from A's 50% to X's 90% and 98% of VDDH (rising; 10% and 2% falling), in a deck
+whose window (REACH_WINDOW) is longer than any of those times.
 
 Figures: the characteriser's own deck (anysupply/combinational.py) at tt, A slew 50 ps, 8 fF and 17 fF (both
 edges' delays, A's charge over swing); signoff's benches on the schematic (convert_cclc_1 at the cross corner,
@@ -74,10 +80,11 @@ def direct(sz: dict) -> tuple[list[D], dict[str, str]]:
         D("XND", "n", "X", "AB", "VSS", sz["wnd"]),
         # U low while A is high and X still low (XN high): A and XN, against the weak XPUK
         D("XNU1", "n", "U", "A", "U1", sz["wnu1"]), D("XNU2", "n", "U1", "XN", "VSS", sz["wnu2"]),
-        D("XPUK", "ph", "U", "X", "VDDH", sz["wpuk"], sz["lpuk"]), D("XPUR", "ph", "U", "XN", "VDDH", sz["wpur"]),
+        D("XPUK", "ph", "U", "X", "VDDH", sz["wpuk"], sz["lpuk"]),
+        D("XPUR", "ph", "U", "XN", "VDDH", sz["wpur"], sz["lpur"]),
         # X high: U's pMOS; XN = !X; X kept high by a weak pMOS gated by XN
         D("XPU", "ph", "X", "U", "VDDH", sz["wpu"]),
-        D("XNX", "n", "XN", "X", "VSS", sz["wnx"]), D("XPX", "ph", "XN", "X", "VDDH", sz["wpx"]),
+        D("XNX", "n", "XN", "X", "VSS", sz["wnx"], sz["lnx"]), D("XPX", "ph", "XN", "X", "VDDH", sz["wpx"]),
         D("XPK", "ph", "X", "XN", "VDDH", sz["wpk"], sz["lpk"]),
     ]
     bands = {"pl": "XPI", "n": "XNI|XND XNU1-XNU2|XNX", "ph": "XPUK|XPUR|XPX|XPK|XPU"}
@@ -88,7 +95,7 @@ TOPOLOGIES = {"pullup": pullup, "direct": direct}
 START = {
     "pullup": {"wni": 0.30, "wpi": 0.45, "wn1": 0.60, "wn2": 0.30, "wp1": 0.30, "lp1": 0.50, "wp2": 0.50, "lp2": 0.13,
                "wnu": 0.80, "wpuk": 0.30, "lpuk": 0.80, "wpur": 0.50, "wpr": 1.20, "wno": 0.62, "wpo": 0.90},
-    "direct": {"wni": 0.30, "wpi": 0.55, "wnd": 1.60, "wnu1": 0.80, "wnu2": 1.00, "wpuk": 0.30, "lpuk": 1.00,
+    "direct": {"lnx": 0.13, "lpur": 0.13, "wni": 0.30, "wpi": 0.55, "wnd": 1.60, "wnu1": 0.80, "wnu2": 1.00, "wpuk": 0.30, "lpuk": 1.00,
                "wpur": 0.40, "wpu": 1.20, "wnx": 0.30, "wpx": 0.30, "wpk": 0.30, "lpk": 0.26},
 }
 SEARCHED = {
@@ -103,14 +110,20 @@ CANDIDATES: dict[str, tuple[str, dict]] = {
                             "wnu": 0.88, "wp1": 0.3, "wp2": 0.5, "wpi": 0.3, "wpo": 0.73, "wpr": 1.2, "wpuk": 0.3,
                             "wpur": 0.38}),
     # --search direct (2026-12-20): 8 batches
-    "direct_a": ("direct", {"lpk": 0.51, "lpuk": 0.42, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
+    "direct_a": ("direct", {"lnx": 0.13, "lpk": 0.51, "lpuk": 0.42, "lpur": 0.13, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
                             "wpi": 0.61, "wpk": 0.3, "wpu": 1.2, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
     # --search direct --start direct_a_k (2026-12-20): 4 batches, cross corner asked at 75% (MARGIN); XPU then
     # set to 1.17 um, one finger of the VDDH band, from 1.20 (two)
-    "direct_b": ("direct", {"lpk": 0.64, "lpuk": 0.6, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
+    "direct_b": ("direct", {"lnx": 0.13, "lpk": 0.64, "lpuk": 0.6, "lpur": 0.13, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
                             "wpi": 0.61, "wpk": 0.3, "wpu": 1.17, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
+    # direct_b with X's last part of the rise taken over sooner and harder (cells/cclc_1/sizing.md, "X's rise at
+    # heavy loads"): XPK 0.80 wide (from 0.30), XPX 0.60 (from 0.30; XN rises earlier as X falls, so that XPK
+    # lets go of X sooner), XPUR 0.30 (from 0.40; U rises later once XN falls)
+    "direct_c": ("direct", {"lnx": 0.13, "lpk": 0.64, "lpuk": 0.6, "lpur": 0.13, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8,
+                            "wnu2": 1.0, "wnx": 0.3, "wpi": 0.61, "wpk": 0.8, "wpu": 1.17, "wpuk": 0.3, "wpur": 0.3,
+                            "wpx": 0.6}),
     # direct_a with XPUK long enough for conversion at the cross corner with the fighting nMOS at 75%
-    "direct_a_k": ("direct", {"lpk": 0.51, "lpuk": 0.8, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
+    "direct_a_k": ("direct", {"lnx": 0.13, "lpk": 0.51, "lpuk": 0.8, "lpur": 0.13, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
                               "wpi": 0.61, "wpk": 0.3, "wpu": 1.2, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
 }
 
@@ -210,7 +223,52 @@ def table(names: list[str]) -> list[dict]:
     return rows
 
 
+HEAVY_LOAD = 150e-15  # F: the greatest load of the library's index
+REACH_WINDOW = 40e-9  # s: each edge's window in the reach deck; a share not reached in it fails the run
+HEAVY_CORNERS = ("tt", "ss")
+
+
+def heavy_netlist(item: str) -> Path:
+    """A candidate's schematic by name, or a netlist by path (a missing file fails)."""
+    if item in CANDIDATES:
+        return STUDY.candidate(item)[0]
+    path = Path(item)
+    if not path.is_file():
+        raise FileNotFoundError(f"{item}: neither a candidate nor a netlist file")
+    return path
+
+
+def heavy_figures(row: dict, reach: dict) -> dict:
+    """One corner's heavy-load figures from comb_row's row at HEAVY_LOAD and reach's times, in ps."""
+    f = row[HEAVY_LOAD]
+    return {"rise_tr_ps": f["rise_slew_ps"], "fall_tr_ps": f["fall_slew_ps"], "rise_ps": f["rise_ps"],
+            "fall_ps": f["fall_ps"], **reach}
+
+
+def heavy(items: list[str]) -> list[dict]:
+    """The whole swing at HEAVY_LOAD, tt and ss, of each candidate or netlist; one JSON line each."""
+    rows = []
+    for item in items:
+        path = heavy_netlist(item)
+        tag = f"heavy.{path.stem}" if item not in CANDIDATES else f"heavy.{item}"
+        tasks = []
+        for corner in HEAVY_CORNERS:
+            tasks.append(lambda c=corner: cb.comb_row(path, CELL, (HEAVY_LOAD,), tag, corner=c))
+            tasks.append(lambda c=corner: cb.reach(path, CELL, HEAVY_LOAD, REACH_WINDOW, tag, c))
+        found = cb.run_parallel(tasks)
+        out = {"name": item, "netlist": str(path), "load_ff": HEAVY_LOAD * 1e15}
+        for k, corner in enumerate(HEAVY_CORNERS):
+            out[corner] = heavy_figures(found[2 * k], found[2 * k + 1])
+        print(json.dumps(out), flush=True)
+        rows.append(out)
+    return rows
+
+
 if __name__ == "__main__":
     parser = fs.parser(__doc__, STUDY)
-    if not fs.run(parser.parse_args(), STUDY, table, "cclc"):
+    parser.add_argument("--heavy", nargs="+", metavar="NAME|PATH")
+    args = parser.parse_args()
+    if args.heavy:
+        heavy(args.heavy)
+    elif not fs.run(args, STUDY, table, "cclc"):
         parser.print_help()
