@@ -23,6 +23,7 @@ under build/studies/fastedge.
 """
 from __future__ import annotations
 
+import dataclasses
 import importlib.util
 import math
 import os
@@ -126,9 +127,13 @@ def flop_figures(found: dict, loads: tuple[float, ...], clock: str, data: str) -
     return out
 
 
-def _comb_row_job(netlist: Path, cell_name: str, loads: tuple[float, ...], name: str, slew_index: int, corner: str):
-    """One combinational row as one job, and the function that reads its result (comb_figures)."""
+def _comb_row_job(netlist: Path, cell_name: str, loads: tuple[float, ...], name: str, slew_index: int, corner: str,
+                  settle_per_farad: float | None = None):
+    """One combinational row as one job, and the function that reads its result (comb_figures). settle_per_farad:
+    the settle window's growth with load, s/F, in place of the description's."""
     cell = describe(cell_name)
+    if settle_per_farad is not None:
+        cell = dataclasses.replace(cell, settle_per_farad=settle_per_farad)
     net = cellnetlist.read_netlist(netlist, cell)
     (arc,) = combinational.arcs_of(cell)
     row = combinational.Row(cell, template.corners()[corner], arc, arc.sides[0], slew_index, loads=loads, name=name)
@@ -148,10 +153,11 @@ def _flop_row_job(netlist: Path, cell_name: str, loads: tuple[float, ...], name:
 
 
 def comb_row(netlist: Path, cell_name: str, loads: tuple[float, ...], tag: str, slew_index: int = 1,
-             corner: str = "tt") -> dict:
+             corner: str = "tt", settle_per_farad: float | None = None) -> dict:
     """One combinational row at a corner (input slew SLEWS[slew_index]): per load, the output's rise and fall
-    delays in ps and the input's charge over its swing on each edge in fF."""
-    job, read = _comb_row_job(netlist, cell_name, loads, f"{tag}.row.{corner}", slew_index, corner)
+    delays and transitions in ps and the input's charge over its swing in fF (comb_figures). settle_per_farad:
+    as _comb_row_job's."""
+    job, read = _comb_row_job(netlist, cell_name, loads, f"{tag}.row.{corner}", slew_index, corner, settle_per_farad)
     return read(spice.run(job, RUNS / cell_name / job.name))
 
 
@@ -219,9 +225,10 @@ def reach_figures(result, window: float) -> dict[str, float]:
     return out
 
 
-def reach(netlist: Path, cell_name: str, load: float, window: float, tag: str, corner: str = "tt") -> dict[str, float]:
+def reach(netlist: Path, cell_name: str, load: float, window: float, tag: str, corner: str = "tt",
+          slew_index: int = 1) -> dict[str, float]:
     """reach_job run alone: the times of the output's whole swing in ps."""
-    job, read = reach_job(netlist, cell_name, load, window, tag, corner)
+    job, read = reach_job(netlist, cell_name, load, window, tag, corner, slew_index)
     return read(spice.run(job, RUNS / cell_name / job.name))
 
 

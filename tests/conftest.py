@@ -14,9 +14,10 @@ def cases() -> Path:
 @pytest.fixture
 def recorded_window(monkeypatch):
     """The studies' row decks (studies/converter_benches.py) take each cell's settle window from its
-    description. The runs recorded in tests/cases/fastedge were made with the library's window, before cclc_1's
-    description asked its own (cells/cclc_1/cclc_1.toml, [settle], 2026-12-20); a plan that reads them takes
-    the window they were made with."""
+    description. The runs recorded in tests/cases/fastedge were made with the library's window. cclc_1's
+    description asked a longer one for a time (cells/cclc_1/cclc_1.toml, [settle], 2026-12-20) and asks none
+    since its rise at heavy loads was mended (cells/cclc_1/sizing.md, "X's rise at heavy loads"); a plan that
+    reads the recorded runs takes the window they were made with, whatever the description asks."""
     import dataclasses
     import sys
 

@@ -19,11 +19,12 @@ CASES = Path(__file__).parent / "cases" / "characterise"
 STANDIN = CASES / "cclc_1_standin.spice"
 EXTRACTED = Path(__file__).parent.parent / "build" / "extracted" / "cclc_1.spice"  # from `signoff extract`; not committed
 CCLC = celldesc.describe("cclc_1")
-# The stand-in is the cross-coupled circuit, which settles in the library's window. cclc_1's description asks
-# a longer one for the drawn cell's slow tail (cells/cclc_1/cclc_1.toml, [settle]); the characteriser's
-# largest step is a 400th of the window, and with that window this test's entry on the stand-in moved its
-# fall slew by 0.7% (112.6 ps against the .meas deck's 111.9 ps, 2026-12-20). The stand-in's rows take the
-# library's window.
+# The stand-in is the cross-coupled circuit, which settles in the library's window. cclc_1's description
+# asked a longer one for a time, for the drawn cell's slow tail (cells/cclc_1/cclc_1.toml, [settle]); the
+# characteriser's largest step is a 400th of the window, and with that window this test's entry on the
+# stand-in moved its fall slew by 0.7% (112.6 ps against the .meas deck's 111.9 ps, 2026-12-20). It asks
+# none since (cells/cclc_1/sizing.md, "X's rise at heavy loads"); the stand-in's rows take the library's
+# window whatever the description asks.
 STANDIN_CELL = dataclasses.replace(CCLC, settle_least=celldesc.SETTLE_LEAST, settle_per_farad=celldesc.SETTLE_PER_FARAD)
 
 

@@ -5,7 +5,7 @@ figures, on schematics (cells/cclc_1/sizing.md, "Both output edges fast" gives t
     .venv/bin/python studies/cclc/fastedge.py --table [NAME ...]    # every figure of the named candidates
     .venv/bin/python studies/cclc/fastedge.py --margin NAME         # the candidate with its fighting nMOS narrowed
     .venv/bin/python studies/cclc/fastedge.py --write NAME          # CANDIDATES[NAME] as studies/cclc/cclc_1_NAME.spice
-    .venv/bin/python studies/cclc/fastedge.py --heavy NAME|PATH ...  # the whole swing at 150 fF, tt and ss
+    .venv/bin/python studies/cclc/fastedge.py --heavy NAME|PATH ... [--slew-index N]  # the whole swing at 150 fF
 
 The search (studies/fastedge_search.py) minimises the slower edge at tt (8 fF, A slew 50 ps), with a penalty of
 1000 ps for a miss at the cross corner (-40 C; from the searches of direct_a_k on, the nMOS of MARGIN_KEYS at
@@ -24,9 +24,9 @@ Topologies (each output edge follows a falling internal node, or a VDDL node ris
   high, and AB's nMOS holds X low while A is low.
 
 `--heavy` takes candidates by name, or netlists by path (the cell's schematic, the extracted cell): at HEAVY_LOAD
-(150 fF, the index's greatest load) and A slew 50 ps, at tt and ss, the characteriser's rise and fall transitions
-(20% to 80% of VDDH) and the time from A's 50% to X's 90% and 98% of VDDH (rising; 10% and 2% falling), in a deck
-whose window (REACH_WINDOW) is longer than any of those times.
+(150 fF, the index's greatest load) and A slew 50 ps (or the index's slew of --slew-index), at tt and ss, the characteriser's rise and fall transitions
+(20% to 80% of VDDH; the row's window 19.5 ns, HEAVY_SETTLE_PER_FARAD) and the time from A's 50% to X's 90% and
+98% of VDDH (rising; 10% and 2% falling), in a deck whose window (REACH_WINDOW) is longer than any of those times.
 
 Figures: the characteriser's own deck (anysupply/combinational.py) at tt, A slew 50 ps, 8 fF and 17 fF (both
 edges' delays, A's charge over swing); signoff's benches on the schematic (convert_cclc_1 at the cross corner,
@@ -122,6 +122,24 @@ CANDIDATES: dict[str, tuple[str, dict]] = {
     "direct_c": ("direct", {"lnx": 0.13, "lpk": 0.64, "lpuk": 0.6, "lpur": 0.13, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8,
                             "wnu2": 1.0, "wnx": 0.3, "wpi": 0.61, "wpk": 0.8, "wpu": 1.17, "wpuk": 0.3, "wpur": 0.3,
                             "wpx": 0.6}),
+    # Tried for X's rise at heavy loads and not taken (cells/cclc_1/sizing.md, "X's rise at heavy loads"):
+    # XPUR 0.30/2.00, so that U rises late and XPU itself ends the rise: 1.87 um more gate in the VDDH band
+    "direct_b_lpur2": ("direct", {"lnx": 0.13, "lpk": 0.64, "lpuk": 0.6, "lpur": 2.0, "wnd": 1.6, "wni": 0.3,
+                                  "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3, "wpi": 0.61, "wpk": 0.3, "wpu": 1.17,
+                                  "wpuk": 0.3, "wpur": 0.3, "wpx": 0.3}),
+    # XN's inverter skewed (XPX 0.90, XNX 0.30/0.30), so that XN falls later
+    "direct_b_skew": ("direct", {"lnx": 0.3, "lpk": 0.64, "lpuk": 0.6, "lpur": 0.13, "wnd": 1.6, "wni": 0.3,
+                                 "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3, "wpi": 0.61, "wpk": 0.3, "wpu": 1.17,
+                                 "wpuk": 0.3, "wpur": 0.4, "wpx": 0.9}),
+    # direct_c with XPK 0.90 wide: one step past what XND overcomes at the cross corner
+    "direct_c_pk90": ("direct", {"lnx": 0.13, "lpk": 0.64, "lpuk": 0.6, "lpur": 0.13, "wnd": 1.6, "wni": 0.3,
+                                 "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3, "wpi": 0.61, "wpk": 0.9, "wpu": 1.17,
+                                 "wpuk": 0.3, "wpur": 0.3, "wpx": 0.6}),
+    # XND at two full fingers (2.36) and XPK 0.30/0.13: XND's fingers are 0.80 um as drawn, held there by XN's
+    # GatPoly bar over them
+    "direct_c_nd236": ("direct", {"lnx": 0.13, "lpk": 0.13, "lpuk": 0.6, "lpur": 0.13, "wnd": 2.36, "wni": 0.3,
+                                  "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3, "wpi": 0.61, "wpk": 0.3, "wpu": 1.17,
+                                  "wpuk": 0.3, "wpur": 0.3, "wpx": 0.6}),
     # direct_a with XPUK long enough for conversion at the cross corner with the fighting nMOS at 75%
     "direct_a_k": ("direct", {"lnx": 0.13, "lpk": 0.51, "lpuk": 0.8, "lpur": 0.13, "wnd": 1.6, "wni": 0.3, "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3,
                               "wpi": 0.61, "wpk": 0.3, "wpu": 1.2, "wpuk": 0.3, "wpur": 0.4, "wpx": 0.3}),
@@ -225,6 +243,9 @@ def table(names: list[str]) -> list[dict]:
 
 HEAVY_LOAD = 150e-15  # F: the greatest load of the library's index
 REACH_WINDOW = 40e-9  # s: each edge's window in the reach deck; a share not reached in it fails the run
+# s/F: the row's settle window grows by this with load, 19.5 ns at 150 fF with the library's 1.5 ns: the window that
+# cclc_1's description asked before X's rise was mended, so that every circuit's row is read in one window
+HEAVY_SETTLE_PER_FARAD = 1.2e5
 HEAVY_CORNERS = ("tt", "ss")
 
 
@@ -245,18 +266,20 @@ def heavy_figures(row: dict, reach: dict) -> dict:
             "fall_ps": f["fall_ps"], **reach}
 
 
-def heavy(items: list[str]) -> list[dict]:
-    """The whole swing at HEAVY_LOAD, tt and ss, of each candidate or netlist; one JSON line each."""
+def heavy(items: list[str], slew_index: int = 1) -> list[dict]:
+    """The whole swing at HEAVY_LOAD, tt and ss, A's slew the index's SLEWS[slew_index], of each candidate or
+    netlist; one JSON line each."""
     rows = []
     for item in items:
         path = heavy_netlist(item)
-        tag = f"heavy.{path.stem}" if item not in CANDIDATES else f"heavy.{item}"
+        tag = (f"heavy.{path.stem}" if item not in CANDIDATES else f"heavy.{item}") + f".s{slew_index}"
         tasks = []
         for corner in HEAVY_CORNERS:
-            tasks.append(lambda c=corner: cb.comb_row(path, CELL, (HEAVY_LOAD,), tag, corner=c))
-            tasks.append(lambda c=corner: cb.reach(path, CELL, HEAVY_LOAD, REACH_WINDOW, tag, c))
+            tasks.append(lambda c=corner: cb.comb_row(path, CELL, (HEAVY_LOAD,), tag, slew_index, corner=c,
+                                                      settle_per_farad=HEAVY_SETTLE_PER_FARAD))
+            tasks.append(lambda c=corner: cb.reach(path, CELL, HEAVY_LOAD, REACH_WINDOW, tag, c, slew_index))
         found = cb.run_parallel(tasks)
-        out = {"name": item, "netlist": str(path), "load_ff": HEAVY_LOAD * 1e15}
+        out = {"name": item, "netlist": str(path), "load_ff": HEAVY_LOAD * 1e15, "slew_index": slew_index}
         for k, corner in enumerate(HEAVY_CORNERS):
             out[corner] = heavy_figures(found[2 * k], found[2 * k + 1])
         print(json.dumps(out), flush=True)
@@ -267,8 +290,10 @@ def heavy(items: list[str]) -> list[dict]:
 if __name__ == "__main__":
     parser = fs.parser(__doc__, STUDY)
     parser.add_argument("--heavy", nargs="+", metavar="NAME|PATH")
+    parser.add_argument("--slew-index", type=int, default=1, help="with --heavy: A's slew, an index of the library's"
+                        " slews (default 1: 50 ps)")
     args = parser.parse_args()
     if args.heavy:
-        heavy(args.heavy)
+        heavy(args.heavy, args.slew_index)
     elif not fs.run(args, STUDY, table, "cclc"):
         parser.print_help()

@@ -26,7 +26,7 @@ Level shifter from VDDL to VDDH (Liberty: is_level_shifter, level_shifter_type L
 
 | pin | direction | swing | related supply | highest level it tolerates | capacitance at tt |
 |---|---|---|---|---|---|
-| A | input | VSS to VDDL | VDDL | VDDH | 2.39 fF |
+| A | input | VSS to VDDL | VDDL | VDDH | 2.40 fF |
 | X | output | VSS to VDDH | VDDH | - | - |
 
 Capacitance is charge over swing: the charge that the pin's source delivers over the whole switching window of an edge (the input ramp, the output's transition and its settling, less the standing current), over the pin's swing, at 1 fF on the output and the input slew nearest 50 ps; the table gives the mean of the rising and the falling edge. It counts the gate's overlap and Miller charge while the output moves, so it is an upper bound of the pin's load; a Liberty that counts only part of the window, as the kit's does, gives less for the same gate. A combinational input takes the least over its side states (one that holds the output still spares the Miller charge), then the greatest over the arcs it drives.
@@ -52,21 +52,21 @@ Delays at 50% of each pin's own swing, slews 20% to 80%, a straight input ramp.
 
 | arc | input slew | load | delay, output rise | delay, output fall | slew, rise | slew, fall |
 |---|---|---|---|---|---|---|
-| A to X | 50 ps | 1 fF | 121.0 ps | 154.6 ps | 38.4 ps | 68.2 ps |
-| A to X | 50 ps | 8 fF | 143.4 ps | 185.6 ps | 62.5 ps | 102.8 ps |
-| A to X | 200 ps | 30 fF | 292.6 ps | 352.7 ps | 145.8 ps | 215.7 ps |
-| A to X | 600 ps | 150 fF | 854.7 ps | 999.0 ps | 1843.3 ps | 829.6 ps |
+| A to X | 50 ps | 1 fF | 121.3 ps | 167.4 ps | 39.5 ps | 90.4 ps |
+| A to X | 50 ps | 8 fF | 143.4 ps | 199.9 ps | 64.0 ps | 129.9 ps |
+| A to X | 200 ps | 30 fF | 292.7 ps | 374.7 ps | 147.8 ps | 255.2 ps |
+| A to X | 600 ps | 150 fF | 854.2 ps | 1065.3 ps | 812.6 ps | 907.2 ps |
 
 | leakage state | VDDH | VDDL |
 |---|---|---|
-| !A | 138.5 pW | 8.1 pW |
-| A | 104.8 pW | 16.2 pW |
+| !A | 146.1 pW | 8.1 pW |
+| A | 152.3 pW | 16.2 pW |
 
-Internal energy of an output rise and fall together (A to X, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 32.17 fJ.
+Internal energy of an output rise and fall together (A to X, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 41.89 fJ.
 
 | supply | output rise | output fall |
 |---|---|---|
-| VDDH | 16.64 fJ | 12.30 fJ |
+| VDDH | 20.98 fJ | 17.68 fJ |
 | VDDL | -0.08 fJ | 3.32 fJ |
 
 ## Specification rows that bind the cell
@@ -82,5 +82,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 08:13 UTC, on build/extracted/cclc_1.spice; 1436 transients in that run, 2.288 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise --workers 2 cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 09:22 UTC, on build/extracted/cclc_1.spice; 1436 transients in that run, 0.439 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet cclc_1`, from that run's figures.

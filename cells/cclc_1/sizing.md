@@ -176,8 +176,9 @@ estimated against the committed cell's 7 (both with diffusion shared).
 
 ## The drawn cell
 
-The cell's schematic (`cclc_1.spice`) is direct_b with the sizes of the table above; the layout (`cclc_1.py`)
-draws it on 9 sites (4.32 um, 23.59 um2 by its LEF), 2 fewer than the cross-coupled cell; the site estimate
+The cell's schematic (`cclc_1.spice`) was direct_b with the sizes of the table above, and this section's
+figures are of that cell; since "X's rise at heavy loads" below it is direct_c (XPK, XPX and XPUR resized, no
+device moved). The layout (`cclc_1.py`) draws it on 9 sites (4.32 um, 23.59 um2 by its LEF), 2 fewer than the cross-coupled cell; the site estimate
 gave 9. It is the library's one cell of odd width. Its three rows of shared diffusion step the Activ between
 neighbours of unequal width (`anysupply/gaterow.py`): the VDDH band is one Activ (XPUR, XPUK, XPU, XPK, XPX;
 3.92 um, 0.19 um to spare), the nMOS band two (XNU1 in series with XNU2, then XNI; XND's two fingers and XNX),
@@ -216,14 +217,95 @@ static ratio stayed at 0.98 at tt and ss.
 
 ### Weaknesses of the drawn cell
 
-- X's last part of the rise is XPK's alone: XPU turns off once XN falls. At 150 fF X reaches 98% of VDDH
+- X's last part of the rise was XPK's alone: XPU turns off once XN falls. At 150 fF X reached 98% of VDDH
   11.5 ns after A at tt and 16.9 ns at ss 125 C (ngspice on the extracted cell, A stepped up, 2026-12-20), and
-  the tt Liberty's rise transition at 50 ps and 150 fF is 1.84 ns against a fall transition of 0.83 ns. The
-  cell's description asks a longer settle window for it (`cclc_1.toml`, [settle]: 1.5 ns and 120 ps a fF),
-  so that the characteriser's largest step, a 400th of the window, is coarser for this cell than for the
-  others; `arcs` passed on all 147 items with it. A stronger or later hand-over (XN falling later) is not
-  studied.
+  the tt Liberty's rise transition at 50 ps and 150 fF was 1.84 ns against a fall transition of 0.83 ns. The
+  cell's description asked a longer settle window for it (`cclc_1.toml`, [settle]: 1.5 ns and 120 ps a fF).
+  "X's rise at heavy loads" below mends it and drops that window.
 - XPU's source column keeps two of its three Cont rows: X's Metal1 bar to XPUK's gate passes under it.
 - U's contact on XNU1's drain is one Cont (the upper row); the A pin lies under it.
 - Not run on the drawn cell: mismatch, the ff corner, energy beyond the Liberty's tables, the sizing bench
   of `studies/cclc/sizing.py` (A through inv_2, 17 fF).
+
+## X's rise at heavy loads
+
+### The weakness
+
+X rises through XPU until XN falls. XN falls once X passes the threshold of its inverter (XNX, XPX), and XPUR
+then raises U and turns XPU off; from there the rest of the rise was XPK's, 0.30/0.64 um. At 150 fF on
+direct_b's schematic (tt, a temporary deck that printed X, XN and U; not committed), XN fell between 0.8 and
+1.0 ns after A rose, with X at 0.85 V, and U was back at VDDH by 1.2 ns; X then took 10 ns more to reach 98%
+of VDDH. An inverter's threshold cannot pass VDDH less the pMOS's threshold: XN cannot fall much later than
+that.
+
+### Bench (`--heavy`)
+
+`python studies/cclc/fastedge.py --heavy NAME|PATH ... [--slew-index N]`, on schematics (a candidate by name)
+and on extracted netlists (by path), ngspice with the kit's PSP models, one thread a run:
+- The characteriser's row deck at 150 fF, tt and ss, A a straight ramp of 50 ps slew (or the index's slew N),
+  with a settle window of 19.5 ns (the window that the cell's description asked before this change, so that
+  every circuit is read in one window): both edges' delays, and the rise and fall transitions, 20% to 80% of
+  VDDH, the characteriser's definition.
+- A reach deck (`converter_benches.reach_job`) on the same deck head, 40 ns after each edge of A: the time from
+  A at 50% of VDDL to X at 90% and 98% of VDDH (rising) and at 10% and 2% (falling). A share not reached in the
+  window fails the run.
+- Conversion at the cross corner (-40 C) with the fighting nMOS at 75% and 60% (`--margin`), and the
+  candidates' other rows (`--table`), as in "Both output edges fast".
+
+### What was tried (2026-12-20)
+
+`--heavy direct_b direct_c direct_b_lpur2 direct_b_skew direct_c_pk90 direct_c_nd236` gave the 150 fF
+figures; `--margin` on each the 8 fF figures and the cross corner at 75% (direct_b's 8 fF figures are from its
+`--table` row). 150 fF, A slew 50 ps; transitions in ps, times in ns from A's 50%.
+
+| candidate | change from direct_b | tt rise / fall transition | tt X at 90% / 98% | ss X at 90% / 98% | tt 8 fF rise / fall (ps) | cross -40 C, nMOS at 75% |
+|---|---|---|---|---|---|---|
+| direct_b | (the cell before) | 1956 / 823 | 5.14 / 11.38 | 7.41 / 16.94 | 143.7 / 173.1 | converts |
+| direct_b_skew | XPX 0.90, XNX 0.30/0.30 (XN later) | 2164 / 822 | 5.37 / 11.67 | 7.83 / 17.43 | 147.0 / 178.6 | converts |
+| direct_b_lpur2 | XPUR 0.30/2.00 (U later) | 592 / 832 | 1.04 / 1.56 | 1.61 / 2.29 | 142.0 / 172.5 | converts |
+| direct_c_nd236 | XND 2.36, XPK 0.30/0.13, XPX 0.60, XPUR 0.30 | 861 / 580 | 1.85 / 3.34 | 2.78 / 5.04 | 145.4 / 190.5 | converts |
+| direct_c_pk90 | XPK 0.90, XPX 0.60, XPUR 0.30 | 750 / 924 | 2.15 / 4.56 | 3.03 / 6.57 | 144.5 / 191.7 | misses |
+| **direct_c** | **XPK 0.80, XPX 0.60, XPUR 0.30** | **805 / 903** | **2.32 / 5.00** | **3.27 / 7.20** | **144.6 / 188.5** | **converts; misses at 60%** |
+
+- Skewing XN's inverter does not help: XN falls at the same X, and the wider XPX loads X.
+- A weak, long XPUR keeps U low until X is at VDDH, so that XPU itself ends the rise (98% in 1.56 ns at tt).
+  It is the remedy the weakness asks, but XPUR's 2.00 um gate is 1.87 um more in the VDDH band, about four
+  sites, and A's charge over swing rises to 2.83 fF (`--margin`, 100%). Shorter XPUR gates (0.30/1.00, 0.40/0.60,
+  a temporary sweep over the same benches) left 98% at 7 to 10 ns at tt.
+- The other remedy is a keeper strong enough to end the rise itself. XPK fights XND while X falls, until XN
+  rises, and the cross corner at -40 C with XND at 75% bounds it: at L 0.64, 0.80 um converts and 0.90 um
+  misses (direct_c_pk90); at W 0.30, L 0.26 converts and 0.18 misses (the temporary sweep).
+- A stronger XND lets XPK grow (direct_c_nd236: 98% in 3.34 ns at tt). XND's two fingers are 0.80 um as drawn,
+  held there by XN's GatPoly bar over them in the channel: two full fingers (2.36 um) need that bar rerouted.
+  In the temporary sweep XND at 1.80 um (the bar 0.12 um higher) with XPK 0.88 um gave 4.64 / 6.69 ns at 98%,
+  tt / ss: 0.36 / 0.51 ns better than direct_c. Neither was taken.
+
+### The change: direct_c
+
+| device | direct_b | direct_c | why |
+|---|---|---|---|
+| XPK | 0.30 / 0.64 | 0.80 / 0.64 | ends X's rise; the widest at this length that XND overcomes at the cross corner at 75% |
+| XPX | 0.30 | 0.60 | XN rises sooner as X falls, so that XPK lets go of X sooner |
+| XPUR | 0.40 | 0.30 | U rises a little later once XN falls, so that XPU drives X a little longer |
+
+Only widths change, that is, heights in their band: no gate length and no column moves, and the cell keeps
+its 9 sites. `--table direct_b direct_c` (2026-12-20), schematic:
+
+| figure | direct_b | direct_c |
+|---|---|---|
+| tt 8 fF, rise / fall (ps) | 143.7 / 173.1 | 144.6 / 188.5 |
+| tt 17 fF | 170.2 / 209.4 | 170.8 / 227.9 |
+| ss 8 fF | 228.6 / 284.6 | 229.2 / 316.4 |
+| A's charge over swing, tt (fF) | 2.44 | 2.44 |
+| cross -40 C, 10 fF, rise / fall (ps) | 404 / 370 | 404 / 625 |
+| cross 125 C | 197 / 233 | 197 / 277 |
+| cross -40 C with XNU1, XNU2, XND at 75% / 60% | converts / misses | converts (worst 2430 ps) / misses |
+| static ratio tt / ss | 1.00 / 1.00 | 1.00 / 1.00 |
+| worst static VDDH current tt / ss (nA) | 0.12 / 0.69 | 0.13 / 0.79 |
+| R3 | clean | clean |
+
+### The drawn cell with direct_c
+
+`cclc_1.py` draws XPK 0.80, XPX 0.60 and XPUR 0.30 um wide. With XPUR as wide as XPUK the Activ no longer steps
+between them, and the columns from XPUK to XPK lie 0.03 um further left; XPX stays over XNX. XN's contact
+moves 0.03 um left with XPK; XPK's gate now reaches down onto its pad, beside the GatPoly neck.
