@@ -233,9 +233,9 @@ static ratio stayed at 0.98 at tt and ss.
 
 X rises through XPU until XN falls. XN falls once X passes the threshold of its inverter (XNX, XPX), and XPUR
 then raises U and turns XPU off; from there the rest of the rise was XPK's, 0.30/0.64 um. At 150 fF on
-direct_b's schematic (tt, a temporary deck that printed X, XN and U; not committed), XN fell between 0.8 and
-1.0 ns after A rose, with X at 0.85 V, and U was back at VDDH by 1.2 ns; X then took 10 ns more to reach 98%
-of VDDH. An inverter's threshold cannot pass VDDH less the pMOS's threshold: XN cannot fall much later than
+direct_b's schematic (tt, a temporary deck that printed X, XN and U; not committed), XN fell between 0.6 and
+0.8 ns after A began to rise, with X at about 0.85 V, and U was back at VDDH 1.0 ns after it; X then took
+10 ns more to reach 98% of VDDH. An inverter's threshold cannot pass VDDH less the pMOS's threshold: XN cannot fall much later than
 that.
 
 ### Bench (`--heavy`)
@@ -255,8 +255,8 @@ and on extracted netlists (by path), ngspice with the kit's PSP models, one thre
 ### What was tried (2026-12-20)
 
 `--heavy direct_b direct_c direct_b_lpur2 direct_b_skew direct_c_pk90 direct_c_nd236` gave the 150 fF
-figures; `--margin` on each the 8 fF figures and the cross corner at 75% (direct_b's 8 fF figures are from its
-`--table` row). 150 fF, A slew 50 ps; transitions in ps, times in ns from A's 50%.
+figures; `--margin` on each the 8 fF figures and the cross corner at 75% (direct_b's and direct_c's 8 fF
+figures are from their `--table` rows). 150 fF, A slew 50 ps; transitions in ps, times in ns from A's 50%.
 
 | candidate | change from direct_b | tt rise / fall transition | tt X at 90% / 98% | ss X at 90% / 98% | tt 8 fF rise / fall (ps) | cross -40 C, nMOS at 75% |
 |---|---|---|---|---|---|---|
@@ -277,7 +277,8 @@ figures; `--margin` on each the 8 fF figures and the cross corner at 75% (direct
   misses (direct_c_pk90); at W 0.30, L 0.26 converts and 0.18 misses (the temporary sweep).
 - A stronger XND lets XPK grow (direct_c_nd236: 98% in 3.34 ns at tt). XND's two fingers are 0.80 um as drawn,
   held there by XN's GatPoly bar over them in the channel: two full fingers (2.36 um) need that bar rerouted.
-  In the temporary sweep XND at 1.80 um (the bar 0.12 um higher) with XPK 0.88 um gave 4.64 / 6.69 ns at 98%,
+  In the temporary sweep XND at 1.80 um (0.90 um fingers, which the bar allows 0.10 um higher by the rules'
+  spacings; not drawn) with XPK 0.88 um gave 4.64 / 6.69 ns at 98%,
   tt / ss: 0.36 / 0.51 ns better than direct_c. Neither was taken.
 
 ### The change: direct_c
@@ -309,3 +310,63 @@ its 9 sites. `--table direct_b direct_c` (2026-12-20), schematic:
 `cclc_1.py` draws XPK 0.80, XPX 0.60 and XPUR 0.30 um wide. With XPUR as wide as XPUK the Activ no longer steps
 between them, and the columns from XPUK to XPK lie 0.03 um further left; XPX stays over XNX. XN's contact
 moves 0.03 um left with XPK; XPK's gate now reaches down onto its pad, beside the GatPoly neck.
+
+Checks, 2026-12-20: `make gds CELL=cclc_1`, `make lef` (pin-access: A 2 points, X 3), then `signoff run
+signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`: all six pass on every cell. The views:
+`python -m anysupply characterise --workers 2 cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2` (09:22 UTC, 1436
+transients; `make views` runs the same with no worker bound), then the Liberty, Verilog, datasheet and LEF
+writers of `make views` and `make publish`. `signoff run signoff/anysupply.toml --only
+spec,arcs,rebuilt,logic,liberty,faults`: rebuilt 11 of 11, liberty 52 of 52, logic 17 of 17, arcs 141 of 141,
+faults 3 of 3; spec open only on rows listed in `signoff/pending`, and every cclc_1 row passes.
+
+The extracted cell before (the layout of direct_b, `signoff extract` on the commit before this change) and
+after, by `--heavy PATH` on the two netlists, 150 fF, A slew 50 ps; transitions in ps, times in ns from A's 50%:
+
+| figure | before, tt | after, tt | before, ss 125 C | after, ss 125 C |
+|---|---|---|---|---|
+| rise / fall transition | 1835 / 830 | 812 / 907 | 2177 / 1535 | 981 / 1705 |
+| rise / fall delay (ps) | 539 / 732 | 539 / 799 | 854 / 1290 | 853 / 1461 |
+| X at 90% / 98% of VDDH, rising | 5.03 / 11.31 | 2.33 / 5.02 | 7.14 / 16.73 | 3.26 / 7.20 |
+| X at 10% / 2% of VDDH, falling | 1.36 / 1.66 | 1.45 / 1.74 | 2.47 / 3.00 | 2.67 / 3.20 |
+
+With A's slowest slew, 1.5 ns (`--slew-index 4`), X reaches 98% 5.80 ns after A's 50% at tt and 8.06 ns at
+ss (before: 12.10 and 17.59 ns). The cell's description no longer asks its own settle window (`cclc_1.toml`,
+[settle] dropped): the library's window at 150 fF is A's ramp and 7.5 ns, 10.0 ns for that slew, and X's 98%
+falls 9.31 ns after the ramp's start there, 0.7 ns inside the window (other slews and loads were not run by
+this bench). The characterisation above settled every entry in that window.
+
+The rest of the extracted cell's figures, before (the section "The drawn cell" above) and after:
+
+| figure | before | after | the run (after) |
+|---|---|---|---|
+| tt, 8 fF, rise / fall (ps) | 143.4 / 185.6 | 143.4 / 199.9 | tt Liberty, the characterisation above |
+| ss 125 C, 8 fF | 229.6 / 310.0 | 229.0 / 339.8 | ss Liberty |
+| tt, 150 fF, rise / fall transition at 50 ps (ns) | 1.84 / 0.83 | 0.81 / 0.91 | tt Liberty |
+| ss 125 C, 150 fF, the same | | 0.98 / 1.71 | ss Liberty |
+| A's capacitance, tt (fF) | 2.42 | 2.42 (2.36 at ss) | `cin_cclc_1`, the signoff run above; the Liberty's mean of two edges: 2.40 |
+| cross corner -40 C, 10 fF | 402 / 395 | 401 / 650 | `convert_cclc_1`, the same signoff run: converts |
+| cross corner 125 C, 10 fF | 196 / 248 | 195 / 291 | the same |
+| static ratio tt / ss | 1.00 / 1.00 | 1.00 / 1.00 | `static_cclc_1`, the same signoff run |
+| worst static VDDH current tt / ss (nA) | 0.12 / 0.69 | 0.13 / 0.79 | `leak_cclc_1`, the same signoff run (0.127 and 0.792) |
+
+The aim of issue 11, at most 250 ps for both edges at 8 fF at tt, still holds: 143 / 200 ps.
+
+The fault patches are regenerated for the new lines. `cclc_as_inverter` changes as before. In
+`cclc_contention_xpk_on_x` and `vddl_inverter_drives_vddh_pmos` XPK is also drawn 0.30 um wide, in the
+schematic and the layout alike: at 0.80 um XPK's gate reaches down onto XN's contact, and the second contact
+that those faults put under XPK's gate finds no room. Each patched copy passes DRC and LVS (`signoff run
+--only drc,lvs` on a copy, 2026-12-20), and the signoff run above caught all three: `cclc_as_inverter` by
+`static_cclc_1` at 6249 at tt (542 at ss), `vddl_inverter_drives_vddh_pmos` by `static_cclc_1` at 607 at tt
+(76 at ss), `cclc_contention_xpk_on_x` by `leak_cclc_1` at 15096 nA at tt (8264 nA at ss).
+
+### Not met, not run, weaknesses
+
+- X's last tenth is still XPK's: 98% of VDDH at 150 fF takes 5.0 ns at tt and 7.2 ns at ss, against 1.7 and
+  3.2 ns for the fall's 2%. Only a late U (direct_b_lpur2) lets XPU end the rise, and it does not fit in 9 sites.
+- The stronger XPK slows the fall, which fights it until XN rises: 8 fF at tt 186 to 200 ps, ss 310 to 340 ps,
+  the cross corner at -40 C 395 to 650 ps (extracted), the fall transition at 150 fF 0.83 to 0.91 ns (tt).
+- XPK is the widest that converts at the cross corner with the study's 75% margin; at 60% conversion is lost,
+  as before. The margin is asked of the discharge nMOS and XND only, not of XPK's width.
+- Two fault patches test a 0.30 um XPK, not the cell's 0.80 um: the contention they plant is the smaller.
+- Not run: mismatch, the ff corner, the sizing bench of `studies/cclc/sizing.py` (A through inv_2, 17 fF),
+  the heavy-load figures at loads other than 150 fF, XND widened by a rerouted channel.
