@@ -305,6 +305,10 @@ its 9 sites. `--table direct_b direct_c` (2026-12-20), schematic:
 | worst static VDDH current tt / ss (nA) | 0.12 / 0.69 | 0.13 / 0.79 |
 | R3 | clean | clean |
 
+The committed sizing bench on the cell's schematic (`python studies/cclc/sizing.py --check`, with its pool held
+to two ngspice runs, 2026-12-20; A through inv_2, 17 fF): 167.7 / 217.7 ps at tt (direct_b: 167.1 / 199.2),
+A 2.426 fF, conversion at tt, ss and the cross corner at both temperatures.
+
 ### The drawn cell with direct_c
 
 `cclc_1.py` draws XPK 0.80, XPX 0.60 and XPUR 0.30 um wide. With XPUR as wide as XPUK the Activ no longer steps
@@ -368,5 +372,5 @@ that those faults put under XPK's gate finds no room. Each patched copy passes D
 - XPK is the widest that converts at the cross corner with the study's 75% margin; at 60% conversion is lost,
   as before. The margin is asked of the discharge nMOS and XND only, not of XPK's width.
 - Two fault patches test a 0.30 um XPK, not the cell's 0.80 um: the contention they plant is the smaller.
-- Not run: mismatch, the ff corner, the sizing bench of `studies/cclc/sizing.py` (A through inv_2, 17 fF),
-  the heavy-load figures at loads other than 150 fF, XND widened by a rerouted channel.
+- Not run: mismatch, the ff corner, the heavy-load figures at loads other than 150 fF, XND widened by a
+  rerouted channel, the sizing bench on the extracted cell.
