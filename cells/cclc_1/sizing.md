@@ -176,8 +176,9 @@ estimated against the committed cell's 7 (both with diffusion shared).
 
 ## The drawn cell
 
-The cell's schematic (`cclc_1.spice`) is direct_b with the sizes of the table above; the layout (`cclc_1.py`)
-draws it on 9 sites (4.32 um, 23.59 um2 by its LEF), 2 fewer than the cross-coupled cell; the site estimate
+The cell's schematic (`cclc_1.spice`) was direct_b with the sizes of the table above, and this section's
+figures are of that cell; since "X's rise at heavy loads" below it is direct_c (XPK, XPX and XPUR resized, no
+device moved). The layout (`cclc_1.py`) draws it on 9 sites (4.32 um, 23.59 um2 by its LEF), 2 fewer than the cross-coupled cell; the site estimate
 gave 9. It is the library's one cell of odd width. Its three rows of shared diffusion step the Activ between
 neighbours of unequal width (`anysupply/gaterow.py`): the VDDH band is one Activ (XPUR, XPUK, XPU, XPK, XPX;
 3.92 um, 0.19 um to spare), the nMOS band two (XNU1 in series with XNU2, then XNI; XND's two fingers and XNX),
@@ -216,14 +217,160 @@ static ratio stayed at 0.98 at tt and ss.
 
 ### Weaknesses of the drawn cell
 
-- X's last part of the rise is XPK's alone: XPU turns off once XN falls. At 150 fF X reaches 98% of VDDH
+- X's last part of the rise was XPK's alone: XPU turns off once XN falls. At 150 fF X reached 98% of VDDH
   11.5 ns after A at tt and 16.9 ns at ss 125 C (ngspice on the extracted cell, A stepped up, 2026-12-20), and
-  the tt Liberty's rise transition at 50 ps and 150 fF is 1.84 ns against a fall transition of 0.83 ns. The
-  cell's description asks a longer settle window for it (`cclc_1.toml`, [settle]: 1.5 ns and 120 ps a fF),
-  so that the characteriser's largest step, a 400th of the window, is coarser for this cell than for the
-  others; `arcs` passed on all 147 items with it. A stronger or later hand-over (XN falling later) is not
-  studied.
+  the tt Liberty's rise transition at 50 ps and 150 fF was 1.84 ns against a fall transition of 0.83 ns. The
+  cell's description asked a longer settle window for it (`cclc_1.toml`, [settle]: 1.5 ns and 120 ps a fF).
+  "X's rise at heavy loads" below mends it and drops that window.
 - XPU's source column keeps two of its three Cont rows: X's Metal1 bar to XPUK's gate passes under it.
 - U's contact on XNU1's drain is one Cont (the upper row); the A pin lies under it.
 - Not run on the drawn cell: mismatch, the ff corner, energy beyond the Liberty's tables, the sizing bench
   of `studies/cclc/sizing.py` (A through inv_2, 17 fF).
+
+## X's rise at heavy loads
+
+### The weakness
+
+X rises through XPU until XN falls. XN falls once X passes the threshold of its inverter (XNX, XPX), and XPUR
+then raises U and turns XPU off; from there the rest of the rise was XPK's, 0.30/0.64 um. At 150 fF on
+direct_b's schematic (tt, a temporary deck that printed X, XN and U; not committed), XN fell between 0.6 and
+0.8 ns after A began to rise, with X at about 0.85 V, and U was back at VDDH 1.0 ns after it; X then took
+10 ns more to reach 98% of VDDH. An inverter's threshold cannot pass VDDH less the pMOS's threshold: XN cannot fall much later than
+that.
+
+### Bench (`--heavy`)
+
+`python studies/cclc/fastedge.py --heavy NAME|PATH ... [--slew-index N]`, on schematics (a candidate by name)
+and on extracted netlists (by path), ngspice with the kit's PSP models, one thread a run:
+- The characteriser's row deck at 150 fF, tt and ss, A a straight ramp of 50 ps slew (or the index's slew N),
+  with a settle window of 19.5 ns (the window that the cell's description asked before this change, so that
+  every circuit is read in one window): both edges' delays, and the rise and fall transitions, 20% to 80% of
+  VDDH, the characteriser's definition.
+- A reach deck (`converter_benches.reach_job`) on the same deck head, 40 ns after each edge of A: the time from
+  A at 50% of VDDL to X at 90% and 98% of VDDH (rising) and at 10% and 2% (falling). A share not reached in the
+  window fails the run.
+- Conversion at the cross corner (-40 C) with the fighting nMOS at 75% and 60% (`--margin`), and the
+  candidates' other rows (`--table`), as in "Both output edges fast".
+
+### What was tried (2026-12-20)
+
+`--heavy direct_b direct_c direct_b_lpur2 direct_b_skew direct_c_pk90 direct_c_nd236` gave the 150 fF
+figures; `--margin` on each the 8 fF figures and the cross corner at 75% (direct_b's and direct_c's 8 fF
+figures are from their `--table` rows). 150 fF, A slew 50 ps; transitions in ps, times in ns from A's 50%.
+
+| candidate | change from direct_b | tt rise / fall transition | tt X at 90% / 98% | ss X at 90% / 98% | tt 8 fF rise / fall (ps) | cross -40 C, nMOS at 75% |
+|---|---|---|---|---|---|---|
+| direct_b | (the cell before) | 1956 / 823 | 5.14 / 11.38 | 7.41 / 16.94 | 143.7 / 173.1 | converts |
+| direct_b_skew | XPX 0.90, XNX 0.30/0.30 (XN later) | 2164 / 822 | 5.37 / 11.67 | 7.83 / 17.43 | 147.0 / 178.6 | converts |
+| direct_b_lpur2 | XPUR 0.30/2.00 (U later) | 592 / 832 | 1.04 / 1.56 | 1.61 / 2.29 | 142.0 / 172.5 | converts |
+| direct_c_nd236 | XND 2.36, XPK 0.30/0.13, XPX 0.60, XPUR 0.30 | 861 / 580 | 1.85 / 3.34 | 2.78 / 5.04 | 145.4 / 190.5 | converts |
+| direct_c_pk90 | XPK 0.90, XPX 0.60, XPUR 0.30 | 750 / 924 | 2.15 / 4.56 | 3.03 / 6.57 | 144.5 / 191.7 | misses |
+| **direct_c** | **XPK 0.80, XPX 0.60, XPUR 0.30** | **805 / 903** | **2.32 / 5.00** | **3.27 / 7.20** | **144.6 / 188.5** | **converts; misses at 60%** |
+
+- Skewing XN's inverter does not help: XN falls at the same X, and the wider XPX loads X.
+- A weak, long XPUR keeps U low until X is at VDDH, so that XPU itself ends the rise (98% in 1.56 ns at tt).
+  It is the remedy the weakness asks, but XPUR's 2.00 um gate is 1.87 um more in the VDDH band, about four
+  sites, and A's charge over swing rises to 2.83 fF (`--margin`, 100%). Shorter XPUR gates (0.30/1.00, 0.40/0.60,
+  a temporary sweep over the same benches) left 98% at 7 to 10 ns at tt.
+- The other remedy is a keeper strong enough to end the rise itself. XPK fights XND while X falls, until XN
+  rises, and the cross corner at -40 C with XND at 75% bounds it: at L 0.64, 0.80 um converts and 0.90 um
+  misses (direct_c_pk90); at W 0.30, L 0.26 converts and 0.18 misses (the temporary sweep).
+- A stronger XND lets XPK grow (direct_c_nd236: 98% in 3.34 ns at tt). XND's two fingers are 0.80 um as drawn,
+  held there by XN's GatPoly bar over them in the channel: two full fingers (2.36 um) need that bar rerouted.
+  In the temporary sweep XND at 1.80 um (0.90 um fingers, which the bar allows 0.10 um higher by the rules'
+  spacings; not drawn) with XPK 0.88 um gave 4.64 / 6.69 ns at 98%,
+  tt / ss: 0.36 / 0.51 ns better than direct_c. Neither was taken.
+
+### The change: direct_c
+
+| device | direct_b | direct_c | why |
+|---|---|---|---|
+| XPK | 0.30 / 0.64 | 0.80 / 0.64 | ends X's rise; the widest at this length that XND overcomes at the cross corner at 75% |
+| XPX | 0.30 | 0.60 | XN rises sooner as X falls, so that XPK lets go of X sooner |
+| XPUR | 0.40 | 0.30 | U rises a little later once XN falls, so that XPU drives X a little longer |
+
+Only widths change, that is, heights in their band: no gate length and no column moves, and the cell keeps
+its 9 sites. `--table direct_b direct_c` (2026-12-20), schematic:
+
+| figure | direct_b | direct_c |
+|---|---|---|
+| tt 8 fF, rise / fall (ps) | 143.7 / 173.1 | 144.6 / 188.5 |
+| tt 17 fF | 170.2 / 209.4 | 170.8 / 227.9 |
+| ss 8 fF | 228.6 / 284.6 | 229.2 / 316.4 |
+| A's charge over swing, tt (fF) | 2.44 | 2.44 |
+| cross -40 C, 10 fF, rise / fall (ps) | 404 / 370 | 404 / 625 |
+| cross 125 C | 197 / 233 | 197 / 277 |
+| cross -40 C with XNU1, XNU2, XND at 75% / 60% | converts / misses | converts (worst 2430 ps) / misses |
+| static ratio tt / ss | 1.00 / 1.00 | 1.00 / 1.00 |
+| worst static VDDH current tt / ss (nA) | 0.12 / 0.69 | 0.13 / 0.79 |
+| R3 | clean | clean |
+
+The committed sizing bench on the cell's schematic (`python studies/cclc/sizing.py --check`, with its pool held
+to two ngspice runs, 2026-12-20; A through inv_2, 17 fF): 167.7 / 217.7 ps at tt (direct_b: 167.1 / 199.2),
+A 2.426 fF, conversion at tt, ss and the cross corner at both temperatures.
+
+### The drawn cell with direct_c
+
+`cclc_1.py` draws XPK 0.80, XPX 0.60 and XPUR 0.30 um wide. With XPUR as wide as XPUK the Activ no longer steps
+between them, and the columns from XPUK to XPK lie 0.03 um further left; XPX stays over XNX. XN's contact
+moves 0.03 um left with XPK; XPK's gate now reaches down onto its pad, beside the GatPoly neck.
+
+Checks, 2026-12-20: `make gds CELL=cclc_1`, `make lef` (pin-access: A 2 points, X 3), then `signoff run
+signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`: all six pass on every cell. The views:
+`python -m anysupply characterise --workers 2 cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2` (09:22 UTC, 1436
+transients; `make views` runs the same with no worker bound), then the Liberty, Verilog, datasheet and LEF
+writers of `make views` and `make publish`. `signoff run signoff/anysupply.toml --only
+spec,arcs,rebuilt,logic,liberty,faults`: rebuilt 11 of 11, liberty 52 of 52, logic 17 of 17, arcs 141 of 141,
+faults 3 of 3; spec open only on rows listed in `signoff/pending`, and every cclc_1 row passes.
+
+The extracted cell before (the layout of direct_b, `signoff extract` on the commit before this change) and
+after, by `--heavy PATH` on the two netlists, 150 fF, A slew 50 ps; transitions in ps, times in ns from A's 50%:
+
+| figure | before, tt | after, tt | before, ss 125 C | after, ss 125 C |
+|---|---|---|---|---|
+| rise / fall transition | 1835 / 830 | 812 / 907 | 2177 / 1535 | 981 / 1705 |
+| rise / fall delay (ps) | 539 / 732 | 539 / 799 | 854 / 1290 | 853 / 1461 |
+| X at 90% / 98% of VDDH, rising | 5.03 / 11.31 | 2.33 / 5.02 | 7.14 / 16.73 | 3.26 / 7.20 |
+| X at 10% / 2% of VDDH, falling | 1.36 / 1.66 | 1.45 / 1.74 | 2.47 / 3.00 | 2.67 / 3.20 |
+
+With A's slowest slew, 1.5 ns (`--slew-index 4`), X reaches 98% 5.80 ns after A's 50% at tt and 8.06 ns at
+ss (before: 12.10 and 17.59 ns). The cell's description no longer asks its own settle window (`cclc_1.toml`,
+[settle] dropped): the library's window at 150 fF is A's ramp and 7.5 ns, 10.0 ns for that slew, and X's 98%
+falls 9.31 ns after the ramp's start there, 0.7 ns inside the window (other slews and loads were not run by
+this bench). The characterisation above settled every entry in that window.
+
+The rest of the extracted cell's figures, before (the section "The drawn cell" above) and after:
+
+| figure | before | after | the run (after) |
+|---|---|---|---|
+| tt, 8 fF, rise / fall (ps) | 143.4 / 185.6 | 143.4 / 199.9 | tt Liberty, the characterisation above |
+| ss 125 C, 8 fF | 229.6 / 310.0 | 229.0 / 339.8 | ss Liberty |
+| tt, 150 fF, rise / fall transition at 50 ps (ns) | 1.84 / 0.83 | 0.81 / 0.91 | tt Liberty |
+| ss 125 C, 150 fF, the same | | 0.98 / 1.71 | ss Liberty |
+| A's capacitance, tt (fF) | 2.42 | 2.42 (2.36 at ss) | `cin_cclc_1`, the signoff run above; the Liberty's mean of two edges: 2.40 |
+| cross corner -40 C, 10 fF | 402 / 395 | 401 / 650 | `convert_cclc_1`, the same signoff run: converts |
+| cross corner 125 C, 10 fF | 196 / 248 | 195 / 291 | the same |
+| static ratio tt / ss | 1.00 / 1.00 | 1.00 / 1.00 | `static_cclc_1`, the same signoff run |
+| worst static VDDH current tt / ss (nA) | 0.12 / 0.69 | 0.13 / 0.79 | `leak_cclc_1`, the same signoff run (0.127 and 0.792) |
+
+The aim of issue 11, at most 250 ps for both edges at 8 fF at tt, still holds: 143 / 200 ps.
+
+The fault patches are regenerated for the new lines. `cclc_as_inverter` changes as before. In
+`cclc_contention_xpk_on_x` and `vddl_inverter_drives_vddh_pmos` XPK is also drawn 0.30 um wide, in the
+schematic and the layout alike: at 0.80 um XPK's gate reaches down onto XN's contact, and the second contact
+that those faults put under XPK's gate finds no room. Each patched copy passes DRC and LVS (`signoff run
+--only drc,lvs` on a copy, 2026-12-20), and the signoff run above caught all three: `cclc_as_inverter` by
+`static_cclc_1` at 6249 at tt (542 at ss), `vddl_inverter_drives_vddh_pmos` by `static_cclc_1` at 607 at tt
+(76 at ss), `cclc_contention_xpk_on_x` by `leak_cclc_1` at 15096 nA at tt (8264 nA at ss).
+
+### Not met, not run, weaknesses
+
+- X's last tenth is still XPK's: 98% of VDDH at 150 fF takes 5.0 ns at tt and 7.2 ns at ss, against 1.7 and
+  3.2 ns for the fall's 2%. Only a late U (direct_b_lpur2) lets XPU end the rise, and it does not fit in 9 sites.
+- The stronger XPK slows the fall, which fights it until XN rises: 8 fF at tt 186 to 200 ps, ss 310 to 340 ps,
+  the cross corner at -40 C 395 to 650 ps (extracted), the fall transition at 150 fF 0.83 to 0.91 ns (tt).
+- XPK is the widest that converts at the cross corner with the study's 75% margin; at 60% conversion is lost,
+  as before. The margin is asked of the discharge nMOS and XND only, not of XPK's width.
+- Two fault patches test a 0.30 um XPK, not the cell's 0.80 um: the contention they plant is the smaller.
+- Not run: mismatch, the ff corner, the heavy-load figures at loads other than 150 fF, XND widened by a
+  rerouted channel, the sizing bench on the extracted cell.
