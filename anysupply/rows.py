@@ -1,11 +1,14 @@
 """Rows of gates whose widths differ, for cell scripts: a row of gates with shared diffusions, and the
-Metal1, Metal2, Via1 and GatPoly contact shapes that a script routes with (dfflc_mscc_1 uses them).
+Metal1, Metal2, Via1 and GatPoly contact shapes that a script routes with (dfflc_mscc_1 and cclc_1 use them).
 
 A row is drawn from its gates' centres, lengths and widths and the diffusions between them, so that a
 row's gates can sit on the columns that the other band's gates use (a VDDL gate's pMOS under its nMOS,
 a VDDH gate's pMOS over its nMOS). Where two neighbouring gates differ in width, the Activ steps
-half way between them; a contact column holds as many Cont as fit in the lower of the two parts that
-it touches. Every rule is the kit's, read by its name (anysupply.kitrules).
+between them: Act.c from the wider gate (step "wider", the default), or Gat.d from the narrower gate
+(step "narrower": the wider gate's Activ runs on toward the narrower gate). A contact column holds as
+many Cont as fit in the lower of the parts that it and its Activ enclosure touch; with step "narrower",
+a column Cnt.c clear of the step touches the wider part only and holds the wider gate's Cont rows.
+`keep` limits a column's Cont to a y range. Every rule is the kit's, read by its name (anysupply.kitrules).
 """
 from __future__ import annotations
 
@@ -66,22 +69,55 @@ class Row:
         raise KeyError(name)
 
 
-def draw_row(cell, row: Row) -> Row:
-    """Activ, GatPoly, Cont and the Metal1 over each contact column."""
+STEPS = ("wider", "narrower")  # where the Activ steps between gates of unequal width: see the module's docstring
+
+
+def _refuse_garbled(row: Row, keep: dict, step: str) -> None:
+    """A row that draw_row cannot draw as asked: an unknown kind, alignment or step, a figure off the grid,
+    a gate under Gat.a, or a keep on a diffusion that is not a contact column."""
+    names = [g.name for g in row.gates]
+    if row.kind not in ("n", "p") or row.align not in ("bottom", "top"):
+        raise ValueError(f"row {names}: kind {row.kind!r} is neither 'n' nor 'p', or align {row.align!r} "
+                         "neither 'bottom' nor 'top'")
+    if step not in STEPS:
+        raise ValueError(f"row {names}: step {step!r} is none of {STEPS}")
+    figures = [row.y] + [d for d in row.diffusions if d is not None]
+    figures += [v for g in row.gates for v in (g.x - g.l / 2, g.w, g.l)]
+    if not all(R.on_grid(round(v, 9)) for v in figures):
+        raise ValueError(f"row {names}: a figure is off the {GRID} um grid")
+    for g in row.gates:
+        if g.l < R["Gat_a"] - 1e-9 or g.w <= 0:
+            raise ValueError(f"{g.name}: {g.w}/{g.l} um is under Gat.a or not a width")
+    for i, span in keep.items():
+        if not (0 <= i < len(row.diffusions)) or row.diffusions[i] is None or len(span) != 2 or span[1] <= span[0]:
+            raise ValueError(f"row {names}: keep {i}: {span} is not a y range on a contact column")
+
+
+def draw_row(cell, row: Row, keep: dict[int, tuple[float, float]] | None = None, step: str = "wider") -> Row:
+    """Activ, GatPoly, Cont and the Metal1 over each contact column. keep: contact column (diffusion index):
+    the y range its Cont must lie in. step: "wider" or "narrower" (see the module's docstring)."""
     gates, diffs = row.gates, row.diffusions
+    keep = keep or {}
     if len(diffs) != len(gates) + 1 or diffs[0] is None or diffs[-1] is None:
         raise ValueError(f"row {[g.name for g in gates]}: {len(diffs)} diffusions, both ends contacted")
+    _refuse_garbled(row, keep, step)
     # Part boundaries: half way between neighbouring gates of one width; where the widths differ, Act.c
     # (the Activ past a gate) from the wider gate and Gat.d (GatPoly to Activ) from the narrower one's
-    # end cap. The ends lie CNT_IN past the end columns.
+    # end cap; the step lies at the first (step "wider") or at the second (step "narrower").
+    # The ends lie CNT_IN past the end columns.
     edges = [r(diffs[0] - CNT / 2 - CNT_IN)]
     for a, b in zip(gates, gates[1:]):
         if abs(a.w - b.w) < 1e-9:
             edges.append(r((a.right + b.left) / 2))
             continue
-        edge = r(a.right + R["Act_c"]) if a.w > b.w else r(b.left - R["Act_c"])
+        if step == "wider":
+            edge = r(a.right + R["Act_c"]) if a.w > b.w else r(b.left - R["Act_c"])
+        else:
+            edge = r(b.left - R["Gat_d"]) if a.w > b.w else r(a.right + R["Gat_d"])
         narrow = b if a.w > b.w else a
-        if min(abs(edge - narrow.left), abs(edge - narrow.right)) < R["Gat_d"] - 1e-9:
+        wide = a if a.w > b.w else b
+        if (min(abs(edge - wide.left), abs(edge - wide.right)) < R["Act_c"] - 1e-9
+                or min(abs(edge - narrow.left), abs(edge - narrow.right)) < R["Gat_d"] - 1e-9):
             raise ValueError(f"{a.name} and {b.name} differ in width and stand {r(b.left - a.right)} um apart: "
                              f"Act.c and Gat.d ask {R['Act_c'] + R['Gat_d']:.2f} um")
         edges.append(edge)
@@ -122,8 +158,12 @@ def draw_row(cell, row: Row) -> Row:
         if count == 1:
             ys = [r((low_edge + high_edge) / 2)]
         else:
-            step = r(int((high_edge - low_edge) / (count - 1) / GRID) * GRID)
-            ys = [r(low_edge + k * step) for k in range(count)]
+            pitch = r(int((high_edge - low_edge) / (count - 1) / GRID) * GRID)
+            ys = [r(low_edge + k * pitch) for k in range(count)]
+        if i in keep:
+            ys = [y for y in ys if y >= keep[i][0] - 1e-9 and y + CNT <= keep[i][1] + 1e-9]
+            if not ys:
+                raise ValueError(f"contact column {d}: no Cont inside {keep[i]}")
         for y in ys:
             cell.rect("Cont", (r(d - CNT / 2), y, r(d + CNT / 2), r(y + CNT)))
         row.metal[i] = (r(d - HALF_WIRE), r(ys[0] - CAP), r(d + HALF_WIRE), r(ys[-1] + CNT + CAP))

@@ -13,7 +13,7 @@ diffusion, Gat.b at each uncontacted one, the gates' lengths), Act.b between sta
 0.105 um inside each cell side. The estimate is the longest band, in whole sites.
 
 This counts Activ only: gate contacts, Metal1 wiring, pins and the Activ steps between neighbours of unequal
-width (anysupply/gaterow.py) take room that it does not count. The former cross-coupled cclc_1, one stack a
+width (anysupply/rows.py) take room that it does not count. The former cross-coupled cclc_1, one stack a
 device as drawn, was estimated at 9 sites and drawn on 11. cclc_1 as drawn now (direct_b, its bands below) is
 estimated at 9 and drawn on 9, with 0.19 um to spare in its longest band (VDDH); inv_2 (two fingers) at 4,
 drawn on 4 (`python studies/site_estimate.py`).

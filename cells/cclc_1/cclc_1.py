@@ -1,6 +1,8 @@
 """cclc_1: X = A, A at VDDL swing, X at VDDH swing, on nine sites (4.32 um), the library's one cell of odd
 width. Eleven devices (cclc_1.spice), one finger each but XND (two), in three rows of shared diffusion
-(anysupply.gaterow, which steps the Activ between neighbours of unequal width):
+(anysupply.rows, which steps the Activ between neighbours of unequal width; here Gat.d from the narrower
+gate, so that the wider gate's Activ runs on to the contact column and the column holds the wider gate's
+Cont rows):
 
 - VDDH pMOS band, one Activ, tops on the band's top, left to right:
   VDDH |XPUR| U |XPUK| VDDH |XPU| X |XPK| VDDH |XPX| XN;
@@ -37,12 +39,22 @@ No VDDL-swing net (A, AB) touches a VDDH pMOS gate. The schematic (cclc_1.spice)
 compares the two.
 """
 from anysupply import template as t
-from anysupply.gaterow import Gate, gate_row
 from anysupply.layout import CellLayout
+from anysupply.rows import Gate, Row, draw_row
 
 NAME = "cclc_1"
 SITES = 9
 LONG_PUK, LONG_PK = 0.60, 0.64  # the weak pMOS's gate lengths
+
+# Gate centres (G_*) and contact columns (C_*), um from the cell's left side. A column stands Cnt.f (0.11 um)
+# from its gates and, at a step, Gat.d and Cnt.c (0.14 um) from the narrower gate, so that its Cont keep Cnt.c
+# from the step. One GatPoly column carries XPUR over XNU1, XPX over XNX, XNI over XPI; the VDDH band's and
+# the nMOS band's contact columns share x where their gates do.
+G_UR, G_UK, G_U, G_K, G_N = 0.51, 1.255, 2.03, 2.825, 3.62  # XPUR and XNU1, XPUK, XPU, XPK, XPX and XNX
+G_U2, G_I, G_D1, G_D2 = 0.94, 1.48, 2.57, 3.08  # XNU2, XNI and XPI, XND's fingers
+C0, C1, C2, C3, C4, C5 = 0.255, 0.765, 1.775, 2.285, 3.335, 3.875  # the VDDH band's columns, left to right
+C_VSS_L, C_AB, C_VSS_A, C_X = 1.195, 1.735, 2.315, 2.825  # the nMOS band's other columns
+C_VDDL = 1.225  # XPI's source
 
 
 def build() -> CellLayout:
@@ -54,29 +66,24 @@ def build() -> CellLayout:
 
     # ---------------------------------------------------------------- devices
     # VDDH: column 2 (VDDH between XPUK and XPU) keeps its two upper Cont rows: X's bar passes under it.
-    ph = gate_row([Gate("XPUR", 0.30), Gate("XPUK", 0.30, LONG_PUK), Gate("XPU", 1.17), Gate("XPK", 0.80, LONG_PK),
-                   Gate("XPX", 0.60)], "CCCCCC", side, phigh, "top", keep={2: (4.20, phigh)})
+    ph = draw_row(cell, Row("p", [Gate("XPUR", G_UR, 0.30), Gate("XPUK", G_UK, 0.30, LONG_PUK), Gate("XPU", G_U, 1.17),
+                                  Gate("XPK", G_K, 0.80, LONG_PK), Gate("XPX", G_N, 0.60)],
+                            [C0, C1, C2, C3, C4, C5], phigh, "top"), keep={2: (4.20, phigh)}, step="narrower")
     # nMOS, left: XNU1's drain (U) keeps its upper Cont only: the A pin lies below it.
-    n1 = gate_row([Gate("XNU1", 0.80), Gate("XNU2", 1.00), Gate("XNI", 0.30)], "C-CC", side, nlow, "bottom",
-                  keep={0: (2.50, nhigh)})
-    n2 = gate_row([Gate("XND1", 0.80), Gate("XND2", 0.80), Gate("XNX", 0.30)], "CCCC", 2.165, nlow, "bottom")
-    xni = n1.gate("XNI")
-    pl = gate_row([Gate("XPI", 0.61)], "CC", round(xni[0] - 0.34, 3), t.PMOS_LOW_BAND[0], "bottom")
-    for row in (ph, n1, n2, pl):
-        row.draw(cell)
+    n1 = draw_row(cell, Row("n", [Gate("XNU1", G_UR, 0.80), Gate("XNU2", G_U2, 1.00), Gate("XNI", G_I, 0.30)],
+                            [C0, None, C_VSS_L, C_AB], nlow, "bottom"), keep={0: (2.50, nhigh)}, step="narrower")
+    n2 = draw_row(cell, Row("n", [Gate("XND1", G_D1, 0.80), Gate("XND2", G_D2, 0.80), Gate("XNX", G_N, 0.30)],
+                            [C_VSS_A, C_X, C4, C5], nlow, "bottom"), step="narrower")
+    pl = draw_row(cell, Row("p", [Gate("XPI", G_I, 0.61)], [C_VDDL, C_AB], t.PMOS_LOW_BAND[0], "bottom"))
     for row, (low, high) in ((ph, t.PMOS_HIGH_BAND), (n1, t.NMOS_BAND), (n2, t.NMOS_BAND), (pl, t.PMOS_LOW_BAND)):
-        for box in row.activ:
+        for box in row.parts:
             if not (low <= box[1] and box[3] <= high and side <= box[0] and box[2] <= cell.width - side):
                 raise ValueError(f"Activ {box} leaves its band {low}-{high} or the cell's sides")
-    if pl.gate("XPI")[0] != xni[0]:
-        raise ValueError("XPI is not under XNI")
-    xpx, xnx = ph.gate("XPX"), n2.gate("XNX")
-    if (xpx[0], xpx[2]) != (xnx[0], xnx[2]) or ph.columns[5] != n2.columns[3]:
-        raise ValueError("XPX is not over XNX, or XN's columns do not line up")
+    xni, xpx, xnx = n1.poly["XNI"], ph.poly["XPX"], n2.poly["XNX"]
 
-    u_p, x_p, xn_x = ph.columns[1], ph.columns[3], ph.columns[5]
-    u_n, vss_l, ab_x = n1.columns[0], n1.columns[2], n1.columns[3]
-    vss_a, x_n, vss_b = n2.columns[0], n2.columns[1], n2.columns[2]
+    u_p, x_p, xn_x = C1, C3, C5
+    u_n, vss_l, ab_x = C0, C_VSS_L, C_AB
+    x_n = C_X
     half = round(t.RULES["M1_a"] / 2, 3)
 
     def strip(x: float, bottom: float, top: float) -> None:
@@ -85,7 +92,7 @@ def build() -> CellLayout:
     # ---------------------------------------------------------------- A
     # The A column from XPI to XNI; a GatPoly bar under the nMOS band to XNU1's gate, and the pin's
     # contact on XNU1's gate below its Activ.
-    xpi, xnu1 = pl.gate("XPI"), n1.gate("XNU1")
+    xpi, xnu1 = pl.poly["XPI"], n1.poly["XNU1"]
     cell.rect("GatPoly", (xpi[0], xpi[3] - 0.1, xpi[2], xni[1] + 0.1))
     cell.rect("GatPoly", (xnu1[0], 1.49, xpi[2], 1.65))  # Gat.b under XNU2's end cap
     cell.rect("GatPoly", (xnu1[0], 1.49, xnu1[2], xnu1[1] + 0.1))
@@ -97,45 +104,45 @@ def build() -> CellLayout:
     cell.pin("A", "Metal1", [a_pin], label_at=(a_x, t.grid_y(4)))
 
     # ---------------------------------------------------------------- AB
-    strip(ab_x, pl.metal1[1][1], n1.metal1[3][3])
+    strip(ab_x, pl.metal[1][1], n1.metal[3][3])
     ab_cont = cell.gate_contact(1.97, 1.63)
     cell.wire("Metal1", (round(ab_x - half, 3), round(ab_cont[1] - 0.05, 3), ab_cont[2], round(ab_cont[3] + 0.05, 3)))
-    xnd1, xnd2 = n2.gate("XND1"), n2.gate("XND2")
+    xnd1, xnd2 = n2.poly["XND1"], n2.poly["XND2"]
     cell.rect("GatPoly", (round(ab_cont[0] - 0.07, 3), ab_cont[1], xnd2[2], ab_cont[3]))
     for g in (xnd1, xnd2):
         cell.rect("GatPoly", (g[0], ab_cont[1], g[2], g[1] + 0.1))
 
     # ---------------------------------------------------------------- VDDL and VSS
-    cell.via1(pl.columns[0], t.VDDL_RAIL_Y)
-    strip(pl.columns[0], pl.metal1[0][1], t.VDDL_RAIL_Y)
+    cell.via1(C_VDDL, t.VDDL_RAIL_Y)
+    strip(C_VDDL, pl.metal[0][1], t.VDDL_RAIL_Y)
     # The left Activ's VSS column, over XPI's source: down to a jog above XPI's Via1 (M1.b), left to a strap.
     jog = (0.50, 1.165, round(vss_l + half, 3), 1.325)
-    strip(vss_l, jog[1], n1.metal1[2][1] + 0.1)
+    strip(vss_l, jog[1], n1.metal[2][1] + 0.1)
     cell.wire("Metal1", jog)
     cell.wire("Metal1", (jog[0], 0.0, round(jog[0] + t.RULES["M1_a"], 3), jog[3]))
     for column in (0, 2):  # the right Activ's VSS columns, straight down
-        strip(n2.columns[column], 0.0, n2.metal1[column][1] + 0.1)
+        strip(n2.diffusions[column], 0.0, n2.metal[column][1] + 0.1)
 
     # ---------------------------------------------------------------- VDDH
     for column in (0, 2, 4):
-        strip(ph.columns[column], ph.metal1[column][1], t.HEIGHT)
+        strip(ph.diffusions[column], ph.metal[column][1], t.HEIGHT)
 
     # ---------------------------------------------------------------- U
     # XPU's gate runs down and left to a contact below its Activ (Cnt.e), so that XN's GatPoly bar can
     # step up under XPU's gate; one Metal1 bar takes U there from XPUK's and XPUR's drain and from XNU1's.
-    xpu = ph.gate("XPU")
+    xpu = ph.poly["XPU"]
     u_cont = cell.gate_contact(1.80, 3.59)
     cell.rect("GatPoly", (round(u_cont[0] - 0.07, 3), 3.61, xpu[2], round(u_cont[3] + 0.07, 3)))
     u_bar = (round(u_n - half, 3), u_cont[1], round(u_cont[2] + 0.05, 3), u_cont[3])
     cell.wire("Metal1", u_bar)
-    strip(u_p, u_bar[1], ph.metal1[1][3])
-    strip(u_n, n1.metal1[0][1], u_bar[3])
+    strip(u_p, u_bar[1], ph.metal[1][3])
+    strip(u_n, n1.metal[0][1], u_bar[3])
 
     # ---------------------------------------------------------------- XN
     # The XN strip joins XNX's and XPX's drains; a bar below XPX and the VDDH strap, M1.b above the contact
     # on the XNX-XPX column, to a contact under XPK's gate, which a GatPoly neck joins to it.
-    strip(xn_x, n2.metal1[3][1], ph.metal1[5][3])
-    xpk = ph.gate("XPK")
+    strip(xn_x, n2.metal[3][1], ph.metal[5][3])
+    xpk = ph.poly["XPK"]
     xn_cont = cell.gate_contact(2.995, 3.87)  # its pad's right side on XPK's
     cell.wire("Metal1", (round(xn_cont[0] - 0.05, 3), xn_cont[1], round(xn_x + half, 3), xn_cont[3]))
     cell.rect("GatPoly", (round(xn_cont[0] - 0.07, 3), xn_cont[3], xpk[2], xpk[1] + 0.1))  # the neck
@@ -143,8 +150,8 @@ def build() -> CellLayout:
     # above XND's and XNU1's end caps, and Gat.b below the contact on XPU's gate.
     cell.rect("GatPoly", (xn_cont[0], 3.17, xn_cont[2], xn_cont[1]))
     cell.rect("GatPoly", (2.13, 3.17, xn_cont[2], 3.33))
-    cell.rect("GatPoly", (n1.gate("XNU2")[0], 3.10, 2.30, 3.26))
-    xnu2, xpur = n1.gate("XNU2"), ph.gate("XPUR")
+    cell.rect("GatPoly", (n1.poly["XNU2"][0], 3.10, 2.30, 3.26))
+    xnu2, xpur = n1.poly["XNU2"], ph.poly["XPUR"]
     cell.rect("GatPoly", (xpur[0], 3.17, xnu2[2], 3.33))
     cell.rect("GatPoly", (xnu2[0], xnu2[3] - 0.1, xnu2[2], 3.33))
     cell.rect("GatPoly", (xpur[0], 3.17, xpur[2], xpur[1] + 0.1))
@@ -152,10 +159,10 @@ def build() -> CellLayout:
     # ---------------------------------------------------------------- X
     # The pin: XPU's and XPK's drain, widened right over the Via1 points at x = 2.40.
     x_pin_x = round(5 * t.SITE_WIDTH, 3)  # 2.40
-    x_pin = (round(x_p - half, 3), 3.40, round(x_pin_x + v_side, 3), ph.metal1[3][3])
+    x_pin = (round(x_p - half, 3), 3.40, round(x_pin_x + v_side, 3), ph.metal[3][3])
     cell.pin("X", "Metal1", [x_pin], label_at=(x_pin_x, t.grid_y(10)))
     # XPUK's gate: down to a contact in the VDDH band, a bar right to the pin.
-    xpuk = ph.gate("XPUK")
+    xpuk = ph.poly["XPUK"]
     xk_cont = cell.gate_contact(1.285, 3.98)
     cell.rect("GatPoly", (round(xk_cont[0] - 0.07, 3), xk_cont[3], round(xk_cont[2] + 0.07, 3), xpuk[1] + 0.1))
     cell.wire("Metal1", (round(xk_cont[0] - 0.05, 3), xk_cont[1], x_pin[0], xk_cont[3]))
@@ -164,7 +171,7 @@ def build() -> CellLayout:
     cell.rect("GatPoly", (xnx[0], xnx[3] - 0.1, xnx[2], xpx[1] + 0.1))
     cell.wire("Metal1", (x_pin[0], x_cont[1], x_cont[2], x_cont[3]))
     cell.wire("Metal1", (x_cont[0], round(x_cont[1] - 0.05, 3), x_cont[2], round(x_cont[3] + 0.05, 3)))
-    strip(x_n, n2.metal1[1][1], x_cont[3])
+    strip(x_n, n2.metal[1][1], x_cont[3])
     return cell
 
 

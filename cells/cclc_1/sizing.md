@@ -180,7 +180,7 @@ The cell's schematic (`cclc_1.spice`) was direct_b with the sizes of the table a
 figures are of that cell; since "X's rise at heavy loads" below it is direct_c (XPK, XPX and XPUR resized, no
 device moved). The layout (`cclc_1.py`) draws it on 9 sites (4.32 um, 23.59 um2 by its LEF), 2 fewer than the cross-coupled cell; the site estimate
 gave 9. It is the library's one cell of odd width. Its three rows of shared diffusion step the Activ between
-neighbours of unequal width (`anysupply/gaterow.py`): the VDDH band is one Activ (XPUR, XPUK, XPU, XPK, XPX;
+neighbours of unequal width (`anysupply/rows.py`, step "narrower"): the VDDH band is one Activ (XPUR, XPUK, XPU, XPK, XPX;
 3.92 um, 0.19 um to spare), the nMOS band two (XNU1 in series with XNU2, then XNI; XND's two fingers and XNX),
 the VDDL band XPI alone under XNI on the A column. XPX stands over XNX on one GatPoly column. Pins: A has
 2 Via1 points on the routing grid, X 3 (`make lef`, pin-access).
