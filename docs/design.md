@@ -197,6 +197,7 @@ Its modules:
 | celldesc | the cell description (`cells/<cell>/<cell>.toml`): read and checked; `python -m anysupply cells` lists the described cells, by class; each cell that another list lacks or adds, named |
 | pcells | the KLayout PCell library `anysupply`: transistor stacks with shared diffusion (mosstack), well ties without nBuLay (welltie), the half-latch keeper with its dog-bone pMOS (halflatch); every rule through kitrules |
 | layout | rails, wells and labels, pSD bands, pins, Via1 and Metal1 routing; runs a cell's script into its GDS |
+| rows | rows of gates of unequal width for the cell scripts (dfflc_mscc_1, cclc_1), the package's only one: diffusion shared between neighbours, the Activ stepped between gates of unequal width, Cont fitted to the parts a column touches; the Metal1, Metal2, Via1 and GatPoly contact shapes that a script routes with |
 | subckt | the .subckt reader, the package's only one: `+` lines joined, names compared case-folded, ports and elements; a line it cannot read fails, naming the file and line |
 | lefread | the LEF reader, the package's only one: each MACRO's SIZE, pins, ports and OBS, for the Liberty and datasheet writers, the pin-access check and the block's placement and gapless check; a line it cannot read fails, naming the file and line |
 | pinaccess | each signal pin's Via1 points on the routing grid, counted from the LEF with the kit's Via1 rules; a pin with fewer than two fails |

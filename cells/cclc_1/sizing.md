@@ -374,3 +374,38 @@ that those faults put under XPK's gate finds no room. Each patched copy passes D
 - Two fault patches test a 0.30 um XPK, not the cell's 0.80 um: the contention they plant is the smaller.
 - Not run: mismatch, the ff corner, the heavy-load figures at loads other than 150 fF, XND widened by a
   rerouted channel, the sizing bench on the extracted cell.
+
+## Drawn with anysupply.rows
+
+The layout script draws its three rows with `anysupply/rows.py` (the module dfflc_mscc_1's layout uses), with
+step "narrower" (the Activ steps Gat.d from the narrower gate, so that a contact column Cnt.c clear of the step
+holds the wider gate's Cont rows) and `keep` on two columns, as before. Gates, contact columns, Activ, GatPoly
+and Metal1 routing are where they were; the 9 sites and the schematic are unchanged. The GDS before and after
+(`make gds CELL=cclc_1`, a per-layer XOR in KLayout, 2026-12-20) differ in Cont and Metal1 only:
+
+- XPI's two Cont stand 0.055 um higher (0.55 um, from 0.495 um): rows.py keeps a VDDL pMOS row's lowest Cont
+  M1.b and M1.c1 above the VSS rail and centres the Cont between that floor and the top.
+- The upper two Cont of XNU2's VSS column stand 0.005 and 0.010 um lower (2.425 and 2.77 um): rows.py spreads
+  them at a 0.345 um pitch where 0.35 um fits (its pitch is truncated to the grid).
+
+Checks (`make gds`, `make lef`, `signoff run signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`,
+2026-12-20): all six pass. The LEF follows the two moves (three OBS and pin rectangles).
+
+The extracted cell before and after (`signoff extract`), on the same benches: the characteriser's row deck at A
+slew 50 ps (`converter_benches.comb_row`, from a temporary script that is not committed) and `fastedge.py
+--heavy PATH` at 150 fF. Delays in ps, rise / fall:
+
+| figure | before | after |
+|---|---|---|
+| tt, 8 fF | 143.17 / 200.05 | 143.18 / 199.62 |
+| tt, 17 fF | 169.18 / 239.42 | 169.18 / 238.99 |
+| ss 125 C, 8 fF | 228.80 / 340.34 | 228.80 / 339.59 |
+| A's charge over swing, tt 8 fF (fF) | 2.425 | 2.424 |
+| tt, 150 fF, rise / fall transition | 811.5 / 907.4 | 811.6 / 907.4 |
+| tt, 150 fF, X at 98% / 2% (ns from A's 50%) | 5.017 / 1.745 | 5.016 / 1.744 |
+| ss 125 C, 150 fF, X at 98% / 2% (ns) | 7.203 / 3.200 | 7.203 / 3.199 |
+
+The device lines of the two extracted netlists are the same; only wiring capacitances move, by less than 10 aF
+each (VDDL to VSS 241.0 to 232.0 aF the most, then VDDL to AB 83.3 to 77.4 aF). The three fault patches were regenerated on the script: each plants
+the same change, applies to a copy (`patch -p1 --dry-run`), and the patched copy passes `signoff run --only
+drc,lvs`; `signoff run signoff/anysupply.toml --only faults` passed 3 of 3.
