@@ -406,6 +406,7 @@ slew 50 ps (`converter_benches.comb_row`, from a temporary script that is not co
 | ss 125 C, 150 fF, X at 98% / 2% (ns) | 7.203 / 3.200 | 7.203 / 3.199 |
 
 The device lines of the two extracted netlists are the same; only wiring capacitances move, by less than 10 aF
-each (VDDL to VSS 241.0 to 232.0 aF the most, then VDDL to AB 83.3 to 77.4 aF). The three fault patches were regenerated on the script: each plants
-the same change, applies to a copy (`patch -p1 --dry-run`), and the patched copy passes `signoff run --only
-drc,lvs`; `signoff run signoff/anysupply.toml --only faults` passed 3 of 3.
+each (VDDL to VSS 241.0 to 232.0 aF the most, then VDDL to AB 83.3 to 77.4 aF). The three fault patches were
+regenerated on the script: each plants the same change, applies to a copy (`patch -p1 --dry-run`), and the
+patched copy passes `signoff run --only drc,lvs`; `signoff run signoff/anysupply.toml --only faults` passed 3 of
+3.
