@@ -408,7 +408,7 @@ and QB taken off the Metal2 beside U1's: Q rising 291.5 to 281.2 ps.
 The locked rows cin_dfflc_mscc_1 and cin_clk_dfflc_mscc_1 bound D and CLK at 3 fF on the extracted cell; the
 redrawn cell had D 3.28 fF and CLK 3.86 fF at tt. This round keeps the 32-site floorplan and changes the wiring
 of D and CLK; CLK then needed narrower clocked nMOS, and those longer keepers. Every run below is of 2026-12-20
-(UTC), ngspice with the kit's PSP models, one thread a run, at most two runs at once.
+(UTC), ngspice with the kit's PSP models, one thread a run, two workers a bench.
 
 ### Benches
 
