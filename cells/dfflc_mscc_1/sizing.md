@@ -506,3 +506,21 @@ slower reference widens that window, so part of setup's fall comes from the slow
 - A floorplan with the clocked nMOS beside the clock inverter would take most of the 5.3 um of CLK's GatPoly and
   let XNT0 and XNT1 widen again; it needs CLK's pin and CKB's return to the master on other tracks (the other
   round's re-plan for 28 sites).
+
+### A second floorplan, tried at the same time and not kept
+
+A re-plan of the slave for 28 sites was drawn in parallel with round 2, from the cell of section "The drawn
+cell": the clocked nMOS split into one of 0.30 um a chain beside its own U contact, each chain's stop and data
+nMOS of one width (U1's 0.86 um, U0's 0.75 um), each keeper's drain on its own node's column, QB's inverter on
+the slave's last VSS contact; the master and the clock inverters as drawn. It passed drc, lvs, pex, lef,
+abutment and original (`signoff run signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`,
+2026-12-20 10:33 UTC) on 29 sites (76.00 um2). On its extracted netlist (`python studies/mscc/fastedge.py
+--drawn`, 2026-12-20, tt, 17 fF): clock-to-Q 286 / 253 ps, setup 412 / 371 ps, CLK 4.25 fF, D 3.28 fF, captures
+at the cross corner (slowest 2119 ps). Both locked input rows fail on it, so it was not kept; its layout is not
+in the repository. Its first 28-site drawing failed pSD.c at both cell sides (a pMOS keeps 0.18 um of pSD from a
+neighbouring tap, which has no pSD band). Where the width goes in both drawings: the master's two wide supply
+diffusions that carry its VSS straps (0.68 um), the Act.c steps between series gates of unequal width, and the
+pSD margin at the sides. A master with D on one GatPoly line through both bands and its VSS straps over
+uncontacted series nodes was planned in that round but not drawn: its pads for the two cut clock columns found
+no place that kept Cnt.e, Gat.b and M1.b at once. That master is what the 28-site aim, the setup aim and more
+room on D need.
