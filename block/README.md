@@ -32,13 +32,14 @@ names. Taps are not in the Verilog; `placement.tcl` creates them with `place_ins
 
 ## Placement
 
-From `python -m anysupply.block.placement` on 2026-12-19: 3 rows of 57.60 um (120 sites), R0, MX, R0 from the
+From `python -m anysupply.block.placement` on 2026-12-19, with the cells then drawn (section Both orders gives the rows
+with the redrawn cells): 3 rows of 57.60 um (120 sites), R0, MX, R0 from the
 bottom; core 57.60 x 16.38 um at (10.08, 10.92) um; die 77.76 x 38.22 um (margins 10.08 um left and right,
 10.92 um top and bottom). Instances: 4 dfflc_mscc_1, 4 dfflc_phl_1, 9 inv_2, 2 cclc_1, 11 tap (30 in all);
 taps 3 to 5 a row, at most 21.12 um apart, none in the same column as a tap of the neighbouring row.
 
-There are two cclc_1 because the rows are gapless and of one width without fill cells: cclc_1 is 11 sites
-wide and every other cell an even number of sites. Extra taps make up a short row.
+There are two cclc_1 because the rows are gapless and of one width without fill cells: cclc_1 is an odd number of
+sites wide (11 then, 9 now) and every other cell an even number. Extra taps make up a short row.
 
 The lower core edge must be a multiple of the row height: `initialize_floorplan` moves a core asked at
 (10.08, 10.08) um to (10.08, 10.92) um (IFP-0028). `openroad -exit -no_init studies/block/core_snap.tcl`
@@ -155,5 +156,21 @@ passed on both, 7 of 7 items each (every row cell as now drawn, KLayout's DRC no
 `[routed]` in `signoff/anysupply.toml` reads `$block/6_final.odb` and `.gds`, with `[vars] block = "build/block"`;
 `make signoff` runs the whole sign-off on the first order and then the routed check alone on the second, whose report
 goes to `build/signoff/anysupply-block_second/` so that it does not empty `build/signoff/anysupply/`.
+
+### With the redrawn cells (issue 11)
+
+dfflc_mscc_1 is now 32 sites (15.36 um) and cclc_1 9 sites (4.32 um). `.ci/run` on a clean clone of main at commit
+c66c9a1, 2026-12-20 10:35 UTC (its `make block-checks` and `block-report` lines): 3 rows of 54.72 um (114 sites),
+die 74.88 x 38.22 um, 35 instances (16 taps: taps make up the shorter rows, as there is no fill cell).
+
+| figure | chain (`build/block`) | kinds (`build/block_second`) |
+|---|---|---|
+| detailed-routing violations | 0 | 0 |
+| signal wire | 440.6 um (Metal2 50.6, Metal3 323.6, Metal4 66.4) | 604.9 um (Metal2 35.7, Metal3 432.0, Metal4 137.1) |
+| signal Via1, of them off the 0.48 x 0.42 um grid | 46, 0 | 46, 0 |
+| detailed_route | 5.82 s | 6.75 s |
+
+The gapless and domain checks passed on both placements and both routed blocks; `routed` passed on both, 7 of 7 items
+each, in the same run. The whole block stage took 25 s. With these widths `kinds` has the more wire.
 
 Not run: timing, antennas, density, and the block's energy benches.

@@ -147,6 +147,97 @@ The gapless and domain checks passed on both. `signoff run signoff/anysupply.tom
 `-D block=build/block_second --out build/signoff/anysupply-block_second`, 2026-12-20 08:39 UTC: `routed` 7 of 7 on each
 (DRC no violation, LVS 230 devices). These are the cells before the redraw of dfflc_mscc_1 and cclc_1.
 
+## Issue 11: the redrawn cells, both output edges, pins and the block in two orders
+
+The run: `.ci/run` on a clean clone of main at commit c66c9a1, 2026-12-20 10:35 to 11:01 UTC, 8 cores, 1,556 s
+(ci1 below). Its `signoff run signoff/anysupply.toml` ended SIGNOFF OPEN: lock, lef, original, rebuilt 11 of 11,
+liberty 52 of 52, pex, lvs 10 of 10, drc 5 of 5, routed 7 of 7, abutment, logic 17 of 17, arcs 141 of 141 and
+faults 3 of 3 passed; spec 13 of 27, every row that failed a row of `signoff/pending`. The second order's
+`signoff run signoff/anysupply.toml --only routed -D block=build/block_second` passed routed 7 of 7.
+`signoff run signoff/kitref.toml`: SIGNOFF PASS. Unit tests: 1,063 passed and 1 listed miss (xfail).
+The earlier sections of this page describe the cells before this issue, with their own runs.
+
+### cclc_1: direct_c, 9 sites
+
+The circuit has no converter latch: X falls through an nMOS (XND) on the cell's own VDDL inverter output, and rises
+through a VDDH pMOS (XPU) on a node U that A discharges while X is low (`cells/cclc_1/cclc_1.spice`;
+`cells/cclc_1/sizing.md`, sections "Both output edges fast", "The drawn cell" and "X's rise at heavy loads", gives
+every candidate and run). 11 devices, 9 sites, 4.32 x 5.46 um, 23.59 um2 (before: 11 sites, 28.83 um2).
+
+| figure | before (issue 3 cell) | now | aim or bound | run |
+|---|---|---|---|---|
+| A to X at tt, 50 ps, 8 fF, X rising / falling | 161.5 / 597.4 ps | 143.4 / 199.5 ps | 250 ps (aim) | the tt Liberty of ci1 (`cells/cclc_1/datasheet.md`) |
+| the same at 150 fF, 600 ps slew: slew rising / falling | - | 812.6 / 907.2 ps | - | the same |
+| A, the cin bench's greatest edge, tt | 2.86 fF | 2.42 fF | 3 fF (locked, cin_cclc_1) | ci1 signoff |
+| static VDDH ratio, worst state, tt / ss | 1.00 / 1.00 | 1.00 / 1.00 | 10 (locked) | ci1 signoff |
+| worst static VDDH current, ss | 0.49 nA | 0.79 nA | 10 nA (leak_cclc_1) | ci1 signoff |
+| converts at the cross corner | yes | yes (at -40 C: 401 / 650 ps rising / falling) | yes | ci1 signoff; the delays from `fastedge.py`, 2026-12-20 (sizing.md) |
+
+The faults, rewritten for the new circuit (each a patch to schematic and layout script alike) and caught in ci1's
+faults check: cclc_as_inverter (XPU's gate on AB), vddl_inverter_drives_vddh_pmos (XPK's gate on AB),
+cclc_contention_xpk_on_x (XPK's gate on X, seen by leak_cclc_1 only). The second and third patches draw XPK at
+0.30 um, not the cell's 0.80 um: a 0.80 um gate leaves no room there for the moved contact (the patches' headers
+say so). X's last tenth of a rise is still carried by the keeper XPK: at 150 fF X reaches 98% of VDDH 5.0 ns after
+A at tt (`python studies/cclc/fastedge.py --heavy`, 2026-12-20), against 1.7 ns for the fall's 2%.
+
+### dfflc_mscc_1: cond_top_e, 32 sites
+
+A VDDL master of clocked inverters, and a slave with no converter latch: CLK (XNT1, XNT0, at the top of each path)
+discharges one of two VDDH nodes, U1 (through the stop nMOS on QB and the data nMOS on M) or U0 (on Q and MB), and
+each output edge follows that falling node. Every VDDL gate's pMOS stands under its nMOS on one GatPoly column;
+the keepers stand over the discharge nMOS of their own gate net. `cells/dfflc_mscc_1/sizing.md`, sections "Both
+output edges fast", "The drawn cell" and "Round 2", gives every run.
+
+| figure | before (issue 4 cell) | now | aim or bound | run |
+|---|---|---|---|---|
+| sites, area | 38, 99.59 um2 | 32, 83.87 um2 (sg13g2_dfrbp_1: 29 sites of 3.78 um, 52.62 um2) | at most 28 (aim) | ci1 signoff figures |
+| clock-to-Q at tt, 17 fF, CLK 50 ps, Q rising / falling | 206 / 561 ps | 387.9 / 355.0 ps (schematic 304.3 / 270.8 ps) | 250 ps (aim) | `python studies/mscc/fastedge.py --drawn`, 2026-12-20 09:54 UTC |
+| setup at tt, 10 ps slews, D rising / falling | 748 / 748 ps | 369.2 / 311.9 ps | 350 ps (aim) | the same, and the tt Liberty of ci1 |
+| hold at tt, 10 ps slews, D rising / falling | -255 / -192 ps | -17.2 / -45.8 ps | - | the tt Liberty of ci1 |
+| CLK, the cin bench's greatest edge, tt | 19.48 fF | 2.895 fF | 3 fF (locked, cin_clk_dfflc_mscc_1) | ci1 signoff |
+| D, the same | 2.13 fF | 2.888 fF | 3 fF (locked, cin_dfflc_mscc_1) | ci1 signoff |
+| static VDDH ratio, tt / ss; worst static VDDH current, ss | 1.00 / 1.00; 0.98 nA | 1.00 / 1.00; 1.36 nA | 10; 10 nA | ci1 signoff |
+| captures at the cross corner | yes | yes (slowest 2424 ps) | yes | ci1 signoff; the time from `fastedge.py --drawn` |
+
+Three aims are not met and stay in `signoff/pending` with their figures: 32 sites (the nMOS band holds 24 gates, four
+Act.c steps and the master's two wide supply diffusions); clock-to-Q, which the locked CLK bound pushed from 281 /
+277 ps (clocked nMOS 0.60 um, CLK 3.86 fF) to 388 / 355 ps (0.36 um, CLK 2.90 fF); setup for a rising D. The
+extracted netlist with its wiring capacitors removed gives 193 / 185 ps, CLK 1.95 fF and D 1.83 fF (sizing.md,
+section "The drawn cell"): the wiring, not the devices, misses the aims. A 29-site floorplan drawn at the same time
+failed both locked input rows and was not kept (sizing.md, Round 2).
+
+### Pins
+
+`python -m anysupply pin-access cells/*/*.lef` on the committed LEFs (those of ci1), 2026-12-20: every signal pin has
+at least two Via1 points on the 0.48 x 0.42 um grid; the datasheets print them.
+
+| cell | pin | points | where (um) |
+|---|---|---|---|
+| inv_2 | A | 2 | (0.48, 3.78), (0.96, 3.78) |
+| inv_2 | Y | 3 | (0.96, 1.68), (0.96, 2.10), (0.96, 2.52) |
+| cclc_1 | A | 2 | (0.48, 1.68), (0.48, 2.10) |
+| cclc_1 | X | 3 | (2.40, 3.78), (2.40, 4.20), (2.40, 4.62) |
+| dfflc_mscc_1 | CLK | 2 | (4.80, 3.78), (4.80, 4.20) |
+| dfflc_mscc_1 | D | 3 | (1.44, 3.78), (1.92, 3.78), (2.40, 3.78) |
+| dfflc_mscc_1 | Q | 3 | (14.88, 3.36), (14.88, 3.78), (14.88, 4.20) |
+| dfflc_phl_1 | CLK | 3 | (0.96, 2.52), (0.96, 2.94), (0.96, 3.36) |
+| dfflc_phl_1 | D | 2 | (9.60, 3.36), (10.08, 3.36) |
+| dfflc_phl_1 | QN | 2 | (14.88, 2.52), (14.88, 2.94) |
+
+### The block with the redrawn cells, in both orders
+
+ci1's `make block-checks` (its `block-report` lines): 35 instances (4 dfflc_mscc_1, 4 dfflc_phl_1, 9 inv_2, 2 cclc_1,
+16 taps) in 3 gapless rows of 54.72 um (114 sites); die 74.88 x 38.22 um. The rows are shorter than before (57.60 um)
+and hold more taps: with no fill cell, taps make up the short rows.
+
+| order | detailed-routing violations | signal wire | signal Via1, of them off the grid | detailed_route |
+|---|---|---|---|---|
+| chain (`build/block`) | 0 | 440.6 um (Metal2 50.6, Metal3 323.6, Metal4 66.4) | 46, 0 | 5.82 s |
+| kinds (`build/block_second`) | 0 | 604.9 um (Metal2 35.7, Metal3 432.0, Metal4 137.1) | 46, 0 | 6.75 s |
+
+The gapless and domain checks passed on both placements and both routed blocks; `routed` passed on both (above).
+The block stage took 25 s.
+
 ## The kit's own cells through the characteriser (issue 10)
 
 `make kitref` on 2026-12-20 02:00 UTC (8 cores, shared with other runs; load average 18 to 23 during it):
@@ -217,6 +308,9 @@ not judged. The 9 x 9 halves every interval and passed with 2.5% at most; it cos
 counted in the kit cells' bound. inv_2 takes the 9 x 9.
 
 ## Pins on the routing grid (issue 11, items 3 and 5)
+
+This section is the pins' change on the cells before their redraw; section "Issue 11: the redrawn cells" gives the
+pins of the cells now.
 
 The rule: every signal pin has at least two Via1 points on the block's routing grid, x a multiple of 0.48 um and y a
 multiple of 0.42 um from the cell's origin (`block/flow.tcl` makes its tracks at those pitches from the die's origin,
@@ -374,3 +468,19 @@ at a time and should take about as long there. The build and signoff's simulatio
 times as long on 2 cores: about 42 minutes in all for the 2026-12-19 run; the kit cells' stage and their sign-off add about 18 minutes more on 2 cores (an
 estimate, not run), which brings `.ci/run` near the 60-minute bound there. The flip-flops' characterisation
 (1,336 transients at 1.16 s of one thread) is the largest share; the next cell must bring it down before it adds its own.
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of main at commit c66c9a1 (issue 11: the redrawn cells, both
+row orders), 2026-12-20 10:35 UTC, 8 cores (two helpers' ngspice runs beside it for part of the time): 1,063 unit
+tests passed and 1 listed miss (xfail); `signoff run signoff/anysupply.toml` SIGNOFF OPEN (open: spec only, each
+failing row in `signoff/pending`); the second order's routed run passed; `signoff run signoff/kitref.toml` SIGNOFF PASS.
+
+| stage | wall time |
+|---|---|
+| install (apt, venv, pip) | 51 s |
+| build (`make views`) | 385 s |
+| block (both orders) | 25 s |
+| kit cells (`make kitref`) | 232 s |
+| unit tests | 385 s |
+| signoff run (faults, routed and the second order's routed included) | 436 s |
+| signoff run kitref | 40 s |
+| total | 1,556 s |

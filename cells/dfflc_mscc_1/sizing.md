@@ -313,7 +313,10 @@ Figures (schematic), 2026-12-20:
 - Every aim of this part is met on the schematic, with little room: clock-to-Q 28 ps under 250, setup 13 ps
   under 350, CLK 0.45 fF and D 0.43 fF under 3 fF for the drawn cell's wiring. The drawn cell is not run: there
   is no layout of the circuit yet, and the committed cell's setup doubled from its schematic to its extracted
-  netlist (its master's long Metal2).
+  netlist (its master's long Metal2). D (2.54 fF on the table row) is over the search's own bound on the
+  schematic, D_SEARCH_FF = 2.5 fF, which keeps 0.5 fF of the 3 fF for wiring: cond_top_d came from the master's
+  sweep (`--sweep cond_top_c`), which does not apply that bound; the search's objective would carry 40 ps of
+  penalty for it. The drawn cell's D is 2.89 fF (section Round 2).
 - Capture at the cross corner keeps 25% of the discharge nMOS's width (the committed cell: between 25% and
   38%); at 75% the capture at -40 C takes 5.6 ns.
 - Q is held between edges by the keeper chains (0.38 and 0.30 um, two in series), not by an inverter.
