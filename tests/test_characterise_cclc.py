@@ -19,13 +19,6 @@ CASES = Path(__file__).parent / "cases" / "characterise"
 STANDIN = CASES / "cclc_1_standin.spice"
 EXTRACTED = Path(__file__).parent.parent / "build" / "extracted" / "cclc_1.spice"  # from `signoff extract`; not committed
 CCLC = celldesc.describe("cclc_1")
-# The stand-in is the cross-coupled circuit, which settles in the library's window. cclc_1's description
-# asked a longer one for a time, for the drawn cell's slow tail (cells/cclc_1/cclc_1.toml, [settle]); the
-# characteriser's largest step is a 400th of the window, and with that window this test's entry on the
-# stand-in moved its fall slew by 0.7% (112.6 ps against the .meas deck's 111.9 ps, 2026-12-20). It asks
-# none since (cells/cclc_1/sizing.md, "X's rise at heavy loads"); the stand-in's rows take the library's
-# window whatever the description asks.
-STANDIN_CELL = dataclasses.replace(CCLC, settle_least=celldesc.SETTLE_LEAST, settle_per_farad=celldesc.SETTLE_PER_FARAD)
 
 
 def tt():
@@ -122,9 +115,8 @@ def test_delay_against_a_separate_meas_deck(tmp_path, path):
         deck = deck.replace(key, f"{value:.6g}")
     result = spice.run(spice.Job("meas", deck), tmp_path / "meas")
     assert isinstance(result, spice.Values)
-    cell = STANDIN_CELL if path == STANDIN else CCLC
-    row = ch.Row(cell, tt(), ch.arcs_of(cell)[0], (), 2, loads=(30e-15,))
-    (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, cell), tmp_path / "char")
+    row = ch.Row(CCLC, tt(), ch.arcs_of(CCLC)[0], (), 2, loads=(30e-15,))
+    (found,) = ch.measure_rows([row], cellnetlist.read_netlist(path, CCLC), tmp_path / "char")
     pairs = [
         ("rise delay", found["delay"]["rise", 0], result["tplh"]),
         ("fall delay", found["delay"]["fall", 0], result["tphl"]),

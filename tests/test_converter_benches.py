@@ -39,8 +39,6 @@ MSCC_DECK = ROOT / "studies" / "mscc" / "dfflc_mscc_1_cond_top_d.spice"
 VDDL_TT = 0.825  # V: VDDL at tt, the swing of A, D and CLK
 LOADS = (8e-15, 17e-15)
 
-# The recorded runs were made with the library's settle window (conftest.recorded_window).
-pytestmark = pytest.mark.usefixtures("recorded_window")
 
 
 def values(name: str, text: str | None = None, may_fail=()) -> spice.Values:

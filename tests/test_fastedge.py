@@ -26,8 +26,6 @@ from anysupply import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "fastedge"
 
-# The recorded runs were made with the library's settle window (conftest.recorded_window).
-pytestmark = pytest.mark.usefixtures("recorded_window")
 
 
 def load(folder: str):
