@@ -1,7 +1,8 @@
 """Datasheet writer: cells/<cell>/datasheet.md, one page from the cell's tt characterisation.
 
 A text symbol, the function table, the pins with their swing and related supply, each signal pin's
-access points (anysupply.pinaccess, from the cell's LEF), the area, a few tt figures (delays, input capacitance, leakage, energy), the specification rows that name the cell
+access points (anysupply.pinaccess, from the cell's LEF), the area, a few tt figures (delays, input capacitance, leakage, energy),
+a flip-flop's stated CLK high time at the ss crossing (its description's [convert]), the specification rows that name the cell
 (those of the sign-off configuration, and those that signoff/pending still lists), and the run that
 made the figures. A level shifter's page says from which supply to which it converts, and gives its
 energy by supply.
@@ -208,6 +209,20 @@ def flop_figures(data: dict) -> list[str]:
     return L
 
 
+def convert_lines(cell: celldesc.CellDescription) -> list[str]:
+    """A flip-flop's stated CLK high time at the ss crossing, the corner that the bench convert_ss_<cell> sets."""
+    if cell.flop is None or cell.convert_clk_high is None:
+        return []
+    k = template.corners()["ss_cross"]
+    (out,) = cell.outputs
+    return ["", f"## {cell.flop.clock} high time at the ss crossing", "",
+            f"At process {k.process}, {k.temp:g} C, VDDH {k.vddh:g} V and VDDL {k.vddl:g} V, the cell captures both values with "
+            f"{cell.flop.clock} high for {cell.convert_clk_high * 1e9:g} ns (50% to 50%), with 17 fF and 150 fF on {out.name} "
+            f"and {cell.flop.clock} slews of 100 ps and 1.5 ns: {out.name} is within 10% of its rail when {cell.flop.clock} falls. "
+            f"Keep {cell.flop.clock} high at least that long there. The bench convert_ss_{cell.name} holds the cell to it; its "
+            "rows and their state are in the table below."]
+
+
 def access_lines(found: list[pinaccess.PinPoints], lef: str) -> list[str]:
     """The section that gives each signal pin's access points, as the pin-access check counts them."""
     L = ["## Pin access", "",
@@ -223,8 +238,9 @@ def access_lines(found: list[pinaccess.PinPoints], lef: str) -> list[str]:
 
 
 def render(data: dict, area: tuple[float, str], rows: list[dict], lib_name: str, made: str,
-           access: list[str] | None = None) -> str:
-    """The page. access: the lines of access_lines, placed after the pins (write always gives them)."""
+           access: list[str] | None = None, stated: list[str] | None = None) -> str:
+    """The page. access: the lines of access_lines, placed after the pins (write always gives them); stated: the
+    lines of convert_lines, placed before the specification rows."""
     cell, run = data["cell"], data["run"]
     corner = data["corner"]
     inputs = [p for p, i in data["pins"].items() if i["direction"] == "input"]
@@ -307,6 +323,7 @@ def render(data: dict, area: tuple[float, str], rows: list[dict], lib_name: str,
             L += ["", "| supply | output rise | output fall |", "|---|---|---|"]
             for s in arc["rise_energy"]:
                 L.append(f"| {s} | {arc['rise_energy'][s][i][j] * 1e15:.2f} fJ | {arc['fall_energy'][s][i][j] * 1e15:.2f} fJ |")
+    L += stated or []
     L += ["", "## Specification rows that bind the cell", ""]
     if rows:
         L += ["| row | figure | bound | about | state |", "|---|---|---|---|---|"]
@@ -381,7 +398,8 @@ def write(cell: str, root: Path = Path("."), out: Path | None = None) -> Path:
     """Writes <out>/cells/CELL/datasheet.md; `out` defaults to the project root."""
     path = root / "build" / "char" / "tt" / f"{cell}.json"
     try:
-        data = charrecord.read(path, celldesc.describe(cell))
+        description = celldesc.describe(cell)
+        data = charrecord.read(path, description)
     except (charrecord.RecordError, celldesc.DescriptionError) as error:
         raise DatasheetError(str(error)) from None
     area = liberty.area_of(cell, root, out)
@@ -396,7 +414,7 @@ def write(cell: str, root: Path = Path("."), out: Path | None = None) -> Path:
     target = (root if out is None else out) / "cells" / cell / "datasheet.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(render(data, area, rows, template.liberty_name(tt), made,
-                             access_lines(found, f"cells/{cell}/{cell}.lef")))
+                             access_lines(found, f"cells/{cell}/{cell}.lef"), convert_lines(description)))
     return target
 
 

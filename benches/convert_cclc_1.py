@@ -50,7 +50,7 @@ SETTLE_NS = 0.1  # the level is read this long before the phase ends
 MAX_STEP_PS = 5.0
 LEVEL = 0.10  # within 10% of a rail
 
-MOS_LIB = re.compile(r"^(\s*\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)mos_\w+(\s*)$", re.IGNORECASE)
+MOS_LIB = re.compile(r"^(\s*\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)mos_[a-z]+(_mismatch)?(\s*)$", re.IGNORECASE)
 TEMP_LINE = re.compile(r"^\s*\.temp\b", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
 SUPPLY_PARAMS = {"vdd", "vddl"}
@@ -67,12 +67,23 @@ def temp_tag(temp: float) -> str:
 
 def cross_header(header: str, process: str) -> str:
     """signoff's header with the MOS sections set to `process`, and no temperature or supply values."""
+    return _rewritten(header, process, keep_mismatch=False)
+
+
+def corner_header(header: str, process: str) -> str:
+    """As cross_header, but a MOS section's mismatch suffix stays (mos_tt_mismatch becomes mos_ss_mismatch
+    for process ss): a sample that signoff draws (samples = N, with its .option seed) is run at `process`."""
+    return _rewritten(header, process, keep_mismatch=True)
+
+
+def _rewritten(header: str, process: str, keep_mismatch: bool) -> str:
     out, mos_lv = [], 0
     for line in header.splitlines():
         m = MOS_LIB.match(line)
         if m:
             mos_lv += "cornermoslv" in line.lower()
-            out.append(f"{m.group(1)}mos_{process}{m.group(2)}")
+            suffix = (m.group(2) or "") if keep_mismatch else ""
+            out.append(f"{m.group(1)}mos_{process}{suffix}{m.group(3)}")
             continue
         if TEMP_LINE.match(line):
             continue

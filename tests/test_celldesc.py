@@ -215,3 +215,38 @@ def test_a_bad_kit_shaped_description_fails_naming_its_file(tmp_path, old, new, 
     path = kit_edited(tmp_path, "sg13g2_mux2_1", old, new)
     with pytest.raises(celldesc.DescriptionError, match=re.escape(str(path)) + ": .*" + re.escape(message)):
         celldesc.read(path)
+
+
+# ---------------------------------------------------------------- [convert]: a flip-flop's stated CLK high time
+def test_a_flip_flop_states_its_clk_high_time_and_a_cell_without_one_reads_none():
+    assert celldesc.describe("dfflc_mscc_1").convert_clk_high == pytest.approx(6e-9)
+    assert celldesc.describe("inv_2").convert_clk_high is None
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("dfflc_mscc_1", "clk_high_s = 6e-9", "clk_high_s = 0", "[convert]: clk_high_s is 0, not a positive number of seconds"),
+    ("dfflc_mscc_1", "clk_high_s = 6e-9", "clk_high_s = -6e-9", "[convert]: clk_high_s is -6e-09, not a positive number of seconds"),
+    ("dfflc_mscc_1", "clk_high_s = 6e-9", 'clk_high_s = "6 ns"', "[convert]: clk_high_s is '6 ns', not a positive number of seconds"),
+    ("dfflc_mscc_1", "clk_high_s = 6e-9", "clk_high_s = nan", "[convert]: clk_high_s is nan, not a positive number of seconds"),
+    ("dfflc_mscc_1", "clk_high_s = 6e-9", "clk_high_s = true", "[convert]: clk_high_s is True, not a positive number of seconds"),
+    ("dfflc_mscc_1", "clk_high_s = 6e-9", "clk_low_s = 6e-9", "[convert] has unknown field(s) clk_low_s"),
+    ("inv_2", 'function = "!A"\n', 'function = "!A"\n\n[convert]\nclk_high_s = 6e-9\n', "[convert] states a CLK high time, and the cell is no flip-flop"),
+], ids=["zero", "negative", "string", "nan", "bool", "unknown-field", "not-a-flip-flop"])
+def test_a_bad_convert_table_fails_naming_its_file(tmp_path, name, old, new, message):
+    path = edited(tmp_path, name, old, new)
+    with pytest.raises(celldesc.DescriptionError, match=re.escape(str(path)) + ": .*" + re.escape(message)):
+        celldesc.read(path)
+
+
+def test_a_convert_table_with_no_clk_high_time_fails(tmp_path):
+    path = edited(tmp_path, "dfflc_mscc_1", "clk_high_s = 6e-9", "")
+    with pytest.raises(celldesc.DescriptionError, match=re.escape("[convert] has no 'clk_high_s'")):
+        celldesc.read(path)
+
+
+def test_a_convert_key_that_is_no_table_fails(tmp_path):
+    text = text_of("dfflc_mscc_1").replace("[convert]\nclk_high_s = 6e-9\n", "")
+    path = tmp_path / "dfflc_mscc_1.toml"
+    path.write_text(text.replace('class = "logic"', 'class = "logic"\nconvert = 6e-9', 1))
+    with pytest.raises(celldesc.DescriptionError, match=re.escape(f"{path}: convert is no table")):
+        celldesc.read(path)

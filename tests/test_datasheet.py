@@ -86,3 +86,21 @@ def test_page_gives_each_signal_pin_its_access_points_after_the_pins():
 def test_a_pin_with_no_point_reads_as_a_dash():
     found = pinaccess.check_lef(Path(__file__).parent / "cases" / "pinaccess" / "no_point.lef")
     assert "| A | 0 | - |" in datasheet.access_lines(found, "x.lef")
+
+
+def test_a_flip_flop_page_states_its_clk_high_time_at_the_ss_crossing_before_the_rows():
+    lines = datasheet.convert_lines(celldesc.describe("dfflc_mscc_1"))
+    text = "\n".join(lines)
+    assert "## CLK high time at the ss crossing" in text
+    assert "At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V" in text
+    assert "CLK high for 6 ns (50% to 50%), with 17 fF and 150 fF on Q" in text
+    assert "The bench convert_ss_dfflc_mscc_1 holds the cell to it" in text
+    data = charrecord.read(CASES / "inv_2_tt.json")
+    with_lines = datasheet.render(data, (10.4832, "cells/inv_2/inv_2.lef"), [], "x.lib", "now", stated=lines)
+    assert with_lines.index("## CLK high time") < with_lines.index("## Specification rows that bind the cell")
+    assert "## CLK high time" not in page()
+
+
+def test_a_cell_that_states_no_clk_high_time_has_no_such_section():
+    assert datasheet.convert_lines(celldesc.describe("inv_2")) == []
+    assert datasheet.convert_lines(celldesc.describe("dfflc_phl_1")) == []

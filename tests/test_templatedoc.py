@@ -84,6 +84,6 @@ def test_the_committed_files_are_the_generators():
 def test_corners_main_prints_the_table(capsys):
     assert templatedoc.corners_main([]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert [line.split()[0] for line in out[1:]] == ["tt", "ss", "cross", "ff"]
+    assert [line.split()[0] for line in out[1:]] == ["tt", "ss", "cross", "ss_cross", "ff"]
     assert template.liberty_name(template.corners()["tt"]) in out[1]
     assert templatedoc.corners_main(["x"]) == 2

@@ -110,6 +110,7 @@ VDDL_NOM alone (`python -m anysupply corners` prints it). Values at VDDL_NOM = 0
 | tt | tt | 25 C | 1.20 V | 0.825 V | Liberty `anysupply_typ_1p20V_0p825V_25C.lib`; sign-off |
 | ss | ss | 125 C | 1.08 V (0.9 x) | 0.742 V (0.9 x) | Liberty `anysupply_slow_1p08V_0p742V_125C.lib`; sign-off |
 | cross | sf | -40 C and 125 C | 1.32 V (1.1 x) | 0.742 V (0.9 x) | the `convert_<cell>` benches and the VDDL sweep; no Liberty yet |
+| ss_cross | ss | -40 C | 1.32 V (1.1 x) | 0.742 V (0.9 x) | the `convert_ss_<cell>` benches, with nominal devices and the kit's mismatch samples; no Liberty |
 | ff | ff | -40 C | 1.32 V (1.1 x) | 0.907 V (1.1 x) | planned (pending `brief:corner:ff`) |
 
 - Liberty is one library a corner, named as the kit's files are, with both supplies.
@@ -284,6 +285,7 @@ failed is a row of `signoff/pending`.
 | `uc1_agree`, `uc1_dq_<cell>`, `uc1_energy_<cell>` | use case 1, at tt | 5%; ratios at most 1 | locked; pending |
 | `leak_<cell>` | cclc_1 and the LCFFs: worst static VDDH current | at most 10 nA | the project's own |
 | `convert_<cell>` | cclc_1 and the LCFFs at the cross corner | converts or captures: 1 | the project's own |
+| `convert_ss_<cell>`, `convert_ss_mm_<cell>` | dfflc_mscc_1 at the ss crossing, within the CLK high time its datasheet states; nominal devices, and 30 of the kit's mismatch samples (`samples = 30`) | captures: 1 | the project's own |
 
 - `static_<cell>` divides, per state, the VDDH current with the VDDL-swing inputs at VDDL by the current in the
   same state with those inputs and the VDDL supply raised to VDDH together, so that an internal VDDL node that
