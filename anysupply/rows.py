@@ -8,6 +8,9 @@ between them: Act.c from the wider gate (step "wider", the default), or Gat.d fr
 (step "narrower": the wider gate's Activ runs on toward the narrower gate). A contact column holds as
 many Cont as fit in the lower of the parts that it and its Activ enclosure touch; with step "narrower",
 a column Cnt.c clear of the step touches the wider part only and holds the wider gate's Cont rows.
+An end gate narrower than a Cont's Activ (Cnt.a with Cnt.c on both sides) gets a flare at its end: a
+part of that height from the row's end to Gat.d short of the gate, which holds the end column's Cont;
+an end column whose Cont with Cnt.c does not fit in its flare is refused.
 `keep` limits a column's Cont to a y range. Every rule is the kit's, read by its name (anysupply.kitrules).
 """
 from __future__ import annotations
@@ -24,6 +27,7 @@ CNT_GATE = R["Cnt_f"]  # Cont to gate
 POLY_END = R["Gat_c"]  # GatPoly past the Activ
 HALF_WIRE = round(R["M1_a"] / 2, 3)  # 0.08
 CAP = R["M1_c1"]  # Metal1 past a Cont on two opposite sides
+CONTACTED = round(CNT + 2 * CNT_IN, 3)  # 0.30: the least Activ that holds a Cont
 
 
 def r(v: float) -> float:
@@ -57,7 +61,7 @@ class Row:
     align: str  # "bottom" (y is every gate's Activ bottom) or "top" (y is every gate's Activ top)
     poly: dict[str, tuple] = field(default_factory=dict)  # gate name: its GatPoly box
     metal: dict[int, tuple] = field(default_factory=dict)  # diffusion index: the Metal1 over its Cont
-    parts: list[tuple] = field(default_factory=list)
+    parts: list[tuple] = field(default_factory=list)  # Activ: one part a gate, in order, then the end flares
 
     def span(self, w: float) -> tuple[float, float]:
         return (self.y, r(self.y + w)) if self.align == "bottom" else (r(self.y - w), self.y)
@@ -122,6 +126,15 @@ def draw_row(cell, row: Row, keep: dict[int, tuple[float, float]] | None = None,
                              f"Act.c and Gat.d ask {R['Act_c'] + R['Gat_d']:.2f} um")
         edges.append(edge)
     edges.append(r(diffs[-1] + CNT / 2 + CNT_IN))
+    # A flare (x0, x1) at each end whose gate is narrower than CONTACTED: from the row's end to Gat.d short
+    # of the gate; the gate's own part starts at the flare's inner edge.
+    flares = {}
+    if gates[0].w < CONTACTED - 1e-9:
+        flares[0] = (edges[0], r(gates[0].left - R["Gat_d"]))
+        edges[0] = flares[0][1]
+    if gates[-1].w < CONTACTED - 1e-9:
+        flares[len(diffs) - 1] = (r(gates[-1].right + R["Gat_d"]), edges[-1])
+        edges[-1] = flares[len(diffs) - 1][0]
     for i, g in enumerate(gates):
         lo, hi = row.span(g.w)
         part = (edges[i], lo, edges[i + 1], hi)
@@ -130,6 +143,10 @@ def draw_row(cell, row: Row, keep: dict[int, tuple[float, float]] | None = None,
         box = (g.left, r(lo - POLY_END), g.right, r(hi + POLY_END))
         cell.rect("GatPoly", box)
         row.poly[g.name] = box
+    for x0, x1 in flares.values():
+        lo, hi = row.span(CONTACTED)
+        row.parts.append((x0, lo, x1, hi))
+        cell.rect("Activ", row.parts[-1])
     # Checks of the spacing that the kit's rules ask between gates and contact columns.
     for i, d in enumerate(diffs):
         left = gates[i - 1] if i > 0 else None
@@ -144,6 +161,10 @@ def draw_row(cell, row: Row, keep: dict[int, tuple[float, float]] | None = None,
             raise ValueError(f"contact column {d} is nearer than Cnt.f to {right.name}")
         # The parts that the column and its Activ enclosure touch; Cont rows fit the lowest of them.
         x0, x1 = r(d - CNT / 2 - CNT_IN), r(d + CNT / 2 + CNT_IN)
+        if i in flares and (x0 < flares[i][0] - 1e-9 or x1 > flares[i][1] + 1e-9):
+            gate = left or right
+            raise ValueError(f"end column {d}: its Cont with Cnt.c does not fit in the flare that ends Gat.d "
+                             f"from {gate.name} ({gate.w} um wide, under {CONTACTED} um)")
         touched = [p for p in row.parts if p[0] < x1 - 1e-9 and p[2] > x0 + 1e-9]
         lo = max(p[1] for p in touched)
         hi = min(p[3] for p in touched)

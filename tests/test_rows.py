@@ -4,9 +4,11 @@ The Activ of two neighbouring gates of one width parts half way between them; wh
 steps Act.c from the wider gate (step "wider") or Gat.d from the narrower one (step "narrower"), either of
 which needs Act.c plus Gat.d between the gates; a contact column holds the Cont that fit in the lower of the
 parts it touches, so that with step "narrower" a column Cnt.c clear of the step holds the wider gate's rows;
-`keep` limits a column's Cont to a y range; a column too near a gate, an uncontacted diffusion under Gat.b,
-a row whose ends are not contacted, a gate too narrow for a Cont and a garbled row are refused; a Via1 island
-reaches M1.d's area. The figures are the kit's rules, read by name."""
+`keep` limits a column's Cont to a y range; an end gate narrower than a Cont's Activ gets a flare that holds
+its end column's Cont, Gat.d from the gate; a column too near a gate, an end column whose Cont does not fit in
+its flare, an uncontacted diffusion under Gat.b, a row whose ends are not contacted, a column with no room for
+a Cont and a garbled row are refused; a Via1 island reaches M1.d's area. The figures are the kit's rules, read
+by name."""
 import pytest
 
 from anysupply import template as t
@@ -98,11 +100,74 @@ def test_either_step_refuses_gates_just_too_near(step):
     draw_row(cell(), Row("n", [a, ok], [0.245, None, round(ok.x + 0.255, 3)], 3.19, "top"), step=step)
 
 
-def test_least_contacted_width_and_just_under():
-    least = round(R["Cnt_a"] + 2 * R["Cnt_c"], 3)
-    draw_row(cell(), Row("n", [Gate("A", 0.5, least)], [0.245, 0.755], 3.19, "top"))
+LEAST = round(R["Cnt_a"] + 2 * R["Cnt_c"], 3)  # the least Activ that holds a Cont
+FLARE_CLEAR = r(R["Gat_d"] + R["Cnt_c"] + R["Cnt_a"] / 2)  # an end column's centre from a narrow end gate
+
+
+def narrow_gate_row(width: float, align: str = "top", nearer: tuple[float, float] = (0.0, 0.0)) -> Row:
+    """One gate, 1.00 um long, with an end column FLARE_CLEAR from each side (less `nearer`, left and right)."""
+    g = Gate("A", 1.0, width, 1.0)
+    columns = [r(g.left - FLARE_CLEAR + nearer[0]), r(g.right + FLARE_CLEAR - nearer[1])]
+    return draw_row(cell(), Row("p", [g], columns, 4.98 if align == "top" else 3.81, align))
+
+
+def test_least_contacted_width_gets_no_flare():
+    row = draw_row(cell(), Row("n", [Gate("A", 0.5, LEAST)], [0.245, 0.755], 3.19, "top"))
+    assert row.parts == [(0.095, 2.89, 0.905, 3.19)]
+
+
+@pytest.mark.parametrize("align", ["top", "bottom"])
+def test_narrow_end_gate_gets_a_flare_at_both_ends(align):
+    row = narrow_gate_row(0.15, align)
+    g = row.gates[0]
+    low, high = row.span(LEAST)
+    narrow_low, narrow_high = row.span(0.15)
+    left_end = r(row.diffusions[0] - R["Cnt_a"] / 2 - R["Cnt_c"])
+    right_end = r(row.diffusions[1] + R["Cnt_a"] / 2 + R["Cnt_c"])
+    # The gate's own part runs between the flares, which end Gat.d from its GatPoly.
+    assert row.parts[0] == (r(g.left - R["Gat_d"]), narrow_low, r(g.right + R["Gat_d"]), narrow_high)
+    assert row.parts[1:] == [(left_end, low, r(g.left - R["Gat_d"]), high),
+                             (r(g.right + R["Gat_d"]), low, right_end, high)]
+    # Each end column holds one Cont, Cnt.c inside its flare.
+    for metal in row.metal.values():
+        assert metal[3] - metal[1] == pytest.approx(R["Cnt_a"] + 2 * R["M1_c1"])
+        assert metal[1] == r(low + R["Cnt_c"] - R["M1_c1"])
+
+
+def test_just_under_the_least_contacted_width_gets_a_flare():
+    row = narrow_gate_row(round(LEAST - R["grid"], 3))
+    assert len(row.parts) == 3
+
+
+@pytest.mark.parametrize("nearer", [(R["grid"], 0.0), (0.0, R["grid"])])
+def test_end_column_just_inside_gat_d_and_cnt_c_is_refused_at_either_end(nearer):
+    with pytest.raises(ValueError, match="Gat.d"):
+        narrow_gate_row(0.15, nearer=nearer)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_end_column_just_inside_cnt_f_of_a_narrow_gate_is_refused_at_either_end(side):
+    just = r(FLARE_CLEAR - (R["Cnt_f"] + R["Cnt_a"] / 2) + R["grid"])
+    with pytest.raises(ValueError, match="Cnt.f"):
+        narrow_gate_row(0.15, nearer=(just, 0.0) if side == 0 else (0.0, just))
+
+
+def test_interior_column_between_narrow_gates_has_no_room():
+    a, b = Gate("A", 1.0, 0.15, 0.5), Gate("B", 2.0, 0.15, 0.5)
     with pytest.raises(ValueError, match="no room for a Cont"):
-        draw_row(cell(), Row("n", [Gate("A", 0.5, round(least - R["grid"], 3))], [0.245, 0.755], 3.19, "top"))
+        draw_row(cell(), Row("p", [a, b], [r(a.left - FLARE_CLEAR), 1.5, r(b.right + FLARE_CLEAR)], 4.98, "top"))
+
+
+def test_flare_beside_an_interior_narrower_step():
+    # A narrow end gate beside a wider one: a flare at the left end only; the step between them is unchanged.
+    a = Gate("A", 1.0, 0.15, 1.0)
+    column = r(a.right + FLARE_CLEAR)
+    b = Gate("B", r(column + R["Cnt_a"] / 2 + R["Cnt_f"] + R["Gat_a"] / 2), 0.30)
+    row = draw_row(cell(), Row("p", [a, b], [r(a.left - FLARE_CLEAR), column, r(b.right + 0.255)], 4.98, "top"),
+                   step="narrower")
+    assert len(row.parts) == 3
+    assert row.parts[0][2] == row.parts[1][0] == r(a.right + R["Gat_d"])
+    assert row.parts[2] == (r(a.left - FLARE_CLEAR - R["Cnt_a"] / 2 - R["Cnt_c"]), 4.68, r(a.left - R["Gat_d"]), 4.98)
 
 
 def test_keep_drops_rows_and_an_empty_keep_fails():
