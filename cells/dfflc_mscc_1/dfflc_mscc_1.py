@@ -1,7 +1,7 @@
 """dfflc_mscc_1: Q = D at the rising edge of CLK; D and CLK at VDDL swing, Q at VDDH swing. 32 sites (15.36 um).
 
-XNT0 and XNT1 are 0.36 um wide and the keepers XPK1 and XPK0 1.60 and 2.20 um long (cells/dfflc_mscc_1/sizing.md,
-section "Round 2": the CLK bound on the drawn cell).
+XNT0 is 0.30 um and XNT1 0.42 um wide (0.72 um of CLK's gate width together); the keepers XPK1 and XPK0 are
+0.15 um wide, 1.60 and 2.46 um long. The schematic's header gives the sizes that they differ from and why.
 
 The schematic (dfflc_mscc_1.spice, the circuit cond_top_d) is written apart; LVS compares the two. Left to
 right, in columns that the bands share (a VDDL gate's pMOS under its nMOS, a VDDH gate's pMOS over it):
@@ -16,7 +16,9 @@ right, in columns that the bands share (a VDDL gate's pMOS under its nMOS, a VDD
   (XNU0 and XNW0 as two chains, XNT0 at U0 at the right end), then S1 mirrored at its clocked end,
   [U1 | T1 | A1 | U1b | - | W1b | VSS | W1a | - | U1a | A1], so that T0 and T1 stand 1.02 um apart; over them one
   VDDH row [U1 | XPK1 | VDDH | XPR0 | U0 | XPK0 | VDDH | XPR1 | U1], each keeper on the GatPoly line of an XNU of
-  its own gate net (XPK1 and XPR0 on U0b, U0a: Q; XPK0 and XPR1 on U1b, U1a: QB).
+  its own gate net (XPK1 and XPR0 on U0b, U0a: Q; XPK0 and XPR1 on U1b, U1a: QB). The keepers are 0.15 um
+  wide and XPR0, XPR1 0.30 um: each contact column holds its Cont in 0.30 um of Activ, which steps Gat.d from
+  a keeper (at U1's left column, a flare at the row's end).
 - QB's inverter [QB | Q | VSS/VDDH] (XNQB under XPQB); then the output, nMOS [Z | U0 | VSS | Z | Q | QB | - |
   U1 | VSS | Z | Q] under VDDH pMOS [Z | U0 | VDDH | Z | - | QB | Q | U1 | VDDH | U1 | Q]: XNZ under XPZ (U0),
   XNQ's first finger under XPK2 (Z), XNK under XPK (QB), XNK2 under XPQ's first finger (U1); the last gate,
@@ -30,12 +32,12 @@ C2. CKI and M run on bars at y = 4.56 and 4.20, CKB at 4.94; CKB's line jogs lef
 x = 4.01, off CLK's pad. M leaves the master on Metal2 at y = 1.70 (from g2's pMOS pad and C4) to S1's data
 gates; MB on Metal2 at 2.40 (from C2, whose nMOS drain it reaches on Metal2, and from g6's pad) to S0's.
 CLK's pin is g8's pad above the nMOS; g8 reaches T0 by a GatPoly line at y = 1.52 under S0 (clear of the
-VDDL rail), and T0 reaches T1 by a GatPoly link under U0's and U1's diffusions: 5.3 um of GatPoly from g8 to
-the gates. Over the slave, Metal2: A0 and A1 at 2.85 over the nMOS, U0 at 3.50, Q at 3.95, U1 at 4.83 (on
-the keepers' drains); under the nMOS, QB at 2.15 (S1's XNU1a, whose pad sits 0.05 lower, QB's drains, XNK)
-and Z at 1.70 (the output's nMOS gates). Q's drains are one Metal1 piece under the output's pMOS and, at
-the right side, the pin. Every nMOS source in the slave has its own strap to VSS, every VDDH source its own
-to VDDH.
+VDDL rail), and T0's line reaches T1 by a GatPoly link just under T1's GatPoly, Gat.d under U0's and U1's
+diffusions: 5.4 um of GatPoly from g8 to the gates. Over the slave, Metal2: A0 and A1 at 2.85 over the nMOS,
+U0 at 3.50, Q at 3.95, U1 at 4.83 (on the keepers' drains); under the nMOS, QB at 2.15 (S1's XNU1a, whose
+pad sits 0.05 lower, QB's drains, XNK) and Z at 1.70 (the output's nMOS gates). Q's drains are one Metal1
+piece under the output's pMOS and, at the right side, the pin. Every nMOS source in the slave has its own
+strap to VSS, every VDDH source its own to VDDH.
 
 Pins (Library design, section 1): each has Via1 points on the routing grid (x a multiple of 0.48, y of
 0.42 from the cell's origin) whose Metal1 enclosure lies inside it, clear of the cell's Metal2: D at
@@ -49,8 +51,9 @@ from anysupply.rows import Gate, Row, draw_row, hline, m1, m2_drop, pad, r, via,
 NAME = "dfflc_mscc_1"
 SITES = 32
 L = 0.13
-W_T = 0.36  # XNT0 and XNT1, the clocked nMOS on CLK
-L_K1, L_K0 = 1.60, 2.20  # the keepers XPK1 (U1) and XPK0 (U0), long enough for the narrower XNT at the cross corner
+W_T0, W_T1 = 0.30, 0.42  # XNT0 and XNT1, the clocked nMOS on CLK (0.72 um together)
+W_K = 0.15  # the keepers XPK1 (U1) and XPK0 (U0)
+L_K1, L_K0 = 1.60, 2.46  # the keepers' lengths; XPK0's is all that its stretch of the keeper row holds
 
 # ---------------------------------------------------------------- columns (um from the cell's left side)
 # Master: contact columns C*, gates G*. C1 and C3 are wide supply diffusions: the nMOS's VSS Cont and
@@ -67,8 +70,11 @@ QI = dict(QB=11.0, G=11.255, S=11.51)
 OT = dict(Z=12.02, GU0=12.275, S=12.53, G1=12.785, X1=13.04, G2=13.295, X2=13.55, G3=13.805, S3=14.06,
           G4=14.315, Q4=14.57)
 # VDDH keepers over S0 and S1, each on the GatPoly line of an XNU gate of its own net:
-# [U1 | XPK1 (on U0b) | VDDH | XPR0 (on U0a) | U0 | XPK0 (on U1b) | VDDH | XPR1 (on U1a) | U1]
-KP = dict(U1L=4.59, K1=5.58, V1=6.57, R0=6.825, U0=7.08, K0=8.37, V2=9.82, R1=10.235, U1R=10.49)
+# [U1 | XPK1 (on U0b) | VDDH | XPR0 (on U0a) | U0 | XPK0 (on U1b) | VDDH | XPR1 (on U1a) | U1].
+# A column beside a 0.15 um keeper stands 0.22 um (its Cont's half, Cnt.c, Gat.d) from the keeper's edge, a
+# column beside XPR0 or XPR1 0.19 um (its Cont's half, Cnt.f). XPK1 spans 4.75 to 6.35, with U1L 0.22 um left
+# of it; XPK0 7.30 to 9.76, all that lies between U0 and V2.
+KP = dict(U1L=4.53, K1=5.55, V1=6.57, R0=6.825, U0=7.08, K0=8.53, V2=9.98, R1=10.235, U1R=10.49)
 
 P_BOTTOM = 0.38  # VDDL pMOS Activ bottom: its lowest Cont keeps its Metal1 M1.b from the VSS rail
 N_TOP = t.NMOS_BAND[1]  # 3.19
@@ -99,10 +105,10 @@ def build() -> CellLayout:
     kn = draw_row(cell, Row("n", [Gate("XNC1", G8, 0.30)], [C5, C6], N_TOP, "top"))
     s0 = draw_row(cell, Row("n", [
         Gate("XNU0B", S0["U0B"], 0.60), Gate("XNW0B", S0["W0B"], 0.75), Gate("XNW0A", S0["W0A"], 0.75),
-        Gate("XNU0A", S0["U0A"], 0.60), Gate("XNT0", S0["T0"], W_T)],
+        Gate("XNU0A", S0["U0A"], 0.60), Gate("XNT0", S0["T0"], W_T0)],
         [S0["A0L"], None, S0["VSS"], None, S0["A0R"], S0["U0"]], N_TOP, "top"))
     s1 = draw_row(cell, Row("n", [
-        Gate("XNT1", S1["T1"], W_T), Gate("XNU1B", S1["U1B"], 0.75), Gate("XNW1B", S1["W1B"], 1.00),
+        Gate("XNT1", S1["T1"], W_T1), Gate("XNU1B", S1["U1B"], 0.75), Gate("XNW1B", S1["W1B"], 1.00),
         Gate("XNW1A", S1["W1A"], 1.00), Gate("XNU1A", S1["U1A"], 0.75)],
         [S1["U1"], S1["A1L"], None, S1["VSS"], None, S1["A1R"]], N_TOP, "top"))
     qn = draw_row(cell, Row("n", [Gate("XNQB", QI["G"], 0.30)], [QI["QB"], QI["S"]], N_TOP, "top"))
@@ -116,8 +122,9 @@ def build() -> CellLayout:
         Gate("XPQ_a", OT["G3"], 0.75), Gate("XPQ_b", OT["G4"], 0.75)],
         [OT["Z"], OT["S"], None, OT["X2"], OT["S3"], OT["Q4"]], H_TOP, "top"))
     hk = draw_row(cell, Row("p", [
-        Gate("XPK1", KP["K1"], 0.30, L_K1), Gate("XPR0", KP["R0"], 0.30), Gate("XPK0", KP["K0"], 0.30, L_K0),
-        Gate("XPR1", KP["R1"], 0.30)], [KP["U1L"], KP["V1"], KP["U0"], KP["V2"], KP["U1R"]], H_TOP, "top"))
+        Gate("XPK1", KP["K1"], W_K, L_K1), Gate("XPR0", KP["R0"], 0.30), Gate("XPK0", KP["K0"], W_K, L_K0),
+        Gate("XPR1", KP["R1"], 0.30)], [KP["U1L"], KP["V1"], KP["U0"], KP["V2"], KP["U1R"]], H_TOP, "top"),
+        step="narrower")
 
     route_master(cell, pl, nm, kn)
     route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk)
@@ -238,10 +245,11 @@ def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
     hline(cell, Y_M, 1.35, r(S1["W1B"] - 0.115), "Metal2")
     hline(cell, Y_MB, C2, r(S0["W0B"] - 0.115), "Metal2")
 
-    # CLK: T0's and T1's gates down to the GatPoly line from g8.
+    # CLK: T0's gate down to the GatPoly line from g8; T1's gate joined to T0's line by a link under T1's
+    # GatPoly, the lower of the two (XNT1 is the wider), Gat.d under U0's and U1's end parts.
     t0, t1 = s0.poly["XNT0"], s1.poly["XNT1"]
     cell.rect("GatPoly", (t0[0], Y_CLK, t0[2], r(t0[1] + 0.02)))
-    cell.rect("GatPoly", (t0[0], r(t0[1] - 0.13), t1[2], r(t0[1] + 0.02)))
+    cell.rect("GatPoly", (t0[0], r(t1[1] - 0.13), t1[2], r(t1[1] + 0.02)))
 
     # Q on S0: XNU0b (with XPK1) and XNU0a (with XPR0) on a GatPoly bar over the nMOS; a pad on Q's Metal2.
     gl, gr = s0.poly["XNU0B"], s0.poly["XNU0A"]
@@ -250,11 +258,14 @@ def route_slave(cell, pl, kn, s0, s1, qn, qp, on, op, hk) -> None:
     cell.rect("GatPoly", (gl[0], r(Y_Q - 0.065), gr[2], r(Y_Q + 0.065)))
     via(cell, x, Y_Q, island=True)
     hline(cell, Y_Q, S0["U0B"], OT["X1"], "Metal2")
-    # QB on S1: XNU1b (with XPK0) and XNU1a (with XPR1) on a GatPoly bar over the nMOS that reaches up to
-    # XPK0's GatPoly (QB too), so that no notch is left between them; a pad on XNU1a under the nMOS, on
-    # QB's Metal2 there (kept off U1's Metal2 along the top).
+    # QB on S1: XNU1b (with XPK0) and XNU1a (with XPR1) on a GatPoly bar over the nMOS, Gat.b under
+    # XPK0's GatPoly (QB too) and Gat.d under XPR1's Activ; a pad on XNU1a under the nMOS, on QB's Metal2
+    # there (kept off U1's Metal2 along the top).
     gl, gr = s1.poly["XNU1B"], s1.poly["XNU1A"]
-    cell.rect("GatPoly", (gl[0], r(4.40 - 0.065), gr[2], r(hk.poly["XPK0"][1] + 0.02)))
+    bar = (gl[0], r(4.40 - 0.065), gr[2], r(4.40 + 0.065))
+    if r(hk.poly["XPK0"][1] - bar[3]) < t.RULES["Gat_b"] - 1e-9:
+        raise ValueError(f"QB's bar at y = 4.40 lies nearer than Gat.b to XPK0's GatPoly {hk.poly['XPK0']}")
+    cell.rect("GatPoly", bar)
     # The pad sits 0.05 under QB's track, so that its Via1's Metal1 keeps M1.b from A1's column at the row's
     # end; the Metal1 grows downward to M1.d's area.
     x, y = r((gr[0] + gr[2]) / 2 + 0.085), r(Y_QB - 0.05)

@@ -1,7 +1,7 @@
 * dfflc_mscc_1: Q = D at the rising edge of CLK. D and CLK swing to VDDL, Q to VDDH. Written apart from the layout.
 * Master-slave level-converting flip-flop (MSCC), the circuit cond_top_d of the study "Both output edges fast"
 * at the sizes cond_top_e of round 2 (cells/dfflc_mscc_1/sizing.md; studies/mscc/dfflc_mscc_1_cond_top_e.spice
-* is the study's deck):
+* is the study's deck) but for XNT1, XNT0, XPK1 and XPK0 (below):
 * - clock on VDDL: CKB = !CLK (XNC1, XPC1), CKI = !CKB (XNC2, XPC2);
 * - the master on VDDL, transparent while CLK is low: a clocked inverter from D to MB (XND1, XND2 on CKB;
 *   XPD1, XPD2 on CKI); M = !MB (XNM, XPM); a clocked inverter from M back to MB (XNF1, XNF2 on CKI;
@@ -19,7 +19,12 @@
 * Swings: CLK, CKB, CKI, D, MB and M are VDDL-swing and drive nMOS gates and VDDL pMOS gates only. The
 * VDDH pMOS gates (U1, U0, Z, Q, QB) swing to VDDH in every static state (Library design, section 2, R3).
 * Sizes from studies/mscc/fastedge.py (cond_top_e: cond_top_d with XNT1 and XNT0 at 0.36 um and XPK1, XPK0
-* 1.60 and 2.20 um long); cells/dfflc_mscc_1/sizing.md gives the runs and figures.
+* 0.30 um wide, 1.60 and 2.20 um long); cells/dfflc_mscc_1/sizing.md gives cond_top_e's runs and figures.
+* Four devices differ from cond_top_e: XNT1 is 0.42 um and XNT0 0.30 um wide (0.72 um together, as there),
+* XPK1 0.15/1.60 um and XPK0 0.15/2.46 um (W/L). At ss, -40 C, VDDH 1.32 V, VDDL 0.742 V the discharge
+* through the VDDL-gated XNT1 or XNT0 loses to cond_top_e's keepers; with the narrower keepers and more of
+* the clocked width on U1's side it wins (the lead engineer's runs on an extracted netlist edited to these
+* sizes, XPK0 2.30 um long there).
 * Widths in um are totals; ng is the finger count.
 *.PININFO CLK:I D:I Q:O VDDH:B VDDL:B VSS:B
 .subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS
@@ -41,17 +46,17 @@ XNF2 MB CKI N2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPF1 P2 M VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 XPF2 MB CKB P2 VDDL sg13_lv_pmos w=0.30u l=0.13u ng=1
 * U1: kept and raised on VDDH; discharged by CLK (top), QB, M (bottom), in two chains
-XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.30u l=1.60u ng=1
+XPK1 U1 Q VDDH VDDH sg13_lv_pmos w=0.15u l=1.60u ng=1
 XPR1 U1 QB VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
+XNT1 U1 CLK A1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XNU1A A1 QB B1A VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XNW1A B1A M VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 XNU1B A1 QB B1B VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XNW1B B1B M VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * U0: kept and raised on VDDH; discharged by CLK (top), Q, MB (bottom), in two chains
-XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.30u l=2.20u ng=1
+XPK0 U0 QB VDDH VDDH sg13_lv_pmos w=0.15u l=2.46u ng=1
 XPR0 U0 Q VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.36u l=0.13u ng=1
+XNT0 U0 CLK A0 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XNU0A A0 Q B0A VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XNW0A B0A MB VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1
 XNU0B A0 Q B0B VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
