@@ -55,3 +55,57 @@ State: fixed, pending the cell. ``signoff/anysupply.toml`` adds the project's ow
 ``static_dfflc_mshl_1`` (at most 10) and ``cin_dfflc_mshl_1`` (at most 3 fF), with the locked rows' bounds
 and definitions. ``signoff run`` on 2026-12-19 lists both as failing for want of a bench, and both are rows
 of ``signoff/pending`` until dfflc_mshl_1 is built.
+
+Later finding: dfflc_mscc_1 stops registering at the ss crossing
+-----------------------------------------------------------------
+
+Issue 20 reported it. At process ss, -40 C, VDDH 1.32 V (1.1 x) and VDDL 0.742 V (0.9 x), inside the library's own
+corners, a 1 is captured by discharging U1 through XNT1 (gate CLK), XNU1 (QB) and XNW1 (M), against the keeper
+XPK1 (gate Q), and a 0 by discharging U0 through XNT0, XNU0 and XNW0 against XPK0 (gate QB). CLK and M sit at
+VDDL, with the least overdrive at ss and cold; the keepers' gates see the full 1.32 V until Q moves. XNT0 and XNT1
+had been narrowed to 0.36 um for the locked CLK bound, and the two sides balanced: U1 stopped near 0.77 V, where
+XPQ barely conducts. The project's benches had passed because ``convert_dfflc_mscc_1`` runs only at process sf
+with nominal devices, and no bench used the kit's mismatch models.
+
+The bench. ``benches/convert_ss_lcff.py`` sets the ss crossing (the template's corner ``ss_cross``), keeps the
+mismatch sections and the seed of signoff's header, and runs 17 fF and 150 fF on Q with CLK slews of 100 ps and
+1.5 ns. The output starts where D = 0 leaves it; each capture is read when CLK falls, at the end of the CLK high
+time that the cell's description states (6 ns, printed in its datasheet), and again before the next edge. Two
+rows judge it: ``convert_ss_dfflc_mscc_1`` (nominal devices) and ``convert_ss_mm_dfflc_mscc_1`` (``samples = 30``,
+signoff's fixed seeds). On the cell as it was (``signoff sim signoff/anysupply.toml convert_ss_dfflc_mscc_1
+--corner tt``, 2026-12-20): nominal devices missed both captures at 150 fF (Q at 0.25 V when CLK fell, CLK slew
+100 ps) and Q rose 3.94 ns after CLK at 17 fF; 25 of the 30 samples missed.
+
+The attempts. Each ran the committed bench on the cell's extracted netlist with the devices' sizes edited, with
+signoff's own headers of that run (nominal devices, and samples 1 to 30), in a driver script written apart (not
+committed), 2026-12-20:
+
+1. The keepers released as their node falls: XPK1's gate on a new VDDH inverter of U1, XPK0's on Z = !U0, both
+   keepers 0.15 um wide. Nominal devices capture (slowest 2712 ps); 2 of 30 samples miss. Not kept: the release
+   waits for the node to cross an inverter's threshold, which is where the fight stalls; with Q as the gate a
+   rising Q weakens the keeper sooner at light loads.
+2. The keepers 0.15 um wide at the lengths that the keeper row holds (1.57 and 2.30 um): nominal devices capture
+   (2710 ps); 2 of 30 samples miss, both at 150 fF, where Q rises slowly and holds XPK1 on. The same at the
+   lengths of before (1.60, 2.20 um): 2 of 30 miss.
+3. Attempt 2 with the clocked width split towards U1: XNT1 0.42 um, XNT0 0.30 um (0.72 um together, so that CLK's
+   load stays). Nominal devices capture (2423 ps); every sample captures, the slowest in 3860 ps. Kept.
+
+A wider XNT0 and XNT1 would mend it as well, but CLK had 0.10 fF of room under its locked 3 fF. The drawn cell has
+XPK0 2.46 um long, the room that the keeper row leaves (attempt 3 had 2.30 um).
+
+The drawn cell (32 sites, as before; ``signoff run signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original``
+passed, 2026-12-20), its extracted netlist under the same benches (``signoff sim`` of each, 2026-12-20):
+
+- ``convert_ss_dfflc_mscc_1``: captures, slowest 2416 ps; ``convert_ss_mm_dfflc_mscc_1``: all 30 samples capture,
+  slowest 3281 ps.
+- ``convert_dfflc_mscc_1`` at the cross corner: captures, slowest 1675 ps (before: 2424 ps).
+- ``cin_dfflc_mscc_1``: D 2.888 fF and CLK 2.898 fF at tt (before: 2.888 and 2.895 fF); bound 3 fF.
+- ``static_dfflc_mscc_1``: ratio 1.00 at tt and ss; worst VDDH current 1.35 nA at ss (before 1.36 nA).
+
+The narrower keepers restore a node more slowly after charge sharing. A transient written apart (not committed)
+pulsed D during CLK's low phase so that the nodes under the clocked nMOS were discharged, then clocked the held
+value, at tt, ss (125 C and -40 C), sf, fs, ff and the ss crossing, nominal devices and 10 mismatch samples each:
+U1's lowest dip is 0.83 V at ss, 125 C (0.91 V before), and Q moved at most 0.043 V (ff, 125 C); no sample lost
+its value.
+
+State: fixed. The rows are judged by ``signoff run``; the commit messages of issue 20 give the same runs.

@@ -18,13 +18,13 @@
 *   together and the circuit is the study's.
 * Swings: CLK, CKB, CKI, D, MB and M are VDDL-swing and drive nMOS gates and VDDL pMOS gates only. The
 * VDDH pMOS gates (U1, U0, Z, Q, QB) swing to VDDH in every static state (Library design, section 2, R3).
-* Sizes from studies/mscc/fastedge.py (cond_top_e: cond_top_d with XNT1 and XNT0 at 0.36 um and XPK1, XPK0
-* 0.30 um wide, 1.60 and 2.20 um long); cells/dfflc_mscc_1/sizing.md gives cond_top_e's runs and figures.
-* Four devices differ from cond_top_e: XNT1 is 0.42 um and XNT0 0.30 um wide (0.72 um together, as there),
-* XPK1 0.15/1.60 um and XPK0 0.15/2.46 um (W/L). At ss, -40 C, VDDH 1.32 V, VDDL 0.742 V the discharge
-* through the VDDL-gated XNT1 or XNT0 loses to cond_top_e's keepers; with the narrower keepers and more of
-* the clocked width on U1's side it wins (the lead engineer's runs on an extracted netlist edited to these
-* sizes, XPK0 2.30 um long there).
+* Sizes: cond_top_e of studies/mscc/fastedge.py (cond_top_d with XNT1 and XNT0 at 0.36 um, the keepers XPK1
+* and XPK0 0.30 um wide, 1.60 and 2.20 um long), but for four devices that the ss crossing sets: XNT1 0.42 um
+* and XNT0 0.30 um wide (0.72 um together, as in cond_top_e, so that CLK's load stays), XPK1 0.15/1.60 um and
+* XPK0 0.15/2.46 um. At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V the discharge through the VDDL-gated
+* XNT1 or XNT0 must win over its keeper, which the VDDH-driven gate holds fully on until Q moves; the bench
+* convert_ss_dfflc_mscc_1 checks it with nominal devices and 30 of the kit's mismatch samples.
+* "dfflc_mscc_1: how the sizes were chosen, and the drawn cell", sections "Round 2" and "Round 3", gives the figures.
 * Widths in um are totals; ng is the finger count.
 *.PININFO CLK:I D:I Q:O VDDH:B VDDL:B VSS:B
 .subckt dfflc_mscc_1 CLK D Q VDDH VDDL VSS

@@ -16,11 +16,11 @@ module dfflc_mscc_1 (
   always @(posedge CLK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.363, 0.341);  // rising_edge
-    // Checks: the larger of rise_constraint and fall_constraint at index_1[1] = 0.2 ns (D slew) and index_2[1] = 0.2 ns (CLK slew): setup rise_constraint, hold rise_constraint.
-    $setuphold(posedge CLK, D, 0.353, -0.025);
-    $width(posedge CLK, 0.361);
-    $width(negedge CLK, 0.726);
+    (posedge CLK => (Q +: D)) = (0.275, 0.314);  // rising_edge
+    // Checks: the larger of rise_constraint and fall_constraint at index_1[1] = 0.2 ns (D slew) and index_2[1] = 0.2 ns (CLK slew): setup rise_constraint, hold fall_constraint.
+    $setuphold(posedge CLK, D, 0.364, -0.030);
+    $width(posedge CLK, 0.275);
+    $width(negedge CLK, 0.727);
   endspecify
 endmodule
 `endcelldefine

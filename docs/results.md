@@ -182,6 +182,9 @@ A at tt (`python studies/cclc/fastedge.py --heavy`, 2026-12-20), against 1.7 ns 
 
 ### dfflc_mscc_1: cond_top_e, 32 sites
 
+These are the figures of cond_top_e. Issue 20 resized four of its devices; section "Issue 20: dfflc_mscc_1 at the ss
+crossing" gives the cell's figures now.
+
 A VDDL master of clocked inverters, and a slave with no converter latch: CLK (XNT1, XNT0, at the top of each path)
 discharges one of two VDDH nodes, U1 (through the stop nMOS on QB and the data nMOS on M) or U0 (on Q and MB), and
 each output edge follows that falling node. Every VDDL gate's pMOS stands under its nMOS on one GatPoly column;
@@ -237,6 +240,29 @@ and hold more taps: with no fill cell, taps make up the short rows.
 
 The gapless and domain checks passed on both placements and both routed blocks; `routed` passed on both (above).
 The block stage took 25 s.
+
+## Issue 20: dfflc_mscc_1 at the ss crossing
+
+At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V (the corner `ss_cross`) the cell of issue 11 stopped
+registering: its VDDL-gated discharge nMOS lost to the VDDH keepers. The bench `convert_ss_dfflc_mscc_1`
+(`benches/convert_ss_lcff.py`: 17 fF and 150 fF on Q, CLK slews 100 ps and 1.5 ns, CLK high for the 6 ns that the
+datasheet states) and its two rows, nominal devices and 30 of the kit's mismatch samples, judge it. Round 3 resized
+XNT1 (0.42 um), XNT0 (0.30 um), XPK1 (0.15/1.60 um) and XPK0 (0.15/2.46 um) on the same 32 sites. "Second review of
+the plan", section "Later finding: dfflc_mscc_1 stops registering at the ss crossing", gives the attempts; the
+cell's sizing page, section "Round 3", the sizes.
+
+| figure | cond_top_e (issue 11) | round 3 | bound or aim | run |
+|---|---|---|---|---|
+| ss crossing, nominal devices | misses both captures at 150 fF | captures, slowest 2416 ps | captures | `signoff sim signoff/anysupply.toml convert_ss_dfflc_mscc_1`, 2026-12-20 (before: the same, on the cell of issue 11) |
+| ss crossing, 30 mismatch samples | 25 miss | every sample captures, slowest 3281 ps | every sample captures | the same |
+| cross corner, slowest clock-to-Q | 2424 ps | 1675 ps | captures | `signoff sim ... convert_dfflc_mscc_1`, 2026-12-20 |
+| clock-to-Q at tt, 17 fF, CLK 50 ps, Q rising / falling | 387.9 / 355.0 ps | 298.1 / 328.6 ps | 250 ps (aim) | `python studies/mscc/fastedge.py --drawn`, 2026-12-20 16:00 UTC |
+| clock-to-Q at tt, 8 fF, tt Liberty | 362.6 / 340.8 ps | 274.5 / 314.3 ps | - | the tt Liberty (`cells/dfflc_mscc_1/datasheet.md`) |
+| setup at tt, 10 ps slews, D rising / falling | 369.2 / 311.9 ps | 380.1 / 320.3 ps | 350 ps (aim) | `fastedge.py --drawn` |
+| CLK / D, the cin bench's greatest edge, tt | 2.895 / 2.888 fF | 2.898 / 2.888 fF | 3 fF (locked) | `signoff sim ... cin_dfflc_mscc_1`, 2026-12-20 |
+| static VDDH ratio, tt / ss; worst static VDDH current, ss | 1.00 / 1.00; 1.36 nA | 1.00 / 1.00; 1.35 nA | 10; 10 nA | `signoff sim ... static_dfflc_mscc_1`, 2026-12-20 |
+
+The aims for sites, clock-to-Q and setup are still not met; their rows in `signoff/pending` carry the figures above.
 
 ## The kit's own cells through the characteriser (issue 10)
 
@@ -411,6 +437,7 @@ Run by `make test` (the unit tests) on 2026-12-19, on the extracted inv_2 at tt:
 | LCFF static state currents | the benches' figures | a `.nodeset` and `.op` deck written apart | within 0.0001% |
 | LCFF D capacitance | the cin benches | small-signal AC over D's swing, 65 levels | within 0.2% to 1.6%; the test allows 15% |
 | LCFF clock-to-output at the cross corner | the convert bench | a transient with pulse sources and crossings found in Python | within 2% |
+| LCFF clock-to-output at the ss crossing, 150 fF, CLK slew 1.5 ns (MSCC stand-in) | the convert_ss bench | a transient with pulse sources, the same initial condition and crossings found in Python (`tests/cases/benches/lcff_convert_ss_second.sp`) | the test allows 2% |
 
 Since issue 9 the two .meas comparisons of delay and slew (inv_2, cclc_1) run on the stand-in netlists in
 `tests/cases/characterise/` only: on the extracted netlists they restated `signoff`'s arcs check, and were deleted

@@ -1,8 +1,9 @@
 # dfflc_mscc_1: how the sizes were chosen, and the drawn cell
 
 The cell's circuit is now the study's cond_top_d (section "Both output edges fast"), drawn on 32 sites (section
-"The drawn cell"), at the sizes cond_top_e and with the wiring of round 2 (section "Round 2", the last; its
-figures replace those of "The drawn cell"). The sections before them record the first circuit, the cross-coupled converter, and its
+"The drawn cell"), with the wiring of round 2 (section "Round 2") and the sizes of round 3: cond_top_e but for the
+clocked nMOS and the keepers, which capture at the ss crossing sets (section "Round 3", the last; its figures
+replace those of "Round 2"). The sections before them record the first circuit, the cross-coupled converter, and its
 first sizes: capture at every corner with margin, then the least clock-to-Q at tt. Minimum-EDP sizing comes
 later (the energy-delay sweep, Library design, section 12, use case 2).
 
@@ -527,3 +528,59 @@ pSD margin at the sides. A master with D on one GatPoly line through both bands 
 uncontacted series nodes was planned in that round but not drawn: its pads for the two cut clock columns found
 no place that kept Cnt.e, Gat.b and M1.b at once. That master is what the 28-site aim, the setup aim and more
 room on D need.
+
+## Round 3: capture at the ss crossing
+
+At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V (the template's corner ss_cross) the VDDL-gated clocked nMOS
+have the least overdrive, and the keepers' gates see the full VDDH until Q moves. The bench convert_ss_dfflc_mscc_1
+(benches/convert_ss_lcff.py) asks both captures there within the stated CLK high time (6 ns), at 17 fF and 150 fF,
+with nominal devices and over 30 of the kit's mismatch samples. Round 3 narrows the keepers and moves clocked
+width from U0's side to U1's, whose keeper is gated by the heavily loaded Q. The attempts and the runs that chose
+these sizes are in "Second review of the plan", section "Later finding: dfflc_mscc_1 stops registering at the ss
+crossing".
+
+### Sizes changed (W/L in um)
+
+| device | round 2 (cond_top_e) | round 3 |
+|---|---|---|
+| XNT1 (CLK, U1's path) | 0.36 / 0.13 | 0.42 / 0.13 |
+| XNT0 (CLK, U0's path) | 0.36 / 0.13 | 0.30 / 0.13 |
+| XPK1 (keeps U1 high, gate Q) | 0.30 / 1.60 | 0.15 / 1.60 |
+| XPK0 (keeps U0 high, gate QB) | 0.30 / 2.20 | 0.15 / 2.46 |
+
+The keepers' Activ flares to 0.30 um at their Cont (anysupply/rows.py); XPK0 takes the length that the keeper row
+leaves between U0's column and V2's. The cell stays at 32 sites, 83.87 um2; its pins keep their access points (D 3,
+CLK 2, Q 3). `signoff run signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`, 2026-12-20: every item
+passed.
+
+### Figures
+
+`python studies/mscc/fastedge.py --drawn cells/dfflc_mscc_1/dfflc_mscc_1.spice build/extracted/dfflc_mscc_1.spice`
+(2026-12-20, 16:00 UTC) for the first six rows, as in section "Round 2"; the ss crossing from `signoff sim
+signoff/anysupply.toml convert_ss_dfflc_mscc_1` (2026-12-20) on the extracted netlist. "Round 2" is that section's
+extracted column.
+
+| figure | schematic | extracted | round 2 (extracted) | aim or bound |
+|---|---|---|---|---|
+| clock-to-Q, Q rising / falling, tt, 17 fF, CLK 50 ps | 225.1 / 238.5 ps | 298.1 / 328.6 ps | 387.9 / 355.0 ps | 250 ps (aim) |
+| the same at ss | 376.1 / 405.9 ps | 517.8 / 581.2 ps | 705.8 / 632.6 ps | - |
+| setup, D rising / falling, tt, 10 ps slews | 363.1 / 329.1 ps | 380.1 / 320.3 ps | 369.2 / 311.9 ps | 350 ps (aim) |
+| hold, D rising / falling, tt | -52.6 / -137.4 ps | -26.3 / -38.2 ps | -17.2 / -45.8 ps | - |
+| CLK / D, the cin bench's greatest edge, tt | 2.03 / 2.57 fF | 2.898 / 2.888 fF | 2.895 / 2.888 fF | 3 fF (locked) |
+| cross corner (sf, -40 C and 125 C, CLK 100 ps and 1.5 ns) | captures, slowest 1478 ps | captures, slowest 1675 ps | captures, slowest 2424 ps | captures |
+| ss crossing, nominal devices (17 and 150 fF, CLK 100 ps and 1.5 ns, CLK high 6 ns) | - | captures, slowest 2416 ps | misses at 150 fF | captures |
+| the same, 30 mismatch samples | - | all capture, slowest 3281 ps | 25 of 30 miss | every sample captures |
+| static VDDH current ratio, tt / ss; worst static VDDH current, ss | 1.00 / 1.00; 1.35 nA | 1.00 / 1.00; 1.35 nA | 1.00 / 1.00; 1.36 nA | 10; 10 nA |
+
+The weaker keepers no longer slow every edge: clock-to-Q at tt falls by 90 ps rising and 26 ps falling. The
+setup of a rising D rises by 11 ps: the search judges against the faster reference clock-to-Q (10% of a smaller
+figure). The tt Liberty gives 251.7 / 301.5 ps at 1 fF and 274.5 / 314.3 ps at 8 fF (the datasheet).
+
+### Not met, not run, weaknesses
+
+- Not met, as before: 32 sites (aim 28), clock-to-Q (298 / 329 ps, aim 250 ps) and setup for a rising D (380 ps,
+  aim 350 ps); their rows in `signoff/pending` carry these figures.
+- CLK has 0.10 fF of room under its locked bound (2.898 fF at tt).
+- The keepers restore U1 and U0 more slowly after charge sharing; the check of that (a transient written apart)
+  is in the review section named above. Not run: the ff corner beyond that check, energy, setup and hold at the
+  ss crossing, mismatch at tt and ss.
