@@ -20,9 +20,10 @@ Makefile's cell lists, the block's flow and its GDS merge all read it. Its field
                    names, stored bit and its inverse)
     [settle]       the window after an input edge, where a cell needs other than the default:
                    least_s (s) and per_farad_s (s a farad of load)
-    [convert]      a flip-flop's stated CLK high time at the ss crossing: clk_high_s (s, 50% to 50%),
-                   the time within which the bench convert_ss_<cell> asks the cell to capture and which
-                   its datasheet states
+    [convert]      what the cell states at the ss crossing, where the bench convert_ss_<cell> holds it and
+                   its datasheet prints it: a flip-flop's CLK high time, clk_high_s (s, 50% to 50%), within
+                   which it captures; a level shifter's settle_s (s), the time from its input's 50% point
+                   within which the output is within 10% of its rail
     [index]        a combinational cell's own table index, where the library's 5 x 5 is too coarse for it:
                    slews_s (input slews, 20% to 80%, s) and loads_f (output loads, F), either or both; each
                    at least two positive values, increasing. A flip-flop keeps the library's index.
@@ -34,8 +35,9 @@ state, no capacitance figure and no part in the leakage states, and `tolerates` 
 SPICE and Liberty pin names are compared as written here; the netlist reader compares them case-folded.
 A bad description (a missing or unknown field, an unknown class or direction, an output function
 naming no input, a pin related to or tied to a supply the cell does not have, an index that is not at
-least two positive values increasing, an index on a flip-flop or a cell with no logic, a [convert] on a cell that is no flip-flop or
-whose clk_high_s is no positive number of seconds) fails with a message naming the file.
+least two positive values increasing, an index on a flip-flop or a cell with no logic, a [convert] clk_high_s on a cell that is no
+flip-flop or a settle_s on one that is no level shifter, either not a positive number of seconds)
+fails with a message naming the file.
 
     python -m anysupply cells [--class logic]    the described cells' names, one a line
 """
@@ -64,7 +66,7 @@ TOP_FIELDS = {"name", "class", "about", "supplies", "grounds", "levels", "level_
 PIN_FIELDS = {"name", "direction", "power", "ground", "tolerates", "function", "tied"}
 FLOP_FIELDS = {"clock", "data", "next_state", "state"}
 SETTLE_FIELDS = {"least_s", "per_farad_s"}
-CONVERT_FIELDS = {"clk_high_s"}
+CONVERT_FIELDS = {"clk_high_s", "settle_s"}
 INDEX_FIELDS = {"slews_s", "loads_f"}
 
 
@@ -117,8 +119,10 @@ class CellDescription:
     # The cell's own table index ([index]); None: the library's (anysupply.charconditions, slews_of and loads_of).
     index_slews: tuple[float, ...] | None = None
     index_loads: tuple[float, ...] | None = None
-    # A flip-flop's stated CLK high time at the ss crossing ([convert] clk_high_s, s); None where not stated.
+    # What the cell states at the ss crossing ([convert], s): a flip-flop's CLK high time, a level shifter's
+    # settling time; None where not stated.
     convert_clk_high: float | None = None
+    convert_settle: float | None = None
 
     @property
     def inputs(self) -> list[Pin]:
@@ -284,31 +288,37 @@ def parse(text: str, path: Path | str) -> CellDescription:
         raise DescriptionError(f"{path}: level_shifter {level_shifter!r} is none of {', '.join(LEVEL_SHIFTER_TYPES)}")
 
     index_slews, index_loads = _index(data, path)
-    clk_high = _convert(data, flop, path)
+    clk_high, settle_time = _convert(data, flop, level_shifter, path)
     cell = CellDescription(name, kind, about, supplies, grounds, tuple((s, levels[s]) for s in supplies), tuple(pins), level_shifter, flop,
-                           float(least), float(per_farad), holds, Path(path), index_slews, index_loads, clk_high)
+                           float(least), float(per_farad), holds, Path(path), index_slews, index_loads, clk_high, settle_time)
     _check_class(cell, path)
     if (index_slews or index_loads) and (cell.kind != "logic" or cell.flop):
         raise DescriptionError(f"{path}: [index] is for a combinational logic cell (a flip-flop keeps the library's index)")
     return cell
 
 
-def _convert(data: dict, flop, path) -> float | None:
-    """[convert] clk_high_s: a flip-flop's stated CLK high time at the ss crossing, a positive number of seconds."""
+def _convert(data: dict, flop, level_shifter, path) -> tuple[float | None, float | None]:
+    """[convert]: a flip-flop's clk_high_s and a level shifter's settle_s, each a positive number of seconds."""
     if "convert" not in data:
-        return None
+        return None, None
     table = data["convert"]
     if not isinstance(table, dict):
         raise DescriptionError(f"{path}: convert is no table")
     _unknown(table, CONVERT_FIELDS, "[convert]", path)
-    if flop is None:
+    if not table:
+        raise DescriptionError(f"{path}: [convert] states nothing (clk_high_s for a flip-flop, settle_s for a level shifter)")
+    if "clk_high_s" in table and flop is None:
         raise DescriptionError(f"{path}: [convert] states a CLK high time, and the cell is no flip-flop")
-    if "clk_high_s" not in table:
-        raise DescriptionError(f"{path}: [convert] has no 'clk_high_s'")
-    value = table["clk_high_s"]
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not (math.isfinite(value) and value > 0):
-        raise DescriptionError(f"{path}: [convert]: clk_high_s is {value!r}, not a positive number of seconds")
-    return float(value)
+    if "settle_s" in table and level_shifter is None:
+        raise DescriptionError(f"{path}: [convert] states a settling time, and the cell is no level shifter")
+    values = []
+    for key in ("clk_high_s", "settle_s"):
+        value = table.get(key)
+        if value is not None and (not isinstance(value, (int, float)) or isinstance(value, bool)
+                                  or not (math.isfinite(value) and value > 0)):
+            raise DescriptionError(f"{path}: [convert]: {key} is {value!r}, not a positive number of seconds")
+        values.append(None if value is None else float(value))
+    return values[0], values[1]
 
 
 def _index(data: dict, path) -> tuple[tuple[float, ...] | None, tuple[float, ...] | None]:

@@ -2,7 +2,7 @@
 
 A text symbol, the function table, the pins with their swing and related supply, each signal pin's
 access points (anysupply.pinaccess, from the cell's LEF), the area, a few tt figures (delays, input capacitance, leakage, energy),
-a flip-flop's stated CLK high time at the ss crossing (its description's [convert]), the specification rows that name the cell
+what a flip-flop or a level shifter states at the ss crossing (its description's [convert]), the specification rows that name the cell
 (those of the sign-off configuration, and those that signoff/pending still lists), and the run that
 made the figures. A level shifter's page says from which supply to which it converts, and gives its
 energy by supply.
@@ -210,17 +210,26 @@ def flop_figures(data: dict) -> list[str]:
 
 
 def convert_lines(cell: celldesc.CellDescription) -> list[str]:
-    """A flip-flop's stated CLK high time at the ss crossing, the corner that the bench convert_ss_<cell> sets."""
-    if cell.flop is None or cell.convert_clk_high is None:
-        return []
+    """What the cell states at the ss crossing, the corner that the bench convert_ss_<cell> sets: a flip-flop's CLK
+    high time, a level shifter's settling time."""
     k = template.corners()["ss_cross"]
-    (out,) = cell.outputs
-    return ["", f"## {cell.flop.clock} high time at the ss crossing", "",
-            f"At process {k.process}, {k.temp:g} C, VDDH {k.vddh:g} V and VDDL {k.vddl:g} V, the cell captures both values with "
-            f"{cell.flop.clock} high for {cell.convert_clk_high * 1e9:g} ns (50% to 50%), with 17 fF and 150 fF on {out.name} "
-            f"and {cell.flop.clock} slews of 100 ps and 1.5 ns: {out.name} is within 10% of its rail when {cell.flop.clock} falls. "
-            f"Keep {cell.flop.clock} high at least that long there. The bench convert_ss_{cell.name} holds the cell to it; its "
-            "rows and their state are in the table below."]
+    at = f"At process {k.process}, {k.temp:g} C, VDDH {k.vddh:g} V and VDDL {k.vddl:g} V"
+    held = f"The bench convert_ss_{cell.name} holds the cell to it; its rows and their state are in the table below."
+    if cell.flop is not None and cell.convert_clk_high is not None:
+        (out,) = cell.outputs
+        clock = cell.flop.clock
+        return ["", f"## {clock} high time at the ss crossing", "",
+                f"{at}, the cell captures both values with {clock} high for {cell.convert_clk_high * 1e9:g} ns (50% to 50%), "
+                f"with 17 fF and 150 fF on {out.name} and {clock} slews of 100 ps and 1.5 ns: {out.name} is within 10% of "
+                f"its rail when {clock} falls. Keep {clock} high at least that long there. {held}"]
+    if cell.level_shifter is not None and cell.convert_settle is not None:
+        (inp,) = cell.inputs
+        (out,) = cell.outputs
+        return ["", "## Settling time at the ss crossing", "",
+                f"{at}, {out.name} is within 10% of its rail {cell.convert_settle * 1e9:g} ns after {inp.name} passes 50% "
+                f"of its swing, for either edge, with 10 fF and 150 fF on {out.name} and {inp.name} slews of 100 ps and "
+                f"1.5 ns. {held}"]
+    return []
 
 
 def access_lines(found: list[pinaccess.PinPoints], lef: str) -> list[str]:

@@ -100,6 +100,19 @@ def _rewritten(header: str, process: str, keep_mismatch: bool) -> str:
     return "\n".join(out) + "\n"
 
 
+def seed_of(text: str) -> int:
+    """signoff's SIGNOFF_SEED: empty for nominal devices (0), else a whole number of at least 1."""
+    if text.strip() == "":
+        return 0
+    try:
+        seed = int(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_SEED is {text!r}, not a whole number") from None
+    if seed < 1:
+        raise BenchError(f"SIGNOFF_SEED is {seed}, not a seed")
+    return seed
+
+
 def subckt_ports(netlist: str, cell: str = CELL) -> list[str]:
     """The port names of `cell` in the netlist, in order (the project's .subckt reader, anysupply.subckt)."""
     try:

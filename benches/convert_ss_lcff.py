@@ -41,42 +41,28 @@ cell is not one it knows or states no CLK high time, and when a delay is zero or
 """
 from __future__ import annotations
 
-import importlib.util
 import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
 
 from anysupply import celldesc, spice, template  # noqa: E402  (stdlib-only modules of the project)
+from benchload import beside  # noqa: E402  (benches/benchload.py)
 
-
-def _load(name: str):
-    """A bench script beside this one, for its functions (the one already loaded, where there is one)."""
-    if name in sys.modules:
-        return sys.modules[name]
-    path = Path(__file__).resolve().parent / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module  # dataclasses in the script look their module up here
-    spec.loader.exec_module(module)
-    return module
-
-
-_cross = _load("convert_lcff")
-_cclc = _load("convert_cclc_1")
+_cross = beside("convert_lcff")
+_cclc = _cross._cclc
 Lcff = _cross.Lcff
 instance = _cross.instance
 at_rail = _cross.at_rail
 corner_header = _cclc.corner_header
 subckt_ports = _cclc.subckt_ports
 HeaderError = _cclc.BenchError
-
-
-class BenchError(RuntimeError):
-    """The bench could not give its figures."""
+BenchError = _cclc.BenchError  # the bench could not give its figures (one class with the header's errors)
+seed_of = _cclc.seed_of
 
 
 CORNER = "ss_cross"
@@ -235,17 +221,6 @@ def figures(cell: Lcff, per_run: dict[tuple[float, float], dict[str, float]], vd
     return out
 
 
-def seed_of(text: str) -> int:
-    """signoff's SIGNOFF_SEED: empty for nominal devices (0), else a whole number."""
-    if text.strip() == "":
-        return 0
-    try:
-        seed = int(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_SEED is {text!r}, not a whole number") from None
-    if seed < 1:
-        raise BenchError(f"SIGNOFF_SEED is {seed}, not a seed")
-    return seed
 
 
 def main(argv: list[str]) -> int:

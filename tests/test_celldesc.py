@@ -238,9 +238,27 @@ def test_a_bad_convert_table_fails_naming_its_file(tmp_path, name, old, new, mes
         celldesc.read(path)
 
 
-def test_a_convert_table_with_no_clk_high_time_fails(tmp_path):
+def test_an_empty_convert_table_fails(tmp_path):
     path = edited(tmp_path, "dfflc_mscc_1", "clk_high_s = 6e-9", "")
-    with pytest.raises(celldesc.DescriptionError, match=re.escape("[convert] has no 'clk_high_s'")):
+    with pytest.raises(celldesc.DescriptionError, match=re.escape("[convert] states nothing")):
+        celldesc.read(path)
+
+
+def test_a_level_shifter_states_its_settling_time():
+    cell = celldesc.describe("cclc_1")
+    assert cell.convert_settle == pytest.approx(8e-9) and cell.convert_clk_high is None
+    assert celldesc.describe("dfflc_mscc_1").convert_settle is None
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("cclc_1", "settle_s = 8e-9", "settle_s = 0.0", "[convert]: settle_s is 0.0, not a positive number of seconds"),
+    ("cclc_1", "settle_s = 8e-9", "settle_s = inf", "[convert]: settle_s is inf, not a positive number of seconds"),
+    ("cclc_1", "settle_s = 8e-9", "clk_high_s = 8e-9", "[convert] states a CLK high time, and the cell is no flip-flop"),
+    ("dfflc_mscc_1", "clk_high_s = 6e-9", "settle_s = 6e-9", "[convert] states a settling time, and the cell is no level shifter"),
+], ids=["zero", "infinite", "clk-on-a-shifter", "settle-on-a-flip-flop"])
+def test_a_bad_settling_time_fails_naming_its_file(tmp_path, name, old, new, message):
+    path = edited(tmp_path, name, old, new)
+    with pytest.raises(celldesc.DescriptionError, match=re.escape(str(path)) + ": .*" + re.escape(message)):
         celldesc.read(path)
 
 

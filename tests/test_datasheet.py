@@ -104,3 +104,10 @@ def test_a_flip_flop_page_states_its_clk_high_time_at_the_ss_crossing_before_the
 def test_a_cell_that_states_no_clk_high_time_has_no_such_section():
     assert datasheet.convert_lines(celldesc.describe("inv_2")) == []
     assert datasheet.convert_lines(celldesc.describe("dfflc_phl_1")) == []
+
+
+def test_a_level_shifter_page_states_its_settling_time_at_the_ss_crossing():
+    text = "\n".join(datasheet.convert_lines(celldesc.describe("cclc_1")))
+    assert "## Settling time at the ss crossing" in text
+    assert "X is within 10% of its rail 8 ns after A passes 50% of its swing, for either edge" in text
+    assert "The bench convert_ss_cclc_1 holds the cell to it" in text

@@ -285,7 +285,7 @@ failed is a row of `signoff/pending`.
 | `uc1_agree`, `uc1_dq_<cell>`, `uc1_energy_<cell>` | use case 1, at tt | 5%; ratios at most 1 | locked; pending |
 | `leak_<cell>` | cclc_1 and the LCFFs: worst static VDDH current | at most 10 nA | the project's own |
 | `convert_<cell>` | cclc_1 and the LCFFs at the cross corner | converts or captures: 1 | the project's own |
-| `convert_ss_<cell>`, `convert_ss_mm_<cell>` | dfflc_mscc_1 at the ss crossing, within the CLK high time its datasheet states; nominal devices, and 30 of the kit's mismatch samples (`samples = 30`) | captures: 1 | the project's own |
+| `convert_ss_<cell>`, `convert_ss_mm_<cell>` | cclc_1 and dfflc_mscc_1 at the ss crossing: cclc_1's X within 10% of its rail within the settling time its datasheet states, dfflc_mscc_1's captures within its stated CLK high time; nominal devices, and 30 of the kit's mismatch samples (`samples = 30`) | converts or captures: 1 | the project's own |
 
 - `static_<cell>` divides, per state, the VDDH current with the VDDL-swing inputs at VDDL by the current in the
   same state with those inputs and the VDDL supply raised to VDDH together, so that an internal VDDL node that
