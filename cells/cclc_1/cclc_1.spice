@@ -9,19 +9,23 @@
 * (U, X, XN) swing to VDDH in every static state (Library design, section 2, R3).
 * Sizes from the circuit study (studies/cclc/fastedge.py, candidate direct_c: direct_b with XPK, XPX and
 * XPUR resized); cells/cclc_1/sizing.md, "Both output edges fast" and "X's rise at heavy loads", gives the
-* runs and figures. Widths in um are totals; ng is the finger count.
+* runs and figures. XND and XPUK differ from direct_c: XND 2.36 um in two fingers (direct_c 1.60), XPUK
+* 0.15/0.60 (direct_c 0.30/0.60). At the ss_cross corner (process ss, -40 C, VDDH 1.32 V, VDDL 0.742 V)
+* direct_c's XND (gate at VDDL) loses to the keeper XPK when X must fall, and XNU1 (gate A, at VDDL) loses
+* to XPUK when U must fall for X's rise; the wider XND and the narrower XPUK mend both.
+* Widths in um are totals; ng is the finger count.
 *.PININFO A:I X:O VDDH:B VDDL:B VSS:B
 .subckt cclc_1 A X VDDH VDDL VSS
 * input inverter on VDDL: AB = !A
 XNI AB A VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPI AB A VDDL VDDL sg13_lv_pmos w=0.61u l=0.13u ng=1
 * X low: AB's nMOS, two fingers
-XND X AB VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=2
+XND X AB VSS VSS sg13_lv_nmos w=2.36u l=0.13u ng=2
 * U low while A is high and X still low (XN high), in series
 XNU1 U A U1 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XNU2 U1 XN VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 * U high: the weak keeper on X, and the restore on XN once X has risen
-XPUK U X VDDH VDDH sg13_lv_pmos w=0.30u l=0.60u ng=1
+XPUK U X VDDH VDDH sg13_lv_pmos w=0.15u l=0.60u ng=1
 XPUR U XN VDDH VDDH sg13_lv_pmos w=0.30u l=0.13u ng=1
 * X high: U's pMOS
 XPU X U VDDH VDDH sg13_lv_pmos w=1.17u l=0.13u ng=1
