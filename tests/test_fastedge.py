@@ -8,7 +8,7 @@ inputs (no ngspice run).
   misses at the cross corner costs its 1000 ps.
 - The candidates: every one builds; the chosen circuits' study decks, committed in studies/, are what the
   candidates' sizes write (dfflc_mscc_1's candidates are written as their parent and the sizes that changed);
-  cclc_1's schematic holds direct_c's devices.
+  cclc_1's schematic holds direct_c's devices, but XND and XPUK at the cell's sizes.
 - cclc_1's heavy-load figures (`--heavy`): a candidate by name or a netlist by path; an unknown name or a
   missing file fails; a corner's figures are the row's transitions and delays at 150 fF and the reach times.
 """
@@ -164,11 +164,19 @@ def test_r3_reads_the_study_deck():
     assert re.search(r"^\.subckt cclc_1 A X VDDH VDDL VSS$", (ROOT / "studies" / "cclc" / "cclc_1_direct_b.spice").read_text(), re.M)
 
 
-def test_the_cells_schematic_is_direct_c():
-    """cells/cclc_1/cclc_1.spice holds the devices that direct_c's sizes write, card for card."""
+# The sizes in which cclc_1's schematic differs from direct_c (its header says why): XND 2.36 um, XPUK 0.15 um.
+CELL_FROM_DIRECT_C = {"wnd": 2.36, "wpuk": 0.15}
+
+
+def test_the_cells_schematic_is_direct_c_but_xnd_and_xpuk():
+    """cells/cclc_1/cclc_1.spice holds the devices that direct_c's sizes write, card for card, with XND and XPUK
+    at the cell's sizes; direct_c's own XND and XPUK are not the cell's."""
     topology, sz = cclc.CANDIDATES["direct_c"]
+    assert set(CELL_FROM_DIRECT_C) <= set(sz)
     cards = lambda text: sorted(l for l in text.splitlines() if l and not l.startswith(("*", ".")))
-    assert cards(cclc.STUDY.schematic("direct_c", topology, sz)) == cards((ROOT / "cells" / "cclc_1" / "cclc_1.spice").read_text())
+    cell = cards((ROOT / "cells" / "cclc_1" / "cclc_1.spice").read_text())
+    assert cards(cclc.STUDY.schematic("direct_c", topology, {**sz, **CELL_FROM_DIRECT_C})) == cell
+    assert cards(cclc.STUDY.schematic("direct_c", topology, sz)) != cell
 
 
 def test_heavy_takes_a_candidate_or_a_netlist_file():

@@ -135,8 +135,7 @@ CANDIDATES: dict[str, tuple[str, dict]] = {
     "direct_c_pk90": ("direct", {"lnx": 0.13, "lpk": 0.64, "lpuk": 0.6, "lpur": 0.13, "wnd": 1.6, "wni": 0.3,
                                  "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3, "wpi": 0.61, "wpk": 0.9, "wpu": 1.17,
                                  "wpuk": 0.3, "wpur": 0.3, "wpx": 0.6}),
-    # XND at two full fingers (2.36) and XPK 0.30/0.13: XND's fingers are 0.80 um as drawn, held there by XN's
-    # GatPoly bar over them
+    # XND at two full fingers (2.36) and XPK 0.30/0.13
     "direct_c_nd236": ("direct", {"lnx": 0.13, "lpk": 0.13, "lpuk": 0.6, "lpur": 0.13, "wnd": 2.36, "wni": 0.3,
                                   "wnu1": 0.8, "wnu2": 1.0, "wnx": 0.3, "wpi": 0.61, "wpk": 0.3, "wpu": 1.17,
                                   "wpuk": 0.3, "wpur": 0.3, "wpx": 0.6}),
