@@ -109,3 +109,46 @@ U1's lowest dip is 0.83 V at ss, 125 C (0.91 V before), and Q moved at most 0.04
 its value.
 
 State: fixed. The rows are judged by ``signoff run``; the commit messages of issue 20 give the same runs.
+
+Later finding: cclc_1 stalls between the rails at the ss crossing
+-----------------------------------------------------------------
+
+Issue 21 reported it. At the same crossing (process ss, -40 C, VDDH 1.32 V, VDDL 0.742 V), after A falls, X is
+pulled down only by XND (gate AB, at VDDL) against the keeper XPK (gate XN), which keeps its full VDDH drive until X
+falls past XN's inverter. With the kit's mismatch some samples held X near 0.78 V for hundreds of ns, drawing tens
+of uA from VDDH. ``convert_cclc_1`` runs only at process sf with nominal devices, and no bench used the mismatch
+models.
+
+The bench. ``benches/convert_ss_cclc_1.py`` sets the ss crossing as the flip-flops' bench does, and keeps the
+mismatch sections and seed of signoff's header. It runs 10 fF and 150 fF on X with A slews of 100 ps and 1.5 ns,
+and asks X within 10% of its rail 8 ns after each edge of A (the settling time that cclc_1's description states and
+its datasheet prints) and at the end of the phase. Rows ``convert_ss_cclc_1`` (nominal devices) and
+``convert_ss_mm_cclc_1`` (``samples = 30``). On the cell as it was (``signoff sim signoff/anysupply.toml
+convert_ss_cclc_1``, 2026-12-20): with nominal devices X was 0.33 V and 0.57 V 8 ns after A fell at 150 fF; 27 of
+the 30 samples missed an edge, some with X held at 0.80 V.
+
+The bench also showed the rise failing: in one sample X never rose, because U's discharge through XNU1 (gate A,
+at VDDL) lost to U's keeper XPUK (gate X) in the same way.
+
+The attempts. Each ran the committed bench on the cell's extracted netlist with sizes edited, with signoff's own
+headers of that run (nominal devices, and samples 1 to 30), in a driver script written apart (not committed),
+2026-12-20:
+
+1. XND widened to two fingers of 1.18 um (2.36 um): nominal devices convert (slowest 3381 ps); 2 of 30 samples
+   miss, on both edges (the rise through XPUK).
+2. XPK narrowed to 0.40 um: nominal devices convert (4112 ps); 3 of 30 samples miss.
+3. Attempt 1 with XPUK at 0.15/0.60 um: every sample converts, the slowest in 4000 ps. Kept.
+
+XPK at 0.40 um with XPUK at 0.15 um also converted every sample (slowest 5058 ps), but at tt and 150 fF X's rise
+transition grew from 812 to 1260 ps and X reached 98% of VDDH 8.7 ns after A (5.0 ns before)
+(``python studies/cclc/fastedge.py --heavy``, 2026-12-20): XPK ends X's rise at heavy loads. A wider XND costs A
+nothing: AB, not A, drives it.
+
+The drawn cell (9 sites, as before; XN's GatPoly rerouted between XPU's gate and XND so that XND's fingers fill the
+nMOS band; ``signoff run signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`` passed, and ``--only
+faults`` caught the three faults, rewritten on the new layout, 2026-12-20). Its extracted netlist (``signoff sim``
+of each bench, 2026-12-20): ``convert_ss_cclc_1`` converts (slowest 3378 ps); all 30 samples convert (slowest
+3801 ps); ``convert_cclc_1`` converts (slowest 414 ps at -40 C, 650 ps before); A 2.42 fF at tt, as before; static
+ratio 1.00, worst VDDH current 0.81 nA at ss (0.79 nA before).
+
+State: fixed. The rows are judged by ``signoff run``; the commit messages of issue 21 give the same runs.

@@ -8,8 +8,8 @@
 * Swings: A and AB are VDDL-swing and drive nMOS gates and the VDDL pMOS XPI only. The VDDH pMOS gates
 * (U, X, XN) swing to VDDH in every static state (Library design, section 2, R3).
 * Sizes from the circuit study (studies/cclc/fastedge.py, candidate direct_c: direct_b with XPK, XPX and
-* XPUR resized); cells/cclc_1/sizing.md, "Both output edges fast" and "X's rise at heavy loads", gives the
-* runs and figures. XND and XPUK differ from direct_c: XND 2.36 um in two fingers (direct_c 1.60), XPUK
+* XPUR resized); "cclc_1: how the sizes were chosen", sections "Both output edges fast", "X's rise at heavy
+* loads" and "The ss crossing", gives the runs and figures. XND and XPUK differ from direct_c: XND 2.36 um in two fingers (direct_c 1.60), XPUK
 * 0.15/0.60 (direct_c 0.30/0.60). At the ss_cross corner (process ss, -40 C, VDDH 1.32 V, VDDL 0.742 V)
 * direct_c's XND (gate at VDDL) loses to the keeper XPK when X must fall, and XNU1 (gate A, at VDDL) loses
 * to XPUK when U must fall for X's rise; the wider XND and the narrower XPUK mend both.

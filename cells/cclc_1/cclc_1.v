@@ -14,7 +14,7 @@ module cclc_1 (
 );
   assign X = A;
   specify
-    (A +=> X) = (0.143, 0.199);  // positive_unate
+    (A +=> X) = (0.130, 0.196);  // positive_unate
   endspecify
 endmodule
 `endcelldefine

@@ -25,7 +25,7 @@ The design follows "Level conversion for dual-supply systems" (IEEE journal pape
 |---|---|---|---|
 | tap | ntap1 in each NWell, ptap1 in the substrate | - | built |
 | inv_2 | Y = !A | VDDL | built |
-| cclc_1 | X = A, level shifter from VDDL to VDDH (no converter latch: each output edge follows a falling VDDH node or a VDDL node into an nMOS gate) | VDDL in, VDDH out | built |
+| cclc_1 | X = A, level shifter from VDDL to VDDH (no converter latch: each output edge follows a falling VDDH node or a VDDL node into an nMOS gate) | VDDL in, VDDH out | built; X settles within its stated 8 ns at the ss crossing, over 30 mismatch samples (the cell's sizing page, section The ss crossing) |
 | dfflc_mscc_1 | Q = D at the rising edge of CLK; master-slave LCFF whose slave discharges one of two VDDH nodes at the clock edge (the circuit cond_top_d, at the sizes of round 3: cond_top_e with narrower keepers and the clocked width split towards U1's side) | D, CLK at VDDL; Q at VDDH | built, redrawn on 32 sites; CLK 2.90 fF and D 2.89 fF at tt by the bench cin_dfflc_mscc_1 on the extracted netlist (bound 3 fF), clock-to-Q 298 / 329 ps at tt and 17 fF (aim 250 ps); captures at the ss crossing within its stated 6 ns of CLK high, over 30 mismatch samples (the cell's sizing page, section Round 3) |
 | dfflc_phl_1 | QN = !D at the rising edge of CLK; pulsed half-latch LCFF | D, CLK at VDDL; QN at VDDH | built (first sizes; CLK 7.8 fF at tt by the bench cin_dfflc_phl_1, over the 3 fF bound) |
 | dfflc_mshl_1, lcmux2_2, lcebufn_4, lcebufn_8, buf_4, tie, fill_1, fill_2 | see `signoff/pending` | | not built yet |

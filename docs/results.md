@@ -159,6 +159,9 @@ The earlier sections of this page describe the cells before this issue, with the
 
 ### cclc_1: direct_c, 9 sites
 
+These are the figures of direct_c. Issue 21 resized XND and XPUK; section "Issue 21: cclc_1 at the ss crossing"
+gives the cell's figures now.
+
 The circuit has no converter latch: X falls through an nMOS (XND) on the cell's own VDDL inverter output, and rises
 through a VDDH pMOS (XPU) on a node U that A discharges while X is low (`cells/cclc_1/cclc_1.spice`;
 `cells/cclc_1/sizing.md`, sections "Both output edges fast", "The drawn cell" and "X's rise at heavy loads", gives
@@ -263,6 +266,29 @@ cell's sizing page, section "Round 3", the sizes.
 | static VDDH ratio, tt / ss; worst static VDDH current, ss | 1.00 / 1.00; 1.36 nA | 1.00 / 1.00; 1.35 nA | 10; 10 nA | `signoff sim ... static_dfflc_mscc_1`, 2026-12-20 |
 
 The aims for sites, clock-to-Q and setup are still not met; their rows in `signoff/pending` carry the figures above.
+
+## Issue 21: cclc_1 at the ss crossing
+
+At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V (the corner `ss_cross`) cclc_1 of issue 11 stalled between the
+rails in some mismatch samples: XND (gate at VDDL) lost to the keeper XPK, and XNU1 (gate A) to U's keeper XPUK.
+The bench `convert_ss_cclc_1` (`benches/convert_ss_cclc_1.py`: 10 fF and 150 fF on X, A slews 100 ps and 1.5 ns,
+X within 10% of its rail 8 ns after each edge of A, the settling time that the datasheet states) and its two rows,
+nominal devices and 30 of the kit's mismatch samples, judge it. XND is now two fingers of 1.18 um (2.36 um) and
+XPUK 0.15/0.60 um, on the same 9 sites. "Second review of the plan", section "Later finding: cclc_1 stalls between
+the rails at the ss crossing", gives the attempts; the cell's sizing page, section "The ss crossing", the sizes.
+
+| figure | direct_c (issue 11) | now | bound or aim | run |
+|---|---|---|---|---|
+| ss crossing, nominal devices | misses the fall at 150 fF | converts, slowest 3378 ps | converts within 8 ns | `signoff sim signoff/anysupply.toml convert_ss_cclc_1`, 2026-12-20 (before: the same, on the cell of issue 11) |
+| ss crossing, 30 mismatch samples | 27 miss | every sample converts, slowest 3801 ps | every sample | the same |
+| cross corner, slowest delay | 650 ps | 414 ps | converts | `signoff sim ... convert_cclc_1`, 2026-12-20 |
+| A to X at tt, 50 ps, 8 fF, X rising / falling | 143.4 / 199.5 ps | 130.4 / 195.8 ps | 250 ps (aim) | the tt Liberty (`cells/cclc_1/datasheet.md`), 2026-12-20 17:07 UTC |
+| tt, 150 fF: X at 98% / 2% after A's 50% | 5.02 / 1.74 ns | 5.00 / 1.18 ns | - | `python studies/cclc/fastedge.py --heavy`, 2026-12-20 |
+| A, the cin bench's greatest edge, tt | 2.42 fF | 2.42 fF | 3 fF (locked) | `signoff sim ... cin_cclc_1`, 2026-12-20 |
+| static VDDH ratio tt / ss; worst static VDDH current, ss | 1.00 / 1.00; 0.79 nA | 1.00 / 1.00; 0.81 nA | 10; 10 nA | `signoff sim ... static_cclc_1`, 2026-12-20 |
+
+The three faults, written again on the new layout, are caught (`signoff run signoff/anysupply.toml --only faults`,
+2026-12-20).
 
 ## The kit's own cells through the characteriser (issue 10)
 

@@ -52,22 +52,26 @@ Delays at 50% of each pin's own swing, slews 20% to 80%, a straight input ramp.
 
 | arc | input slew | load | delay, output rise | delay, output fall | slew, rise | slew, fall |
 |---|---|---|---|---|---|---|
-| A to X | 50 ps | 1 fF | 121.3 ps | 167.1 ps | 39.5 ps | 90.2 ps |
-| A to X | 50 ps | 8 fF | 143.4 ps | 199.5 ps | 64.0 ps | 129.8 ps |
-| A to X | 200 ps | 30 fF | 292.7 ps | 374.2 ps | 147.8 ps | 255.2 ps |
-| A to X | 600 ps | 150 fF | 854.2 ps | 1064.6 ps | 812.6 ps | 907.2 ps |
+| A to X | 50 ps | 1 fF | 111.4 ps | 172.6 ps | 40.6 ps | 75.9 ps |
+| A to X | 50 ps | 8 fF | 130.4 ps | 195.8 ps | 62.5 ps | 98.3 ps |
+| A to X | 200 ps | 30 fF | 273.9 ps | 337.1 ps | 146.3 ps | 171.7 ps |
+| A to X | 600 ps | 150 fF | 796.4 ps | 844.7 ps | 810.5 ps | 574.9 ps |
 
 | leakage state | VDDH | VDDL |
 |---|---|---|
-| !A | 146.1 pW | 8.1 pW |
-| A | 152.3 pW | 16.2 pW |
+| !A | 136.7 pW | 10.2 pW |
+| A | 179.8 pW | 16.2 pW |
 
-Internal energy of an output rise and fall together (A to X, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 41.87 fJ.
+Internal energy of an output rise and fall together (A to X, 50 ps, 1 fF), from all supplies, less leakage and the load's CV^2: 43.50 fJ.
 
 | supply | output rise | output fall |
 |---|---|---|
-| VDDH | 20.98 fJ | 17.67 fJ |
-| VDDL | -0.09 fJ | 3.31 fJ |
+| VDDH | 23.24 fJ | 16.06 fJ |
+| VDDL | -0.07 fJ | 4.26 fJ |
+
+## Settling time at the ss crossing
+
+At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V, X is within 10% of its rail 8 ns after A passes 50% of its swing, for either edge, with 10 fF and 150 fF on X and A slews of 100 ps and 1.5 ns. The bench convert_ss_cclc_1 holds the cell to it; its rows and their state are in the table below.
 
 ## Specification rows that bind the cell
 
@@ -77,10 +81,12 @@ Internal energy of an output rise and fall together (A to X, 50 ps, 1 fF), from 
 | cin_cclc_1 | cin_cclc_1.a_ff | max 3 fF | cclc_1: A input capacitance, charge over swing at VDDL | judged by `signoff run` |
 | leak_cclc_1 | static_cclc_1.ivddh_max_na | max 10 nA | cclc_1: worst static state, VDDH current with A at VDDL swing | judged by `signoff run` |
 | convert_cclc_1 | convert_cclc_1.converts | min 1 | cclc_1 at the cross corner (process sf, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM, -40 C and 125 C, A ramp 100 ps, 10 fF on X): after each edge of A, X crosses 50% of VDDH and ends within 10% of the rail | judged by `signoff run` |
+| convert_ss_cclc_1 | convert_ss_cclc_1.converts | min 1 | cclc_1 at the ss crossing (process ss, -40 C, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM), nominal devices, 10 fF and 150 fF on X, A slews 100 ps and 1.5 ns: after each edge of A, X crosses 50% of VDDH and is within 10% of its rail at the settling time its datasheet states and at the end of the phase | judged by `signoff run` |
+| convert_ss_mm_cclc_1 | convert_ss_cclc_1.converts | min 1 | the row convert_ss_cclc_1 over 30 of the kit's local mismatch samples (mos_ss_mismatch, signoff's fixed seeds): every sample converts | judged by `signoff run` |
 
 The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, original (drawn); logic, liberty, arcs at tt and ss (models).
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 15:52 UTC, on build/extracted/cclc_1.spice; 1436 transients in that run, 0.543 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 17:07 UTC, on build/extracted/cclc_1.spice; 1436 transients in that run, 0.277 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet cclc_1`, from that run's figures.

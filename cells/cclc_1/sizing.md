@@ -1,5 +1,9 @@
 # cclc_1: how the sizes were chosen
 
+The cell now has the circuit direct_b (section "Both output edges fast") at the sizes direct_c (section "X's rise at
+heavy loads"), but XND and XPUK, which section "The ss crossing", the last, sets; its figures replace the earlier
+sections' for the cell. The sections before it record the first circuit, the cross-coupled converter, and each round.
+
 Circuit: "Level conversion for dual-supply systems", Section III, Fig. 1(a). A cross-coupled
 sg13_lv_pmos pair on VDDH (XP1, XP2), sg13_lv_nmos pull-downs driven by A (XN1) and by the cell's own
 VDDL inverter (XNI, XPI; AB = !A), and a VDDH output inverter (XNO, XPO) from XB to X.
@@ -410,3 +414,50 @@ each (VDDL to VSS 241.0 to 232.0 aF the most, then VDDL to AB 83.3 to 77.4 aF). 
 regenerated on the script: each plants the same change, applies to a copy (`patch -p1 --dry-run`), and the
 patched copy passes `signoff run --only drc,lvs`; `signoff run signoff/anysupply.toml --only faults` passed 3 of
 3.
+
+## The ss crossing (issue 21)
+
+At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V (the template's corner ss_cross) the VDDL-gated pull-downs
+have the least overdrive against their VDDH keepers: XND (gate AB) against XPK when X falls, and XNU1 (gate A)
+against XPUK when U must fall for X's rise. The bench convert_ss_cclc_1 (benches/convert_ss_cclc_1.py) asks X
+within 10% of its rail 8 ns after each edge of A (the settling time that the cell's description states and its
+datasheet prints), at 10 fF and 150 fF, A slews 100 ps and 1.5 ns, with nominal devices and over 30 of the kit's
+mismatch samples. The attempts and the runs that chose these sizes are in "Second review of the plan", section
+"Later finding: cclc_1 stalls between the rails at the ss crossing".
+
+### Sizes changed (W/L in um)
+
+| device | direct_c | now |
+|---|---|---|
+| XND (X's pull-down, gate AB) | 1.60 / 0.13 (two fingers of 0.80) | 2.36 / 0.13 (two fingers of 1.18, the nMOS band's height) |
+| XPUK (keeps U high, gate X) | 0.30 / 0.60 | 0.15 / 0.60 |
+
+XN's GatPoly no longer runs over XND in the channel: it drops between XPU's gate and XND's first finger and
+passes under XPU's gate and U's contact. The cell stays at 9 sites, 23.59 um2; A keeps 2 access points and X 3.
+`signoff run signoff/anysupply.toml --only drc,lvs,pex,lef,abutment,original`, 2026-12-20: every item passed. The
+three fault patches were written again on the new layout; `signoff run signoff/anysupply.toml --only faults`,
+2026-12-20: all three caught.
+
+### Figures
+
+The extracted netlist before (direct_c) and after, 2026-12-20: the bench rows by `signoff sim` of each bench,
+the 150 fF figures by `python studies/cclc/fastedge.py --heavy PATH`, the 8 fF delays from the tt Liberty
+(the datasheet; `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 17:07 UTC).
+
+| figure | before | after | bound or aim |
+|---|---|---|---|
+| ss crossing, nominal devices: converts, slowest delay | misses the fall at 150 fF (X 0.33 and 0.57 V at 8 ns) | converts, 3378 ps | converts within 8 ns |
+| the same, 30 mismatch samples | 27 miss | every sample converts, slowest 3801 ps | every sample |
+| cross corner (sf, -40 C and 125 C, 10 fF), slowest delay | 650 ps | 414 ps | converts |
+| A, the cin bench's greatest edge, tt | 2.42 fF | 2.42 fF | 3 fF (locked) |
+| static VDDH ratio tt / ss; worst static VDDH current, ss | 1.00 / 1.00; 0.79 nA | 1.00 / 1.00; 0.81 nA | 10; 10 nA |
+| tt, 8 fF, 50 ps: rise / fall | 143.4 / 199.5 ps | 130.4 / 195.8 ps | 250 ps (aim) |
+| tt, 150 fF: rise / fall transition | 812 / 907 ps | 809 / 575 ps | - |
+| tt, 150 fF: X at 98% / 2% after A's 50% | 5.02 / 1.74 ns | 5.00 / 1.18 ns | - |
+| ss 125 C, 150 fF: X at 98% / 2% | 7.20 / 3.20 ns | 7.17 / 2.11 ns | - |
+
+### Not met, not run, weaknesses
+
+- X's last tenth of a rise is still XPK's: 98% of VDDH at 150 fF takes 5.0 ns at tt.
+- XPUK at 0.15 um restores U more slowly after charge sharing at A's edges; that was not measured apart.
+- Not run: the ff corner, mismatch at tt and ss, energy beyond the tt Liberty's.

@@ -119,13 +119,13 @@ At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V, the cell captures both value
 | uc1_energy_dfflc_mscc_1 | uc1.energy_ratio_dfflc_mscc_1 | max 1 | dfflc_mscc_1: energy per cycle at 10% data activity over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
 | cin_clk_dfflc_mscc_1 | cin_dfflc_mscc_1.clk_ff | max 3 fF | dfflc_mscc_1: CLK input capacitance, charge over swing at VDDL | judged by `signoff run` |
 | convert_dfflc_mscc_1 | convert_dfflc_mscc_1.captures | min 1 | dfflc_mscc_1 at the cross corner (process sf, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM, -40 C and 125 C, CLK slews 100 ps and 1.5 ns, 17 fF on Q): Q crosses 50% of VDDH after each capturing edge and is within 10% of its rail before the next; clock-to-Q printed, not bounded | judged by `signoff run` |
-| convert_ss_dfflc_mscc_1 | convert_ss_dfflc_mscc_1.captures | min 1 | dfflc_mscc_1 at the ss crossing (process ss, -40 C, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM), nominal devices, 17 fF and 150 fF on Q, CLK slews 100 ps and 1.5 ns, CLK high for the time its datasheet states: Q keeps its value at an edge with D = Q, crosses 50% of VDDH after each capturing edge, and is within 10% of its rail when CLK falls and before the next edge | pending: fails: at the ss crossing (process ss, -40 C, VDDH 1.32 V, VDDL 0.742 V), nominal devices, with CLK high 6 ns Q never rises at 150 fF (Q 0.25 V when CLK falls, CLK slew 100 ps) and rises 3.94 ns after CLK at 17 fF (`signoff sim signoff/anysupply.toml convert_ss_dfflc_mscc_1 --corner tt`, 2026-12-20): the VDDL-gated discharge nMOS XNT1, XNU1, XNW1 (XNT0, XNU0, XNW0) lose to the VDDH keepers XPK1 (XPK0); issue 20 mends the circuit |
-| convert_ss_mm_dfflc_mscc_1 | convert_ss_dfflc_mscc_1.captures | min 1 | the row convert_ss_dfflc_mscc_1 over 30 of the kit's local mismatch samples (mos_ss_mismatch, signoff's fixed seeds): every sample captures | pending: fails: 25 of the 30 mismatch samples miss a capture at the ss crossing (the same run); issue 20 mends the circuit |
+| convert_ss_dfflc_mscc_1 | convert_ss_dfflc_mscc_1.captures | min 1 | dfflc_mscc_1 at the ss crossing (process ss, -40 C, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM), nominal devices, 17 fF and 150 fF on Q, CLK slews 100 ps and 1.5 ns, CLK high for the time its datasheet states: Q keeps its value at an edge with D = Q, crosses 50% of VDDH after each capturing edge, and is within 10% of its rail when CLK falls and before the next edge | judged by `signoff run` |
+| convert_ss_mm_dfflc_mscc_1 | convert_ss_dfflc_mscc_1.captures | min 1 | the row convert_ss_dfflc_mscc_1 over 30 of the kit's local mismatch samples (mos_ss_mismatch, signoff's fixed seeds): every sample captures | judged by `signoff run` |
 | leak_dfflc_mscc_1 | static_dfflc_mscc_1.ivddh_max_na | max 10 nA | dfflc_mscc_1: worst static state, VDDH current with D and CLK at VDDL swing | judged by `signoff run` |
 
 The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, original (drawn); logic, liberty, arcs at tt and ss (models).
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 15:52 UTC, on build/extracted/dfflc_mscc_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 2.433 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 17:07 UTC, on build/extracted/dfflc_mscc_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 1.467 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet dfflc_mscc_1`, from that run's figures.

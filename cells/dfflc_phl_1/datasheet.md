@@ -121,5 +121,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 15:52 UTC, on build/extracted/dfflc_phl_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 1.146 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 17:07 UTC, on build/extracted/dfflc_phl_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 0.975 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet dfflc_phl_1`, from that run's figures.
