@@ -23,7 +23,10 @@ Definitions (Library design, section 12, use case 1):
   IQN output's captured level is the inverse of the captured value.
 - reference clock-to-output: the same, with D settled long before and long after the edge
   (the trial kind "settled"), every output at the constraint load CONSTRAINT_LOAD, per output, CLK slew
-  and captured value.
+  and captured value. The reference spaces its events by the cell's own settling window (its description's
+  [settle], at that load) as well as the ramps, so that D moves only once the output has settled from the
+  edge before: a pulsed latch's output follows D for its whole pulse. A reference whose output is not at
+  its other level just before a measured edge is refused.
 - setup: the least offset from D at 50% to CLK at 50% (D first) at which the cell captures D and its
   clock-to-output is at most 10% over the reference. Hold: the least offset from CLK at 50% to D at 50%
   (D last, moving away from the captured value) with the same test. Either may be negative.
@@ -304,8 +307,10 @@ def trial_deck(cell, corner, netlist, kind: str, value: int | None, offset: floa
     vclk = volts[cell.pin(flop.clock).power]
     vd = volts[cell.pin(flop.data).power]
     rc, rd = ramp_of(clk_slew), ramp_of(d_slew)
-    M = span + rc + rd + SEP
     window = settle(cell, load)
+    # The reference's quiet time is the cell's settling window: D then moves only after the output has
+    # settled from the edge before, a pulsed latch's pulse included.
+    M = span + rc + rd + (max(SEP, window) if kind == "settled" else SEP)
     clk, d = [], []
     t1 = LEAD + rc / 2  # the first rising edge (50%), which stores the other value
     if kind in ("setup", "hold"):
@@ -760,9 +765,16 @@ class Runner:
         if isinstance(result, spice.Miss):
             raise spice.SpiceError(f"{result.log}: the cell failed to capture with D settled ({result.reason})")
         found = {}
+        volts = volts_of(self.corner, self.cell)
         for out in outputs_of(self.cell):
             found[out.name] = {}
             for k, (_, value) in enumerate(trial.edges):
+                high = volts[out.power]
+                before = result.values.get(f"p{k}{tag(self.cell, out)}")
+                want = high * out_level(self.cell, out, 1 - value)
+                if before is None or abs(before - want) > CAPTURE_SHARE * high:
+                    raise spice.SpiceError(f"{result.log}: with D settled, {out.name} was {before} V just before edge {k}, "
+                                           f"not at {want:.4g} V: it moved before the measured edge")
                 name = f"d{k}{tag(self.cell, out)}"
                 if name not in result.values:
                     raise spice.SpiceError(f"{result.log}: no clock-to-output of {out.name} for edge {k} with D settled")

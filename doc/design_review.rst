@@ -152,3 +152,37 @@ of each bench, 2026-12-20): ``convert_ss_cclc_1`` converts (slowest 3378 ps); al
 ratio 1.00, worst VDDH current 0.81 nA at ss (0.79 nA before).
 
 State: fixed. The rows are judged by ``signoff run``; the commit messages of issue 21 give the same runs.
+
+Later finding: the characteriser's settled reference was not settled at ss
+--------------------------------------------------------------------------
+
+Issue 22 reported it. Every setup, hold and pulse-width search judges clock-to-output against 1.1 times a
+reference: a transient with D settled far from the measured edges (``anysupply/flipflop.py``, trial kind
+"settled"). That trial spaced its events by the ramps and 1 ns only, so D moved about 2.2 ns after the clock edge
+that stored the other value. At ss dfflc_phl_1's pulse is still open then (its hold is about 2.7 ns), so QN followed
+D before the measured edge, and the reference was no clean capture: 1873.6 ps capturing 1 and 1356.7 ps capturing
+0 (CLK slew 10 ps, 17 fF), against 1211.8 and 564.2 ps with D moved 7 ns after each edge. Every search then accepted
+a late D: the ss Liberty's setup of dfflc_phl_1 was -1039 and -1186 ps at 10 ps slews (D rising, falling), where a
+bench with a settled reference measured -361 and -326 ps (the figures of the issue's report). The project's tests
+had not seen it: signoff's arcs check asks only that the cell capture at each setup and be disturbed 30% short of
+it, and the second computation of setup runs on the MSCC stand-in at tt.
+
+The test. ``tests/test_flipflop_reference.py`` compares the characteriser's reference at ss (CLK slew 10 ps,
+17 fF) with a transient written apart (``tests/cases/sequential/reference_late_d.sp``: D moved 7 ns after each
+edge), within 1% or 2 ps, on the extracted dfflc_phl_1 and dfflc_mscc_1. Before the fix it failed on dfflc_phl_1
+(1873.6 against 1211.8 ps); dfflc_mscc_1's agreed (495.5 against 495.5 ps).
+
+The fix. The settled trial now spaces its events by the ramps and the cell's own settling window at the constraint
+load (its description's ``[settle]``: 2.68 ns for dfflc_phl_1 at 17 fF), so that D moves about 5.6 ns after the
+edge before; and a reference whose output is not within 10% of its other level just before a measured edge is
+refused (tests on written results, a case just past each edge). The searches' own trials are unchanged: their
+spacing grows with their bracket, and each step already refuses a trial that did not start from the other state.
+After the fix (``make views``, 2026-12-20 17:13 UTC): the reference agrees within 0.5% (1209.5 / 561.4 ps); the ss
+Liberty's setup of dfflc_phl_1 at 10 ps slews is -340.2 ps (D rising) and -292.9 ps (D falling), at 200 ps slews
+-356.3 and -317.1 ps, each on the safe side of the report's -361, -326, -363 and -323 ps. At tt the setup of a
+falling D at 10 ps slews is -164.5 ps (the report measured -181.9 ps). dfflc_mscc_1's reference moved by about
+1 ps; its constraint entries moved by up to 12.6 ps at tt and 32.9 ps at ss (the committed Liberty before and after),
+where its searches' tolerances run from 8.1 to 37.0 ps: a search's bracket, and so the steps it takes, follow
+the reference.
+
+State: fixed.

@@ -8,7 +8,9 @@ captured level before D moves again). At the ss corner a pulsed latch's pulse ou
 from the ramps alone, so its output follows D before the measured edge. Both must agree within 1% or 2 ps, for
 each captured value; the two values' delays differ by far more on dfflc_phl_1, so a swapped edge fails.
 
-Runs on the extracted cells (build/extracted, which `make test` builds first) at ss, CLK slew 10 ps."""
+Runs on the extracted cells (build/extracted, which `make test` builds first) at ss, CLK slew 10 ps. Then, on
+results written here, the refusal of a reference whose output is not at its other level just before a measured
+edge (a case just past each edge, and a missing level), and the reference's spacing by the cell's settling window."""
 from pathlib import Path
 
 import pytest
@@ -74,10 +76,7 @@ def apart(cell, netlist: cellnetlist.Netlist, corner, folder: Path) -> dict[int,
     return delays
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param("dfflc_phl_1", marks=pytest.mark.xfail(strict=True, reason="listed miss: the characteriser's settled "
-                 "reference moves D 2.2 ns after the edge before, inside dfflc_phl_1's pulse at ss")),
-    "dfflc_mscc_1"])
+@pytest.mark.parametrize("name", ["dfflc_phl_1", "dfflc_mscc_1"])
 def test_settled_reference_at_ss_against_d_moved_far_after_each_edge(tmp_path, name):
     cell = celldesc.describe(name)
     ss = template.corners()["ss"]
@@ -89,3 +88,56 @@ def test_settled_reference_at_ss_against_d_moved_far_after_each_edge(tmp_path, n
           f"D moved {LATE / NS:g} ns after each edge {theirs[1] / PS:.1f} / {theirs[0] / PS:.1f} ps")
     for value in (1, 0):
         assert mine[value] == pytest.approx(theirs[value], rel=0.01, abs=2 * PS), f"capturing {value}"
+
+
+# ---------------------------------------------------------------- the refusal, on written results
+def reference_with(tmp_path, monkeypatch, values: dict):
+    cell = celldesc.describe("dfflc_phl_1")
+    ss = template.corners()["ss"]
+    netlist = cellnetlist.read_netlist(need(ROOT / "build" / "extracted" / "dfflc_phl_1.spice"), cell)
+    runner = sq.Runner(sq.plan_flop(cell, ss), netlist, tmp_path / "runs", None)
+    monkeypatch.setattr(runner, "run_job", lambda job: spice.Values(dict(values), tmp_path / "written.log"))
+    return runner.reference(SLEW_INDEX)
+
+
+def written(p0, p1):
+    """QN's levels just before edge 0 (captures 1: QN must be high before it) and edge 1 (captures 0: low)."""
+    return {"p0": p0, "p1": p1, "d0": 1.2e-9, "d1": 0.56e-9, "captured": 1}
+
+
+HIGH = template.corners()["ss"].vddh
+
+
+@pytest.mark.parametrize("p0, p1, ok", [
+    (0.9 * HIGH + 1e-4, 0.1 * HIGH - 1e-4, True),
+    (0.9 * HIGH - 1e-4, 0.0, False),  # QN had already fallen part of the way before the edge that captures 1
+    (HIGH, 0.1 * HIGH + 1e-4, False),  # QN had already risen part of the way before the edge that captures 0
+], ids=["just_inside", "moved_before_edge_0", "moved_before_edge_1"])
+def test_a_reference_whose_output_moved_before_a_measured_edge_is_refused(tmp_path, monkeypatch, p0, p1, ok):
+    values = written(p0, p1)
+    if ok:
+        assert reference_with(tmp_path, monkeypatch, values)["QN"] == {1: 1.2e-9, 0: 0.56e-9}
+    else:
+        with pytest.raises(spice.SpiceError, match="moved before the measured edge"):
+            reference_with(tmp_path, monkeypatch, values)
+
+
+def test_a_reference_with_no_level_before_an_edge_is_refused(tmp_path, monkeypatch):
+    values = written(HIGH, 0.0)
+    del values["p1"]
+    with pytest.raises(spice.SpiceError, match="was None V just before edge 1"):
+        reference_with(tmp_path, monkeypatch, values)
+
+
+def test_the_reference_spaces_its_events_by_the_cells_settling_window():
+    """D moves two quiet times after the edge that stored the other value; the quiet time is the cell's settling
+    window at the constraint load (2.68 ns for dfflc_phl_1), not the 1 ns of the searches."""
+    cell = celldesc.describe("dfflc_phl_1")
+    ss = template.corners()["ss"]
+    slew = charconditions.SLEWS[SLEW_INDEX]
+    netlist = cellnetlist.read_netlist(need(ROOT / "build" / "extracted" / "dfflc_phl_1.spice"), cell)
+    trial = sq.trial_deck(cell, ss, netlist, "settled", None, 0.0, sq.DATA_SLEW, slew, sq.CONSTRAINT_LOAD, 0.0)
+    (t2, _), (t3, _) = trial.edges
+    quiet = charconditions.ramp_of(slew) + charconditions.ramp_of(sq.DATA_SLEW) + charconditions.settle(cell, sq.CONSTRAINT_LOAD)
+    assert charconditions.settle(cell, sq.CONSTRAINT_LOAD) == pytest.approx(2.68e-9)
+    assert t3 - t2 == pytest.approx(3 * quiet)

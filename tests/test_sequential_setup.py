@@ -88,9 +88,9 @@ def characteriser_setup(cell, netlist, tmp_path, edge: str):
 @pytest.mark.parametrize("name, path", [
     ("dfflc_mscc_1", CASES / "dfflc_mscc_1_standin.spice"),
     pytest.param("dfflc_phl_1", ROOT / "build" / "extracted" / "dfflc_phl_1.spice", marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: at the first point (10 ps slews) the search's tolerance is 27 ps, and the "
-        "characteriser gives dfflc_phl_1 the same setup (-195.6 ps at tt) for a rising and a falling D, so this point "
-        "cannot show a swapped edge")),
+        strict=True, reason="listed miss: at the first point (10 ps slews) the search's tolerance is 26.5 ps, and the "
+        "characteriser's setups of dfflc_phl_1 for a rising and a falling D (-191.1 and -164.5 ps at tt) differ by no more "
+        "than that, so this point cannot show a swapped edge")),
 ], ids=["mscc-standin", "phl-extracted"])
 def test_setup_of_a_rising_d_against_a_sweep_written_apart(tmp_path, name, path):
     cell = celldesc.describe(name)

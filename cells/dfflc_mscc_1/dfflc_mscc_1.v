@@ -18,9 +18,9 @@ module dfflc_mscc_1 (
   specify
     (posedge CLK => (Q +: D)) = (0.275, 0.314);  // rising_edge
     // Checks: the larger of rise_constraint and fall_constraint at index_1[1] = 0.2 ns (D slew) and index_2[1] = 0.2 ns (CLK slew): setup rise_constraint, hold fall_constraint.
-    $setuphold(posedge CLK, D, 0.364, -0.030);
+    $setuphold(posedge CLK, D, 0.366, -0.030);
     $width(posedge CLK, 0.275);
-    $width(negedge CLK, 0.727);
+    $width(negedge CLK, 0.714);
   endspecify
 endmodule
 `endcelldefine

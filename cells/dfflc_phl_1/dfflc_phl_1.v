@@ -17,10 +17,10 @@ module dfflc_phl_1 (
   assign QN = ~IQ;
   specify
     (posedge CLK => (QN -: D)) = (0.303, 0.645);  // rising_edge
-    // Checks: the larger of rise_constraint and fall_constraint at index_1[1] = 0.2 ns (D slew) and index_2[1] = 0.2 ns (CLK slew): setup fall_constraint, hold fall_constraint.
-    $setuphold(posedge CLK, D, -0.172, 1.568);
-    $width(posedge CLK, 0.262);
-    $width(negedge CLK, 2.208);
+    // Checks: the larger of rise_constraint and fall_constraint at index_1[1] = 0.2 ns (D slew) and index_2[1] = 0.2 ns (CLK slew): setup fall_constraint, hold rise_constraint.
+    $setuphold(posedge CLK, D, -0.165, 1.565);
+    $width(posedge CLK, 0.260);
+    $width(negedge CLK, 2.246);
   endspecify
 endmodule
 `endcelldefine

@@ -459,10 +459,11 @@ Run by `make test` (the unit tests) on 2026-12-19, on the extracted inv_2 at tt:
 | static_cclc_1 state currents | the bench's figures | an operating-point deck written apart (`tests/cases/benches/`) | equal to 5 digits on the schematic and on two faulty stand-ins (ratio 15974); the test allows 1% |
 | convert_cclc_1 delays, sf 125 C | 239.9 / 622.5 ps | 240.0 / 622.5 ps | a transient written apart with crossings found in Python; the test allows 2% |
 | setup of a rising D, MSCC stand-in, tt, 10 ps slews | 169.3 ps (bracket 29.2 ps) | 143.9 ps | a sweep of D offsets written apart (`tests/cases/sequential/setup_sweep.sp`); a falling D gives 110.9 ps, so a swapped edge shows |
-| setup on the extracted dfflc_phl_1 | -195.6 ps for both edges | - | a listed miss: at that point both edges give the same setup, so the point cannot show a swapped edge (xfail in `tests/test_sequential_setup.py`) |
+| setup on the extracted dfflc_phl_1 | -191.1 ps (D rising) and -164.5 ps (D falling), tolerance 26.5 ps | - | a listed miss: at that point the two edges' setups differ by no more than the search's tolerance, so the point cannot show a swapped edge (xfail in `tests/test_sequential_setup.py`) |
 | LCFF static state currents | the benches' figures | a `.nodeset` and `.op` deck written apart | within 0.0001% |
 | LCFF D capacitance | the cin benches | small-signal AC over D's swing, 65 levels | within 0.2% to 1.6%; the test allows 15% |
 | LCFF clock-to-output at the cross corner | the convert bench | a transient with pulse sources and crossings found in Python | within 2% |
+| the settled reference clock-to-output at ss, CLK slew 10 ps, 17 fF, capturing 1 / 0 (extracted dfflc_phl_1; dfflc_mscc_1) | 1209.5 / 561.4 ps; 496.5 / 559.9 ps | 1211.8 / 564.2 ps; 495.5 / 559.5 ps | a transient written apart with D moved 7 ns after each edge (`tests/cases/sequential/reference_late_d.sp`); the test allows 1% or 2 ps |
 | LCFF clock-to-output at the ss crossing, 150 fF, CLK slew 1.5 ns (MSCC stand-in) | the convert_ss bench | a transient with pulse sources, the same initial condition and crossings found in Python (`tests/cases/benches/lcff_convert_ss_second.sp`) | the test allows 2% |
 
 Since issue 9 the two .meas comparisons of delay and slew (inv_2, cclc_1) run on the stand-in netlists in

@@ -65,29 +65,29 @@ Setup and hold of D (ps), rows: D slew, columns: CLK slew; setup: least D-to-CLK
 
 | setup, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 380.1 | 275.1 | -131.6 |
-| D 200 ps | 476.9 | 363.9 | -59.0 |
-| D 1500 ps | 1068.6 | 955.6 | 495.7 |
+| D 10 ps | 381.8 | 268.8 | -138.0 |
+| D 200 ps | 470.6 | 365.6 | -57.3 |
+| D 1500 ps | 1062.2 | 957.3 | 497.4 |
 
 | setup, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 320.3 | 215.4 | -339.3 |
-| D 200 ps | 409.1 | 304.2 | -274.7 |
-| D 1500 ps | 963.8 | 858.9 | 279.9 |
+| D 10 ps | 321.7 | 216.8 | -337.9 |
+| D 200 ps | 410.5 | 305.6 | -273.3 |
+| D 1500 ps | 965.2 | 860.3 | 281.4 |
 
 | hold, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -26.3 | 62.5 | 432.3 |
-| D 200 ps | -123.2 | -34.4 | 319.3 |
-| D 1500 ps | -493.0 | -441.1 | -124.5 |
+| D 10 ps | -26.4 | 62.4 | 432.2 |
+| D 200 ps | -123.3 | -34.5 | 319.2 |
+| D 1500 ps | -493.1 | -441.3 | -124.6 |
 
 | hold, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -38.2 | 58.6 | 687.3 |
-| D 200 ps | -127.0 | -30.2 | 574.3 |
-| D 1500 ps | -644.8 | -547.9 | 93.5 |
+| D 10 ps | -38.4 | 58.5 | 687.1 |
+| D 200 ps | -127.2 | -30.3 | 574.1 |
+| D 1500 ps | -644.9 | -548.1 | 93.4 |
 
-Least CLK pulse width (CLK slew 50 ps): high 274.9 ps, low 726.7 ps.
+Least CLK pulse width (CLK slew 50 ps): high 275.5 ps, low 714.1 ps.
 
 Internal energy of CLK toggling with the output steady (CLK slew 50 ps, D low), less leakage: VDDH 0.28 fJ rising and -0.27 fJ falling, VDDL 2.28 fJ rising and 4.69 fJ falling.
 Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), less leakage: VDDH 1.76 fJ rising and 1.34 fJ falling, VDDL 6.15 fJ rising and 7.68 fJ falling.
@@ -127,5 +127,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 17:07 UTC, on build/extracted/dfflc_mscc_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 1.467 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 17:13 UTC, on build/extracted/dfflc_mscc_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 2.998 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet dfflc_mscc_1`, from that run's figures.

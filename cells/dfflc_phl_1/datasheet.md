@@ -65,29 +65,29 @@ Setup and hold of D (ps), rows: D slew, columns: CLK slew; setup: least D-to-CLK
 
 | setup, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -195.9 | -309.0 | -752.7 |
-| D 200 ps | -115.2 | -204.0 | -680.1 |
-| D 1500 ps | 587.4 | 535.6 | -14.4 |
+| D 10 ps | -191.1 | -304.1 | -784.8 |
+| D 200 ps | -94.2 | -199.1 | -679.9 |
+| D 1500 ps | 645.4 | 540.5 | -14.2 |
 
 | setup, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | -195.9 | -284.7 | -765.5 |
-| D 200 ps | -82.9 | -171.7 | -652.4 |
-| D 1500 ps | 841.6 | 789.7 | 198.1 |
+| D 10 ps | -164.5 | -285.6 | -766.3 |
+| D 200 ps | -59.6 | -164.5 | -653.3 |
+| D 1500 ps | 901.9 | 760.0 | 197.2 |
 
 | hold, D rising | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 1627.4 | 1675.8 | 2082.6 |
-| D 200 ps | 1490.1 | 1562.8 | 1937.3 |
-| D 1500 ps | 1305.2 | 1414.9 | 1789.3 |
+| D 10 ps | 1613.4 | 1678.0 | 2084.7 |
+| D 200 ps | 1492.3 | 1564.9 | 1939.4 |
+| D 1500 ps | 1381.3 | 1417.0 | 1791.5 |
 
 | hold, D falling | CLK 10 ps | CLK 200 ps | CLK 1500 ps |
 |---|---|---|---|
-| D 10 ps | 1600.2 | 1656.7 | 2026.5 |
-| D 200 ps | 1495.2 | 1567.9 | 1937.7 |
-| D 1500 ps | 1088.4 | 1198.1 | 1567.9 |
+| D 10 ps | 1586.8 | 1651.4 | 2058.2 |
+| D 200 ps | 1490.0 | 1562.6 | 1937.1 |
+| D 1500 ps | 1157.2 | 1229.8 | 1567.3 |
 
-Least CLK pulse width (CLK slew 50 ps): high 262.2 ps, low 2208.1 ps.
+Least CLK pulse width (CLK slew 50 ps): high 260.1 ps, low 2245.5 ps.
 
 Internal energy of CLK toggling with the output steady (CLK slew 50 ps, D low), less leakage: VDDH -0.10 fJ rising and 0.16 fJ falling, VDDL 14.60 fJ rising and 9.01 fJ falling.
 Internal energy of D toggling with the output steady (D slew 50 ps, CLK low), less leakage: VDDH -0.02 fJ rising and 0.22 fJ falling, VDDL -0.01 fJ rising and 0.01 fJ falling.
@@ -121,5 +121,5 @@ The checks of `signoff run` that judge it: drc, abutment, lvs, pex, lef, origina
 
 ## The run
 
-Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 17:07 UTC, on build/extracted/dfflc_phl_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 0.975 s of one thread per transient (one thread a job, jobs in parallel).
+Figures: `python -m anysupply characterise cclc_1 dfflc_mscc_1 dfflc_phl_1 inv_2`, 2026-12-20 17:13 UTC, on build/extracted/dfflc_phl_1.spice; 334 transients for this cell at this corner (at most 334 planned), 1436 transients planned in that run, 2.012 s of one thread per transient (one thread a job, jobs in parallel).
 Liberty of this corner: lib/anysupply_typ_1p20V_0p825V_25C.lib. This page: `python -m anysupply datasheet dfflc_phl_1`, from that run's figures.
