@@ -15,7 +15,9 @@ Makefile's cell lists, the block's flow and its GDS merge all read it. Its field
                    power and ground (the supply and ground it swings between), tolerates (an input:
                    the highest supply whose level it may be driven to), function (an output: Liberty's
                    function of the inputs, or of the flip-flop's state), tied (an input held at the
-                   level of a supply or ground of the cell, named here: a reset held inactive)
+                   level of a supply or ground of the cell, named here: a reset held inactive), note
+                   (one sentence about the pin that its datasheet prints under the pins, such as what
+                   must drive an input)
     [flop]         a rising-edge flip-flop: clock, data, next_state (Liberty's), state (the two state
                    names, stored bit and its inverse)
     [settle]       the window after an input edge, where a cell needs other than the default:
@@ -63,7 +65,7 @@ SETTLE_PER_FARAD = 40e-12 / 1e-15  # s a farad: 40 ps more for each fF of load
 
 TOP_FIELDS = {"name", "class", "about", "supplies", "grounds", "levels", "level_shifter", "holds", "pin", "flop", "settle", "index",
               "convert"}
-PIN_FIELDS = {"name", "direction", "power", "ground", "tolerates", "function", "tied"}
+PIN_FIELDS = {"name", "direction", "power", "ground", "tolerates", "function", "tied", "note"}
 FLOP_FIELDS = {"clock", "data", "next_state", "state"}
 SETTLE_FIELDS = {"least_s", "per_farad_s"}
 CONVERT_FIELDS = {"clk_high_s", "settle_s"}
@@ -78,7 +80,7 @@ class DescriptionError(ValueError):
 class Pin:
     """A signal pin. `power` is the supply whose level it swings to; `tolerates` (inputs) is the highest
     supply whose level it may be driven to; `function` (outputs) is Liberty's function; `tied` (inputs)
-    is the supply or ground at whose level the pin is held."""
+    is the supply or ground at whose level the pin is held; `note` is a sentence that its datasheet prints."""
 
     name: str
     direction: str  # "input" or "output"
@@ -87,6 +89,7 @@ class Pin:
     tolerates: str | None = None
     function: str | None = None
     tied: str | None = None
+    note: str | None = None
 
 
 @dataclass(frozen=True)
@@ -244,7 +247,10 @@ def parse(text: str, path: Path | str) -> CellDescription:
             function = _need(table, "function", str, where, path)
             if "tolerates" in table:
                 raise DescriptionError(f"{path}: output {pin_name} has a tolerance (an input's field)")
-        pins.append(Pin(pin_name, direction, power, ground, tolerates, function, tied))
+        note = table.get("note")
+        if note is not None and not (isinstance(note, str) and note.strip()):
+            raise DescriptionError(f"{path}: pin {pin_name}: note is {note!r}, not a sentence")
+        pins.append(Pin(pin_name, direction, power, ground, tolerates, function, tied, note))
     names = [p.name for p in pins]
     taken = {n.casefold() for n in supplies + grounds}
     for p in pins:

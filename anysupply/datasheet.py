@@ -247,9 +247,10 @@ def access_lines(found: list[pinaccess.PinPoints], lef: str) -> list[str]:
 
 
 def render(data: dict, area: tuple[float, str], rows: list[dict], lib_name: str, made: str,
-           access: list[str] | None = None, stated: list[str] | None = None) -> str:
+           access: list[str] | None = None, stated: list[str] | None = None, notes: dict[str, str] | None = None) -> str:
     """The page. access: the lines of access_lines, placed after the pins (write always gives them); stated: the
-    lines of convert_lines, placed before the specification rows."""
+    lines of convert_lines, placed before the specification rows; notes: pin name -> its description's note,
+    printed under the pins table."""
     cell, run = data["cell"], data["run"]
     corner = data["corner"]
     inputs = [p for p, i in data["pins"].items() if i["direction"] == "input"]
@@ -290,6 +291,8 @@ def render(data: dict, area: tuple[float, str], rows: list[dict], lib_name: str,
         cap = f"{info['capacitance'] * 1e15:.2f} fF" if "capacitance" in info else "-"
         L.append(f"| {pin} | {info['direction']} | {swing} | {info['related_power']} | {tolerates} | {cap} |")
     supplies = ", ".join(f"{s} = {v:g} V" for s, v in data["supplies"].items())
+    for pin, note in (notes or {}).items():
+        L += ["", f"{pin}: {note}"]
     L += ["", *CAPACITANCE_DEFINITION]
     L += [
         "",
@@ -423,7 +426,8 @@ def write(cell: str, root: Path = Path("."), out: Path | None = None) -> Path:
     target = (root if out is None else out) / "cells" / cell / "datasheet.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(render(data, area, rows, template.liberty_name(tt), made,
-                             access_lines(found, f"cells/{cell}/{cell}.lef"), convert_lines(description)))
+                             access_lines(found, f"cells/{cell}/{cell}.lef"), convert_lines(description),
+                             {p.name: p.note for p in description.pins if p.note}))
     return target
 
 

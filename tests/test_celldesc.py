@@ -268,3 +268,18 @@ def test_a_convert_key_that_is_no_table_fails(tmp_path):
     path.write_text(text.replace('class = "logic"', 'class = "logic"\nconvert = 6e-9', 1))
     with pytest.raises(celldesc.DescriptionError, match=re.escape(f"{path}: convert is no table")):
         celldesc.read(path)
+
+
+# ---------------------------------------------------------------- a pin's note
+def test_a_pin_states_a_note_and_others_none():
+    d = celldesc.describe("dfflc_phl_1").pin("D")
+    assert d.note.startswith("Drive D from inv_2 or a stronger VDDL driver")
+    assert celldesc.describe("dfflc_phl_1").pin("CLK").note is None
+
+
+@pytest.mark.parametrize("new, shown", [('note = ""', "''"), ("note = 3", "3"), ('note = "  "', "'  '")],
+                         ids=["empty", "number", "blank"])
+def test_a_note_that_is_no_sentence_fails(tmp_path, new, shown):
+    path = edited(tmp_path, "inv_2", 'tolerates = "VDDH"', f'tolerates = "VDDH"\n{new}')
+    with pytest.raises(celldesc.DescriptionError, match=re.escape(f"pin A: note is {shown}, not a sentence")):
+        celldesc.read(path)

@@ -111,3 +111,10 @@ def test_a_level_shifter_page_states_its_settling_time_at_the_ss_crossing():
     assert "## Settling time at the ss crossing" in text
     assert "X is within 10% of its rail 8 ns after A passes 50% of its swing, for either edge" in text
     assert "The bench convert_ss_cclc_1 holds the cell to it" in text
+
+
+def test_a_pins_note_follows_the_pins_table():
+    data = charrecord.read(CASES / "inv_2_tt.json")
+    text = datasheet.render(data, (10.4832, "cells/inv_2/inv_2.lef"), [], "x.lib", "now", notes={"A": "Drive A gently."})
+    assert text.index("| A | input |") < text.index("\nA: Drive A gently.\n") < text.index("Capacitance is charge over swing")
+    assert "Drive A gently." not in page()

@@ -130,10 +130,10 @@ inv_2's figures did not change).
 | cell | function | inputs | output | size | compared with | state |
 |---|---|---|---|---|---|---|
 | tap | ntap1 in each NWell, ptap1 in the PWell | - | - | 2 sites, 5.24 um2 | - | built |
-| inv_2 | Y = !A, on VDDL | A: VDDL, tolerates VDDH, 5.87 fF | Y: VDDL | 4 sites, 10.48 um2 | sg13g2_inv_2 | built |
+| inv_2 | Y = !A, on VDDL | A: VDDL, tolerates VDDH, 5.79 fF | Y: VDDL | 4 sites, 10.48 um2 | sg13g2_inv_2 | built |
 | cclc_1 | X = A; no converter latch: X falls through an nMOS on its own VDDL inverter's output, rises through a VDDH pMOS on a node that A discharges (circuit direct_b at the sizes direct_c, with XND 2.36 um and XPUK 0.15 um for the ss crossing; the cell's sizing page) | A: VDDL, tolerates VDDH, 2.40 fF (its datasheet) | X: VDDH | 9 sites, 23.59 um2 | - | built |
 | dfflc_mscc_1 | Q = D at CLK's rising edge; master-slave LCFF whose slave discharges one of two VDDH nodes at the clock edge (cond_top_d at the sizes of round 3; after Section IV-C) | D 2.86 fF, CLK 2.90 fF: VDDL, tolerate VDDH | Q: VDDH | 32 sites, 83.87 um2 | sg13g2_dfrbp_1, alone and behind cclc_1 | built, redrawn (issue 11), round 3 |
-| dfflc_phl_1 | QN = !D at CLK's rising edge; pulsed half-latch LCFF (PHL, Fig. 9) | D 2.52 fF (tolerates VDDL only), CLK 7.75 fF: VDDL | QN: VDDH | 32 sites, 83.87 um2 | as above | built, first sizes |
+| dfflc_phl_1 | QN = !D at CLK's rising edge; pulsed half-latch LCFF (PHL, Fig. 9) | D 2.59 fF (tolerates VDDL only; drive D from inv_2 or a stronger VDDL driver, with little series resistance; a 1x inverter fails to write a 0 at the cross corner, -40 C), CLK 7.76 fF: VDDL | QN: VDDH | 32 sites, 83.87 um2 | as above | built, first sizes |
 | dfflc_mshl_1 | master-slave half-latch LCFF (MSHL, Fig. 8), at the sweep's minimum-EDP sizes | D, CLK: VDDL | Q: VDDH | - | as above | not built |
 | lcmux2_2 | X = S ? I1 : I0; VDDL data restored by the MSHL half-latch | I0, I1: VDDL; S stated per pin | X: VDDH | - | sg13g2_mux2_1 | not built |
 | lcebufn_4, lcebufn_8 | Z = TE_B ? z : A; three-state VDDH drivers | A, TE_B: VDDL | Z: VDDH | - | sg13g2_ebufn_2 | not built |

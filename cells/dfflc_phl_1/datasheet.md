@@ -32,6 +32,8 @@ Rising-edge flip-flop: QN = !D at the rising edge of CLK (Liberty: ff (IQ, IQN) 
 | D | input | VSS to VDDL | VDDL | VDDL | 2.59 fF |
 | QN | output | VSS to VDDH | VDDH | - | - |
 
+D: Drive D from inv_2 or a stronger VDDL driver, with little series resistance; a 1x inverter fails to write a 0 at the cross corner, -40 C.
+
 Capacitance is charge over swing: the charge that the pin's source delivers over the whole switching window of an edge (the input ramp, the output's transition and its settling, less the standing current), over the pin's swing, at 1 fF on the output and the input slew nearest 50 ps; the table gives the mean of the rising and the falling edge. It counts the gate's overlap and Miller charge while the output moves, so it is an upper bound of the pin's load; a Liberty that counts only part of the window, as the kit's does, gives less for the same gate. A combinational input takes the least over its side states (one that holds the output still spares the Miller charge), then the greatest over the arcs it drives.
 
 Supply pins: VDDH, VDDL, VSS. At tt: VDDH = 1.2 V, VDDL = 0.825 V, VSS = 0 V.
