@@ -115,9 +115,12 @@ VDDL_NOM alone (`python -m anysupply corners` prints it). Values at VDDL_NOM = 0
 
 - Liberty is one library a corner, named as the kit's files are, with both supplies.
 - `python -m anysupply signoff-corners` writes `signoff/corners.toml` (tt and ss) from the same table.
-- The cross corner is the hardest case for level conversion: a VDDL-driven nMOS pull-down fights a fast VDDH
-  pMOS. Each converting cell has a `convert_<cell>` row whose bench sets that corner itself (section 9).
-  A Liberty at cross is pending (`brief:corner:cross_liberty`).
+- The convert rows check level conversion at two corners, where a VDDL-driven nMOS pull-down fights a VDDH
+  pMOS: the cross corner (process sf: a fast VDDH pMOS) and the ss crossing (process ss, -40 C, VDDH high and
+  VDDL low: the VDDL gates' least overdrive against VDDH keepers). Each converting cell has a `convert_<cell>` row
+  at the cross corner; cclc_1 and dfflc_mscc_1 have `convert_ss_<cell>` rows at the ss crossing, with nominal
+  devices and with 30 of the kit's mismatch samples. Each bench sets its corner itself (section 9). A Liberty at
+  cross is pending (`brief:corner:cross_liberty`).
 
 ## 5. The cells
 
