@@ -373,6 +373,8 @@ by an inv_2, with 2 cclc_1 and 11 taps: 30 instances in 3 gapless rows of 57.60 
 ## 12. The use cases
 
 **Use case 1: register a VDDL-swing input at VDDH** (planned; pending `brief:usecase:1` and the `uc1_` rows).
+`uc1_dq_dfflc_mscc_1` fails: dfflc_mscc_1's D-to-Q at tt is longer than the pair's; the bench uc1 that judges it
+is not built yet.
 One signoff bench, `uc1`, on extracted netlists at tt: each LCFF built, and sg13g2_dfrbp_1 alone (D and CLK at
 VDDH) and behind cclc_1 (D at VDDL swing into cclc_1, whose X drives dfrbp_1's D), with 17 fF on the output
 (the paper's Section IV-A and Table I).

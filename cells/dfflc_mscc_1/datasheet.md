@@ -115,7 +115,7 @@ At process ss, -40 C, VDDH 1.32 V and VDDL 0.742 V, the cell captures both value
 |---|---|---|---|---|
 | static_dfflc_mscc_1 | static_dfflc_mscc_1.ivddh_ratio | max 10 | dfflc_mscc_1: worst static state, VDDH current with VDDL-swing inputs at VDDL over the same state with them at VDDH | judged by `signoff run` |
 | cin_dfflc_mscc_1 | cin_dfflc_mscc_1.d_ff | max 3 fF | dfflc_mscc_1: D input capacitance, charge over swing at VDDL | judged by `signoff run` |
-| uc1_dq_dfflc_mscc_1 | uc1.dq_ratio_dfflc_mscc_1 | max 1 | dfflc_mscc_1: D-to-Q delay over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
+| uc1_dq_dfflc_mscc_1 | uc1.dq_ratio_dfflc_mscc_1 | max 1 | dfflc_mscc_1: D-to-Q delay over that of sg13g2_dfrbp_1 behind cclc_1 | pending: fails: dfflc_mscc_1's D-to-Q at tt is longer than the pair's; the bench uc1 that judges it is not built yet |
 | uc1_energy_dfflc_mscc_1 | uc1.energy_ratio_dfflc_mscc_1 | max 1 | dfflc_mscc_1: energy per cycle at 10% data activity over that of sg13g2_dfrbp_1 behind cclc_1 | pending: use case 1's bench uc1 is not built yet (issue 12) |
 | cin_clk_dfflc_mscc_1 | cin_dfflc_mscc_1.clk_ff | max 3 fF | dfflc_mscc_1: CLK input capacitance, charge over swing at VDDL | judged by `signoff run` |
 | convert_dfflc_mscc_1 | convert_dfflc_mscc_1.captures | min 1 | dfflc_mscc_1 at the cross corner (process sf, VDDH 1.1 x 1.2 V, VDDL 0.9 x VDDL_NOM, -40 C and 125 C, CLK slews 100 ps and 1.5 ns, 17 fF on Q): Q crosses 50% of VDDH after each capturing edge and is within 10% of its rail before the next; clock-to-Q printed, not bounded | judged by `signoff run` |
